@@ -1,0 +1,89 @@
+# ============================================================================
+# Makefile  sortarc flow, sample and checks
+# ============================================================================
+PYTHON   ?= .venv/bin/python
+SORTARC  := $(PYTHON) -m sortarc.cli
+BUILD    := build
+JOBS     ?=
+
+export OMP_NUM_THREADS = 1
+# The sources of this tree win over the editable install, so that a patched
+# copy of the project runs its own code.
+export PYTHONPATH := $(CURDIR)/src
+
+# ----------------------------------------------------------------------------
+# Cell sets
+# ----------------------------------------------------------------------------
+# Cells with a three-state output wait for the three-state decks.
+LIB_CELLS    := xnor2_2 mux2i_1 a2bb2oi_1
+LIB_CORNERS  := tt_100C_1v80
+SAMPLE_CELLS := xnor2_2 mux2i_1 a2bb2oi_1
+SAMPLE_CORNERS := tt_100C_1v80
+ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
+
+.PHONY: all venv analyse sample lib write-sample check-function check-kit test signoff-sample signoff clean
+
+all: sample
+
+venv: .venv/.installed
+.venv/.installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Flow
+# ----------------------------------------------------------------------------
+analyse: venv
+	$(SORTARC) analyse --cell-list cells.txt
+
+define corner_flow
+	$(SORTARC) characterise $(if $(JOBS),-j $(JOBS)) --corner $(1) $(2)
+	$(SORTARC) write --corner $(1) $(2)
+	$(SORTARC) merge --corner $(1) $(2)
+endef
+
+sample: analyse
+	$(foreach corner,$(SAMPLE_CORNERS),$(call corner_flow,$(corner),$(SAMPLE_CELLS))
+	)
+	$(MAKE) check-function CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
+
+lib: analyse
+	$(foreach corner,$(LIB_CORNERS),$(call corner_flow,$(corner),$(LIB_CELLS))
+	)
+	$(MAKE) check-function CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
+
+# Rewrites the sample's Liberty from cached records.
+write-sample: venv
+	$(foreach corner,$(SAMPLE_CORNERS),$(SORTARC) write --corner $(corner) $(SAMPLE_CELLS) && \
+	    $(SORTARC) merge --corner $(corner) $(SAMPLE_CELLS) &&) true
+
+# ----------------------------------------------------------------------------
+# Own checks
+# ----------------------------------------------------------------------------
+CHECK_CORNERS ?= $(SAMPLE_CORNERS)
+CHECK_CELLS   ?= $(SAMPLE_CELLS)
+
+check-kit: analyse
+	$(PYTHON) -m sortarc.checks.kit_verilog $(foreach cell,$(ALL_CELLS),$(BUILD)/analysis/$(cell).json)
+
+check-function: check-kit
+	$(foreach corner,$(CHECK_CORNERS),$(PYTHON) -m sortarc.checks.yosys_truth \
+	    $(BUILD)/lib/sortarc__$(corner).lib \
+	    $(foreach cell,$(CHECK_CELLS),$(BUILD)/analysis/sky130_fd_sc_hd__$(cell).json) &&) true
+
+test: venv
+	.venv/bin/pytest -q
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+signoff-sample:
+	signoff run signoff/sortarc-sample.toml
+
+signoff:
+	signoff run signoff/sortarc.toml
+
+clean:
+	rm -rf $(BUILD)

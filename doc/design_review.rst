@@ -1,0 +1,154 @@
+.. ===========================================================================
+.. design_review.rst  Design review findings and their cover
+.. ===========================================================================
+
+Design review
+=============
+
+1. Findings on the architecture
+-------------------------------
+
+The architecture was reviewed against the specification before any design
+work, in passes that each worked concrete failing cases through the plan.
+The table below gives each finding with its severity, the fix now in the
+design, and the test, run or open row that covers it. A row of
+``signoff/pending`` is named where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - fa_1 A to SUM rises slowest with B=CIN=1 and falls slowest with
+       B=CIN=0, so a default arc filled from one state is optimistic on
+       one edge.
+     - serious
+     - The default arc takes the slowest state per output edge
+       (``model.pin_pair_groups``).
+     - ``tests/test_tables.py`` (per-edge choice, both orders). The check on
+       fa_1 under the sign-off pi is open as
+       ``brief:check:default-arc-worst-under-pi``.
+   * - R2
+     - ebufn_8 enable from the operating point has no 50% crossing, and a
+       disable into a bare capacitor never switches.
+     - serious
+     - Enable starts from ``.ic`` at the opposite rail, disable is timed on
+       the cell's output current against a 10 kohm pull, senses come from
+       the ``three_state`` expression.
+     - Analysis senses in ``tests/test_switch.py``. Decks open as
+       ``brief:part:three-state`` and ``brief:check:three-state-disable``.
+   * - R3
+     - CharLib fed with the analysis's own functions agrees by
+       construction, and writes no sense.
+     - serious
+     - CharLib's functions come from the kit Verilog, its senses from its
+       own edges.
+     - Open as ``brief:check:charlib``.
+   * - R4
+     - mux2i_1's Y stage tested with free inner nets looks three-state.
+     - serious
+     - Every test is made over primary-input vectors with inner nets
+       evaluated in dependency order.
+     - ``tests/test_switch.py`` (mux2i_1 is not three-state).
+   * - R5
+     - OpenSTA adds ebufn_8's own Z capacitance to its net.
+     - serious
+     - Tables are indexed by the external load, and the STA check reads
+       SPEF with ``-pin_cap_included``.
+     - Open as ``brief:check:sta-four-stage-paths``.
+   * - R6
+     - A series PMOS parsed as parallel gives contention, and a crash would
+       not count as a catch.
+     - serious
+     - The analysis records contention and the kit Verilog check prints
+       the vector as a mismatch.
+     - ``[[fault]]`` series_pmos_as_parallel in both configurations, and
+       ``tests/test_kit_verilog.py``.
+   * - R7
+     - The C2-folded patch gives R = 0 and C2 = 0, a division by zero in a
+       closed form.
+     - serious
+     - Ceff equals C1 + C2 exactly at R C2 = 0, and ebufn_8 hosts the
+       fault.
+     - Open as ``brief:part:two-ceff`` and ``brief:fault:c2-folded-into-c1``.
+   * - R8
+     - A CDL deck cannot load, and a faithful translation switches on
+       stress terms that the kit SPICE leaves off.
+     - serious
+     - The CDL is read for analysis only, never simulated.
+     - The CDL reader and its cross-check are not built yet. No row of the
+       locked list names them.
+   * - R9
+     - The whole library at three corners exceeds the 60-minute CI on two
+       cores.
+     - serious
+     - CI builds a fixed sample under ``signoff/sortarc-sample.toml``.
+     - CI wall time, printed by ``.ci/run``.
+   * - R10
+     - Ranking each state in decks of its own repeats lumped points and
+       parses the models 153 more times.
+     - serious
+     - Lumped ranks come from the tables, pi and ladder ranks from one deck
+       per cell and corner.
+     - Open as ``brief:part:state-ranking``.
+   * - R11
+     - CharLib on all inputs takes 30 to 36 CPU-minutes.
+     - serious
+     - CharLib runs on the sample at one slew and one load.
+     - Open as ``brief:check:charlib``.
+   * - M1
+     - States that differ only inside a holding stage rank by solver
+       noise.
+     - minor
+     - Ranks use a tie margin of 5% or 2 ps, bus patterns 0.5% by class.
+     - Open as ``brief:part:state-ranking`` and ``brief:study:bus-rc-rlc``.
+   * - M2
+     - ``when`` tables are scored against the kit's unconditioned tables.
+     - minor
+     - Histograms with and without ``when`` tables, gate unchanged.
+     - Open as ``brief:report:kit-histograms``.
+   * - M3
+     - The bus-invert encoder needs a register that no written library
+       has.
+     - minor
+     - The combinational encoder is mapped.
+     - Open as ``brief:check:yosys-mapping``.
+   * - M4
+     - Exact symmetry never applies to the first set.
+     - minor
+     - A second reduction by stage inputs.
+     - Open as ``brief:part:symmetry-reduction``.
+   * - M5
+     - A single-segment pi gives C1 of about 1e-29 F, and a ladder with no
+       resistance gives 0/0.
+     - minor
+     - C1 below 1e-9 y1 is 0, and y2 = 0 gives a plain capacitor.
+     - Open as ``brief:part:pi-reduction``.
+   * - M6
+     - A cache key on the top deck alone reuses stale records.
+     - minor
+     - The key follows includes recursively and adds the init lines, the
+       ngspice version and the measurement code.
+     - ``tests/test_spice_cache.py`` (a changed inner include misses).
+   * - M7
+     - One configuration for the sample and the library leaves rows that
+       cover nothing.
+     - minor
+     - Two configurations, rows keyed ``sortarc:`` or ``sortarc-sample:``.
+     - ``signoff/sortarc.toml`` and ``signoff/sortarc-sample.toml``.
+   * - M8
+     - ebufn_8's last grid load is 0.411 pF, so its ladder is 2388 um.
+     - minor
+     - Corrected in the load plan.
+     - Open as ``brief:part:two-ceff``.
+   * - M9
+     - CharLib and ``signoff`` start ngspice with OpenMP threads.
+     - minor
+     - ``.ci/run`` exports ``OMP_NUM_THREADS=1`` first, and every worker
+       sets it before libngspice loads.
+     - ``.ci/run`` and ``sortarc.spice.pool``.

@@ -1,0 +1,127 @@
+# ============================================================================
+# kit.py  Process kit paths, cell names and corners
+# ============================================================================
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+LIBRARY = "sky130_fd_sc_hd"
+PREFIX = LIBRARY + "__"
+
+
+class KitError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    reference: bool
+    extrapolated: bool
+
+
+CORNERS = {
+    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.80, 100.0, True,  False),
+    "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 1.60, 125.0, False, False),
+    "ss_150C_1v60": Corner("ss_150C_1v60", "ss", 1.60, 150.0, False, True),
+}
+
+REFERENCE_CORNER = "tt_100C_1v80"
+
+
+def corner(name: str) -> Corner:
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise KitError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})") from None
+
+
+# ----------------------------------------------------------------------------
+# Paths
+# ----------------------------------------------------------------------------
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise KitError(f"process kit not found at {path}")
+    return path
+
+
+def _existing(path: Path) -> Path:
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+def library_dir() -> Path:
+    return pdk_root() / "libs.ref" / LIBRARY
+
+
+def cell_spice() -> Path:
+    return _existing(library_dir() / "spice" / f"{LIBRARY}.spice")
+
+
+def cell_cdl() -> Path:
+    return _existing(library_dir() / "cdl" / f"{LIBRARY}.cdl")
+
+
+def cell_verilog() -> Path:
+    return _existing(library_dir() / "verilog" / f"{LIBRARY}.v")
+
+
+def verilog_primitives() -> Path:
+    return _existing(library_dir() / "verilog" / "primitives.v")
+
+
+def cell_lef() -> Path:
+    return _existing(library_dir() / "lef" / f"{LIBRARY}.lef")
+
+
+def kit_liberty(corner_name: str = REFERENCE_CORNER) -> Path:
+    return _existing(library_dir() / "lib" / f"{LIBRARY}__{corner_name}.lib")
+
+
+def model_library() -> Path:
+    return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
+
+
+def spinit() -> Path:
+    return _existing(pdk_root() / "libs.tech" / "combined" / "spinit")
+
+
+# ----------------------------------------------------------------------------
+# Cell names
+# ----------------------------------------------------------------------------
+def full_name(cell: str) -> str:
+    if cell.startswith(PREFIX):
+        return cell
+    if "__" in cell:
+        raise KitError(f"cell '{cell}' is not in {LIBRARY}")
+    return PREFIX + cell
+
+
+def short_name(cell: str) -> str:
+    return full_name(cell)[len(PREFIX):]
+
+
+def read_cell_list(path: Path) -> list[str]:
+    if not Path(path).is_file():
+        raise KitError(f"cell list missing: {path}")
+    cells = []
+    for line in Path(path).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            cells.append(full_name(line))
+    if not cells:
+        raise KitError(f"cell list {path} names no cell")
+    return cells

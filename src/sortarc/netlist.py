@@ -1,0 +1,211 @@
+# ============================================================================
+# netlist.py  SPICE reader for kit cell subcircuits
+# ============================================================================
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from sortarc import kit
+
+
+class NetlistError(kit.KitError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Device:
+    names:  tuple[str, ...]
+    kind:   str
+    drain:  str
+    gate:   str
+    source: str
+    body:   str
+    model:  str
+    width:  float
+    length: float
+
+    @property
+    def name(self) -> str:
+        return self.names[0]
+
+    @property
+    def channel(self) -> frozenset[str]:
+        return frozenset((self.drain, self.source))
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name:    str
+    ports:   tuple[str, ...]
+    devices: tuple[Device, ...]
+    path:    Path
+
+
+# Scale factors of SPICE value suffixes. Under the kit's `.option scale=1e-6`
+# a value times its factor is a length in um (w=1e+06u is 1 um).
+SUFFIXES = {
+    "t":   1e12,
+    "g":   1e9,
+    "meg": 1e6,
+    "k":   1e3,
+    "m":   1e-3,
+    "u":   1e-6,
+    "n":   1e-9,
+    "p":   1e-12,
+    "f":   1e-15,
+}
+
+# Geometry parameters that do not change a device's logic
+PASSIVE_PARAMETERS = {"ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd", "nf"}
+
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+
+
+def parse_value(text: str) -> float:
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    suffix = match.group(2)
+    if suffix:
+        value *= SUFFIXES[suffix.lower()]
+    return round(value, 9)
+
+
+def device_kind(model: str) -> str | None:
+    base = model.lower().rsplit("__", 1)[-1]
+    if base.startswith("nfet_"):
+        return "nmos"
+    if base.startswith("pfet_"):
+        return "pmos"
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Logical lines
+# ----------------------------------------------------------------------------
+def _logical_lines(path: Path):
+    """Yield (line number, text) with continuation lines joined onto their card."""
+    number, card = 0, None
+    for index, raw in enumerate(path.read_text().splitlines(), start=1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if card is None:
+                raise NetlistError(f"{path}:{index}: continuation with no card: {raw.strip()}")
+            card = card + " " + line[1:].strip()
+            continue
+        if not line or line.startswith("*"):
+            continue
+        if card is not None:
+            yield number, card
+        number, card = index, line
+    if card is not None:
+        yield number, card
+
+
+def _parse_device(path: Path, number: int, card: str) -> Device:
+    tokens = card.split()
+    positional = [token for token in tokens if "=" not in token]
+    assignments = [token for token in tokens if "=" in token]
+    if len(positional) != 6 or tokens[:6] != positional:
+        raise NetlistError(f"{path}:{number}: cannot parse device card: {card}")
+
+    name, drain, gate, source, body, model = positional
+    kind = device_kind(model)
+    if kind is None:
+        raise NetlistError(f"{path}:{number}: device {name} has unknown model {model}")
+
+    parameters = {}
+    for assignment in assignments:
+        key, _, value = assignment.partition("=")
+        key = key.lower()
+        try:
+            parameters[key] = parse_value(value)
+        except ValueError:
+            raise NetlistError(f"{path}:{number}: cannot parse device card: {card}") from None
+    for key in parameters:
+        if key not in {"w", "l", "m", "mult"} | PASSIVE_PARAMETERS:
+            raise NetlistError(f"{path}:{number}: device {name} has unknown parameter {key}")
+    if "w" not in parameters or "l" not in parameters:
+        raise NetlistError(f"{path}:{number}: device {name} lacks w or l: {card}")
+
+    multiplier = parameters.get("m", 1.0) * parameters.get("mult", 1.0)
+    return Device(
+        names=(name,),
+        kind=kind,
+        drain=drain,
+        gate=gate,
+        source=source,
+        body=body,
+        model=model,
+        width=round(parameters["w"] * multiplier, 9),
+        length=parameters["l"],
+    )
+
+
+# ----------------------------------------------------------------------------
+# Finger merging
+# ----------------------------------------------------------------------------
+def merge_fingers(devices) -> list[Device]:
+    merged: list[Device] = []
+    for device in devices:
+        for index, kept in enumerate(merged):
+            if (kept.kind == device.kind and kept.gate == device.gate
+                    and kept.channel == device.channel and kept.body == device.body
+                    and kept.model == device.model and kept.length == device.length):
+                merged[index] = Device(
+                    names=kept.names + device.names,
+                    kind=kept.kind,
+                    drain=kept.drain,
+                    gate=kept.gate,
+                    source=kept.source,
+                    body=kept.body,
+                    model=kept.model,
+                    width=round(kept.width + device.width, 9),
+                    length=kept.length,
+                )
+                break
+        else:
+            merged.append(device)
+    return merged
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit reader
+# ----------------------------------------------------------------------------
+def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
+    name = kit.full_name(cell)
+    path = Path(path) if path is not None else kit.cell_spice()
+    if not path.is_file():
+        raise NetlistError(f"netlist missing: {path}")
+
+    ports = None
+    devices = []
+    for number, card in _logical_lines(path):
+        keyword = card.split()[0].lower()
+
+        if ports is None:
+            if keyword == ".subckt" and len(card.split()) > 1 and card.split()[1] == name:
+                ports = tuple(card.split()[2:])
+                if len(set(ports)) != len(ports) or any("=" in port for port in ports):
+                    raise NetlistError(f"{path}:{number}: cannot parse subcircuit card: {card}")
+            continue
+
+        if keyword == ".ends":
+            if not devices:
+                raise NetlistError(f"{path}: subcircuit {name} has no devices")
+            found = merge_fingers(devices) if merge else devices
+            return Subcircuit(name=name, ports=ports, devices=tuple(found), path=path)
+        if keyword.startswith("x"):
+            devices.append(_parse_device(path, number, card))
+            continue
+        raise NetlistError(f"{path}:{number}: cannot parse card: {card}")
+
+    if ports is None:
+        raise NetlistError(f"subcircuit {name} not found in {path}")
+    raise NetlistError(f"{path}: subcircuit {name} has no .ends")

@@ -1,0 +1,504 @@
+# ============================================================================
+# switch.py  Switch-level stages, functions and arcs
+# ============================================================================
+from __future__ import annotations
+
+import itertools
+import json
+from pathlib import Path
+
+import networkx as nx
+
+from sortarc import kit, netlist
+
+POWER  = "VPWR"
+GROUND = "VGND"
+
+PG_PINS = {
+    "VGND": "primary_ground",
+    "VNB":  "pwell",
+    "VPB":  "nwell",
+    "VPWR": "primary_power",
+}
+
+RAIL_LEVELS = {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0}
+
+ANALYSIS_KEYS = (
+    "cell", "ports", "inputs", "outputs", "pg_pins", "stages", "functions",
+    "three_state", "truth", "contention", "arcs", "gate_width_um",
+)
+
+
+class AnalysisError(kit.KitError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Conduction expressions
+# ----------------------------------------------------------------------------
+# An expression is ("lit", net, level), ("and", parts), ("or", parts) or
+# ("const", value). A literal conducts when its gate net is at `level`.
+NEVER = ("const", 0)
+
+
+def literal(net: str, level: int):
+    return ("lit", net, level)
+
+
+def _combine(operator: str, parts):
+    flat = []
+    for part in parts:
+        if part[0] == operator:
+            flat.extend(part[1])
+        else:
+            flat.append(part)
+    unique = []
+    for part in flat:
+        if part not in unique:
+            unique.append(part)
+    if len(unique) == 1:
+        return unique[0]
+    return (operator, tuple(unique))
+
+
+def conjunction(parts):
+    return _combine("and", parts)
+
+
+def disjunction(parts):
+    return _combine("or", parts)
+
+
+def evaluate(expression, values) -> int | None:
+    """Conduction as 1, 0 or None when a gate net is not a clean level."""
+    kind = expression[0]
+    if kind == "const":
+        return expression[1]
+    if kind == "lit":
+        level = values[expression[1]]
+        if level not in (0, 1):
+            return None
+        return 1 if level == expression[2] else 0
+
+    results = [evaluate(part, values) for part in expression[1]]
+    if kind == "and":
+        if 0 in results:
+            return 0
+        return None if None in results else 1
+    if 1 in results:
+        return 1
+    return None if None in results else 0
+
+
+def render(expression, nested: bool = False) -> str:
+    kind = expression[0]
+    if kind == "const":
+        return str(expression[1])
+    if kind == "lit":
+        return expression[1] if expression[2] else "!" + expression[1]
+    if kind == "and":
+        text = "&".join(render(part, True) for part in expression[1])
+    else:
+        text = " | ".join(render(part, True) for part in expression[1])
+    return f"({text})" if nested else text
+
+
+# ----------------------------------------------------------------------------
+# Series-parallel reduction
+# ----------------------------------------------------------------------------
+def network_graph(devices, kind: str, blocked: str) -> nx.MultiGraph:
+    graph = nx.MultiGraph()
+    level = 0 if kind == "pmos" else 1
+    for device in devices:
+        if device.kind != kind or blocked in device.channel:
+            continue
+        if device.drain == device.source:
+            continue
+        graph.add_edge(device.drain, device.source, expression=literal(device.gate, level))
+    return graph
+
+
+def _merge_parallel(graph) -> bool:
+    for left, right in sorted({tuple(sorted((u, v))) for u, v in graph.edges()}):
+        count = graph.number_of_edges(left, right)
+        if count > 1:
+            parts = [data["expression"] for data in graph[left][right].values()]
+            graph.remove_edges_from([(left, right)] * count)
+            graph.add_edge(left, right, expression=disjunction(parts))
+            return True
+    return False
+
+
+def _prune_dangling(graph, terminals) -> bool:
+    dangling = [node for node in graph.nodes if node not in terminals and graph.degree(node) <= 1]
+    graph.remove_nodes_from(dangling)
+    return bool(dangling)
+
+
+def _merge_series(graph, terminals) -> bool:
+    for node in sorted(graph.nodes):
+        if node in terminals or graph.degree(node) != 2:
+            continue
+        neighbours = list(graph.neighbors(node))
+        if len(neighbours) != 2:
+            continue
+        left, right = neighbours
+        parts = [next(iter(graph[node][left].values()))["expression"],
+                 next(iter(graph[node][right].values()))["expression"]]
+        graph.remove_node(node)
+        graph.add_edge(left, right, expression=conjunction(parts))
+        return True
+    return False
+
+
+def reduce_network(graph: nx.MultiGraph, source: str, target: str):
+    """Conduction expression between source and target."""
+    graph = graph.copy()
+    terminals = {source, target}
+    if source not in graph or target not in graph:
+        return NEVER
+
+    changed = True
+    while changed:
+        graph.remove_edges_from(list(nx.selfloop_edges(graph)))
+        changed = (_prune_dangling(graph, terminals)
+                   or _merge_parallel(graph)
+                   or _merge_series(graph, terminals))
+
+    if not nx.has_path(graph, source, target):
+        return NEVER
+    if graph.number_of_nodes() == 2 and graph.number_of_edges() == 1:
+        return next(iter(graph[source][target].values()))["expression"]
+
+    # A bridge is left, so take the union of every simple path
+    paths = []
+    for edges in nx.all_simple_edge_paths(graph, source, target):
+        paths.append(conjunction([graph.edges[edge]["expression"] for edge in edges]))
+    paths.sort(key=lambda path: (len(render(path)), render(path)))
+    return disjunction(paths) if paths else NEVER
+
+
+# ----------------------------------------------------------------------------
+# Ports and stages
+# ----------------------------------------------------------------------------
+def classify_ports(subcircuit):
+    channel_nets = {net for device in subcircuit.devices for net in device.channel}
+    gate_nets = {device.gate for device in subcircuit.devices}
+
+    inputs, outputs = [], []
+    for port in subcircuit.ports:
+        if port in PG_PINS:
+            continue
+        if port in channel_nets:
+            outputs.append(port)
+        elif port in gate_nets:
+            inputs.append(port)
+        else:
+            raise AnalysisError(f"{subcircuit.name}: port {port} is not connected to any device")
+
+    for rail in (POWER, GROUND):
+        if rail not in subcircuit.ports:
+            raise AnalysisError(f"{subcircuit.name}: no {rail} port")
+    if not inputs or not outputs:
+        raise AnalysisError(f"{subcircuit.name}: needs at least one input and one output")
+    return inputs, outputs
+
+
+def find_stages(subcircuit, inputs, outputs):
+    rails = set(PG_PINS)
+    gate_nets = {device.gate for device in subcircuit.devices}
+
+    connection = nx.Graph()
+    for device in subcircuit.devices:
+        nets = [net for net in (device.drain, device.source) if net not in rails]
+        connection.add_nodes_from(nets)
+        if len(nets) == 2:
+            connection.add_edge(*nets)
+
+    stages = []
+    for component in nx.connected_components(connection):
+        stage_outputs = sorted(net for net in component if net in outputs or net in gate_nets)
+        if not stage_outputs:
+            continue
+        devices = [device for device in subcircuit.devices if device.channel & component]
+        gates = {device.gate for device in devices}
+        ordered_gates = [net for net in inputs if net in gates]
+        ordered_gates += sorted(gates - set(inputs))
+        stages.append({"outputs": stage_outputs, "inputs": ordered_gates, "devices": devices})
+
+    for net in sorted(gate_nets):
+        driven = net in inputs or net in RAIL_LEVELS or any(net in stage["outputs"] for stage in stages)
+        if not driven:
+            raise AnalysisError(f"{subcircuit.name}: gate net {net} has no driver")
+    for net in outputs:
+        if not any(net in stage["outputs"] for stage in stages):
+            raise AnalysisError(f"{subcircuit.name}: output {net} is driven by no stage")
+
+    # Dependency order
+    order = nx.DiGraph()
+    order.add_nodes_from(range(len(stages)))
+    for later, stage in enumerate(stages):
+        for earlier, driver in enumerate(stages):
+            if set(driver["outputs"]) & set(stage["inputs"]):
+                order.add_edge(earlier, later)
+    if not nx.is_directed_acyclic_graph(order):
+        raise AnalysisError(f"{subcircuit.name}: stages form a feedback loop")
+    ranked = nx.lexicographical_topological_sort(order, key=lambda index: stages[index]["outputs"][0])
+    return [stages[index] for index in ranked]
+
+
+def build_networks(stage):
+    networks = []
+    pull_up_graph = network_graph(stage["devices"], "pmos", GROUND)
+    pull_down_graph = network_graph(stage["devices"], "nmos", POWER)
+    for output in stage["outputs"]:
+        networks.append({
+            "output":    output,
+            "inputs":    stage["inputs"],
+            "pull_up":   reduce_network(pull_up_graph, POWER, output),
+            "pull_down": reduce_network(pull_down_graph, output, GROUND),
+        })
+    return networks
+
+
+def resolve(pull_up: int | None, pull_down: int | None) -> str:
+    if pull_up == 1 and pull_down == 0:
+        return "1"
+    if pull_up == 0 and pull_down == 1:
+        return "0"
+    if pull_up == 0 and pull_down == 0:
+        return "Z"
+    return "X"
+
+
+def simulate(networks, inputs, vector: int) -> dict:
+    values = dict(RAIL_LEVELS)
+    for index, pin in enumerate(inputs):
+        values[pin] = (vector >> index) & 1
+    for network in networks:
+        level = resolve(evaluate(network["pull_up"], values), evaluate(network["pull_down"], values))
+        values[network["output"]] = int(level) if level in "01" else level
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Two-level minimisation
+# ----------------------------------------------------------------------------
+# A cube is a tuple with one entry per input: 0, 1 or None for absent.
+def _prime_implicants(minterms, count):
+    current = {tuple((term >> index) & 1 for index in range(count)) for term in minterms}
+    primes = set()
+    while current:
+        merged, used = set(), set()
+        for first, second in itertools.combinations(sorted(current, key=_cube_key), 2):
+            differ = [index for index in range(count) if first[index] != second[index]]
+            if len(differ) == 1 and None not in (first[differ[0]], second[differ[0]]):
+                cube = list(first)
+                cube[differ[0]] = None
+                merged.add(tuple(cube))
+                used.update((first, second))
+        primes |= current - used
+        current = merged
+    return sorted(primes, key=_cube_key)
+
+
+def _cube_key(cube):
+    return tuple(2 if value is None else value for value in cube)
+
+
+def _covers(cube, term) -> bool:
+    return all(value is None or value == (term >> index) & 1 for index, value in enumerate(cube))
+
+
+def _literal_count(cube) -> int:
+    return sum(value is not None for value in cube)
+
+
+def minimise(ones, dont_cares, count) -> list[tuple]:
+    ones = sorted(set(ones))
+    if not ones:
+        return []
+    primes = _prime_implicants(set(ones) | set(dont_cares), count)
+
+    chosen = []
+    for term in ones:
+        covering = [cube for cube in primes if _covers(cube, term)]
+        if len(covering) == 1 and covering[0] not in chosen:
+            chosen.append(covering[0])
+    remaining = [term for term in ones if not any(_covers(cube, term) for cube in chosen)]
+    candidates = [cube for cube in primes if cube not in chosen]
+
+    # Smallest exact cover of what the essential primes leave
+    best = []
+    if remaining:
+        best = None
+        for size in range(1, len(candidates) + 1):
+            for group in itertools.combinations(candidates, size):
+                if all(any(_covers(cube, term) for cube in group) for term in remaining):
+                    cost = sum(_literal_count(cube) for cube in group)
+                    if best is None or cost < best[0]:
+                        best = (cost, list(group))
+            if best is not None:
+                best = best[1]
+                break
+    return sorted(chosen + best, key=_cube_key)
+
+
+def render_cubes(cubes, inputs) -> str:
+    if not cubes:
+        return "0"
+    terms = []
+    for cube in cubes:
+        literals = [pin if value else "!" + pin for pin, value in zip(inputs, cube) if value is not None]
+        terms.append("&".join(literals) if literals else "1")
+    if "1" in terms:
+        return "1"
+    if len(terms) == 1:
+        return terms[0]
+    return " | ".join(f"({term})" if "&" in term else term for term in terms)
+
+
+# ----------------------------------------------------------------------------
+# Arcs and side states
+# ----------------------------------------------------------------------------
+def side_state(side: dict) -> dict:
+    if not side:
+        return {"side": {}, "when": None, "sdf_cond": None}
+    when = "&".join(pin if level else "!" + pin for pin, level in side.items())
+    sdf_cond = " && ".join(f"{pin} == 1'b{level}" for pin, level in side.items())
+    return {"side": dict(side), "when": when, "sdf_cond": sdf_cond}
+
+
+def _side_vectors(inputs, pin):
+    others = [other for other in inputs if other != pin]
+    position = {name: index for index, name in enumerate(inputs)}
+    for code in range(1 << len(others)):
+        side = {other: (code >> index) & 1 for index, other in enumerate(others)}
+        base = sum(level << position[other] for other, level in side.items())
+        yield side, base, base | (1 << position[pin])
+
+
+def find_arcs(inputs, outputs, truth, three_state) -> list[dict]:
+    arcs = []
+    for pin in inputs:
+        for output in outputs:
+            table = truth[output]
+
+            states = []
+            for side, low, high in _side_vectors(inputs, pin):
+                if table[low] in "01" and table[high] in "01" and table[low] != table[high]:
+                    sense = "positive_unate" if table[high] == "1" else "negative_unate"
+                    states.append({**side_state(side), "sense": sense})
+            if states:
+                arcs.append({"related_pin": pin, "output": output,
+                             "timing_type": "combinational", "states": states})
+
+            if output not in three_state:
+                continue
+            enable, disable = [], []
+            for side, low, high in _side_vectors(inputs, pin):
+                low_off, high_off = table[low] == "Z", table[high] == "Z"
+                driven = table[high] if low_off else table[low]
+                if low_off == high_off or driven not in "01":
+                    continue
+                enable_sense, disable_sense = (("negative_unate", "positive_unate") if high_off
+                                               else ("positive_unate", "negative_unate"))
+                enable.append({**side_state(side), "sense": enable_sense})
+                disable.append({**side_state(side), "sense": disable_sense})
+            if enable:
+                arcs.append({"related_pin": pin, "output": output,
+                             "timing_type": "three_state_enable", "states": enable})
+                arcs.append({"related_pin": pin, "output": output,
+                             "timing_type": "three_state_disable", "states": disable})
+    return arcs
+
+
+# ----------------------------------------------------------------------------
+# Analysis
+# ----------------------------------------------------------------------------
+def gate_widths(subcircuit, inputs) -> dict:
+    widths = {}
+    for pin in inputs:
+        totals = {"nmos": 0.0, "pmos": 0.0}
+        for device in subcircuit.devices:
+            if device.gate == pin:
+                totals[device.kind] += device.width
+        widths[pin] = {kind: round(total, 6) for kind, total in totals.items()}
+    return widths
+
+
+def analyse(cell: str, netlist_path=None) -> dict:
+    subcircuit = netlist.read_subcircuit(cell, netlist_path)
+    inputs, outputs = classify_ports(subcircuit)
+    stages = find_stages(subcircuit, inputs, outputs)
+    networks = [network for stage in stages for network in build_networks(stage)]
+
+    vectors = range(1 << len(inputs))
+    results = [simulate(networks, inputs, vector) for vector in vectors]
+    truth = {output: "".join(str(values[output]) for values in results) for output in outputs}
+
+    contention = []
+    for output in outputs:
+        for vector in vectors:
+            if truth[output][vector] == "X":
+                levels = {pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
+                contention.append({"output": output, "vector": levels})
+
+    functions, three_state = {}, {}
+    for output in outputs:
+        table = truth[output]
+        ones = [vector for vector in vectors if table[vector] == "1"]
+        floating = [vector for vector in vectors if table[vector] == "Z"]
+        if floating and "X" not in table:
+            three_state[output] = render_cubes(minimise(floating, [], len(inputs)), inputs)
+            functions[output] = render_cubes(minimise(ones, floating, len(inputs)), inputs)
+        else:
+            functions[output] = render_cubes(minimise(ones, [], len(inputs)), inputs)
+
+    return {
+        "cell":        subcircuit.name,
+        "ports":       list(subcircuit.ports),
+        "inputs":      inputs,
+        "outputs":     outputs,
+        "pg_pins":     {port: PG_PINS[port] for port in subcircuit.ports if port in PG_PINS},
+        "stages":      [{"output":    network["output"],
+                         "inputs":    network["inputs"],
+                         "pull_up":   render(network["pull_up"]),
+                         "pull_down": render(network["pull_down"])} for network in networks],
+        "functions":   functions,
+        "three_state": three_state,
+        "truth":       truth,
+        "contention":  contention,
+        "arcs":        find_arcs(inputs, outputs, truth, three_state),
+        "gate_width_um": gate_widths(subcircuit, inputs),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Analysis files
+# ----------------------------------------------------------------------------
+def write_analysis(analysis: dict, path) -> None:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(analysis, sort_keys=True, indent=1) + "\n")
+
+
+def read_analysis(path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"analysis missing: {path}")
+    try:
+        analysis = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise AnalysisError(f"analysis {path} is not valid JSON: {error}") from None
+    if not isinstance(analysis, dict):
+        raise AnalysisError(f"analysis {path} is not a JSON object")
+    missing = [key for key in ANALYSIS_KEYS if key not in analysis]
+    if missing:
+        raise AnalysisError(f"analysis {path} lacks {', '.join(missing)}")
+    for output in analysis["outputs"]:
+        table = analysis["truth"].get(output)
+        if not isinstance(table, str) or len(table) != 1 << len(analysis["inputs"]) \
+                or set(table) - set("01ZX"):
+            raise AnalysisError(f"analysis {path} has a bad truth table for {output}")
+    return analysis

@@ -1,0 +1,232 @@
+# ============================================================================
+# test_switch.py  Switch-level analysis tests
+# ============================================================================
+import json
+from pathlib import Path
+
+import pytest
+
+from sortarc import switch
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+
+
+def _levels(inputs, vector):
+    return {pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
+
+
+def _evaluate_function(text, levels):
+    """Evaluate a Liberty sum of products with Python operators."""
+    expression = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(expression, {}, dict(levels))))
+
+
+@pytest.fixture(scope="module")
+def xnor2_2():
+    return switch.analyse("xnor2_2")
+
+
+# ----------------------------------------------------------------------------
+# Schema
+# ----------------------------------------------------------------------------
+def test_schema_of_xnor2_2(xnor2_2):
+    assert sorted(xnor2_2) == sorted(switch.ANALYSIS_KEYS)
+    assert xnor2_2["cell"] == "sky130_fd_sc_hd__xnor2_2"
+    assert xnor2_2["ports"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert xnor2_2["inputs"] == ["A", "B"]
+    assert xnor2_2["outputs"] == ["Y"]
+    assert xnor2_2["pg_pins"] == {"VGND": "primary_ground", "VNB": "pwell",
+                                  "VPB": "nwell", "VPWR": "primary_power"}
+    assert xnor2_2["functions"] == {"Y": "(!A&!B) | (A&B)"}
+    assert xnor2_2["truth"] == {"Y": "1001"}
+    assert xnor2_2["three_state"] == {}
+    assert xnor2_2["contention"] == []
+    assert [stage["output"] for stage in xnor2_2["stages"]] == ["a_27_297#", "Y"]
+
+
+def test_xnor2_2_gate_widths(xnor2_2):
+    # A drives NMOS X7, X9, X15, X18 (4 x 0.65 um) and PMOS X2, X4, X5, X8 (4 x 1 um)
+    assert xnor2_2["gate_width_um"]["A"] == {"nmos": 2.6, "pmos": 4.0}
+
+
+def test_xnor2_2_states_of_both_senses(xnor2_2):
+    arcs = [arc for arc in xnor2_2["arcs"] if arc["related_pin"] == "A" and arc["output"] == "Y"]
+    assert len(arcs) == 1
+    assert arcs[0]["timing_type"] == "combinational"
+    assert arcs[0]["states"] == [
+        {"side": {"B": 0}, "when": "!B", "sdf_cond": "B == 1'b0", "sense": "negative_unate"},
+        {"side": {"B": 1}, "when": "B",  "sdf_cond": "B == 1'b1", "sense": "positive_unate"},
+    ]
+
+
+def test_inv_1_single_state_has_no_condition():
+    analysis = switch.analyse("inv_1")
+    assert analysis["arcs"] == [{
+        "related_pin": "A", "output": "Y", "timing_type": "combinational",
+        "states": [{"side": {}, "when": None, "sdf_cond": None, "sense": "negative_unate"}],
+    }]
+
+
+def test_when_joins_side_in_input_order():
+    analysis = switch.analyse("a2bb2oi_1")
+    arc = next(arc for arc in analysis["arcs"] if arc["related_pin"] == "B1")
+    assert [state["when"] for state in arc["states"]] == [
+        "A1_N&!A2_N&B2", "!A1_N&A2_N&B2", "A1_N&A2_N&B2"]
+    assert arc["states"][0]["sdf_cond"] == "A1_N == 1'b1 && A2_N == 1'b0 && B2 == 1'b1"
+
+
+# ----------------------------------------------------------------------------
+# Multi-stage and three-state cells
+# ----------------------------------------------------------------------------
+def test_mux2i_1_is_not_three_state():
+    analysis = switch.analyse("mux2i_1")
+    assert analysis["three_state"] == {}
+    assert set(analysis["truth"]["Y"]) == {"0", "1"}
+    assert analysis["functions"] == {"Y": "(!A0&!S) | (!A1&S)"}
+
+
+def test_ebufn_8_three_state_arcs():
+    analysis = switch.analyse("ebufn_8")
+    assert analysis["three_state"] == {"Z": "TE_B"}
+    assert analysis["functions"] == {"Z": "A"}
+    assert analysis["truth"] == {"Z": "01ZZ"}
+
+    arcs = {(arc["related_pin"], arc["timing_type"]): arc for arc in analysis["arcs"]}
+    assert sorted(arcs) == [("A", "combinational"), ("TE_B", "three_state_disable"),
+                            ("TE_B", "three_state_enable")]
+    assert [state["side"] for state in arcs["A", "combinational"]["states"]] == [{"TE_B": 0}]
+    for timing_type, sense in (("three_state_enable", "negative_unate"),
+                               ("three_state_disable", "positive_unate")):
+        states = arcs["TE_B", timing_type]["states"]
+        assert [state["side"] for state in states] == [{"A": 0}, {"A": 1}]
+        assert {state["sense"] for state in states} == {sense}
+
+
+def test_fa_1_two_outputs():
+    analysis = switch.analyse("fa_1")
+    assert analysis["outputs"] == ["COUT", "SUM"]
+    assert analysis["truth"] == {"COUT": "00010111", "SUM": "01101001"}
+    assert analysis["functions"]["COUT"] == "(A&B) | (A&CIN) | (B&CIN)"
+
+
+# ----------------------------------------------------------------------------
+# Case netlists
+# ----------------------------------------------------------------------------
+def test_bridge_function():
+    analysis = switch.analyse("case_bridge", CASES / "bridge.spice")
+    inputs = analysis["inputs"]
+    assert inputs == ["A", "B", "C", "D", "E"]
+
+    expected = ""
+    for vector in range(32):
+        a, b, c, d, e = (_levels(inputs, vector)[pin] for pin in inputs)
+        expected += "0" if (a and d) or (b and e) or (a and c and e) or (b and c and d) else "1"
+    assert analysis["truth"] == {"Y": expected}
+    assert analysis["functions"] == {"Y": "(!A&!B) | (!A&!C&!E) | (!B&!C&!D) | (!D&!E)"}
+    for vector in range(32):
+        assert _evaluate_function(analysis["functions"]["Y"], _levels(inputs, vector)) == int(expected[vector])
+
+    # Every path of the bridge appears once
+    assert analysis["stages"][0]["pull_down"] == "(A&D) | (B&E) | (A&C&E) | (B&C&D)"
+
+
+def test_bridge_left_unreduced():
+    graph = switch.network_graph(
+        switch.netlist.read_subcircuit("case_bridge", CASES / "bridge.spice").devices, "nmos", "VPWR")
+    expression = switch.reduce_network(graph, "Y", "VGND")
+    assert expression[0] == "or" and len(expression[1]) == 4
+
+
+def test_fingers_analysis_widths():
+    analysis = switch.analyse("case_fingers", CASES / "fingers.spice")
+    assert analysis["functions"] == {"X": "A"}
+    assert analysis["gate_width_um"] == {"A": {"nmos": 1.26, "pmos": 1.28}}
+
+
+def test_contention_recorded_with_vector():
+    analysis = switch.analyse("case_contention", CASES / "errors.spice")
+    assert analysis["truth"] == {"Y": "1ZX0"}
+    assert analysis["contention"] == [{"output": "Y", "vector": {"A": 0, "B": 1}}]
+    assert analysis["three_state"] == {}
+    assert analysis["arcs"] == []
+
+
+def test_feedback_loop_raises():
+    with pytest.raises(switch.AnalysisError, match="case_latch: stages form a feedback loop"):
+        switch.analyse("case_latch", CASES / "errors.spice")
+
+
+def test_garbled_netlist_raises():
+    with pytest.raises(switch.netlist.NetlistError, match=r"errors\.spice:7: cannot parse device card"):
+        switch.analyse("case_garbled", CASES / "errors.spice")
+
+
+def test_nokit_raises():
+    with pytest.raises(switch.kit.KitError, match="sky130_fd_sc_hd__nokit not found"):
+        switch.analyse("nokit")
+
+
+# ----------------------------------------------------------------------------
+# Minimisation
+# ----------------------------------------------------------------------------
+def test_minimise_cyclic_cover_takes_least():
+    # Six primes of two literals each, and three of them cover every minterm
+    cubes = switch.minimise([0, 1, 2, 5, 6, 7], [], 3)
+    assert len(cubes) == 3
+    assert all(sum(value is not None for value in cube) == 2 for cube in cubes)
+    covered = {term for term in range(8) if any(switch._covers(cube, term) for cube in cubes)}
+    assert covered == {0, 1, 2, 5, 6, 7}
+
+
+def test_minimise_takes_cheaper_of_equal_size_covers():
+    # Two five-cube covers exist, with 13 and 12 literals
+    ones = [0, 1, 5, 6, 8, 9, 11, 12, 13, 14]
+    for order in (ones, ones[::-1]):
+        cubes = switch.minimise(order, [], 4)
+        assert len(cubes) == 5
+        assert sum(sum(value is not None for value in cube) for cube in cubes) == 12
+        covered = {term for term in range(16) if any(switch._covers(cube, term) for cube in cubes)}
+        assert covered == set(ones)
+
+
+def test_minimise_uses_dont_cares():
+    assert switch.render_cubes(switch.minimise([2], [1, 3], 2), ["A", "TE_B"]) == "TE_B"
+    assert switch.render_cubes(switch.minimise([], [], 2), ["A", "B"]) == "0"
+    assert switch.render_cubes(switch.minimise([0, 1, 2, 3], [], 2), ["A", "B"]) == "1"
+
+
+# ----------------------------------------------------------------------------
+# Analysis files
+# ----------------------------------------------------------------------------
+def test_analysis_round_trip(tmp_path, xnor2_2):
+    path = tmp_path / "analysis" / "xnor2_2.json"
+    switch.write_analysis(xnor2_2, path)
+    assert switch.read_analysis(path) == xnor2_2
+    assert path.read_text() == json.dumps(xnor2_2, sort_keys=True, indent=1) + "\n"
+
+
+def test_read_missing_analysis_raises(tmp_path):
+    with pytest.raises(switch.AnalysisError, match="analysis missing"):
+        switch.read_analysis(tmp_path / "absent.json")
+
+
+def test_read_garbled_analysis_raises(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text('{"cell": "sky130_fd_sc_hd__inv_1", ')
+    with pytest.raises(switch.AnalysisError, match="not valid JSON"):
+        switch.read_analysis(path)
+
+
+def test_read_incomplete_analysis_raises(tmp_path, xnor2_2):
+    path = tmp_path / "short.json"
+    short = {key: value for key, value in xnor2_2.items() if key != "arcs"}
+    path.write_text(json.dumps(short))
+    with pytest.raises(switch.AnalysisError, match="lacks arcs"):
+        switch.read_analysis(path)
+
+
+def test_read_bad_truth_raises(tmp_path, xnor2_2):
+    path = tmp_path / "truth.json"
+    path.write_text(json.dumps({**xnor2_2, "truth": {"Y": "100"}}))
+    with pytest.raises(switch.AnalysisError, match="bad truth table for Y"):
+        switch.read_analysis(path)
