@@ -67,6 +67,7 @@ CHECK_CELLS   ?= $(SAMPLE_CELLS)
 
 check-kit: analyse
 	$(PYTHON) -m sortarc.checks.kit_verilog $(foreach cell,$(ALL_CELLS),$(BUILD)/analysis/$(cell).json)
+	$(PYTHON) -m sortarc.checks.cdl_spice --cell-list cells.txt
 
 check-function: check-kit
 	$(foreach corner,$(CHECK_CORNERS),$(PYTHON) -m sortarc.checks.yosys_truth \

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from sortarc import kit, netlist
+from sortarc import cdl, kit, netlist
 
 POWER  = "VPWR"
 GROUND = "VGND"
@@ -427,8 +427,16 @@ def gate_widths(subcircuit, inputs) -> dict:
     return widths
 
 
-def analyse(cell: str, netlist_path=None) -> dict:
-    subcircuit = netlist.read_subcircuit(cell, netlist_path)
+READERS = {
+    "spice": netlist.read_subcircuit,
+    "cdl":   cdl.read_subcircuit,
+}
+
+
+def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
+    if source not in READERS:
+        raise AnalysisError(f"unknown netlist source '{source}' (known: {', '.join(READERS)})")
+    subcircuit = READERS[source](cell, netlist_path)
     inputs, outputs = classify_ports(subcircuit)
     stages = find_stages(subcircuit, inputs, outputs)
     networks = [network for stage in stages for network in build_networks(stage)]

@@ -1,0 +1,100 @@
+# ============================================================================
+# cdl.py  CDL reader for kit cell schematics
+# ============================================================================
+from __future__ import annotations
+
+from pathlib import Path
+
+from sortarc import kit, netlist
+from sortarc.netlist import Device, NetlistError, Subcircuit, merge_fingers
+
+# Layout-stress and geometry parameters, read and dropped
+STRESS_PARAMETERS = {
+    "sa", "sb", "sd", "topography", "area", "perim",
+    "ad", "as", "pd", "ps", "nrd", "nrs", "nf",
+}
+
+
+# ----------------------------------------------------------------------------
+# Logical lines
+# ----------------------------------------------------------------------------
+def _strip_comment(line: str) -> str:
+    # Only a `$` at the start of a word opens a comment, so a net name that
+    # contains one is kept whole.
+    for index, character in enumerate(line):
+        if character == "$" and (index == 0 or line[index - 1].isspace()):
+            return line[:index].strip()
+    return line.strip()
+
+
+def _logical_lines(path: Path):
+    """Yield (line number, text) with continuations joined onto their card."""
+    # Comments are cut from each physical line before joining, because a `$`
+    # comment can end a line whose card goes on after a `+`.
+    number, card = 0, None
+    for index, raw in enumerate(path.read_text().splitlines(), start=1):
+        if raw.lstrip().startswith("*"):
+            continue
+        line = _strip_comment(raw)
+        if line.startswith("+"):
+            if card is None:
+                raise NetlistError(f"{path}:{index}: continuation with no card: {raw.strip()}")
+            card = card + " " + line[1:].strip()
+            continue
+        if not line:
+            continue
+        if card is not None:
+            yield number, card
+        number, card = index, line
+    if card is not None:
+        yield number, card
+
+
+# ----------------------------------------------------------------------------
+# Device cards
+# ----------------------------------------------------------------------------
+def _parse_device(path: Path, number: int, card: str) -> Device:
+    # Drop the stress terms first because some carry words (topography=normal)
+    # that the SPICE card parser would refuse as values.
+    kept = [token for token in card.split()
+            if "=" not in token or token.partition("=")[0].lower() not in STRESS_PARAMETERS]
+    return netlist._parse_device(path, number, " ".join(kept))
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit reader
+# ----------------------------------------------------------------------------
+def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
+    name = kit.full_name(cell)
+    path = Path(path) if path is not None else kit.cell_cdl()
+    if not path.is_file():
+        raise NetlistError(f"CDL missing: {path}")
+
+    ports = None
+    devices = []
+    for number, card in _logical_lines(path):
+        words = card.split()
+        keyword = words[0].lower()
+
+        if ports is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+                ports = tuple(words[2:])
+                if len(set(ports)) != len(ports) or any("=" in port for port in ports):
+                    raise NetlistError(f"{path}:{number}: cannot parse subcircuit card: {card}")
+            continue
+
+        if keyword == ".ends":
+            if len(words) > 2 or (len(words) == 2 and words[1] != name):
+                raise NetlistError(f"{path}:{number}: {card} does not close {name}")
+            if not devices:
+                raise NetlistError(f"{path}: subcircuit {name} has no devices")
+            found = merge_fingers(devices) if merge else devices
+            return Subcircuit(name=name, ports=ports, devices=tuple(found), path=path)
+        if keyword.startswith("m"):
+            devices.append(_parse_device(path, number, card))
+            continue
+        raise NetlistError(f"{path}:{number}: cannot parse card: {card}")
+
+    if ports is None:
+        raise NetlistError(f"subcircuit {name} not found in {path}")
+    raise NetlistError(f"{path}: subcircuit {name} has no .ENDS")
