@@ -21,7 +21,7 @@ SAMPLE_CELLS := xnor2_2 mux2i_1 a2bb2oi_1
 SAMPLE_CORNERS := tt_100C_1v80
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
-.PHONY: all venv analyse sample lib write-sample check-function check-kit test signoff-sample signoff clean
+.PHONY: all venv analyse sample lib write-sample write-lib check-function check-kit test signoff-sample signoff clean
 
 all: sample
 
@@ -38,26 +38,32 @@ venv: .venv/.installed
 analyse: venv
 	$(SORTARC) analyse --cell-list cells.txt
 
-define corner_flow
-	$(SORTARC) characterise $(if $(JOBS),-j $(JOBS)) --corner $(1) $(2)
-	$(SORTARC) write --corner $(1) $(2)
-	$(SORTARC) merge --corner $(1) $(2)
-endef
+# corner_flow CORNERS CELLS
+corner_flow = for corner in $(1); do \
+	    $(SORTARC) characterise $(if $(JOBS),-j $(JOBS)) --corner $$corner $(2) && \
+	    $(SORTARC) write --corner $$corner $(2) && \
+	    $(SORTARC) merge --corner $$corner $(2) || exit 1; \
+	done
 
 sample: analyse
-	$(foreach corner,$(SAMPLE_CORNERS),$(call corner_flow,$(corner),$(SAMPLE_CELLS))
-	)
+	$(call corner_flow,$(SAMPLE_CORNERS),$(SAMPLE_CELLS))
 	$(MAKE) check-function CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 
 lib: analyse
-	$(foreach corner,$(LIB_CORNERS),$(call corner_flow,$(corner),$(LIB_CELLS))
-	)
+	$(call corner_flow,$(LIB_CORNERS),$(LIB_CELLS))
 	$(MAKE) check-function CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 
-# Rewrites the sample's Liberty from cached records.
+# rewrite CORNERS CELLS, from cached records
+rewrite = for corner in $(1); do \
+	    $(SORTARC) write --corner $$corner $(2) && \
+	    $(SORTARC) merge --corner $$corner $(2) || exit 1; \
+	done
+
 write-sample: venv
-	$(foreach corner,$(SAMPLE_CORNERS),$(SORTARC) write --corner $(corner) $(SAMPLE_CELLS) && \
-	    $(SORTARC) merge --corner $(corner) $(SAMPLE_CELLS) &&) true
+	$(call rewrite,$(SAMPLE_CORNERS),$(SAMPLE_CELLS))
+
+write-lib: venv
+	$(call rewrite,$(LIB_CORNERS),$(LIB_CELLS))
 
 # ----------------------------------------------------------------------------
 # Own checks
@@ -70,9 +76,10 @@ check-kit: analyse
 	$(PYTHON) -m sortarc.checks.cdl_spice --cell-list cells.txt
 
 check-function: check-kit
-	$(foreach corner,$(CHECK_CORNERS),$(PYTHON) -m sortarc.checks.yosys_truth \
-	    $(BUILD)/lib/sortarc__$(corner).lib \
-	    $(foreach cell,$(CHECK_CELLS),$(BUILD)/analysis/sky130_fd_sc_hd__$(cell).json) &&) true
+	for corner in $(CHECK_CORNERS); do \
+	    $(PYTHON) -m sortarc.checks.yosys_truth $(BUILD)/lib/sortarc__$$corner.lib \
+	        $(foreach cell,$(CHECK_CELLS),$(BUILD)/analysis/sky130_fd_sc_hd__$(cell).json) || exit 1; \
+	done
 
 test: venv
 	.venv/bin/pytest -q

@@ -1,0 +1,25 @@
+* sortarc pin capacitance deck ${cell} ${pin}
+* ============================================================================
+* pin_cap.sp  Charge drawn by one input pin over a ramp
+* ============================================================================
+.lib "${model_library}" ${section}
+.include "${netlist}"
+.temp ${temp}
+
+* A fast output edge under a slow input ramp got only two or three time
+* points with the default trtol, which read its slew up to 20% high.
+.option method=gear reltol=1e-5 trtol=0.15
+
+* supply
+vpwr vpwr 0 ${vdd}
+
+* side inputs
+${side_sources}
+
+* measured pin
+vpin ${pin_node} 0 pulse(${start_level} ${end_level} ${input_delay} ${ramp} ${ramp} ${width} ${period})
+
+* cell, outputs unloaded
+xdut ${ports} ${cell}
+
+.end

@@ -1,0 +1,115 @@
+# ============================================================================
+# characterise.py  Arc and pin-capacitance jobs for a cell and corner
+# ============================================================================
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from sortarc import kit
+from sortarc.header import KitHeader, kit_grid
+from sortarc.spice.decks import ArcJob, PinCapJob
+from sortarc.tables import midpoint_grid
+
+RECORD_VERSION = 1
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Job lists
+# ----------------------------------------------------------------------------
+def timed_arcs(analysis: dict) -> list[dict]:
+    arcs = [arc for arc in analysis["arcs"] if arc["timing_type"] == "combinational"]
+    others = [arc for arc in analysis["arcs"] if arc["timing_type"] != "combinational"]
+    if others:
+        kinds = sorted({arc["timing_type"] for arc in others})
+        raise CharacteriseError(
+            f"{analysis['cell']}: {', '.join(kinds)} arcs have no deck yet")
+    if not arcs:
+        raise CharacteriseError(f"{analysis['cell']}: no timing arc found")
+    return arcs
+
+
+def pin_cap_side(analysis: dict, pin: str) -> dict:
+    """Side state of the first arc from the pin, so that the output switches."""
+    for arc in analysis["arcs"]:
+        if arc["related_pin"] == pin and arc["states"]:
+            return dict(arc["states"][0]["side"])
+    raise CharacteriseError(f"{analysis['cell']}: input {pin} has no sensitising state")
+
+
+def arc_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[ArcJob]:
+    slews, loads = kit_grid(analysis["cell"])
+    thresholds = header.thresholds()
+    jobs = []
+    for arc in timed_arcs(analysis):
+        for state in arc["states"]:
+            jobs.append(ArcJob(
+                cell=analysis["cell"],
+                corner=corner,
+                netlist=kit.cell_spice(),
+                ports=list(analysis["ports"]),
+                related_pin=arc["related_pin"],
+                output=arc["output"],
+                outputs=list(analysis["outputs"]),
+                side=dict(state["side"]),
+                slews=midpoint_grid(slews),
+                loads=midpoint_grid(loads),
+                thresholds=thresholds,
+            ))
+    return jobs
+
+
+def pin_cap_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[PinCapJob]:
+    slews, _ = kit_grid(analysis["cell"])
+
+    # middle of the kit's slew grid
+    slew = slews[len(slews) // 2]
+    jobs = []
+    for pin in analysis["inputs"]:
+        jobs.append(PinCapJob(
+            cell=analysis["cell"],
+            corner=corner,
+            netlist=kit.cell_spice(),
+            ports=list(analysis["ports"]),
+            pin=pin,
+            side=pin_cap_side(analysis, pin),
+            outputs=list(analysis["outputs"]),
+            slew=slew,
+            thresholds=header.thresholds(),
+        ))
+    return jobs
+
+
+# ----------------------------------------------------------------------------
+# Record files
+# ----------------------------------------------------------------------------
+def records_path(build: Path, corner_name: str, cell: str) -> Path:
+    return Path(build) / "records" / corner_name / f"{cell}.json"
+
+
+def write_records(path: Path, cell: str, corner_name: str, records: list[dict]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = {"version": RECORD_VERSION, "cell": cell, "corner": corner_name,
+            "records": records}
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(body, indent=1, sort_keys=True))
+    temporary.replace(path)
+
+
+def read_records(path: Path) -> list[dict]:
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"measurement records missing: {path}")
+    try:
+        body = json.loads(path.read_text())
+        version = body["version"]
+        records = body["records"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"measurement records unreadable: {path}: {error}") from None
+    if version != RECORD_VERSION:
+        raise CharacteriseError(f"{path}: record version {version}, expected {RECORD_VERSION}")
+    return records

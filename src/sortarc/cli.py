@@ -1,0 +1,143 @@
+# ============================================================================
+# cli.py  sortarc command line
+# ============================================================================
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from sortarc import __version__, kit
+
+GENERATOR = f"sortarc {__version__}"
+
+
+def _cells(arguments) -> list[str]:
+    cells = [kit.full_name(cell) for cell in arguments.cells]
+    if arguments.cell_list:
+        cells += kit.read_cell_list(Path(arguments.cell_list))
+    if not cells:
+        raise kit.KitError("no cell given")
+    return cells
+
+
+def _analysis_path(build: Path, cell: str) -> Path:
+    return build / "analysis" / f"{cell}.json"
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+def command_analyse(arguments) -> int:
+    from sortarc.switch import analyse, write_analysis
+
+    for cell in _cells(arguments):
+        analysis = analyse(cell)
+        write_analysis(analysis, _analysis_path(arguments.build, cell))
+        arcs = sum(len(arc["states"]) for arc in analysis["arcs"])
+        print(f"analyse: {cell}: {len(analysis['arcs'])} pin pairs, {arcs} states")
+        for item in analysis["contention"]:
+            print(f"analyse: {cell}: contention on {item['output']} at {item['vector']}")
+    return 0
+
+
+def command_characterise(arguments) -> int:
+    from sortarc.characterise import arc_jobs, pin_cap_jobs, records_path, write_records
+    from sortarc.header import read_kit_header
+    from sortarc.spice.pool import RunStats, run_jobs
+    from sortarc.switch import read_analysis
+
+    corner = kit.corner(arguments.corner)
+    header = read_kit_header()
+    cells = _cells(arguments)
+
+    jobs, owners = [], []
+    for cell in cells:
+        analysis = read_analysis(_analysis_path(arguments.build, cell))
+        for job in arc_jobs(analysis, corner, header) + pin_cap_jobs(analysis, corner, header):
+            jobs.append(job)
+            owners.append(cell)
+
+    stats = RunStats()
+    try:
+        records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build, stats=stats)
+    finally:
+        print(f"characterise: {corner.name}: {len(cells)} cells: {stats.summary()}")
+
+    for cell in cells:
+        mine = [record for record, owner in zip(records, owners) if owner == cell]
+        write_records(records_path(arguments.build, corner.name, cell), cell, corner.name, mine)
+    return 0
+
+
+def command_write(arguments) -> int:
+    from sortarc.characterise import read_records, records_path
+    from sortarc.header import read_kit_header
+    from sortarc.liberty import write_cell_library
+    from sortarc.model import cell_model
+    from sortarc.switch import read_analysis
+
+    corner = kit.corner(arguments.corner)
+    header = read_kit_header()
+    choices = {}
+    for cell in _cells(arguments):
+        analysis = read_analysis(_analysis_path(arguments.build, cell))
+        records = read_records(records_path(arguments.build, corner.name, cell))
+        model, chosen = cell_model(analysis, records)
+        path = arguments.build / "lib" / corner.name / f"{cell}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_cell_library(path, header, corner, model, GENERATOR)
+        choices[cell] = chosen
+        print(f"write: {path}")
+
+    report = arguments.build / "report" / f"defaults.{corner.name}.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    previous = json.loads(report.read_text()) if report.is_file() else {}
+    previous.update(choices)
+    report.write_text(json.dumps(previous, indent=1, sort_keys=True))
+    return 0
+
+
+def command_merge(arguments) -> int:
+    from sortarc.liberty import merge_libraries
+
+    corner = kit.corner(arguments.corner)
+    paths = [arguments.build / "lib" / corner.name / f"{cell}.lib" for cell in _cells(arguments)]
+    out = arguments.build / "lib" / f"sortarc__{corner.name}.lib"
+    merge_libraries(paths, out, f"sortarc__{corner.name}", GENERATOR)
+    print(f"merge: {out} ({len(paths)} cells)")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="sortarc")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    for name, function in (("analyse", command_analyse),
+                           ("characterise", command_characterise),
+                           ("write", command_write),
+                           ("merge", command_merge)):
+        sub = commands.add_parser(name)
+        sub.add_argument("cells", nargs="*")
+        sub.add_argument("--cell-list")
+        if name != "analyse":
+            sub.add_argument("--corner", default=kit.REFERENCE_CORNER)
+        if name == "characterise":
+            sub.add_argument("-j", "--jobs", type=int, default=None)
+        sub.set_defaults(function=function)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.function(arguments)
+    except Exception as error:  # noqa: BLE001  every failure ends the command
+        print(f"sortarc {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

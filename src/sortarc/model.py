@@ -1,0 +1,143 @@
+# ============================================================================
+# model.py  Cell timing model from analysis and records
+# ============================================================================
+from __future__ import annotations
+
+from sortarc import tables
+from sortarc.header import cell_area, kit_grid
+
+EDGES = ("rise", "fall")
+SENSES = ("positive_unate", "negative_unate")
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Record lookup
+# ----------------------------------------------------------------------------
+def _arc_record(records: list[dict], arc: dict, state: dict) -> dict:
+    found = [record for record in records
+             if record.get("kind") == "arc"
+             and record.get("related_pin") == arc["related_pin"]
+             and record.get("output") == arc["output"]
+             and record.get("side") == state["side"]]
+    if len(found) != 1:
+        raise ModelError(
+            f"{len(found)} arc records for {arc['related_pin']} to {arc['output']} "
+            f"side {state['side']}, expected 1")
+    return found[0]
+
+
+def _pin_cap_record(records: list[dict], pin: str) -> dict:
+    found = [record for record in records
+             if record.get("kind") == "pin_cap" and record.get("pin") == pin]
+    if len(found) != 1:
+        raise ModelError(f"{len(found)} pin capacitance records for {pin}, expected 1")
+    return found[0]
+
+
+# ----------------------------------------------------------------------------
+# Timing groups of one pin pair
+# ----------------------------------------------------------------------------
+def _group(arc: dict, sense: str, grid: tuple, source: dict, when=None, sdf_cond=None) -> dict:
+    slews, loads = grid
+    group = {
+        "output": arc["output"],
+        "related_pin": arc["related_pin"],
+        "timing_type": arc["timing_type"],
+        "timing_sense": sense,
+        "when": when,
+        "sdf_cond": sdf_cond,
+        "index_1": list(slews),
+        "index_2": list(loads),
+    }
+    for edge in EDGES:
+        table = tables.subset(source[edge], slews, loads)
+        group[f"cell_{edge}"] = table["delay"]
+        group[f"{edge}_transition"] = table["transition"]
+    return group
+
+
+def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[list[dict], dict]:
+    """Default groups (one per sense) and one `when` group per state.
+
+    The default takes, per output edge, the state that is slowest at the
+    last load of the grid, so its rise and fall tables may come from two
+    different states.
+    """
+    states = arc["states"]
+    measured = []
+    for state in states:
+        record = _arc_record(records, arc, state)
+        tables.confirm_sense(record, state["sense"])
+        measured.append(tables.state_tables(record))
+
+    # one refined grid for the pin pair
+    grid = tables.refine(base_grid[0], base_grid[1],
+                         [table[edge] for table in measured for edge in EDGES])
+
+    groups = []
+    choice = {}
+    for sense in SENSES:
+        members = [index for index, state in enumerate(states) if state["sense"] == sense]
+        if not members:
+            continue
+        source = {}
+        for edge in EDGES:
+            worst = members[tables.pick_worst([measured[index] for index in members], edge)]
+            source[edge] = measured[worst][edge]
+            choice[(sense, edge)] = states[worst]["side"]
+        groups.append(_group(arc, sense, grid, source))
+
+    # conditional groups
+    if len(states) > 1:
+        for state, table in zip(states, measured):
+            groups.append(_group(arc, state["sense"], grid, table,
+                                 when=state["when"], sdf_cond=state["sdf_cond"]))
+    return groups, choice
+
+
+# ----------------------------------------------------------------------------
+# Whole cell
+# ----------------------------------------------------------------------------
+def cell_model(analysis: dict, records: list[dict]) -> tuple[dict, list[dict]]:
+    cell = analysis["cell"]
+    base_grid = kit_grid(cell)
+
+    pins = {}
+    for pin in analysis["inputs"]:
+        record = _pin_cap_record(records, pin)
+        rise = record["rise_capacitance"]
+        fall = record["fall_capacitance"]
+        if not (rise > 0 and fall > 0):
+            raise ModelError(f"{cell} {pin}: capacitance rise {rise} fall {fall} pF")
+        pins[pin] = {
+            "direction": "input",
+            "capacitance": (rise + fall) / 2,
+            "rise_capacitance": rise,
+            "fall_capacitance": fall,
+        }
+    for output in analysis["outputs"]:
+        pins[output] = {"direction": "output", "function": analysis["functions"][output]}
+        if output in analysis.get("three_state", {}):
+            pins[output]["three_state"] = analysis["three_state"][output]
+
+    timing = []
+    choices = []
+    for arc in analysis["arcs"]:
+        groups, choice = pin_pair_groups(arc, records, base_grid)
+        timing.extend(groups)
+        for (sense, edge), side in sorted(choice.items()):
+            choices.append({"related_pin": arc["related_pin"], "output": arc["output"],
+                            "sense": sense, "edge": edge, "side": side})
+
+    model = {
+        "cell": cell,
+        "area": cell_area(cell),
+        "pg_pins": dict(analysis["pg_pins"]),
+        "pins": pins,
+        "timing": timing,
+    }
+    return model, choices

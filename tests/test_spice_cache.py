@@ -1,0 +1,234 @@
+# ============================================================================
+# test_spice_cache.py  Record cache keys, hits and failures
+# ============================================================================
+import json
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from sortarc.spice import cache, measure, pool
+from sortarc.spice.cache import Cache, CacheError, deck_key
+from sortarc.spice.decks import render, spice_number
+from sortarc.spice.ngspice import INIT_LINES
+from sortarc.spice.pool import RunStats, SimulationError, run_jobs
+from sortarc.thresholds import Thresholds
+
+CASES = Path(__file__).parent / "cases" / "spice"
+LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+PROGRAM = {"kind": "test", "points": [1]}
+
+
+# ----------------------------------------------------------------------------
+# Light job on the RC case
+# ----------------------------------------------------------------------------
+@dataclass
+class RcJob:
+    capacitance: float
+    broken: bool = False
+    crash: bool = False
+    kind: str = "rc"
+
+    def label(self) -> str:
+        return f"rc {self.capacitance:g}{' broken' if self.broken else ''}"
+
+    def deck_text(self) -> str:
+        return render("ramp_rc", {
+            "start_level": "0",
+            "end_level":   "1.8",
+            "input_delay": "50p",
+            "ramp":        "100p",
+            "resistance":  "10k",
+            "capacitance": spice_number(self.capacitance),
+        }, CASES)
+
+    def program(self) -> dict:
+        return {"kind": "rc", "broken": self.broken, "crash": self.crash}
+
+    def run(self, session) -> dict:
+        if self.crash:
+            os._exit(3)
+
+        # A zero TSTOP is refused by ngspice itself
+        session.tran(2e-12, 0.0 if self.broken else 2e-9)
+        time = session.vector("time")
+        delay = measure.delay(time, session.vector("v(in)"), session.vector("v(out)"), 1.8,
+                              "rise", "rise", LIBERTY)
+        return {"kind": "rc", "delay": delay, "process": os.getpid()}
+
+
+def records_in(folder: Path) -> list[Path]:
+    return sorted((folder / "cache").glob("*/*.json"))
+
+
+# ----------------------------------------------------------------------------
+# Keys
+# ----------------------------------------------------------------------------
+def write(path: Path, text: str) -> Path:
+    path.write_text(text)
+    return path
+
+
+def test_changed_inner_include_changes_key(tmp_path):
+    inner = write(tmp_path / "inner.sp", ".param width=1\n")
+    write(tmp_path / "outer.sp", ".include inner.sp\n")
+    deck = f"* deck\n.include \"{tmp_path / 'outer.sp'}\"\n.end\n"
+
+    before = deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test")
+    assert before == deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test")
+    write(inner, ".param width=22\n")
+    assert deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test") != before
+
+
+def test_key_covers_program_init_lines_and_version(tmp_path):
+    deck = "* deck\nr1 a 0 1k\n.end\n"
+    base = deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test")
+    assert deck_key(deck, {"kind": "test", "points": [2]}, INIT_LINES, "ngspice-test") != base
+    assert deck_key(deck, PROGRAM, INIT_LINES[:-1], "ngspice-test") != base
+    assert deck_key(deck, PROGRAM, INIT_LINES, "ngspice-other") != base
+    assert deck_key(deck.replace("1k", "2k"), PROGRAM, INIT_LINES, "ngspice-test") != base
+
+
+def test_lib_section_followed_with_cycle(tmp_path):
+    write(tmp_path / "typical.sp", ".param speed=1\n")
+    write(tmp_path / "slow.sp", ".param speed=2\n")
+    write(tmp_path / "models.lib", "\n".join([
+        ".lib tt",
+        ".include typical.sp",
+        ".lib models.lib shared",
+        ".endl tt",
+        ".lib ss",
+        ".include slow.sp",
+        ".endl ss",
+        ".lib shared",
+        ".lib models.lib tt",
+        ".endl shared",
+    ]) + "\n")
+    deck = f"* deck\n.lib '{tmp_path / 'models.lib'}' tt\n.end\n"
+
+    names = [Path(path).name for path, _ in cache.included_files(deck)]
+    assert names == ["models.lib", "typical.sp"]
+    before = deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test")
+    write(tmp_path / "typical.sp", ".param speed=3\n")
+    assert deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test") != before
+
+
+def test_directive_parsing():
+    text = '.lib\t"/models dir/all.lib"\ttt $ corner\n.LIB tt\n.inc typical.sp ; note\n.endl tt\n'
+    entries, sections = cache.directives(text)
+    assert entries == [(None, "lib", "/models dir/all.lib", "tt"),
+                       ("tt", "include", "typical.sp", None)]
+    assert sections == {"tt"}
+    with pytest.raises(CacheError, match="cannot read"):
+        cache.directives(".include\n")
+    with pytest.raises(CacheError, match="unterminated"):
+        cache.directives('.include "typical.sp\n')
+
+
+def test_missing_include_or_section_raises(tmp_path):
+    with pytest.raises(CacheError, match="missing"):
+        cache.included_files(f"* deck\n.include \"{tmp_path / 'none.sp'}\"\n")
+    write(tmp_path / "models.lib", ".lib tt\n.endl tt\n")
+    with pytest.raises(CacheError, match="no section 'ff'"):
+        cache.included_files(f"* deck\n.lib \"{tmp_path / 'models.lib'}\" ff\n")
+    with pytest.raises(CacheError, match="relative"):
+        cache.included_files("* deck\n.include models.lib\n")
+
+
+def test_kit_model_section_pulls_in_its_files():
+    from sortarc import kit
+
+    deck = f"* deck\n.lib \"{kit.model_library()}\" tt\n.end\n"
+    names = {Path(path).relative_to(kit.pdk_root()).as_posix()
+             for path, _ in cache.included_files(deck)}
+    assert "libs.tech/combined/continuous/models_fet.spice" in names
+    assert "libs.tech/combined/continuous/parameters_fet_tt.spice" in names
+    assert "libs.tech/combined/continuous/parameters_fet_ss.spice" not in names
+
+
+# ----------------------------------------------------------------------------
+# Store
+# ----------------------------------------------------------------------------
+def test_garbled_record_is_an_error(tmp_path):
+    store = Cache(tmp_path)
+    key = "ab" * 32
+    assert store.load(key) is None
+    store.store(key, {"kind": "rc", "delay": 1.0})
+    assert store.load(key) == {"kind": "rc", "delay": 1.0}
+
+    store.path(key).write_text('{"key": "ab')
+    with pytest.raises(CacheError, match="does not parse"):
+        store.load(key)
+    store.path(key).write_text(json.dumps({"key": "cd" * 32, "record": {"kind": "rc"}}))
+    with pytest.raises(CacheError, match="not a record"):
+        store.load(key)
+
+
+# ----------------------------------------------------------------------------
+# run_jobs with the cache
+# ----------------------------------------------------------------------------
+def test_unchanged_deck_hits_and_starts_no_session(tmp_path, monkeypatch):
+    jobs = [RcJob(10e-15)]
+    first = RunStats()
+    records = run_jobs(jobs, workers=1, build_dir=tmp_path, stats=first)
+    assert (first.decks, first.cache_hits, first.transients) == (1, 0, 1)
+    assert records[0]["delay"] > 0
+    assert len(records_in(tmp_path)) == 1
+    assert (tmp_path / "run" / "worker-1").is_dir()
+
+    def no_pool(*args):
+        raise AssertionError("a cache hit started a worker")
+
+    monkeypatch.setattr(pool, "_open_pool", no_pool)
+    second = RunStats()
+    assert run_jobs(jobs, workers=1, build_dir=tmp_path, stats=second) == records
+    assert (second.decks, second.cache_hits, second.transients) == (0, 1, 0)
+
+
+def test_failed_job_stores_no_record(tmp_path):
+    jobs = [RcJob(10e-15), RcJob(20e-15, broken=True)]
+    stats = RunStats()
+    expected = r"(?s)rc 2e-14 broken: SpiceError.*TSTOP is invalid"
+    with pytest.raises(SimulationError, match=expected) as failure:
+        run_jobs(jobs, workers=2, build_dir=tmp_path, stats=stats)
+    assert "rc 1e-14:" not in str(failure.value)
+    assert stats.decks == 2 and len(stats.failures) == 1
+    assert len(records_in(tmp_path)) == 1
+
+    # only the good job is read back
+    again = RunStats()
+    with pytest.raises(SimulationError):
+        run_jobs(jobs, workers=1, build_dir=tmp_path, stats=again)
+    assert (again.cache_hits, again.decks) == (1, 1)
+
+
+def test_dead_worker_fails_only_its_job(tmp_path):
+    jobs = [RcJob(10e-15), RcJob(20e-15, crash=True), RcJob(30e-15)]
+    stats = RunStats()
+    with pytest.raises(SimulationError, match="rc 2e-14: worker lost") as failure:
+        run_jobs(jobs, workers=1, build_dir=tmp_path, stats=stats)
+    assert "1 of 3 jobs failed" in str(failure.value)
+    assert len(records_in(tmp_path)) == 2
+
+
+def test_workers_are_replaced_after_a_fixed_count(tmp_path, monkeypatch):
+    monkeypatch.setattr(pool, "DECKS_PER_WORKER", 2)
+    records = run_jobs([RcJob(value * 1e-15) for value in range(1, 6)], workers=1,
+                       build_dir=tmp_path)
+    processes = [record["process"] for record in records]
+    assert [processes.count(process) for process in dict.fromkeys(processes)] == [2, 2, 1]
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["worker-1"]
+
+
+def test_garbled_record_fails_the_run(tmp_path):
+    jobs = [RcJob(10e-15)]
+    run_jobs(jobs, workers=1, build_dir=tmp_path)
+    records_in(tmp_path)[0].write_text("not json")
+    with pytest.raises(CacheError):
+        run_jobs(jobs, workers=1, build_dir=tmp_path)
+
+
+def test_worker_count_must_be_positive(tmp_path):
+    with pytest.raises(SimulationError, match="not positive"):
+        run_jobs([RcJob(10e-15)], workers=0, build_dir=tmp_path)

@@ -1,0 +1,175 @@
+# ============================================================================
+# test_spice_decks.py  Deck rendering, windows and kit cell runs
+# ============================================================================
+from pathlib import Path
+
+import pytest
+
+from sortarc import kit
+from sortarc.spice import decks, ngspice
+from sortarc.spice.decks import ArcJob, DeckError, PinCapJob, render, settle_run, spice_number
+from sortarc.spice.measure import MeasureError
+from sortarc.spice.ngspice import Session, SpiceError
+from sortarc.spice.pool import RunStats, run_jobs
+from sortarc.thresholds import Thresholds
+
+CASES = Path(__file__).parent / "cases" / "spice"
+LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+CORNER = kit.CORNERS["tt_100C_1v80"]
+INV_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+XNOR_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def xnor_job(**changes) -> ArcJob:
+    fields = dict(cell=kit.full_name("xnor2_2"), corner=CORNER, netlist=kit.cell_spice(),
+                  ports=XNOR_PORTS, related_pin="A", output="Y", outputs=["Y"], side={"B": 1},
+                  slews=[0.01, 1.5], loads=[0.0005, 0.126353], thresholds=LIBERTY)
+    fields.update(changes)
+    return ArcJob(**fields)
+
+
+# ----------------------------------------------------------------------------
+# Templates
+# ----------------------------------------------------------------------------
+RC_VALUES = {"start_level": "0", "end_level": "1.8", "input_delay": "50p", "ramp": "100p",
+             "resistance": "10k", "capacitance": "10f"}
+
+
+def test_render_needs_every_value_and_no_other():
+    assert render("ramp_rc", RC_VALUES, CASES).splitlines()[0].startswith("* sortarc")
+    with pytest.raises(DeckError, match="no value for capacitance"):
+        render("ramp_rc", {k: v for k, v in RC_VALUES.items() if k != "capacitance"}, CASES)
+    with pytest.raises(DeckError, match="no place for inductance"):
+        render("ramp_rc", dict(RC_VALUES, inductance="1n"), CASES)
+    with pytest.raises(DeckError, match="missing"):
+        render("nodeck", RC_VALUES, CASES)
+
+
+def test_arc_deck_text():
+    lines = xnor_job().deck_text().splitlines()
+    assert lines[0] == "* sortarc arc deck sky130_fd_sc_hd__xnor2_2 A to Y"
+    assert lines[-1] == ".end"
+    assert f'.lib "{kit.model_library()}" tt' in lines
+    assert f'.include "{kit.cell_spice()}"' in lines
+    assert ".temp 100" in lines
+    assert "vside_b b 0 1.8" in lines
+    assert "xdut a b 0 0 vpwr vpwr y sky130_fd_sc_hd__xnor2_2" in lines
+    assert "cload y 0 5e-16" in lines
+
+
+def test_pin_cap_deck_text():
+    job = PinCapJob(kit.full_name("xnor2_2"), CORNER, kit.cell_spice(), XNOR_PORTS, "B",
+                    {"A": 0}, ["Y"], 0.1, LIBERTY)
+    lines = job.deck_text().splitlines()
+    assert lines[0] == "* sortarc pin capacitance deck sky130_fd_sc_hd__xnor2_2 B"
+    assert "vside_a a 0 0" in lines
+    assert not any(line.startswith("cload") for line in lines)
+
+
+def test_pins_must_match_ports():
+    with pytest.raises(DeckError, match="do not match"):
+        xnor_job(side={})
+    with pytest.raises(DeckError, match="do not match"):
+        xnor_job(side={"B": 0, "C": 1})
+    with pytest.raises(DeckError, match="not among"):
+        xnor_job(output="X")
+    with pytest.raises(DeckError, match="0 or 1"):
+        xnor_job(side={"B": 2}).deck_text()
+
+
+def test_step_check_bound():
+    # 1% of 100 ps is above the 0.5 ps floor, 1% of 10 ps below it
+    decks.check_step(0.100, 0.100 + 0.00099)
+    decks.check_step(0.100, 0.100 - 0.00099)
+    with pytest.raises(MeasureError, match="step halved"):
+        decks.check_step(0.100, 0.100 + 0.00101)
+    decks.check_step(0.010, 0.010 + 0.00049)
+    with pytest.raises(MeasureError, match="step halved"):
+        decks.check_step(0.010, 0.010 - 0.00051)
+    with pytest.raises(MeasureError):
+        decks.check_step(0.010, float("nan"))
+
+
+# ----------------------------------------------------------------------------
+# Windows that never settle
+# ----------------------------------------------------------------------------
+def rc_session(capacitance: float) -> Session:
+    session = Session()
+    session.load(render("ramp_rc", dict(RC_VALUES, capacitance=spice_number(capacitance)),
+                        CASES).splitlines())
+    return session
+
+
+def test_slow_load_fails_after_four_doublings():
+    # tau of 10 ns leaves the node near 80% at the last 16 ns window
+    with rc_session(1e-12) as session:
+        with pytest.raises(MeasureError, match="does not settle .* after 4 doublings"):
+            settle_run(session, 1.0, "in", ["out"], 1.8, "rc slow")
+        assert session.transients == 5
+
+
+def test_stopped_driver_fails_after_four_doublings():
+    with rc_session(1e-3) as session:
+        with pytest.raises(MeasureError, match="does not switch after 4 doublings"):
+            settle_run(session, 1.0, "in", ["out"], 1.8, "rc stopped")
+        assert session.transients == 5
+
+
+def test_fast_load_settles_without_doubling():
+    with rc_session(10e-15) as session:
+        run = settle_run(session, 1.0, "in", ["out"], 1.8, "rc fast")
+    assert run["doublings"] == 0 and run["tstop"] == 1.0
+
+
+# ----------------------------------------------------------------------------
+# Kit cell through the pool
+# ----------------------------------------------------------------------------
+def test_inv_1_arc_and_pin_cap(tmp_path):
+    cell = kit.full_name("inv_1")
+    arc = ArcJob(cell, CORNER, kit.cell_spice(), INV_PORTS, "A", "Y", ["Y"], {},
+                 [0.01, 1.5], [0.0005, 0.126353], LIBERTY)
+    pin = PinCapJob(cell, CORNER, kit.cell_spice(), INV_PORTS, "A", {}, ["Y"], 0.1, LIBERTY)
+    stats = RunStats()
+    record, capacitance = run_jobs([arc, pin], workers=2, build_dir=tmp_path, stats=stats)
+    assert stats.decks == 2
+    assert stats.transients >= sum(p["doublings"] + 1 for p in record["points"]) + 1 + 2
+
+    assert len(record["points"]) == 8
+    for point in record["points"]:
+        assert point["out_edge"] == ("fall" if point["in_edge"] == "rise" else "rise")
+        assert point["transition"] > 0
+        if point["slew"] == 0.01:
+            assert point["delay"] > 0
+    check = record["step_check"]
+    assert (check["slew"], check["load"], check["in_edge"]) == (1.5, 0.126353, "rise")
+    decks.check_step(check["delay"], check["delay_half_step"])
+
+    # slower with more load, for both edges
+    by_point = {(p["slew"], p["load"], p["in_edge"]): p for p in record["points"]}
+    for edge in ("rise", "fall"):
+        assert by_point[(0.01, 0.126353, edge)]["delay"] > by_point[(0.01, 0.0005, edge)]["delay"]
+
+    for edge in ("rise", "fall"):
+        assert 0.001 < capacitance[f"{edge}_capacitance"] < 0.005
+
+
+# ----------------------------------------------------------------------------
+# Session errors
+# ----------------------------------------------------------------------------
+def test_session_reports_ngspice_errors():
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        Session().load(["* sortarc broken deck", "x1 a b nosuchcell", ".end"])
+    with pytest.raises(SpiceError, match=r"\.end"):
+        Session().load(["* sortarc deck without end", "r1 a 0 1k"])
+    with rc_session(10e-15) as session:
+        session.tran(2e-12, 1e-9)
+        with pytest.raises(SpiceError, match="no vector"):
+            session.vector("v(nothere)")
+        with pytest.raises(SpiceError, match="TSTOP"):
+            session.tran(2e-12, 0.0)
+
+
+def test_library_override_must_exist(monkeypatch, tmp_path):
+    monkeypatch.setenv("SORTARC_LIBNGSPICE", str(tmp_path / "libnone.so"))
+    with pytest.raises(SpiceError, match="missing file"):
+        ngspice.library_path()
