@@ -15,10 +15,11 @@ export PYTHONPATH := $(CURDIR)/src
 # Cell sets
 # ----------------------------------------------------------------------------
 # Cells with a three-state output wait for the three-state decks.
-LIB_CELLS    := xnor2_2 mux2i_1 a2bb2oi_1
-LIB_CORNERS  := tt_100C_1v80
-SAMPLE_CELLS := xnor2_2 mux2i_1 a2bb2oi_1
-SAMPLE_CORNERS := tt_100C_1v80
+CORNERS        := tt_100C_1v80 ss_125C_1v60 ss_150C_1v60
+LIB_CELLS      := fa_1 maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 inv_1 buf_1
+LIB_CORNERS    := $(CORNERS)
+SAMPLE_CELLS   := xnor2_2 mux2i_1 a2bb2oi_1
+SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
 .PHONY: all venv analyse sample lib write-sample write-lib check-function check-kit test signoff-sample signoff clean
@@ -38,19 +39,20 @@ venv: .venv/.installed
 analyse: venv
 	$(SORTARC) analyse --cell-list cells.txt
 
-# corner_flow CORNERS CELLS
+# corner_flow CORNERS CELLS RUN
 corner_flow = for corner in $(1); do \
 	    $(SORTARC) characterise $(if $(JOBS),-j $(JOBS)) --corner $$corner $(2) && \
 	    $(SORTARC) write --corner $$corner $(2) && \
-	    $(SORTARC) merge --corner $$corner $(2) || exit 1; \
+	    $(SORTARC) merge --corner $$corner $(2) && \
+	    $(SORTARC) report --run "$(3)" --corner $$corner $(2) || exit 1; \
 	done
 
 sample: analyse
-	$(call corner_flow,$(SAMPLE_CORNERS),$(SAMPLE_CELLS))
+	$(call corner_flow,$(SAMPLE_CORNERS),$(SAMPLE_CELLS),make sample)
 	$(MAKE) check-function CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 
 lib: analyse
-	$(call corner_flow,$(LIB_CORNERS),$(LIB_CELLS))
+	$(call corner_flow,$(LIB_CORNERS),$(LIB_CELLS),make lib)
 	$(MAKE) check-function CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 
 # rewrite CORNERS CELLS, from cached records

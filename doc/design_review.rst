@@ -152,3 +152,43 @@ design, and the test, run or open row that covers it. A row of
      - ``.ci/run`` exports ``OMP_NUM_THREADS=1`` first, and every worker
        sets it before libngspice loads.
      - ``.ci/run`` and ``sortarc.spice.pool``.
+
+2. Later cases
+--------------
+
+Two more cases were found later by reading the plan and the specification.
+The table below gives each with what was run to test it and where it
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The straight-ramp two-Ceff model has no resistive tail. For ebufn_8 on
+       its sign-off pi (C1 = 0.069 pF, R = 1.0 kohm, C2 = 0.343 pF) behind a
+       400 ohm step, a two-node solution of the pi gives 20, 50 and 80%
+       crossings at 6.5, 23.6 and 214 ps, so the true slew is 208 ps, far
+       from what two ramp segments can give.
+     - serious
+     - Both Ceffs are to come from the pi's response to a ramp behind a
+       fitted resistance, Ceff2 may exceed C1 + C2, and the load grid is
+       extended to cover it.
+     - The rule stands in the ``brief:part:two-ceff`` row until the model
+       is built and tested on ebufn_8 fall first.
+   * - L2
+     - fa_1 and maj3_1 were outside the CI sample, so no own check ever ran
+       on them, and an optimistic default arc could ship.
+     - serious
+     - The kit Verilog and CDL checks run on every cell of ``cells.txt`` in
+       CI. ``make lib`` characterises fa_1 and maj3_1 at every corner and
+       runs the Yosys truth check on them.
+     - ``make check-kit`` in CI, ``make lib`` with
+       ``signoff/sortarc.toml`` before a release. The default-arc check is
+       open as ``brief:check:default-arc-worst-under-pi``, whose row carries
+       the rule for fa_1 and maj3_1.

@@ -22,6 +22,13 @@ def _cells(arguments) -> list[str]:
     return cells
 
 
+def _generator(corner: kit.Corner) -> str:
+    if corner.extrapolated:
+        return (f"{GENERATOR}. Extrapolated: {corner.temp:g} C lies beyond the temperature "
+                "range of the device models")
+    return GENERATOR
+
+
 def _analysis_path(build: Path, cell: str) -> Path:
     return build / "analysis" / f"{cell}.json"
 
@@ -87,7 +94,7 @@ def command_write(arguments) -> int:
         model, chosen = cell_model(analysis, records)
         path = arguments.build / "lib" / corner.name / f"{cell}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_cell_library(path, header, corner, model, GENERATOR)
+        write_cell_library(path, header, corner, model, _generator(corner))
         choices[cell] = chosen
         print(f"write: {path}")
 
@@ -105,8 +112,34 @@ def command_merge(arguments) -> int:
     corner = kit.corner(arguments.corner)
     paths = [arguments.build / "lib" / corner.name / f"{cell}.lib" for cell in _cells(arguments)]
     out = arguments.build / "lib" / f"sortarc__{corner.name}.lib"
-    merge_libraries(paths, out, f"sortarc__{corner.name}", GENERATOR)
+    merge_libraries(paths, out, f"sortarc__{corner.name}", _generator(corner))
     print(f"merge: {out} ({len(paths)} cells)")
+    return 0
+
+
+def command_report(arguments) -> int:
+    from sortarc.characterise import read_records, records_path
+    from sortarc.header import kit_grid
+    from sortarc.report import corner_report
+    from sortarc.switch import read_analysis
+
+    corner = kit.corner(arguments.corner)
+    defaults_path = arguments.build / "report" / f"defaults.{corner.name}.json"
+    if not defaults_path.is_file():
+        raise kit.KitError(f"{defaults_path} is missing; run sortarc write first")
+    defaults = json.loads(defaults_path.read_text())
+
+    cells = []
+    for cell in _cells(arguments):
+        if cell not in defaults:
+            raise kit.KitError(f"{cell} has no default choice in {defaults_path}")
+        analysis = read_analysis(_analysis_path(arguments.build, cell))
+        records = read_records(records_path(arguments.build, corner.name, cell))
+        cells.append((analysis, records, kit_grid(cell), defaults[cell]))
+
+    path = arguments.build / "report" / f"arcs.{corner.name}.md"
+    path.write_text(corner_report(corner, cells, arguments.run))
+    print(f"report: {path}")
     return 0
 
 
@@ -121,7 +154,8 @@ def main(argv=None) -> int:
     for name, function in (("analyse", command_analyse),
                            ("characterise", command_characterise),
                            ("write", command_write),
-                           ("merge", command_merge)):
+                           ("merge", command_merge),
+                           ("report", command_report)):
         sub = commands.add_parser(name)
         sub.add_argument("cells", nargs="*")
         sub.add_argument("--cell-list")
@@ -129,6 +163,8 @@ def main(argv=None) -> int:
             sub.add_argument("--corner", default=kit.REFERENCE_CORNER)
         if name == "characterise":
             sub.add_argument("-j", "--jobs", type=int, default=None)
+        if name == "report":
+            sub.add_argument("--run", default="make lib", help="the run named in the report")
         sub.set_defaults(function=function)
 
     arguments = parser.parse_args(argv)

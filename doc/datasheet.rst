@@ -1,0 +1,107 @@
+.. ===========================================================================
+.. datasheet.rst  sortarc characteriser datasheet
+.. ===========================================================================
+
+sortarc datasheet
+=================
+
+1. Design
+---------
+
+sortarc reads a sky130_fd_sc_hd cell from the kit's SPICE netlist and
+derives the function of each output from its pull-up and pull-down graphs.
+Devices are grouped into channel-connected stages, each graph is reduced by
+series and parallel rules, and every primary-input vector is evaluated
+stage by stage in dependency order. An output that floats at some vectors is
+three-state, and an output driven both ways is contention, which is
+reported with its vector.
+
+For each input and output, the side states that sensitise the pair are
+those assignments of the other inputs at which the output follows the pin.
+Each state is simulated in a deck of its own over the kit's slew and load
+grid with every midpoint added, for both input edges. A midpoint is kept in
+the written table where linear interpolation across its interval misses the
+simulated value by more than 2% or 1 ps. The kept points are the same for
+every table of a pin pair.
+
+The Liberty of each cell and corner holds one default timing group per
+sense and one group per state with ``when`` and ``sdf_cond``. The default
+group takes, for each output edge, the tables of the state that is slowest
+at the last load of the grid (the mean over all slews), so its rise and fall
+tables can come from two states. Every state's timing sense must equal the
+output edges seen in its simulation, or the cell is not written.
+
+2. Corners
+----------
+
+Each corner uses one section of ``libs.tech/combined/sky130.lib.spice`` and
+one temperature, as listed below. The kit ships tables at the reference
+corner only.
+
+=============  =======  =======  ========  =====================================
+Corner         Section  VDD (V)  Temp (C)  Role
+=============  =======  =======  ========  =====================================
+tt_100C_1v80   tt       1.80     100       reference, compared with the kit
+ss_125C_1v60   ss       1.60     125       hot sign-off
+ss_150C_1v60   ss       1.60     150       hot sign-off, extrapolated
+=============  =======  =======  ========  =====================================
+
+Every Liberty file and report at ss_150C_1v60 says that 150 C lies beyond
+the temperature range of the device models.
+
+3. Measurement
+--------------
+
+The thresholds, slew derate and driver waveform are read from the header of
+the kit's tt_100C_1v80 Liberty, as listed below.
+
+=======================  =================================================
+Quantity                 Definition
+=======================  =================================================
+Delay                    input at 50% to output at 50%
+Transition               output between 20% and 80%, derate 1.0
+Input edge               straight ramp, 0 to 100% in slew / 0.6
+Load                     external capacitor equal to the index value
+Pin capacitance          charge drawn from the pin's source over a ramp at
+                         the middle grid slew, divided by the swing
+Window                   lengthened by doubling, at most four times, until
+                         the output rests within 1% of its rail
+=======================  =================================================
+
+Transients use ``method=gear reltol=1e-5 trtol=0.15`` with a 20 ps print
+step. With ngspice's default ``trtol`` a fast output edge under a slow input
+ramp (xnor2_2 A to Y with B=1, 466.5 ps input slew, 0.88 fF) read a slew of
+31.0 ps, where the tighter setting gives 25.6 ps. One point of each deck is
+rerun with half the step, and its delay must move by less than 1% or
+0.5 ps.
+
+4. Liberty contents
+-------------------
+
+Each file has the kit's units and thresholds, the normalized driver
+waveform, the corner's operating conditions, ``area`` from the kit LEF,
+``pg_pin`` groups for VPWR, VGND, VPB and VNB, input pins with
+``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, output pins
+with ``function``, and the timing groups of Section 1. Tables are indexed
+by the external load. ``make`` merges the cells of a corner into
+``build/lib/sortarc__CORNER.lib``.
+
+5. Checks
+---------
+
+The project's own checks are listed below. ``signoff`` judges the written
+libraries (reading, logic, tables against fresh ngspice runs, the kit
+median at the reference corner, planted faults).
+
+=============================  ==========================================
+Check                          Rule
+=============================  ==========================================
+Kit Verilog                    the analysis equals the kit's Verilog
+                               models in Icarus at every vector
+CDL against SPICE              both readers give the same functions and
+                               gate widths per input pin
+Yosys truth table              the logic that Yosys derives from the
+                               written Liberty equals the analysis's
+Sense by simulation            every state's output edges fit its sense
+Step                           half-step rerun within 1% or 0.5 ps
+=============================  ==========================================

@@ -1,0 +1,60 @@
+# ============================================================================
+# test_fault_patches.py  Planted Liberty fault applies and bites
+# ============================================================================
+import json
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PATCH = ROOT / "tests" / "faults" / "xnor2_positive_unate.patch"
+MODEL = ROOT / "tests" / "cases" / "liberty_model_xnor2.json"
+
+WRITE = """
+import json, sys
+from sortarc.header import read_kit_header
+from sortarc.kit import corner
+from sortarc.liberty import write_cell_library
+model = json.load(open(sys.argv[1]))
+write_cell_library(sys.argv[2], read_kit_header(), corner("tt_100C_1v80"), model, "test")
+"""
+
+
+def write_copy(tmp_path: Path, patched: bool) -> str:
+    copy = tmp_path / ("patched" if patched else "clean")
+    shutil.copytree(ROOT / "src", copy / "src")
+    if patched:
+        subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True,
+                       capture_output=True)
+
+    # test model renamed to the host cell of the fault
+    model = json.loads(MODEL.read_text())
+    model.pop("note")
+    model["cell"] = "sky130_fd_sc_hd__xnor2_2"
+    model_path = copy / "model.json"
+    model_path.write_text(json.dumps(model))
+
+    out = copy / "cell.lib"
+    subprocess.run([sys.executable, "-c", WRITE, str(model_path), str(out)], check=True,
+                   env={"PYTHONPATH": str(copy / "src"), **_environment()})
+    return out.read_text()
+
+
+def _environment():
+    import os
+    return {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+
+
+def test_patch_starts_with_its_purpose():
+    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_clean_copy_keeps_negative_unate(tmp_path):
+    assert "timing_sense : negative_unate" in write_copy(tmp_path, patched=False)
+
+
+def test_patched_copy_writes_only_positive_unate(tmp_path):
+    text = write_copy(tmp_path, patched=True)
+    assert "negative_unate" not in text
+    assert "timing_sense : positive_unate" in text

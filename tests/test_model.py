@@ -1,0 +1,133 @@
+# ============================================================================
+# test_model.py  Default and conditional timing groups
+# ============================================================================
+import json
+
+import pytest
+
+from sortarc.characterise import (CharacteriseError, pin_cap_side, read_records,
+                                  timed_arcs, write_records)
+from sortarc.model import ModelError, pin_pair_groups
+from sortarc.tables import SenseError, midpoint_grid
+
+BASE = ([0.01, 0.05, 0.25], [0.001, 0.005, 0.025])
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+def record(side, rise_scale, fall_scale, sense="positive_unate"):
+    """Linear tables, so that refinement adds no point."""
+    points = []
+    for slew in midpoint_grid(BASE[0]):
+        for load in midpoint_grid(BASE[1]):
+            for in_edge in ("rise", "fall"):
+                if sense == "positive_unate":
+                    out_edge = in_edge
+                else:
+                    out_edge = "fall" if in_edge == "rise" else "rise"
+                scale = rise_scale if out_edge == "rise" else fall_scale
+                points.append({"slew": slew, "load": load, "in_edge": in_edge,
+                               "out_edge": out_edge,
+                               "delay": scale * (0.02 + 0.3 * slew + 4.0 * load),
+                               "transition": scale * (0.01 + 0.1 * slew + 8.0 * load),
+                               "tstop": 2.0, "doublings": 0})
+    return {"kind": "arc", "cell": "case_cell", "corner": "tt_100C_1v80",
+            "related_pin": "A", "output": "Y", "side": side, "points": points}
+
+
+def arc(states):
+    return {"related_pin": "A", "output": "Y", "timing_type": "combinational",
+            "states": [{"side": side, "when": when, "sdf_cond": when, "sense": sense}
+                       for side, when, sense in states]}
+
+
+TWO_STATES = [({"B": 0}, "!B", "positive_unate"), ({"B": 1}, "B", "positive_unate")]
+
+
+# ----------------------------------------------------------------------------
+# Default group per edge
+# ----------------------------------------------------------------------------
+def test_default_takes_slowest_state_per_edge():
+    # B=0 is slower on rise, B=1 on fall
+    records = [record({"B": 0}, 1.3, 1.0), record({"B": 1}, 1.0, 1.2)]
+    groups, choice = pin_pair_groups(arc(TWO_STATES), records, BASE)
+    default = [group for group in groups if group["when"] is None]
+    assert len(default) == 1
+    assert choice[("positive_unate", "rise")] == {"B": 0}
+    assert choice[("positive_unate", "fall")] == {"B": 1}
+
+    conditional = {group["when"]: group for group in groups if group["when"]}
+    assert default[0]["cell_rise"] == conditional["!B"]["cell_rise"]
+    assert default[0]["rise_transition"] == conditional["!B"]["rise_transition"]
+    assert default[0]["cell_fall"] == conditional["B"]["cell_fall"]
+    assert default[0]["fall_transition"] == conditional["B"]["fall_transition"]
+
+
+def test_default_choice_in_other_order():
+    records = [record({"B": 0}, 1.0, 1.2), record({"B": 1}, 1.3, 1.0)]
+    _, choice = pin_pair_groups(arc(TWO_STATES), records, BASE)
+    assert choice[("positive_unate", "rise")] == {"B": 1}
+    assert choice[("positive_unate", "fall")] == {"B": 0}
+
+
+def test_one_default_per_sense():
+    states = [({"B": 0}, "!B", "negative_unate"), ({"B": 1}, "B", "positive_unate")]
+    records = [record({"B": 0}, 1.0, 1.0, "negative_unate"), record({"B": 1}, 1.1, 1.1)]
+    groups, _ = pin_pair_groups(arc(states), records, BASE)
+    senses = sorted(group["timing_sense"] for group in groups if group["when"] is None)
+    assert senses == ["negative_unate", "positive_unate"]
+    assert len(groups) == 4
+
+
+def test_single_state_writes_no_when_group():
+    states = [({}, None, "negative_unate")]
+    groups, _ = pin_pair_groups(arc(states), [record({}, 1.0, 1.0, "negative_unate")], BASE)
+    assert len(groups) == 1 and groups[0]["when"] is None
+
+
+def test_sense_against_simulation_fails():
+    records = [record({"B": 0}, 1.0, 1.0, "negative_unate"), record({"B": 1}, 1.0, 1.0)]
+    with pytest.raises(SenseError):
+        pin_pair_groups(arc(TWO_STATES), records, BASE)
+
+
+def test_missing_record_fails():
+    with pytest.raises(ModelError, match="0 arc records"):
+        pin_pair_groups(arc(TWO_STATES), [record({"B": 0}, 1.0, 1.0)], BASE)
+
+
+# ----------------------------------------------------------------------------
+# Jobs and record files
+# ----------------------------------------------------------------------------
+def test_three_state_arcs_are_refused():
+    analysis = {"cell": "case_cell", "arcs": [
+        {"related_pin": "TE_B", "output": "Z", "timing_type": "three_state_enable",
+         "states": []}]}
+    with pytest.raises(CharacteriseError, match="three_state_enable"):
+        timed_arcs(analysis)
+
+
+def test_pin_cap_side_is_a_sensitising_state():
+    analysis = {"cell": "case_cell", "arcs": [arc(TWO_STATES)]}
+    assert pin_cap_side(analysis, "A") == {"B": 0}
+    with pytest.raises(CharacteriseError):
+        pin_cap_side(analysis, "B")
+
+
+def test_records_round_trip(tmp_path):
+    path = tmp_path / "cell.json"
+    write_records(path, "case_cell", "tt_100C_1v80", [{"kind": "pin_cap"}])
+    assert read_records(path) == [{"kind": "pin_cap"}]
+
+
+def test_records_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(CharacteriseError, match="missing"):
+        read_records(tmp_path / "none.json")
+    path = tmp_path / "bad.json"
+    path.write_text('{"version": 1, "records": [')
+    with pytest.raises(CharacteriseError, match="unreadable"):
+        read_records(path)
+    path.write_text(json.dumps({"version": 0, "records": []}))
+    with pytest.raises(CharacteriseError, match="version"):
+        read_records(path)
