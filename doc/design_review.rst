@@ -8,8 +8,8 @@ Design review
 1. Findings on the architecture
 -------------------------------
 
-The architecture was reviewed against the specification before any design
-work, in passes that each worked concrete failing cases through the plan.
+Before any design work, three passes read the architecture against the
+specification, each working concrete failing cases through the plan.
 The table below gives each finding with its severity, the fix now in the
 design, and the test, run or open row that covers it. A row of
 ``signoff/pending`` is named where the part is not built yet.

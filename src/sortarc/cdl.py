@@ -27,29 +27,6 @@ def _strip_comment(line: str) -> str:
     return line.strip()
 
 
-def _logical_lines(path: Path):
-    """Yield (line number, text) with continuations joined onto their card."""
-    # Comments are cut from each physical line before joining, because a `$`
-    # comment can end a line whose card goes on after a `+`.
-    number, card = 0, None
-    for index, raw in enumerate(path.read_text().splitlines(), start=1):
-        if raw.lstrip().startswith("*"):
-            continue
-        line = _strip_comment(raw)
-        if line.startswith("+"):
-            if card is None:
-                raise NetlistError(f"{path}:{index}: continuation with no card: {raw.strip()}")
-            card = card + " " + line[1:].strip()
-            continue
-        if not line:
-            continue
-        if card is not None:
-            yield number, card
-        number, card = index, line
-    if card is not None:
-        yield number, card
-
-
 # ----------------------------------------------------------------------------
 # Device cards
 # ----------------------------------------------------------------------------
@@ -72,7 +49,7 @@ def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
 
     ports = None
     devices = []
-    for number, card in _logical_lines(path):
+    for number, card in netlist._logical_lines(path, _strip_comment):
         words = card.split()
         keyword = words[0].lower()
 

@@ -89,17 +89,23 @@ def device_kind(model: str) -> str | None:
 # ----------------------------------------------------------------------------
 # Logical lines
 # ----------------------------------------------------------------------------
-def _logical_lines(path: Path):
-    """Yield (line number, text) with continuation lines joined onto their card."""
+def _logical_lines(path: Path, clean=str.strip):
+    """Yield (line number, text) with continuation lines joined onto their card.
+
+    `clean` is applied to each physical line before joining, so that a reader
+    can cut comments that may end a line whose card goes on after a `+`.
+    """
     number, card = 0, None
     for index, raw in enumerate(path.read_text().splitlines(), start=1):
-        line = raw.strip()
+        if raw.lstrip().startswith("*"):
+            continue
+        line = clean(raw)
         if line.startswith("+"):
             if card is None:
                 raise NetlistError(f"{path}:{index}: continuation with no card: {raw.strip()}")
             card = card + " " + line[1:].strip()
             continue
-        if not line or line.startswith("*"):
+        if not line:
             continue
         if card is not None:
             yield number, card

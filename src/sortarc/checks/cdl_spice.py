@@ -7,6 +7,7 @@ import math
 import sys
 
 from sortarc import cdl, kit, netlist, switch
+from sortarc.checks.summary import run_checks
 
 TOOL = "cdl-spice"
 
@@ -147,23 +148,7 @@ def main(argv=None) -> int:
         print(USAGE)
         return 1
 
-    mismatches = failures = 0
-    for cell in cells:
-        try:
-            lines = check_cell(cell, spice_path, cdl_path)
-        except kit.KitError as error:
-            print(f"{TOOL}: {cell} cannot be checked: {error}")
-            failures += 1
-            continue
-        for line in lines:
-            print(line)
-        mismatches += len(lines)
-
-    summary = f"{TOOL}: {len(cells)} cells, {mismatches} mismatches"
-    if failures:
-        summary += f", {failures} not checked"
-    print(summary)
-    return 1 if mismatches or failures else 0
+    return run_checks(TOOL, cells, lambda cell: check_cell(cell, spice_path, cdl_path))
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ import tempfile
 from pathlib import Path
 
 from sortarc import kit, switch
+from sortarc.checks.summary import run_checks
 
 TOOL = "kit-verilog"
 
@@ -158,23 +159,7 @@ def main(argv=None) -> int:
         print(f"{TOOL}: usage: python -m sortarc.checks.kit_verilog ANALYSIS.json ...")
         return 1
 
-    mismatches = failures = 0
-    for path in paths:
-        try:
-            lines = check_cell(switch.read_analysis(path))
-        except kit.KitError as error:
-            print(f"{TOOL}: {path} cannot be checked: {error}")
-            failures += 1
-            continue
-        for line in lines:
-            print(line)
-        mismatches += len(lines)
-
-    summary = f"{TOOL}: {len(paths)} cells, {mismatches} mismatches"
-    if failures:
-        summary += f", {failures} not checked"
-    print(summary)
-    return 1 if mismatches or failures else 0
+    return run_checks(TOOL, paths, lambda path: check_cell(switch.read_analysis(path)))
 
 
 if __name__ == "__main__":

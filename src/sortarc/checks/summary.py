@@ -1,0 +1,27 @@
+# ============================================================================
+# summary.py  Shared mismatch tally for check commands
+# ============================================================================
+from __future__ import annotations
+
+from sortarc import kit
+
+
+def run_checks(tool: str, items: list, check) -> int:
+    """Print every mismatch line of `check(item)` and a summary; 1 on any failure."""
+    mismatches = failures = 0
+    for item in items:
+        try:
+            lines = check(item)
+        except kit.KitError as error:
+            print(f"{tool}: {item} cannot be checked: {error}")
+            failures += 1
+            continue
+        for line in lines:
+            print(line)
+        mismatches += len(lines)
+
+    summary = f"{tool}: {len(items)} cells, {mismatches} mismatches"
+    if failures:
+        summary += f", {failures} not checked"
+    print(summary)
+    return 1 if mismatches or failures else 0
