@@ -22,7 +22,7 @@ SAMPLE_CELLS   := xnor2_2 mux2i_1 a2bb2oi_1
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
-.PHONY: all venv analyse sample lib write-sample write-lib check-function check-kit test signoff-sample signoff clean
+.PHONY: all venv analyse sample lib samples write-sample write-lib check-function check-kit test signoff-sample signoff clean
 
 all: sample
 
@@ -66,6 +66,15 @@ write-sample: venv
 
 write-lib: venv
 	$(call rewrite,$(LIB_CORNERS),$(LIB_CELLS))
+
+# Small Liberty samples, committed; signoff/sortarc.toml holds them to the rebuilt files.
+SAMPLE_LIBERTY := sky130_fd_sc_hd__inv_1
+
+samples:
+	for corner in $(CORNERS); do \
+	    mkdir -p samples/$$corner && \
+	    cp $(BUILD)/lib/$$corner/$(SAMPLE_LIBERTY).lib samples/$$corner/ || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Own checks

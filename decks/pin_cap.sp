@@ -8,7 +8,7 @@
 
 * A fast output edge under a slow input ramp got only two or three time
 * points with the default trtol, which read its slew up to 20% high.
-.option method=gear reltol=1e-5 trtol=0.15
+.option method=gear reltol=1e-4 trtol=0.15
 
 * supply
 vpwr vpwr 0 ${vdd}

@@ -68,10 +68,12 @@ Window                   lengthened by doubling, at most four times, until
                          the output rests within 1% of its rail
 =======================  =================================================
 
-Transients use ``method=gear reltol=1e-5 trtol=0.15`` with a 20 ps print
-step. With ngspice's default ``trtol`` a fast output edge under a slow input
-ramp (xnor2_2 A to Y with B=1, 466.5 ps input slew, 0.88 fF) read a slew of
-31.0 ps, where the tighter setting gives 25.6 ps. One point of each deck is
+Transients use ``method=gear reltol=1e-4 trtol=0.15`` with a 20 ps print
+step. The first sample build used ngspice's default ``trtol``, and its
+xnor2_2 A to Y table (B=1) gave a slew of 31.1 ps at a 466.5 ps input slew
+and 0.88 fF, where ``signoff run signoff/sortarc-sample.toml`` simulated
+25.8 ps. A fast output edge under a slow input ramp had only two or three
+time points. One point of each deck is
 rerun with half the step, and its delay must move by less than 1% or
 0.5 ps.
 

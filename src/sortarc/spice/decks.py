@@ -267,11 +267,18 @@ class ArcJob:
                 "doublings": run["doublings"]}
 
     def run(self, session) -> dict:
+        # A window that had to double stays stretched for the later points of
+        # that edge, because at a slow corner nearly every point would
+        # otherwise run twice.
+        stretch = {"rise": 1.0, "fall": 1.0}
         points = []
         for slew in self.slews:
             for load in self.loads:
                 for edge in ("rise", "fall"):
-                    points.append(self._point(session, slew, load, edge))
+                    stop = self.estimate(slew, load, edge) * stretch[edge]
+                    point = self._point(session, slew, load, edge, stop=stop)
+                    stretch[edge] *= 2 ** point["doublings"]
+                    points.append(point)
 
         # step check
         slew, load, edge = self.check_point()
