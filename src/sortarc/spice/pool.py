@@ -119,7 +119,9 @@ def ngspice_version() -> str:
 
 
 def default_workers() -> int:
-    return max(1, (os.cpu_count() or 1) * 3 // 4)
+    """Three quarters of the cores this process may use, rounded up."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, cores - cores // 4)
 
 
 def _open_pool(build_dir: Path) -> ProcessPoolExecutor:

@@ -23,7 +23,7 @@ The stages below each write a file that the next one reads.
 | Simulation | `sortarc characterise --corner C` | `build/records/C/CELL.json`, cache in `build/cache/` |
 | Liberty | `sortarc write --corner C`, `sortarc merge --corner C` | `build/lib/` |
 
-Simulation runs one ngspice session per deck in a pool of worker processes (`-j`, default three quarters of the cores), each with `OMP_NUM_THREADS=1` and a run folder of its own. Records are cached under the SHA-256 of the deck, its includes, the ngspice init lines and version, and the measurement code.
+Simulation runs one ngspice session per deck in a pool of worker processes (`-j`, default three quarters of the cores, rounded up), each with `OMP_NUM_THREADS=1` and a run folder of its own. Records are cached under the SHA-256 of the deck, its includes, the ngspice init lines and version, and the measurement code.
 
 ## 3. Sign-off
 
