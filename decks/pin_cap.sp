@@ -6,8 +6,8 @@
 .include "${netlist}"
 .temp ${temp}
 
-* A fast output edge under a slow input ramp got only two or three time
-* points with the default trtol, which read its slew up to 20% high.
+* With the default trtol the step control crossed a fast output edge under a
+* slow input ramp too coarsely, and its slew read up to 20% high.
 .option method=gear reltol=1e-4 trtol=0.15
 
 * supply

@@ -72,10 +72,9 @@ Transients use ``method=gear reltol=1e-4 trtol=0.15`` with a 20 ps print
 step. The first sample build used ngspice's default ``trtol``, and its
 xnor2_2 A to Y table (B=1) gave a slew of 31.1 ps at a 466.5 ps input slew
 and 0.88 fF, where ``signoff run signoff/sortarc-sample.toml`` simulated
-25.8 ps. A fast output edge under a slow input ramp had only two or three
-time points. One point of each deck is
-rerun with half the step, and its delay must move by less than 1% or
-0.5 ps.
+25.8 ps. The step control crossed that fast output edge under a slow input
+ramp too coarsely for linear interpolation. One point of each deck is rerun
+with half the step, and its delay must move by less than 1% or 0.5 ps.
 
 4. Liberty contents
 -------------------
