@@ -16,7 +16,9 @@ from pathlib import Path
 from sortarc.spice.cache import Cache, deck_key
 from sortarc.spice.ngspice import INIT_LINES, Session, library_path, version
 
-DECKS_PER_WORKER = 20
+# A libngspice instance that has run one deck runs the next one markedly
+# slower, and the loss grows with every deck, so each deck gets a fresh worker.
+DECKS_PER_WORKER = 1
 
 
 class SimulationError(Exception):
