@@ -22,7 +22,7 @@ SAMPLE_CELLS   := xnor2_2 mux2i_1 a2bb2oi_1
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
-.PHONY: all venv analyse sample lib samples write-sample write-lib check-function check-kit test signoff-sample signoff clean
+.PHONY: all venv analyse sample lib samples histograms histograms-sample write-sample write-lib check-function check-kit test signoff-sample signoff clean
 
 all: sample
 
@@ -96,13 +96,23 @@ test: venv
 	.venv/bin/pytest -q
 
 # ----------------------------------------------------------------------------
-# Sign-off
+# Sign-off and its histograms
 # ----------------------------------------------------------------------------
 signoff-sample:
 	signoff run signoff/sortarc-sample.toml
 
 signoff:
 	signoff run signoff/sortarc.toml
+
+# histograms NAME, from the reference table of the last signoff run of NAME
+histograms = $(SORTARC) histogram $(BUILD)/signoff/$(1)/models/reference.tt_100C_1v80.csv \
+	    --run "signoff run signoff/$(1).toml" --out $(BUILD)/report/kit-histograms.$(1).md
+
+histograms-sample: venv
+	$(call histograms,sortarc-sample)
+
+histograms: venv
+	$(call histograms,sortarc)
 
 clean:
 	rm -rf $(BUILD)

@@ -143,6 +143,17 @@ def command_report(arguments) -> int:
     return 0
 
 
+def command_histogram(arguments) -> int:
+    from sortarc.histogram import report
+
+    text = report(Path(arguments.csv), arguments.corner, arguments.run)
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"histogram: {out}")
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
@@ -166,6 +177,13 @@ def main(argv=None) -> int:
         if name == "report":
             sub.add_argument("--run", default="make lib", help="the run named in the report")
         sub.set_defaults(function=function)
+
+    histogram = commands.add_parser("histogram")
+    histogram.add_argument("csv", help="the reference table that signoff writes")
+    histogram.add_argument("--corner", default=kit.REFERENCE_CORNER)
+    histogram.add_argument("--run", required=True, help="the run named in the report")
+    histogram.add_argument("--out", required=True)
+    histogram.set_defaults(function=command_histogram)
 
     arguments = parser.parse_args(argv)
     try:

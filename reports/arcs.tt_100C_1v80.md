@@ -1,0 +1,179 @@
+# Arc states at tt_100C_1v80
+
+Model section tt, 1.8 V, 100 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. The default arc of each sense and edge is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+
+## sky130_fd_sc_hd__fa_1
+
+Slews 10, 122.5 and 1500 ps, load 163.9 fF.
+
+### A to COUT
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| B&!CIN | positive_unate | 1201.0 / 1230.0 / 1331.4 | 1 | 875.5 / 912.1 / 1276.0 | 1 |
+| !B&CIN | positive_unate | 1200.7 / 1230.6 / 1332.4 | 1 (default) | 880.6 / 915.3 / 1282.4 | 1 (default) |
+
+### A to SUM
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !B&!CIN | positive_unate | 1190.6 / 1221.7 / 1308.1 | 3 | 963.8 / 994.4 / 1290.9 | 1 (default) |
+| B&!CIN | negative_unate | 1428.0 / 1464.5 / 1811.2 | 1 | 864.9 / 894.7 / 996.2 | 3 |
+| !B&CIN | negative_unate | 1431.3 / 1466.8 / 1817.6 | 1 (default) | 873.6 / 902.6 / 1003.5 | 3 (default) |
+| B&CIN | positive_unate | 1218.7 / 1242.6 / 1321.5 | 3 (default) | 844.7 / 882.7 / 1232.7 | 2 |
+
+### B to COUT
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A&!CIN | positive_unate | 1202.3 / 1238.5 / 1358.3 | 1 (default) | 868.1 / 899.1 / 1247.5 | 2 |
+| !A&CIN | positive_unate | 1201.2 / 1230.3 / 1315.9 | 1 | 891.5 / 918.2 / 1367.0 | 1 (default) |
+
+### B to SUM
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A&!CIN | positive_unate | 1183.5 / 1215.3 / 1286.1 | 3 | 967.3 / 997.1 / 1376.0 | 1 (default) |
+| A&!CIN | negative_unate | 1416.1 / 1447.5 / 1770.5 | 1 | 865.6 / 900.9 / 1025.0 | 2 |
+| !A&CIN | negative_unate | 1440.1 / 1467.4 / 1901.7 | 1 (default) | 895.9 / 921.9 / 994.1 | 2 (default) |
+| A&CIN | positive_unate | 1218.2 / 1247.7 / 1357.7 | 3 (default) | 819.5 / 854.8 / 1188.0 | 2 |
+
+### CIN to COUT
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A&!B | positive_unate | 1196.8 / 1233.5 / 1344.8 | 1 (default) | 860.1 / 893.4 / 1330.0 | 1 |
+| !A&B | positive_unate | 1197.0 / 1233.2 / 1344.8 | 1 | 866.6 / 899.9 / 1343.8 | 1 (default) |
+
+### CIN to SUM
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A&!B | positive_unate | 1186.1 / 1215.1 / 1267.5 | 3 | 958.0 / 971.2 / 1411.5 | 1 (default) |
+| A&!B | negative_unate | 1406.8 / 1440.0 / 1848.3 | 1 | 866.7 / 896.9 / 999.4 | 2 |
+| !A&B | negative_unate | 1417.6 / 1450.7 / 1874.7 | 1 (default) | 893.6 / 923.9 / 1018.2 | 2 (default) |
+| A&B | positive_unate | 1215.3 / 1248.0 / 1365.4 | 3 (default) | 810.1 / 841.9 / 1154.9 | 2 |
+
+## sky130_fd_sc_hd__maj3_1
+
+Slews 10, 122.5 and 1500 ps, load 164.8 fF.
+
+### A to X
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| B&!C | positive_unate | 1201.3 / 1229.9 / 1323.6 | 1 | 861.0 / 896.1 / 1256.2 | 1 (default) |
+| !B&C | positive_unate | 1201.0 / 1230.0 / 1325.9 | 1 (default) | 854.9 / 889.8 / 1244.9 | 1 |
+
+### B to X
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A&!C | positive_unate | 1202.4 / 1238.0 / 1331.0 | 1 (default) | 854.6 / 878.3 / 1286.8 | 1 |
+| !A&C | positive_unate | 1202.5 / 1237.3 / 1330.9 | 1 | 862.5 / 886.2 / 1302.9 | 1 (default) |
+
+### C to X
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A&!B | positive_unate | 1202.3 / 1238.6 / 1350.4 | 1 (default) | 847.3 / 876.8 / 1214.4 | 2 |
+| !A&B | positive_unate | 1201.7 / 1229.3 / 1306.1 | 1 | 871.8 / 899.2 / 1337.5 | 1 (default) |
+
+## sky130_fd_sc_hd__xnor2_2
+
+Slews 10, 122.5 and 1500 ps, load 126.4 fF.
+
+### A to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !B | negative_unate | 921.6 / 960.7 / 1398.7 | 1 (default) | 418.6 / 450.1 / 786.2 | 1 (default) |
+| B | positive_unate | 482.1 / 510.1 / 567.0 | 2 (default) | 449.6 / 493.7 / 730.9 | 1 (default) |
+
+### B to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A | negative_unate | 910.7 / 950.7 / 1470.9 | 1 (default) | 410.1 / 442.3 / 774.4 | 1 (default) |
+| A | positive_unate | 478.4 / 509.2 / 570.1 | 2 (default) | 441.9 / 483.5 / 694.9 | 1 (default) |
+
+## sky130_fd_sc_hd__a2bb2oi_1
+
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
+
+### A1_N to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A2_N&!B1&!B2 | positive_unate | 776.3 / 808.3 / 848.0 | 3 | 364.8 / 401.0 / 650.2 | 1 |
+| !A2_N&B1&!B2 | positive_unate | 1042.5 / 1073.8 / 1109.0 | 1 | 365.1 / 401.3 / 650.5 | 1 |
+| !A2_N&!B1&B2 | positive_unate | 1059.7 / 1091.1 / 1126.3 | 1 (default) | 365.9 / 402.1 / 651.4 | 1 (default) |
+
+### A2_N to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A1_N&!B1&!B2 | positive_unate | 770.6 / 797.6 / 807.2 | 3 | 353.2 / 391.5 / 656.6 | 1 |
+| !A1_N&B1&!B2 | positive_unate | 1037.0 / 1063.1 / 1067.3 | 1 | 353.4 / 391.8 / 656.9 | 1 |
+| !A1_N&!B1&B2 | positive_unate | 1054.3 / 1080.4 / 1084.7 | 1 (default) | 354.2 / 392.6 / 657.8 | 1 (default) |
+
+### B1 to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A1_N&!A2_N&B2 | negative_unate | 1047.2 / 1086.7 / 1524.1 | 1 (default) | 473.3 / 504.8 / 852.2 | 1 |
+| !A1_N&A2_N&B2 | negative_unate | 1047.2 / 1086.7 / 1524.1 | 1 | 473.3 / 504.8 / 852.2 | 1 |
+| A1_N&A2_N&B2 | negative_unate | 1046.5 / 1086.3 / 1523.9 | 1 | 473.3 / 504.8 / 852.2 | 1 (default) |
+
+### B2 to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A1_N&!A2_N&B1 | negative_unate | 1034.5 / 1073.7 / 1508.1 | 1 (default) | 469.7 / 506.4 / 950.1 | 1 |
+| !A1_N&A2_N&B1 | negative_unate | 1034.5 / 1073.7 / 1508.1 | 1 | 469.7 / 506.4 / 950.1 | 1 |
+| A1_N&A2_N&B1 | negative_unate | 1033.8 / 1073.3 / 1507.8 | 1 | 469.7 / 506.4 / 950.1 | 1 (default) |
+
+## sky130_fd_sc_hd__mux2i_1
+
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
+
+### A0 to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A1&!S | negative_unate | 1027.2 / 1066.9 / 1582.7 | 1 | 471.8 / 509.3 / 952.2 | 1 (default) |
+| A1&!S | negative_unate | 1040.6 / 1080.3 / 1595.9 | 1 (default) | 462.5 / 500.0 / 941.1 | 1 |
+
+### A1 to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !A0&S | negative_unate | 1027.1 / 1066.8 / 1582.7 | 1 | 471.9 / 509.3 / 952.2 | 1 (default) |
+| A0&S | negative_unate | 1040.6 / 1080.3 / 1596.0 | 1 (default) | 462.7 / 500.1 / 941.1 | 1 |
+
+### S to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| A0&!A1 | positive_unate | 1062.2 / 1090.9 / 1104.4 | 2 (default) | 507.2 / 549.2 / 759.6 | 1 (default) |
+| !A0&A1 | negative_unate | 1045.5 / 1085.2 / 1523.9 | 1 (default) | 473.2 / 504.7 / 852.5 | 1 (default) |
+
+## sky130_fd_sc_hd__inv_1
+
+Slews 10, 122.5 and 1500 ps, load 187.7 fF.
+
+### A to Y
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| (none) | negative_unate | 1281.6 / 1328.1 / 1906.4 | 1 (default) | 679.9 / 720.3 / 1230.0 | 1 (default) |
+
+## sky130_fd_sc_hd__buf_1
+
+Slews 10, 122.5 and 1500 ps, load 130.9 fF.
+
+### A to X
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| (none) | positive_unate | 1154.3 / 1181.1 / 1208.6 | 1 (default) | 649.5 / 691.5 / 906.6 | 1 (default) |
