@@ -131,7 +131,7 @@ def test_missing_ends_raises(tmp_path):
     path = tmp_path / "open.cdl"
     path.write_text(".SUBCKT sky130_fd_sc_hd__open A VGND VNB VPB VPWR Y\n"
                     "MMIN1 Y A VGND VNB nfet_01v8 m=1 w=0.65 l=0.15\n")
-    with pytest.raises(netlist.NetlistError, match="has no .ENDS"):
+    with pytest.raises(netlist.NetlistError, match=r"(?i)has no \.ends"):
         cdl.read_subcircuit("open", path)
 
 

@@ -46,32 +46,5 @@ def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
     path = Path(path) if path is not None else kit.cell_cdl()
     if not path.is_file():
         raise NetlistError(f"CDL missing: {path}")
-
-    ports = None
-    devices = []
-    for number, card in netlist._logical_lines(path, _strip_comment):
-        words = card.split()
-        keyword = words[0].lower()
-
-        if ports is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-                ports = tuple(words[2:])
-                if len(set(ports)) != len(ports) or any("=" in port for port in ports):
-                    raise NetlistError(f"{path}:{number}: cannot parse subcircuit card: {card}")
-            continue
-
-        if keyword == ".ends":
-            if len(words) > 2 or (len(words) == 2 and words[1] != name):
-                raise NetlistError(f"{path}:{number}: {card} does not close {name}")
-            if not devices:
-                raise NetlistError(f"{path}: subcircuit {name} has no devices")
-            found = merge_fingers(devices) if merge else devices
-            return Subcircuit(name=name, ports=ports, devices=tuple(found), path=path)
-        if keyword.startswith("m"):
-            devices.append(_parse_device(path, number, card))
-            continue
-        raise NetlistError(f"{path}:{number}: cannot parse card: {card}")
-
-    if ports is None:
-        raise NetlistError(f"subcircuit {name} not found in {path}")
-    raise NetlistError(f"{path}: subcircuit {name} has no .ENDS")
+    cards = netlist._logical_lines(path, _strip_comment)
+    return netlist.read_cards(path, name, cards, "m", _parse_device, merge)

@@ -184,34 +184,42 @@ def merge_fingers(devices) -> list[Device]:
 # ----------------------------------------------------------------------------
 # Subcircuit reader
 # ----------------------------------------------------------------------------
-def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
-    name = kit.full_name(cell)
-    path = Path(path) if path is not None else kit.cell_spice()
-    if not path.is_file():
-        raise NetlistError(f"netlist missing: {path}")
-
+def read_cards(path: Path, name: str, cards, device_letter: str, parse_device,
+               merge: bool = True) -> Subcircuit:
+    """One subcircuit from (line number, card) pairs; shared by the SPICE and CDL readers."""
     ports = None
     devices = []
-    for number, card in _logical_lines(path):
-        keyword = card.split()[0].lower()
+    for number, card in cards:
+        words = card.split()
+        keyword = words[0].lower()
 
         if ports is None:
-            if keyword == ".subckt" and len(card.split()) > 1 and card.split()[1] == name:
-                ports = tuple(card.split()[2:])
+            if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+                ports = tuple(words[2:])
                 if len(set(ports)) != len(ports) or any("=" in port for port in ports):
                     raise NetlistError(f"{path}:{number}: cannot parse subcircuit card: {card}")
             continue
 
         if keyword == ".ends":
+            if len(words) > 2 or (len(words) == 2 and words[1] != name):
+                raise NetlistError(f"{path}:{number}: {card} does not close {name}")
             if not devices:
                 raise NetlistError(f"{path}: subcircuit {name} has no devices")
             found = merge_fingers(devices) if merge else devices
             return Subcircuit(name=name, ports=ports, devices=tuple(found), path=path)
-        if keyword.startswith("x"):
-            devices.append(_parse_device(path, number, card))
+        if keyword.startswith(device_letter):
+            devices.append(parse_device(path, number, card))
             continue
         raise NetlistError(f"{path}:{number}: cannot parse card: {card}")
 
     if ports is None:
         raise NetlistError(f"subcircuit {name} not found in {path}")
     raise NetlistError(f"{path}: subcircuit {name} has no .ends")
+
+
+def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
+    name = kit.full_name(cell)
+    path = Path(path) if path is not None else kit.cell_spice()
+    if not path.is_file():
+        raise NetlistError(f"netlist missing: {path}")
+    return read_cards(path, name, _logical_lines(path), "x", _parse_device, merge)
