@@ -18,7 +18,7 @@ export PYTHONPATH := $(CURDIR)/src
 CORNERS        := tt_100C_1v80 ss_125C_1v60 ss_150C_1v60
 LIB_CELLS      := fa_1 maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 inv_1 buf_1
 LIB_CORNERS    := $(CORNERS)
-SAMPLE_CELLS   := xnor2_2 mux2i_1 a2bb2oi_1
+SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from sortarc import header, kit
-from sortarc.header import HeaderError
+from sortarc.header import HeaderError, kit_grid
 
 CASES = Path(__file__).parent / "cases"
 
@@ -75,3 +75,20 @@ def test_cell_area_matches_kit_liberty():
 def test_cell_area_missing_macro_raises():
     with pytest.raises(HeaderError):
         header.cell_area("nokit")
+
+
+def test_grid_per_output_pin():
+    # fa_1's two outputs carry different load grids in the kit
+    _, sum_loads = kit_grid("sky130_fd_sc_hd__fa_1", output="SUM")
+    _, carry_loads = kit_grid("sky130_fd_sc_hd__fa_1", output="COUT")
+    assert sum_loads[-1] == pytest.approx(0.162974, rel=1e-5)
+    assert carry_loads[-1] == pytest.approx(0.163889, rel=1e-5)
+    with pytest.raises(HeaderError, match="pin Q"):
+        kit_grid("sky130_fd_sc_hd__fa_1", output="Q")
+
+
+def test_ss_grid_reaches_five_nanoseconds():
+    slews, _ = kit_grid("sky130_fd_sc_hd__xnor2_2", kit.grid_liberty("ss_150C_1v60"))
+    assert slews[-1] == pytest.approx(5.0)
+    tt_slews, _ = kit_grid("sky130_fd_sc_hd__xnor2_2", kit.grid_liberty("tt_100C_1v80"))
+    assert tt_slews[-1] == pytest.approx(1.5)

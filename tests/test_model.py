@@ -54,8 +54,9 @@ def test_default_takes_slowest_state_per_edge():
     groups, choice = pin_pair_groups(arc(TWO_STATES), records, BASE)
     default = [group for group in groups if group["when"] is None]
     assert len(default) == 1
-    assert choice[("positive_unate", "rise")] == {"B": 0}
-    assert choice[("positive_unate", "fall")] == {"B": 1}
+    points = len(default[0]["index_1"]) * len(default[0]["index_2"])
+    assert choice[("positive_unate", "rise")] == [{"side": {"B": 0}, "points": points}]
+    assert choice[("positive_unate", "fall")] == [{"side": {"B": 1}, "points": points}]
 
     conditional = {group["when"]: group for group in groups if group["when"]}
     assert default[0]["cell_rise"] == conditional["!B"]["cell_rise"]
@@ -67,8 +68,27 @@ def test_default_takes_slowest_state_per_edge():
 def test_default_choice_in_other_order():
     records = [record({"B": 0}, 1.0, 1.2), record({"B": 1}, 1.3, 1.0)]
     _, choice = pin_pair_groups(arc(TWO_STATES), records, BASE)
-    assert choice[("positive_unate", "rise")] == {"B": 1}
-    assert choice[("positive_unate", "fall")] == {"B": 0}
+    assert [owner["side"] for owner in choice[("positive_unate", "rise")]] == [{"B": 1}]
+    assert [owner["side"] for owner in choice[("positive_unate", "fall")]] == [{"B": 0}]
+
+
+def test_default_follows_a_crossing_between_states():
+    # B=1 overtakes B=0 on rise once the load passes 0.005 pF
+    crossing = record({"B": 1}, 1.0, 0.5)
+    for point in crossing["points"]:
+        if point["out_edge"] == "rise":
+            point["delay"] = 0.02 + 0.3 * point["slew"] + (2.0 if point["load"] < 0.005 else 8.0) * point["load"]
+    records = [record({"B": 0}, 1.0, 1.0), crossing]
+    groups, choice = pin_pair_groups(arc(TWO_STATES), records, BASE)
+    default = next(group for group in groups if group["when"] is None)
+    conditional = {group["when"]: group for group in groups if group["when"]}
+    for i, _ in enumerate(default["index_1"]):
+        for j, _ in enumerate(default["index_2"]):
+            assert default["cell_rise"][i][j] == max(conditional["!B"]["cell_rise"][i][j],
+                                                     conditional["B"]["cell_rise"][i][j])
+    owners = {tuple(owner["side"].items()): owner["points"]
+              for owner in choice[("positive_unate", "rise")]}
+    assert set(owners) == {(("B", 0),), (("B", 1),)}
 
 
 def test_one_default_per_sense():

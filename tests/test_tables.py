@@ -4,7 +4,8 @@
 import pytest
 
 from sortarc.tables import (SenseError, TableError, confirm_sense, interpolate,
-                            midpoint_grid, pick_worst, refine, state_tables, subset)
+                            midpoint_grid, refine, slowest_envelope, state_tables,
+                            subset)
 
 # ----------------------------------------------------------------------------
 # Interpolation
@@ -206,45 +207,44 @@ def test_confirm_sense_swapped_edge_raises():
 
 
 # ----------------------------------------------------------------------------
-# Worst state
+# Slowest envelope
 # ----------------------------------------------------------------------------
-def states(rise_delays, fall_delays):
-    """One state table per pair, with the last-load column set to those delays."""
-    result = []
-    for rise, fall in zip(rise_delays, fall_delays):
-        result.append({edge: {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.005],
-                              "delay": [[0.01, column[0]], [0.02, column[1]]],
-                              "transition": [[0.01, 0.02], [0.03, 0.04]]}
-                       for edge, column in (("rise", rise), ("fall", fall))})
-    return result
+def edge_table(delay, transition=None):
+    return {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.005], "delay": delay,
+            "transition": transition or [[0.01, 0.02], [0.03, 0.04]]}
 
 
-def test_pick_worst_each_edge_own_state():
-    candidates = states(rise_delays=[(0.30, 0.40), (0.20, 0.30)],
-                        fall_delays=[(0.10, 0.20), (0.15, 0.25)])
-    assert pick_worst(candidates, "rise") == 0
-    assert pick_worst(candidates, "fall") == 1
-    swapped = candidates[::-1]
-    assert pick_worst(swapped, "rise") == 1
-    assert pick_worst(swapped, "fall") == 0
+def test_envelope_unequal_both_orders():
+    slow = edge_table([[0.3, 0.4], [0.5, 0.6]], [[0.1, 0.1], [0.1, 0.1]])
+    fast = edge_table([[0.2, 0.3], [0.4, 0.5]], [[0.9, 0.9], [0.9, 0.9]])
+    table, owners = slowest_envelope([slow, fast])
+    assert table["delay"] == slow["delay"] and table["transition"] == slow["transition"]
+    assert owners == [[0, 0], [0, 0]]
+    table, owners = slowest_envelope([fast, slow])
+    assert table["delay"] == slow["delay"] and table["transition"] == slow["transition"]
+    assert owners == [[1, 1], [1, 1]]
 
 
-def test_pick_worst_uses_mean_over_slews():
-    candidates = states(rise_delays=[(0.10, 0.50), (0.31, 0.31)],
-                        fall_delays=[(0.1, 0.1), (0.1, 0.1)])
-    assert pick_worst(candidates, "rise") == 1
-    assert pick_worst(candidates[::-1], "rise") == 0
+def test_envelope_follows_a_crossing_point_by_point():
+    # first state slower at the small load, second at the large load
+    first = edge_table([[0.30, 0.40], [0.50, 0.60]], [[0.11, 0.12], [0.13, 0.14]])
+    second = edge_table([[0.20, 0.45], [0.40, 0.70]], [[0.21, 0.22], [0.23, 0.24]])
+    table, owners = slowest_envelope([first, second])
+    assert table["delay"] == [[0.30, 0.45], [0.50, 0.70]]
+    assert table["transition"] == [[0.11, 0.22], [0.13, 0.24]]
+    assert owners == [[0, 1], [0, 1]]
 
 
-def test_pick_worst_tie_takes_lower_index():
-    candidates = states(rise_delays=[(0.2, 0.3), (0.3, 0.2)], fall_delays=[(0.1, 0.1)] * 2)
-    assert pick_worst(candidates, "rise") == 0
+def test_envelope_tie_takes_lower_index():
+    _, owners = slowest_envelope([edge_table([[0.2, 0.2], [0.2, 0.2]]),
+                                  edge_table([[0.2, 0.2], [0.2, 0.2]])])
+    assert owners == [[0, 0], [0, 0]]
 
 
-def test_pick_worst_empty_or_mixed_grids_raise():
+def test_envelope_empty_or_mixed_grids_raise():
     with pytest.raises(TableError):
-        pick_worst([], "rise")
-    candidates = states(rise_delays=[(0.1, 0.2), (0.2, 0.3)], fall_delays=[(0.1, 0.1)] * 2)
-    candidates[1]["rise"]["index_2"] = [0.0005, 0.006]
+        slowest_envelope([])
+    other = edge_table([[0.1, 0.2], [0.2, 0.3]])
+    other["index_2"] = [0.0005, 0.006]
     with pytest.raises(TableError):
-        pick_worst(candidates, "rise")
+        slowest_envelope([edge_table([[0.1, 0.2], [0.2, 0.3]]), other])

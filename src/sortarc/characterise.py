@@ -42,10 +42,10 @@ def pin_cap_side(analysis: dict, pin: str) -> dict:
 
 
 def arc_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[ArcJob]:
-    slews, loads = kit_grid(analysis["cell"])
     thresholds = header.thresholds()
     jobs = []
     for arc in timed_arcs(analysis):
+        slews, loads = kit_grid(analysis["cell"], kit.grid_liberty(corner.name), arc["output"])
         for state in arc["states"]:
             jobs.append(ArcJob(
                 cell=analysis["cell"],
@@ -64,7 +64,7 @@ def arc_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[ArcJ
 
 
 def pin_cap_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[PinCapJob]:
-    slews, _ = kit_grid(analysis["cell"])
+    slews, _ = kit_grid(analysis["cell"], kit.grid_liberty(corner.name))
 
     # middle of the kit's slew grid
     slew = slews[len(slews) // 2]

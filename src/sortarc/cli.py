@@ -91,7 +91,7 @@ def command_write(arguments) -> int:
     for cell in _cells(arguments):
         analysis = read_analysis(_analysis_path(arguments.build, cell))
         records = read_records(records_path(arguments.build, corner.name, cell))
-        model, chosen = cell_model(analysis, records)
+        model, chosen = cell_model(analysis, records, corner)
         path = arguments.build / "lib" / corner.name / f"{cell}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         write_cell_library(path, header, corner, model, _generator(corner))
@@ -135,7 +135,9 @@ def command_report(arguments) -> int:
             raise kit.KitError(f"{cell} has no default choice in {defaults_path}")
         analysis = read_analysis(_analysis_path(arguments.build, cell))
         records = read_records(records_path(arguments.build, corner.name, cell))
-        cells.append((analysis, records, kit_grid(cell), defaults[cell]))
+        grids = {output: kit_grid(cell, kit.grid_liberty(corner.name), output)
+                 for output in analysis["outputs"]}
+        cells.append((analysis, records, grids, defaults[cell]))
 
     path = arguments.build / "report" / f"arcs.{corner.name}.md"
     path.write_text(corner_report(corner, cells, arguments.run))

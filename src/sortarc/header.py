@@ -339,20 +339,28 @@ def read_cell_group(cell: str, path=None) -> Group:
     return _one_group(library, "cell", name)
 
 
-def kit_grid(cell: str, path=None) -> tuple[list[float], list[float]]:
-    return _kit_grid(kit.full_name(cell), _kit_path(path))
+def kit_grid(cell: str, path=None, output: str | None = None) -> tuple[list[float], list[float]]:
+    """Index grid of the first cell_rise table of the cell, or of one output pin."""
+    return _kit_grid(kit.full_name(cell), _kit_path(path), output)
+
+
+def _pin_name(pin) -> str:
+    return str(pin.args[0]).strip('"') if pin.args else ""
 
 
 @lru_cache(maxsize=64)
-def _kit_grid(cell: str, path: Path) -> tuple[list[float], list[float]]:
+def _kit_grid(cell: str, path: Path, output: str | None) -> tuple[list[float], list[float]]:
     group = read_cell_group(cell, path)
     for pin in group.get_groups("pin"):
+        if output is not None and _pin_name(pin) != output:
+            continue
         for timing in pin.get_groups("timing"):
             for table in timing.get_groups("cell_rise"):
                 slews = _number_list(table, "index_1")
                 loads = _number_list(table, "index_2")
                 return list(slews), list(loads)
-    raise HeaderError(f"cell {cell} has no cell_rise table in {path}")
+    where = f"pin {output} of cell {cell}" if output is not None else f"cell {cell}"
+    raise HeaderError(f"{where} has no cell_rise table in {path}")
 
 
 # ----------------------------------------------------------------------------

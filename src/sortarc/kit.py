@@ -26,12 +26,17 @@ class Corner:
     temp: float
     reference: bool
     extrapolated: bool
+    grid_corner: str
 
 
+# The ss corners take their index grids from the kit's ss_100C_1v60 Liberty,
+# because at 1.6 V the outputs' own transitions run far past the tt grid's
+# last slew of 1.5 ns (inv_1 fell in 2.6 ns at ss_125C_1v60 and its tt last
+# load in the first make lib).
 CORNERS = {
-    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.80, 100.0, True,  False),
-    "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 1.60, 125.0, False, False),
-    "ss_150C_1v60": Corner("ss_150C_1v60", "ss", 1.60, 150.0, False, True),
+    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.80, 100.0, True,  False, "tt_100C_1v80"),
+    "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 1.60, 125.0, False, False, "ss_100C_1v60"),
+    "ss_150C_1v60": Corner("ss_150C_1v60", "ss", 1.60, 150.0, False, True,  "ss_100C_1v60"),
 }
 
 REFERENCE_CORNER = "tt_100C_1v80"
@@ -85,6 +90,11 @@ def verilog_primitives() -> Path:
 
 def cell_lef() -> Path:
     return _existing(library_dir() / "lef" / f"{LIBRARY}.lef")
+
+
+def grid_liberty(corner_name: str) -> Path:
+    """The kit Liberty whose index grids the corner's tables use."""
+    return kit_liberty(corner(corner_name).grid_corner)
 
 
 def kit_liberty(corner_name: str = REFERENCE_CORNER) -> Path:

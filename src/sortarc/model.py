@@ -3,7 +3,7 @@
 # ============================================================================
 from __future__ import annotations
 
-from sortarc import tables
+from sortarc import kit, tables
 from sortarc.header import cell_area, kit_grid
 
 EDGES = ("rise", "fall")
@@ -63,9 +63,10 @@ def _group(arc: dict, sense: str, grid: tuple, source: dict, when=None, sdf_cond
 def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[list[dict], dict]:
     """Default groups (one per sense) and one `when` group per state.
 
-    The default takes, per output edge, the state that is slowest at the
-    last load of the grid, so its rise and fall tables may come from two
-    different states.
+    At every grid point the default takes the delay and transition of the
+    state that is slowest there, per output edge. Where one state is slowest
+    everywhere the default equals its tables. A single rule for the whole
+    table missed crossings between loads (maj3_1 B to X rise at ss_150C_1v60).
     """
     states = arc["states"]
     measured = []
@@ -86,9 +87,10 @@ def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[l
             continue
         source = {}
         for edge in EDGES:
-            worst = members[tables.pick_worst([measured[index] for index in members], edge)]
-            source[edge] = measured[worst][edge]
-            choice[(sense, edge)] = states[worst]["side"]
+            envelope, owners = tables.slowest_envelope([measured[index][edge] for index in members])
+            source[edge] = envelope
+            choice[(sense, edge)] = _owner_counts(envelope, owners, grid,
+                                                  [states[index]["side"] for index in members])
         groups.append(_group(arc, sense, grid, source))
 
     # conditional groups
@@ -99,12 +101,24 @@ def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[l
     return groups, choice
 
 
+def _owner_counts(envelope: dict, owners: list[list[int]], grid: tuple, sides: list[dict]):
+    """How many written points of the default come from each state."""
+    slews, loads = grid
+    rows = [envelope["index_1"].index(slew) for slew in slews]
+    columns = [envelope["index_2"].index(load) for load in loads]
+    counts = {}
+    for i in rows:
+        for j in columns:
+            counts[owners[i][j]] = counts.get(owners[i][j], 0) + 1
+    return [{"side": sides[index], "points": counts[index]} for index in sorted(counts)]
+
+
 # ----------------------------------------------------------------------------
 # Whole cell
 # ----------------------------------------------------------------------------
-def cell_model(analysis: dict, records: list[dict]) -> tuple[dict, list[dict]]:
+def cell_model(analysis: dict, records: list[dict], corner: kit.Corner) -> tuple[dict, list[dict]]:
     cell = analysis["cell"]
-    base_grid = kit_grid(cell)
+    grid_source = kit.grid_liberty(corner.name)
 
     pins = {}
     for pin in analysis["inputs"]:
@@ -127,11 +141,12 @@ def cell_model(analysis: dict, records: list[dict]) -> tuple[dict, list[dict]]:
     timing = []
     choices = []
     for arc in analysis["arcs"]:
+        base_grid = kit_grid(cell, grid_source, arc["output"])
         groups, choice = pin_pair_groups(arc, records, base_grid)
         timing.extend(groups)
-        for (sense, edge), side in sorted(choice.items()):
+        for (sense, edge), owners in sorted(choice.items()):
             choices.append({"related_pin": arc["related_pin"], "output": arc["output"],
-                            "sense": sense, "edge": edge, "side": side})
+                            "sense": sense, "edge": edge, "states": owners})
 
     model = {
         "cell": cell,

@@ -51,6 +51,16 @@ def rank_states(delays: list[list[float]]) -> list[int]:
 # ----------------------------------------------------------------------------
 # Markdown
 # ----------------------------------------------------------------------------
+def _default_mark(owners: list[dict], side: dict) -> str:
+    total = sum(owner["points"] for owner in owners)
+    for owner in owners:
+        if owner["side"] == side:
+            if owner["points"] == total:
+                return " (default)"
+            return f" (default at {owner['points']} of {total} points)"
+    return ""
+
+
 def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple,
                 choices: list[dict]) -> list[str]:
     base_slews, base_loads = base_grid
@@ -59,6 +69,8 @@ def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple
 
     measured = [tables.state_tables(_arc_record(records, arc, state)) for state in arc["states"]]
     lines = [f"### {arc['related_pin']} to {arc['output']}", "",
+             f"Slews {slews[0] * 1000:.4g}, {slews[1] * 1000:.4g} and {slews[2] * 1000:.4g} ps, "
+             f"load {load * 1000:.4g} fF.", "",
              "| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |",
              "|---|---|---|---|---|---|"]
 
@@ -67,7 +79,7 @@ def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple
         delays = [lumped_delays(table[edge], slews, load) for table in measured]
         columns[edge] = (delays, rank_states(delays))
 
-    defaults = {(choice["edge"], choice["sense"]): choice["side"] for choice in choices
+    defaults = {(choice["edge"], choice["sense"]): choice["states"] for choice in choices
                 if choice["related_pin"] == arc["related_pin"]
                 and choice["output"] == arc["output"]}
 
@@ -75,7 +87,7 @@ def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple
         cells = [state["when"] or "(none)", state["sense"]]
         for edge in EDGES:
             delays, ranks = columns[edge]
-            mark = " (default)" if defaults.get((edge, state["sense"])) == state["side"] else ""
+            mark = _default_mark(defaults.get((edge, state["sense"]), []), state["side"])
             cells.append(" / ".join(f"{value * 1000:.1f}" for value in delays[index]))
             cells.append(f"{ranks[index]}{mark}")
         lines.append("| " + " | ".join(cells) + " |")
@@ -83,23 +95,22 @@ def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple
     return lines
 
 
-def corner_report(corner: kit.Corner, cells: list[tuple[dict, list[dict], tuple, list[dict]]],
+def corner_report(corner: kit.Corner, cells: list[tuple[dict, list[dict], dict, list[dict]]],
                   run: str) -> str:
     lines = [f"# Arc states at {corner.name}", "",
              f"Model section {corner.section}, {corner.vdd:g} V, {corner.temp:g} C. "
              f"Made by `sortarc report` from the records of `{run}`. "
              "Each state's delays are read from its own tables at the first, middle and last "
-             "slew of the grid and at its last load. Rank 1 is the slowest state by the mean "
+             "slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean "
              f"of the three, and states within {TIE_PCT:g}% or {TIE_PS:g} ps share a rank. "
-             "The default arc of each sense and edge is marked. States are ranked under the "
-             "lumped load only, because the pi ranking is not built yet.", ""]
+             "At every grid point the default arc of each sense and edge takes the tables of "
+             "the state that is slowest there, and each state that it draws on is marked. "
+             "States are ranked under the lumped load only, because the pi ranking is not "
+             "built yet.", ""]
     if corner.extrapolated:
         lines += [EXTRAPOLATED.format(temp=corner.temp), ""]
-    for analysis, records, base_grid, choices in cells:
-        slews, loads = base_grid
-        lines += [f"## {analysis['cell']}", "",
-                  f"Slews {slews[0] * 1000:.4g}, {slews[len(slews) // 2] * 1000:.4g} and "
-                  f"{slews[-1] * 1000:.4g} ps, load {loads[-1] * 1000:.4g} fF.", ""]
+    for analysis, records, grids, choices in cells:
+        lines += [f"## {analysis['cell']}", ""]
         for arc in analysis["arcs"]:
-            lines += arc_section(analysis, arc, records, base_grid, choices)
+            lines += arc_section(analysis, arc, records, grids[arc["output"]], choices)
     return "\n".join(lines).rstrip() + "\n"

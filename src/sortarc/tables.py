@@ -248,30 +248,42 @@ def confirm_sense(record: dict, sense: str) -> None:
                 f"at slew {point.get('slew')} load {point.get('load')}")
 
 
-def pick_worst(candidates: list[dict], edge: str) -> int:
+def slowest_envelope(candidates: list[dict]) -> tuple[dict, list[list[int]]]:
+    """At every grid point, the delay and transition of the slowest candidate.
+
+    Each candidate is one state's table for one output edge. Returns the
+    table and, per point, the index of the candidate it came from; equal
+    delays go to the lower index.
+    """
     if not candidates:
         raise TableError("no candidate states to pick from")
-    if edge not in EDGES:
-        raise TableError(f"edge must be rise or fall, not {edge!r}")
-
-    tables = []
-    for k, candidate in enumerate(candidates):
-        if edge not in candidate:
-            raise TableError(f"candidate {k} has no {edge} table")
-        tables.append(candidate[edge])
-    first = tables[0]
-    for k, table in enumerate(tables[1:], start=1):
+    first = candidates[0]
+    for k, table in enumerate(candidates[1:], start=1):
         if not (_same_axis(table["index_1"], first["index_1"])
                 and _same_axis(table["index_2"], first["index_2"])):
             raise TableError(f"candidate {k} has a different grid from candidate 0")
 
-    worst = None
-    worst_delay = -math.inf
     rows = len(first["index_1"])
     columns = len(first["index_2"])
-    for k, table in enumerate(tables):
-        delay = _matrix(table["delay"], rows, columns, "delay")
-        mean = sum(row[-1] for row in delay) / rows
-        if mean > worst_delay:
-            worst, worst_delay = k, mean
-    return worst
+    delays = [_matrix(table["delay"], rows, columns, "delay") for table in candidates]
+    transitions = [_matrix(table["transition"], rows, columns, "transition")
+                   for table in candidates]
+
+    delay, transition, owners = [], [], []
+    for i in range(rows):
+        delay_row, transition_row, owner_row = [], [], []
+        for j in range(columns):
+            worst = 0
+            for k in range(1, len(candidates)):
+                if delays[k][i][j] > delays[worst][i][j]:
+                    worst = k
+            delay_row.append(delays[worst][i][j])
+            transition_row.append(transitions[worst][i][j])
+            owner_row.append(worst)
+        delay.append(delay_row)
+        transition.append(transition_row)
+        owners.append(owner_row)
+
+    envelope = {"index_1": list(first["index_1"]), "index_2": list(first["index_2"]),
+                "delay": delay, "transition": transition}
+    return envelope, owners
