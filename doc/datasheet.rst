@@ -25,18 +25,19 @@ simulated value by more than 2% or 1 ps. The kept points are the same for
 every table of a pin pair.
 
 The Liberty of each cell and corner holds one default timing group per
-sense and one group per state with ``when`` and ``sdf_cond``. The default
-group takes, for each output edge, the tables of the state that is slowest
-at the last load of the grid (the mean over all slews), so its rise and fall
-tables can come from two states. Every state's timing sense must equal the
-output edges seen in its simulation, or the cell is not written.
+sense and one group per state with ``when`` and ``sdf_cond``. At every grid
+point the default group takes, for each output edge, the delay and
+transition of the state that is slowest at that point, so it equals one
+state's tables only where that state is slowest everywhere. Every state's
+timing sense must equal the output edges seen in its simulation, or the cell
+is not written.
 
 2. Corners
 ----------
 
 Each corner uses one section of ``libs.tech/combined/sky130.lib.spice`` and
-one temperature, as listed below. The kit ships tables at the reference
-corner only.
+one temperature, as listed below. Of these corners the kit ships tables at
+the reference corner only.
 
 =============  =======  =======  ========  =====================================
 Corner         Section  VDD (V)  Temp (C)  Role
@@ -46,14 +47,21 @@ ss_125C_1v60   ss       1.60     125       hot sign-off
 ss_150C_1v60   ss       1.60     150       hot sign-off, extrapolated
 =============  =======  =======  ========  =====================================
 
-Every Liberty file and report at ss_150C_1v60 says that 150 C lies beyond
-the temperature range of the device models.
+The index grids of each output pin are read from the kit's tt_100C_1v80
+Liberty at the reference corner and from its ss_100C_1v60 Liberty at the two
+ss corners, whose slews reach 5 ns because the outputs' own transitions at
+1.6 V run past the tt grid's last slew of 1.5 ns. Every Liberty file and
+report at ss_150C_1v60 says that 150 C lies beyond the temperature range of
+the device models.
 
 3. Measurement
 --------------
 
-The thresholds, slew derate and driver waveform are read from the header of
-the kit's tt_100C_1v80 Liberty, as listed below.
+Each deck is loaded once into a libngspice session. Python then alters the
+input ramp and the load for every point, runs one transient per point and
+input edge, and measures the waveforms. The thresholds, slew derate and
+driver waveform are read from the header of the kit's tt_100C_1v80 Liberty,
+as listed below.
 
 =======================  =================================================
 Quantity                 Definition

@@ -192,3 +192,66 @@ stands.
        ``signoff/sortarc.toml`` before a release. The default-arc check is
        open as ``brief:check:default-arc-worst-under-pi``, whose row carries
        the rule for fa_1 and maj3_1.
+
+3. Changes made during the build
+--------------------------------
+
+The build changed the plan in eight places. Measurement is driven from
+Python through ``alter`` and ``tran`` and measured with numpy instead of
+``.meas``, decks use ``method=gear reltol=1e-4 trtol=0.15``, every deck
+gets a fresh worker process, every deck simulates the full midpoint grid,
+the default arc is chosen from the simulated states, pin capacitance is
+charge over swing at the middle grid slew, the CI sample was set, and the
+kit header is read from the tt_100C_1v80 Liberty at every corner. One fresh
+reviewer worked cases through these changes with short runs on the built
+records. The faults found are listed below. No fault was found in the
+measurement, the integration options, the worker pool, the refinement or the
+pin capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The default arc took the state with the greatest mean delay at the
+       last load, but states cross between loads. maj3_1 B to X rise at
+       ss_150C_1v60 (1.5 ns, 0.5 fF) gave 383.0 ps for the default against
+       409.3 ps for A=1 C=0, and fa_1 B to SUM fall at tt_100C_1v80 was
+       5.4% short. ``signoff`` passed, because it checks one point.
+     - serious
+     - At every grid point the default takes the delay and transition of
+       the state that is slowest there. The report marks each state that the
+       default draws on, with its share of the points.
+     - ``tests/test_tables.py`` and ``tests/test_model.py`` (a crossing,
+       both orders). maj3_1 joined the CI sample.
+   * - B2
+     - The CI sample held no cell where the default arc crossed between
+       states, no host for the C2-folded fault and no extracted netlist.
+     - serious
+     - maj3_1 joined the sample. ebufn_8 and the extracted netlists stay in
+       the sample plan and on ``signoff/pending``.
+     - ``signoff/sortarc-sample.toml``, rows ``brief:cell:...ebufn_8``,
+       ``brief:extracted:...`` and ``brief:fault:c2-folded-into-c1``.
+   * - B3
+     - At the ss corners the tt grid ends at a 1.5 ns slew, while the
+       library's own outputs fall in up to 2.6 ns (inv_1 at ss_125C_1v60).
+       For inv_1 at ss_150C_1v60 with a 2.5 ns input and 9.69 fF, direct
+       simulation gave 408.6 ps where linear extrapolation of the table gave
+       441.5 ps and a clamp 342.0 ps.
+     - serious
+     - The ss corners take their grids from the kit's ss_100C_1v60 Liberty,
+       whose slews reach 5 ns and whose loads are about twice the tt ones.
+     - ``tests/test_header.py`` (the ss grid reaches 5 ns), and ``make lib``
+       at both ss corners.
+   * - B4
+     - The grid came from the first ``cell_rise`` table of a cell, so fa_1
+       SUM was written on the load grid of COUT (0.163889 pF against
+       0.162974 pF at the last point).
+     - minor
+     - The grid is read for each output pin.
+     - ``tests/test_header.py`` (fa_1 SUM and COUT grids).
