@@ -66,6 +66,7 @@ Histograms of the error against the kit, with and without the `when` tables, are
 | Icarus Verilog | kit Verilog models and the logic that Yosys derives from written Liberty |
 | Yosys | reads the written Liberty |
 | OpenSTA (`sta`) | reads the written Liberty in tests |
-| numpy, networkx, liberty-parser, pytest | from PyPI, installed by `make venv` |
+| numpy, networkx, liberty-parser | from PyPI, installed by `make venv` |
+| pytest, scipy | from PyPI for the tests (scipy solves the closed-form RC ramp crossing) |
 
-Every package that the specification names is served, so none is replaced. scipy is not installed yet because no module imports it. The process kit is found through `$PDK_ROOT` and `$PDK` (sky130A).
+Every package that the specification names is served, so none is replaced. The process kit is found through `$PDK_ROOT` and `$PDK` (sky130A).
