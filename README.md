@@ -53,7 +53,7 @@ The figures below come from the runs named in the first column.
 
 | Run | Result |
 |---|---|
-| `signoff run signoff/sortarc.toml` after `make lib` | SIGNOFF PASS, 1779 of 1779 arc items, kit median 16.4% (plain, bound 25%), fa_1 furthest at 21.3% |
+| `signoff run signoff/sortarc.toml` after `make lib` | SIGNOFF PASS, 1785 of 1785 arc items, kit median 16.4% (plain, bound 25%), fa_1 furthest |
 | `.ci/run` on a clean clone, limited to two cores | SIGNOFF PASS, 843 of 843 arc items, kit median 12.5%, 682 s in all |
 
 Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, and the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`.

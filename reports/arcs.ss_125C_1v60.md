@@ -1,179 +1,205 @@
 # Arc states at ss_125C_1v60
 
-Model section ss, 1.6 V, 125 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. The default arc of each sense and edge is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+Model section ss, 1.6 V, 125 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
 
 ## sky130_fd_sc_hd__fa_1
 
-Slews 10, 122.5 and 1500 ps, load 163.9 fF.
-
 ### A to COUT
+
+Slews 10, 223.6 and 5000 ps, load 341 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| B&!CIN | positive_unate | 1752.1 / 1792.3 / 2094.7 | 1 | 1317.2 / 1364.8 / 1879.3 | 1 |
-| !B&CIN | positive_unate | 1751.7 / 1793.4 / 2097.5 | 1 (default) | 1325.7 / 1370.8 / 1884.1 | 1 (default) |
+| B&!CIN | positive_unate | 3477.4 / 3551.8 / 4109.1 | 1 (default at 9 of 120 points) | 2207.9 / 2296.1 / 3684.2 | 1 |
+| !B&CIN | positive_unate | 3476.8 / 3553.0 / 4112.0 | 1 (default at 111 of 120 points) | 2217.1 / 2301.4 / 3697.9 | 1 (default) |
 
 ### A to SUM
 
+Slews 10, 223.6 and 5000 ps, load 339.5 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !B&!CIN | positive_unate | 1734.1 / 1778.5 / 2068.7 | 3 | 1477.6 / 1518.7 / 1962.6 | 1 (default) |
-| B&!CIN | negative_unate | 2156.2 / 2203.8 / 2712.3 | 1 | 1299.0 / 1341.0 / 1641.0 | 2 |
-| !B&CIN | negative_unate | 2164.6 / 2211.0 / 2718.9 | 1 (default) | 1314.0 / 1354.9 / 1655.9 | 2 (default) |
-| B&CIN | positive_unate | 1784.9 / 1822.4 / 2091.0 | 3 (default) | 1263.7 / 1313.4 / 1823.4 | 2 |
+| !B&!CIN | positive_unate | 3444.7 / 3523.5 / 4038.2 | 3 | 2362.1 / 2439.9 / 3655.2 | 1 (default) |
+| B&!CIN | negative_unate | 3866.5 / 3954.7 / 5294.7 | 1 (default at 17 of 156 points) | 2181.2 / 2257.0 / 2818.8 | 3 |
+| !B&CIN | negative_unate | 3874.6 / 3960.7 / 5313.0 | 1 (default at 139 of 156 points) | 2197.1 / 2271.6 / 2834.2 | 3 (default) |
+| B&CIN | positive_unate | 3495.5 / 3561.8 / 4060.8 | 3 (default) | 2147.6 / 2238.5 / 3580.9 | 2 |
 
 ### B to COUT
 
+Slews 10, 223.6 and 5000 ps, load 341 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!CIN | positive_unate | 1753.5 / 1796.6 / 2111.3 | 1 (default) | 1302.5 / 1343.7 / 1843.4 | 1 |
-| !A&CIN | positive_unate | 1753.0 / 1794.6 / 2083.5 | 1 | 1343.6 / 1372.8 / 1958.2 | 1 (default) |
+| A&!CIN | positive_unate | 3478.9 / 3561.3 / 4096.1 | 1 (default at 104 of 120 points) | 2192.8 / 2272.6 / 3602.9 | 1 |
+| !A&CIN | positive_unate | 3477.9 / 3553.1 / 4069.5 | 1 (default at 16 of 120 points) | 2235.0 / 2302.3 / 3862.5 | 1 (default) |
 
 ### B to SUM
 
+Slews 10, 223.6 and 5000 ps, load 339.5 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A&!CIN | positive_unate | 1722.5 / 1768.9 / 2044.2 | 3 | 1480.6 / 1516.2 / 2016.9 | 1 (default) |
-| A&!CIN | negative_unate | 2134.3 / 2176.7 / 2661.1 | 1 | 1298.8 / 1341.6 / 1657.5 | 2 |
-| !A&CIN | negative_unate | 2179.0 / 2209.0 / 2792.1 | 1 (default) | 1348.8 / 1392.2 / 1659.9 | 2 (default) |
-| A&CIN | positive_unate | 1783.5 / 1822.7 / 2125.0 | 3 (default) | 1222.1 / 1269.4 / 1764.2 | 2 |
+| !A&!CIN | positive_unate | 3432.7 / 3513.2 / 3982.1 | 3 | 2366.2 / 2439.2 / 3828.7 | 1 (default) |
+| A&!CIN | negative_unate | 3845.0 / 3926.0 / 5187.4 | 1 | 2181.4 / 2262.3 / 2812.4 | 3 (default at 12 of 120 points) |
+| !A&CIN | negative_unate | 3889.1 / 3957.6 / 5479.6 | 1 (default) | 2232.4 / 2304.7 / 2799.9 | 3 (default at 108 of 120 points) |
+| A&CIN | positive_unate | 3494.7 / 3567.7 / 4102.7 | 3 (default) | 2105.2 / 2192.1 / 3473.1 | 2 |
 
 ### CIN to COUT
 
+Slews 10, 223.6 and 5000 ps, load 341 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!B | positive_unate | 1745.2 / 1789.1 / 2097.6 | 1 | 1291.1 / 1327.1 / 1907.5 | 1 |
-| !A&B | positive_unate | 1747.3 / 1791.0 / 2099.6 | 1 (default) | 1302.1 / 1339.3 / 1927.7 | 1 (default) |
+| A&!B | positive_unate | 3470.3 / 3553.9 / 4071.6 | 1 (default at 64 of 156 points) | 2181.5 / 2259.3 / 3772.2 | 1 |
+| !A&B | positive_unate | 3472.3 / 3555.2 / 4082.1 | 1 (default at 92 of 156 points) | 2192.9 / 2271.7 / 3811.7 | 1 (default) |
 
 ### CIN to SUM
 
+Slews 10, 223.6 and 5000 ps, load 339.5 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A&!B | positive_unate | 1728.2 / 1772.3 / 2027.0 | 3 | 1469.9 / 1480.3 / 2028.1 | 1 (default) |
-| A&!B | negative_unate | 2120.2 / 2156.2 / 2725.5 | 1 | 1301.1 / 1341.1 / 1630.1 | 2 |
-| !A&B | negative_unate | 2139.1 / 2176.4 / 2757.9 | 1 (default) | 1345.1 / 1385.4 / 1671.7 | 2 (default) |
-| A&B | positive_unate | 1778.5 / 1816.9 / 2114.2 | 3 (default) | 1204.4 / 1247.6 / 1723.1 | 2 |
+| !A&!B | positive_unate | 3438.2 / 3514.0 / 3931.2 | 3 | 2355.0 / 2396.5 / 3897.1 | 1 (default) |
+| A&!B | negative_unate | 3831.0 / 3908.8 / 5330.5 | 1 | 2184.2 / 2257.3 / 2767.5 | 2 |
+| !A&B | negative_unate | 3849.5 / 3928.2 / 5416.4 | 1 (default) | 2229.0 / 2303.4 / 2799.7 | 2 (default) |
+| A&B | positive_unate | 3489.3 / 3563.8 / 4051.3 | 3 (default) | 2086.9 / 2168.6 / 3375.2 | 2 |
 
 ## sky130_fd_sc_hd__maj3_1
 
-Slews 10, 122.5 and 1500 ps, load 164.8 fF.
-
 ### A to X
+
+Slews 10, 223.6 and 5000 ps, load 331.1 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| B&!C | positive_unate | 1752.1 / 1792.3 / 2085.5 | 1 (default) | 1293.5 / 1339.4 / 1849.8 | 1 (default) |
-| !B&C | positive_unate | 1749.9 / 1790.1 / 2086.6 | 1 | 1282.7 / 1328.0 / 1831.7 | 1 |
+| B&!C | positive_unate | 3371.9 / 3445.8 / 3977.6 | 1 (default at 75 of 156 points) | 2130.7 / 2215.9 / 3585.3 | 1 (default) |
+| !B&C | positive_unate | 3369.9 / 3444.3 / 3980.2 | 1 (default at 81 of 156 points) | 2119.5 / 2204.0 / 3547.1 | 1 |
 
 ### B to X
 
+Slews 10, 223.6 and 5000 ps, load 331.1 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!C | positive_unate | 1752.2 / 1795.1 / 2082.8 | 1 | 1281.4 / 1303.1 / 1858.3 | 1 |
-| !A&C | positive_unate | 1754.3 / 1796.5 / 2084.4 | 1 (default) | 1294.1 / 1318.5 / 1882.5 | 1 (default) |
+| A&!C | positive_unate | 3372.0 / 3453.4 / 3912.0 | 1 (default at 77 of 156 points) | 2117.8 / 2177.5 / 3590.7 | 1 |
+| !A&C | positive_unate | 3373.9 / 3454.0 / 3923.5 | 1 (default at 79 of 156 points) | 2130.9 / 2192.0 / 3637.4 | 1 (default) |
 
 ### C to X
 
+Slews 10, 223.6 and 5000 ps, load 331.1 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!B | positive_unate | 1751.4 / 1794.6 / 2100.0 | 1 (default) | 1267.7 / 1306.3 / 1792.9 | 1 |
-| !A&B | positive_unate | 1753.5 / 1793.3 / 2070.1 | 1 | 1311.2 / 1341.9 / 1922.6 | 1 (default) |
+| A&!B | positive_unate | 3371.4 / 3453.9 / 3958.0 | 1 (default at 119 of 156 points) | 2104.2 / 2180.3 / 3459.0 | 1 |
+| !A&B | positive_unate | 3373.0 / 3445.4 / 3932.6 | 1 (default at 37 of 156 points) | 2148.4 / 2217.1 / 3736.8 | 1 (default) |
 
 ## sky130_fd_sc_hd__xnor2_2
 
-Slews 10, 122.5 and 1500 ps, load 126.4 fF.
-
 ### A to Y
+
+Slews 10, 223.6 and 5000 ps, load 267.8 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !B | negative_unate | 1409.8 / 1458.8 / 1979.8 | 1 (default) | 626.5 / 665.6 / 1112.5 | 1 (default) |
-| B | positive_unate | 699.6 / 737.7 / 909.7 | 2 (default) | 671.3 / 723.5 / 1087.0 | 1 (default) |
+| !B | negative_unate | 2889.2 / 2977.7 / 4783.9 | 1 (default) | 1275.0 / 1347.9 / 2801.0 | 1 (default) |
+| B | positive_unate | 1387.7 / 1453.5 / 1696.4 | 2 (default) | 1319.7 / 1417.5 / 2213.1 | 2 (default) |
 
 ### B to Y
 
+Slews 10, 223.6 and 5000 ps, load 267.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A | negative_unate | 1394.5 / 1440.3 / 2030.1 | 1 (default) | 613.6 / 654.1 / 1098.0 | 1 (default) |
-| A | positive_unate | 694.2 / 734.6 / 896.6 | 2 (default) | 661.1 / 712.3 / 1037.0 | 1 (default) |
+| !A | negative_unate | 2873.9 / 2963.1 / 5024.3 | 1 (default) | 1262.0 / 1336.2 / 2783.1 | 1 (default) |
+| A | positive_unate | 1382.6 / 1451.5 / 1659.6 | 2 (default) | 1309.2 / 1402.2 / 2120.9 | 2 (default) |
 
 ## sky130_fd_sc_hd__a2bb2oi_1
 
-Slews 10, 122.5 and 1500 ps, load 72.34 fF.
-
 ### A1_N to Y
+
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A2_N&!B1&!B2 | positive_unate | 1173.7 / 1217.6 / 1380.7 | 3 | 524.7 / 569.6 / 925.9 | 1 |
-| !A2_N&B1&!B2 | positive_unate | 1593.1 / 1636.5 / 1794.4 | 1 | 525.0 / 570.0 / 926.3 | 1 |
-| !A2_N&!B1&B2 | positive_unate | 1619.6 / 1663.0 / 1820.9 | 1 (default) | 525.5 / 570.4 / 926.8 | 1 (default) |
+| !A2_N&!B1&!B2 | positive_unate | 2338.6 / 2410.5 / 2602.2 | 3 | 908.8 / 992.2 / 1830.9 | 1 |
+| !A2_N&B1&!B2 | positive_unate | 3192.1 / 3263.1 / 3443.4 | 1 | 909.1 / 992.6 / 1831.3 | 1 |
+| !A2_N&!B1&B2 | positive_unate | 3218.7 / 3289.6 / 3470.0 | 1 (default) | 909.8 / 993.2 / 1832.0 | 1 (default) |
 
 ### A2_N to Y
 
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A1_N&!B1&!B2 | positive_unate | 1165.6 / 1206.0 / 1329.4 | 3 | 508.6 / 549.5 / 916.9 | 1 |
-| !A1_N&B1&!B2 | positive_unate | 1585.4 / 1625.1 / 1742.4 | 1 | 508.9 / 549.9 / 917.3 | 1 |
-| !A1_N&!B1&B2 | positive_unate | 1611.8 / 1651.6 / 1768.9 | 1 (default) | 509.4 / 550.4 / 917.9 | 1 (default) |
+| !A1_N&!B1&!B2 | positive_unate | 2330.2 / 2393.7 / 2505.5 | 3 | 892.7 / 976.5 / 1810.6 | 1 |
+| !A1_N&B1&!B2 | positive_unate | 3184.1 / 3246.3 / 3344.0 | 1 | 893.0 / 976.9 / 1811.0 | 1 |
+| !A1_N&!B1&B2 | positive_unate | 3210.7 / 3272.9 / 3370.6 | 1 (default) | 893.7 / 977.5 / 1811.7 | 1 (default) |
 
 ### B1 to Y
 
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A1_N&!A2_N&B2 | negative_unate | 1602.1 / 1651.8 / 2173.5 | 1 (default) | 708.6 / 747.4 / 1198.7 | 1 |
-| !A1_N&A2_N&B2 | negative_unate | 1602.1 / 1651.8 / 2173.5 | 1 | 708.6 / 747.4 / 1198.7 | 1 |
-| A1_N&A2_N&B2 | negative_unate | 1601.1 / 1651.1 / 2173.1 | 1 | 708.6 / 747.5 / 1198.7 | 1 (default) |
+| A1_N&!A2_N&B2 | negative_unate | 3201.0 / 3290.5 / 5097.1 | 1 (default at 102 of 143 points) | 1409.7 / 1482.4 / 2964.3 | 1 (default at 7 of 143 points) |
+| !A1_N&A2_N&B2 | negative_unate | 3201.0 / 3290.5 / 5097.1 | 1 (default at 41 of 143 points) | 1409.7 / 1482.4 / 2964.3 | 1 (default at 16 of 143 points) |
+| A1_N&A2_N&B2 | negative_unate | 3200.0 / 3289.9 / 5096.7 | 1 | 1409.7 / 1482.4 / 2964.3 | 1 (default at 120 of 143 points) |
 
 ### B2 to Y
 
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A1_N&!A2_N&B1 | negative_unate | 1581.4 / 1631.5 / 2149.4 | 1 (default) | 703.6 / 745.4 / 1284.5 | 1 |
-| !A1_N&A2_N&B1 | negative_unate | 1581.4 / 1631.5 / 2149.4 | 1 | 703.6 / 745.4 / 1284.5 | 1 |
-| A1_N&A2_N&B1 | negative_unate | 1580.4 / 1630.7 / 2148.9 | 1 | 703.6 / 745.5 / 1284.5 | 1 (default) |
+| A1_N&!A2_N&B1 | negative_unate | 3180.3 / 3270.2 / 5072.0 | 1 (default at 95 of 156 points) | 1404.7 / 1485.8 / 3271.3 | 1 (default at 15 of 156 points) |
+| !A1_N&A2_N&B1 | negative_unate | 3180.3 / 3270.2 / 5072.0 | 1 (default at 61 of 156 points) | 1404.7 / 1485.8 / 3271.3 | 1 (default at 24 of 156 points) |
+| A1_N&A2_N&B1 | negative_unate | 3179.3 / 3269.6 / 5071.6 | 1 | 1404.7 / 1485.8 / 3271.3 | 1 (default at 117 of 156 points) |
 
 ## sky130_fd_sc_hd__mux2i_1
 
-Slews 10, 122.5 and 1500 ps, load 72.34 fF.
-
 ### A0 to Y
+
+Slews 10, 223.6 and 5000 ps, load 142.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A1&!S | negative_unate | 1568.5 / 1614.7 / 2200.5 | 1 | 706.0 / 749.3 / 1287.2 | 1 (default) |
-| A1&!S | negative_unate | 1592.3 / 1638.5 / 2224.3 | 1 (default) | 690.9 / 734.2 / 1272.2 | 1 |
+| !A1&!S | negative_unate | 3040.6 / 3130.1 / 5185.8 | 1 | 1351.1 / 1433.8 / 3203.2 | 1 (default) |
+| A1&!S | negative_unate | 3063.6 / 3153.1 / 5208.7 | 1 (default) | 1336.2 / 1418.9 / 3184.7 | 1 |
 
 ### A1 to Y
 
+Slews 10, 223.6 and 5000 ps, load 142.7 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A0&S | negative_unate | 1568.2 / 1614.6 / 2200.4 | 1 | 706.2 / 749.4 / 1287.2 | 1 (default) |
-| A0&S | negative_unate | 1592.2 / 1638.6 / 2224.3 | 1 (default) | 691.2 / 734.4 / 1272.3 | 1 |
+| !A0&S | negative_unate | 3040.4 / 3130.0 / 5185.8 | 1 | 1351.2 / 1433.8 / 3203.2 | 1 (default) |
+| A0&S | negative_unate | 3063.5 / 3153.2 / 5208.8 | 1 (default) | 1336.5 / 1419.0 / 3184.8 | 1 |
 
 ### S to Y
 
+Slews 10, 223.6 and 5000 ps, load 142.7 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A0&!A1 | positive_unate | 1625.0 / 1667.9 / 1783.5 | 2 (default) | 759.0 / 811.1 / 1123.6 | 1 (default) |
-| !A0&A1 | negative_unate | 1600.4 / 1650.0 / 2172.1 | 1 (default) | 708.7 / 747.5 / 1199.2 | 1 (default) |
+| A0&!A1 | positive_unate | 3095.7 / 3161.2 / 3259.0 | 2 (default) | 1403.8 / 1496.6 / 2197.4 | 2 (default) |
+| !A0&A1 | negative_unate | 3071.1 / 3160.7 / 4968.2 | 1 (default) | 1353.5 / 1426.1 / 2897.9 | 1 (default) |
 
 ## sky130_fd_sc_hd__inv_1
 
-Slews 10, 122.5 and 1500 ps, load 187.7 fF.
-
 ### A to Y
+
+Slews 10, 223.6 and 5000 ps, load 409.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| (none) | negative_unate | 1848.8 / 1903.0 / 2570.6 | 1 (default) | 956.6 / 1003.2 / 1589.5 | 1 (default) |
+| (none) | negative_unate | 4010.4 / 4113.6 / 6434.4 | 1 (default) | 2072.0 / 2161.7 / 4198.4 | 1 (default) |
 
 ## sky130_fd_sc_hd__buf_1
 
-Slews 10, 122.5 and 1500 ps, load 130.9 fF.
-
 ### A to X
+
+Slews 10, 223.6 and 5000 ps, load 274.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| (none) | positive_unate | 1682.1 / 1723.0 / 1861.7 | 1 (default) | 937.6 / 988.8 / 1301.7 | 1 (default) |
+| (none) | positive_unate | 3473.2 / 3538.2 / 3714.3 | 1 (default) | 1890.4 / 1982.7 / 2667.7 | 1 (default) |

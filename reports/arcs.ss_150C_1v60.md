@@ -1,181 +1,207 @@
 # Arc states at ss_150C_1v60
 
-Model section ss, 1.6 V, 150 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. The default arc of each sense and edge is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+Model section ss, 1.6 V, 150 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
 
 Extrapolated: 150 C lies beyond the temperature range of the device models, so every figure at this corner is extrapolated.
 
 ## sky130_fd_sc_hd__fa_1
 
-Slews 10, 122.5 and 1500 ps, load 163.9 fF.
-
 ### A to COUT
+
+Slews 10, 223.6 and 5000 ps, load 341 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| B&!CIN | positive_unate | 1689.9 / 1728.7 / 2014.9 | 1 | 1331.4 / 1377.0 / 1856.4 | 1 |
-| !B&CIN | positive_unate | 1689.4 / 1729.8 / 2017.6 | 1 (default) | 1340.2 / 1382.9 / 1861.5 | 1 (default) |
+| B&!CIN | positive_unate | 3344.4 / 3416.3 / 3926.0 | 1 (default at 12 of 120 points) | 2246.6 / 2330.5 / 3595.9 | 1 |
+| !B&CIN | positive_unate | 3343.7 / 3417.4 / 3927.8 | 1 (default at 108 of 120 points) | 2256.0 / 2335.6 / 3610.7 | 1 (default) |
 
 ### A to SUM
 
+Slews 10, 223.6 and 5000 ps, load 339.5 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !B&!CIN | positive_unate | 1671.6 / 1714.9 / 1989.0 | 3 | 1489.8 / 1528.7 / 1935.4 | 1 (default) |
-| B&!CIN | negative_unate | 2082.7 / 2128.3 / 2599.7 | 1 | 1320.9 / 1362.1 / 1646.4 | 2 |
-| !B&CIN | negative_unate | 2090.2 / 2134.4 / 2605.8 | 1 (default) | 1334.3 / 1374.1 / 1659.1 | 2 (default) |
-| B&CIN | positive_unate | 1724.2 / 1760.5 / 2011.8 | 3 (default) | 1279.1 / 1326.8 / 1800.5 | 2 |
+| !B&!CIN | positive_unate | 3312.0 / 3388.5 / 3854.2 | 3 | 2398.4 / 2471.7 / 3561.8 | 1 (default) |
+| B&!CIN | negative_unate | 3722.8 / 3806.7 / 5019.4 | 1 (default at 29 of 156 points) | 2227.3 / 2301.0 / 2814.3 | 3 |
+| !B&CIN | negative_unate | 3730.0 / 3811.6 / 5037.8 | 1 (default at 127 of 156 points) | 2241.5 / 2313.7 / 2826.9 | 3 (default) |
+| B&CIN | positive_unate | 3364.6 / 3428.4 / 3877.4 | 3 (default) | 2187.2 / 2273.8 / 3490.4 | 2 |
 
 ### B to COUT
 
+Slews 10, 223.6 and 5000 ps, load 341 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!CIN | positive_unate | 1691.6 / 1733.6 / 2036.7 | 1 (default) | 1318.3 / 1357.6 / 1821.3 | 1 |
-| !A&CIN | positive_unate | 1690.3 / 1730.6 / 2002.5 | 1 | 1357.2 / 1384.9 / 1942.6 | 1 (default) |
+| A&!CIN | positive_unate | 3346.1 / 3426.6 / 3927.8 | 1 (default at 114 of 120 points) | 2233.0 / 2308.6 / 3518.6 | 1 |
+| !A&CIN | positive_unate | 3344.4 / 3417.0 / 3883.6 | 1 (default at 6 of 120 points) | 2273.0 / 2337.2 / 3785.0 | 1 (default) |
 
 ### B to SUM
 
+Slews 10, 223.6 and 5000 ps, load 339.5 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A&!CIN | positive_unate | 1659.4 / 1704.6 / 1963.5 | 3 | 1493.0 / 1526.6 / 1993.3 | 1 (default) |
-| A&!CIN | negative_unate | 2063.2 / 2103.7 / 2548.9 | 1 | 1321.6 / 1363.3 / 1668.2 | 2 |
-| !A&CIN | negative_unate | 2103.7 / 2132.3 / 2686.4 | 1 (default) | 1368.0 / 1410.4 / 1661.6 | 2 (default) |
-| A&CIN | positive_unate | 1723.1 / 1761.0 / 2048.5 | 3 (default) | 1238.3 / 1283.8 / 1741.0 | 2 |
+| !A&!CIN | positive_unate | 3299.4 / 3377.5 / 3796.4 | 3 | 2402.9 / 2471.6 / 3748.3 | 1 (default) |
+| A&!CIN | negative_unate | 3703.6 / 3780.3 / 4916.1 | 1 | 2228.3 / 2307.3 / 2823.6 | 2 (default at 28 of 120 points) |
+| !A&CIN | negative_unate | 3743.6 / 3809.1 / 5215.2 | 1 (default) | 2275.8 / 2345.9 / 2790.5 | 2 (default at 92 of 120 points) |
+| A&CIN | positive_unate | 3364.1 / 3434.6 / 3931.2 | 3 (default) | 2145.5 / 2228.4 / 3385.4 | 2 |
 
 ### CIN to COUT
 
+Slews 10, 223.6 and 5000 ps, load 341 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!B | positive_unate | 1682.6 / 1725.5 / 2021.9 | 1 | 1307.2 / 1341.5 / 1893.1 | 1 |
-| !A&B | positive_unate | 1684.3 / 1727.0 / 2022.4 | 1 (default) | 1316.3 / 1352.0 / 1911.4 | 1 (default) |
+| A&!B | positive_unate | 3336.9 / 3418.7 / 3900.9 | 1 (default at 87 of 156 points) | 2221.9 / 2296.6 / 3700.5 | 1 |
+| !A&B | positive_unate | 3338.4 / 3419.4 / 3909.0 | 1 (default at 69 of 156 points) | 2231.4 / 2307.1 / 3733.8 | 1 (default) |
 
 ### CIN to SUM
 
+Slews 10, 223.6 and 5000 ps, load 339.5 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A&!B | positive_unate | 1664.8 / 1707.6 / 1945.2 | 3 | 1480.9 / 1490.0 / 2012.3 | 1 (default) |
-| A&!B | negative_unate | 2049.6 / 2084.0 / 2622.0 | 1 | 1321.5 / 1360.9 / 1638.6 | 2 |
-| !A&B | negative_unate | 2065.4 / 2101.0 / 2651.8 | 1 (default) | 1364.3 / 1404.0 / 1678.1 | 2 (default) |
-| A&B | positive_unate | 1717.8 / 1754.9 / 2042.3 | 3 (default) | 1222.5 / 1263.8 / 1700.8 | 2 |
+| !A&!B | positive_unate | 3304.5 / 3377.9 / 3744.1 | 3 | 2390.2 / 2429.0 / 3826.8 | 1 (default) |
+| A&!B | negative_unate | 3690.1 / 3764.8 / 5075.5 | 1 | 2228.8 / 2300.5 / 2775.3 | 2 |
+| !A&B | negative_unate | 3705.5 / 3781.0 / 5151.8 | 1 (default) | 2272.4 / 2345.3 / 2804.9 | 2 (default) |
+| A&B | positive_unate | 3358.4 / 3430.7 / 3894.2 | 3 (default) | 2129.2 / 2206.7 / 3294.1 | 2 |
 
 ## sky130_fd_sc_hd__maj3_1
 
-Slews 10, 122.5 and 1500 ps, load 164.8 fF.
-
 ### A to X
+
+Slews 10, 223.6 and 5000 ps, load 331.1 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| B&!C | positive_unate | 1689.3 / 1728.1 / 2005.0 | 1 (default) | 1308.7 / 1352.0 / 1827.3 | 1 (default) |
-| !B&C | positive_unate | 1687.5 / 1726.4 / 2007.2 | 1 | 1299.8 / 1342.6 / 1811.1 | 1 |
+| B&!C | positive_unate | 3242.6 / 3313.9 / 3799.0 | 1 (default at 64 of 156 points) | 2168.9 / 2249.3 / 3496.6 | 1 (default) |
+| !B&C | positive_unate | 3241.0 / 3313.0 / 3802.8 | 1 (default at 92 of 156 points) | 2159.5 / 2239.3 / 3464.8 | 1 |
 
 ### B to X
 
+Slews 10, 223.6 and 5000 ps, load 331.1 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!C | positive_unate | 1689.6 / 1731.4 / 2007.6 | 1 | 1299.2 / 1319.7 / 1845.5 | 1 |
-| !A&C | positive_unate | 1691.2 / 1732.4 / 2007.6 | 1 (default) | 1309.9 / 1333.0 / 1867.5 | 1 (default) |
+| A&!C | positive_unate | 3242.9 / 3322.4 / 3747.6 | 1 (default at 94 of 156 points) | 2158.5 / 2215.5 / 3524.2 | 1 |
+| !A&C | positive_unate | 3244.3 / 3322.4 / 3756.5 | 1 (default at 62 of 156 points) | 2169.6 / 2228.0 / 3563.2 | 1 (default) |
 
 ### C to X
 
+Slews 10, 223.6 and 5000 ps, load 331.1 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!B | positive_unate | 1689.2 / 1731.4 / 2025.9 | 1 (default) | 1286.5 / 1322.6 / 1773.3 | 1 |
-| !A&B | positive_unate | 1690.3 / 1728.6 / 1988.5 | 1 | 1325.4 / 1354.6 / 1907.0 | 1 (default) |
+| A&!B | positive_unate | 3242.7 / 3323.3 / 3796.2 | 1 (default at 124 of 156 points) | 2145.8 / 2217.2 / 3382.1 | 1 |
+| !A&B | positive_unate | 3243.3 / 3313.0 / 3752.3 | 1 (default at 32 of 156 points) | 2185.6 / 2251.2 / 3658.6 | 1 (default) |
 
 ## sky130_fd_sc_hd__xnor2_2
 
-Slews 10, 122.5 and 1500 ps, load 126.4 fF.
-
 ### A to Y
+
+Slews 10, 223.6 and 5000 ps, load 267.8 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !B | negative_unate | 1346.4 / 1392.6 / 1879.6 | 1 (default) | 646.7 / 684.8 / 1118.4 | 1 (default) |
-| B | positive_unate | 675.5 / 712.5 / 877.9 | 2 (default) | 688.5 / 738.8 / 1059.0 | 1 (default) |
+| !B | negative_unate | 2758.4 / 2841.5 / 4533.4 | 1 (default) | 1315.9 / 1386.5 / 2796.7 | 1 (default) |
+| B | positive_unate | 1335.4 / 1398.9 / 1654.2 | 2 (default) | 1357.7 / 1450.4 / 2130.8 | 2 (default) |
 
 ### B to Y
 
+Slews 10, 223.6 and 5000 ps, load 267.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A | negative_unate | 1331.4 / 1375.0 / 1938.7 | 1 (default) | 633.2 / 672.6 / 1103.2 | 1 (default) |
-| A | positive_unate | 670.2 / 709.6 / 872.1 | 2 (default) | 678.7 / 727.8 / 1011.3 | 1 (default) |
+| !A | negative_unate | 2743.4 / 2828.3 / 4801.1 | 1 (default) | 1302.3 / 1374.4 / 2778.0 | 1 (default) |
+| A | positive_unate | 1330.4 / 1397.7 / 1636.8 | 2 (default) | 1347.4 / 1434.9 / 2046.1 | 2 (default) |
 
 ## sky130_fd_sc_hd__a2bb2oi_1
 
-Slews 10, 122.5 and 1500 ps, load 72.34 fF.
-
 ### A1_N to Y
+
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A2_N&!B1&!B2 | positive_unate | 1125.7 / 1168.7 / 1327.9 | 3 | 531.0 / 573.2 / 885.2 | 1 |
-| !A2_N&B1&!B2 | positive_unate | 1523.9 / 1566.5 / 1720.4 | 1 | 531.3 / 573.6 / 885.6 | 1 |
-| !A2_N&!B1&B2 | positive_unate | 1549.1 / 1591.8 / 1745.7 | 1 (default) | 531.9 / 574.2 / 886.2 | 1 (default) |
+| !A2_N&!B1&!B2 | positive_unate | 2239.4 / 2310.1 / 2510.4 | 3 | 925.6 / 1003.3 / 1735.2 | 1 |
+| !A2_N&B1&!B2 | positive_unate | 3050.1 / 3119.7 / 3308.2 | 1 | 925.9 / 1003.7 / 1735.7 | 1 |
+| !A2_N&!B1&B2 | positive_unate | 3075.4 / 3145.1 / 3333.6 | 1 (default) | 926.8 / 1004.5 / 1736.5 | 1 (default) |
 
 ### A2_N to Y
 
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A1_N&!B1&!B2 | positive_unate | 1117.0 / 1156.5 / 1275.8 | 3 | 515.1 / 554.3 / 883.5 | 1 |
-| !A1_N&B1&!B2 | positive_unate | 1515.6 / 1554.4 / 1667.4 | 1 | 515.4 / 554.7 / 883.9 | 1 |
-| !A1_N&!B1&B2 | positive_unate | 1540.9 / 1579.7 / 1692.7 | 1 (default) | 516.0 / 555.3 / 884.6 | 1 (default) |
+| !A1_N&!B1&!B2 | positive_unate | 2230.5 / 2292.5 / 2412.2 | 3 | 909.7 / 989.5 / 1732.4 | 1 |
+| !A1_N&B1&!B2 | positive_unate | 3041.6 / 3102.1 / 3207.2 | 1 | 910.1 / 989.9 / 1732.9 | 1 |
+| !A1_N&!B1&B2 | positive_unate | 3067.0 / 3127.5 / 3232.6 | 1 (default) | 910.9 / 990.8 / 1733.8 | 1 (default) |
 
 ### B1 to Y
 
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A1_N&!A2_N&B2 | negative_unate | 1530.1 / 1576.8 / 2064.4 | 1 (default) | 731.7 / 769.4 / 1207.2 | 1 |
-| !A1_N&A2_N&B2 | negative_unate | 1530.1 / 1576.8 / 2064.4 | 1 | 731.7 / 769.4 / 1207.2 | 1 |
-| A1_N&A2_N&B2 | negative_unate | 1529.0 / 1576.1 / 2064.0 | 1 | 731.7 / 769.5 / 1207.3 | 1 (default) |
+| A1_N&!A2_N&B2 | negative_unate | 3056.2 / 3140.1 / 4831.8 | 1 (default at 93 of 143 points) | 1455.1 / 1525.7 / 2964.1 | 1 (default at 5 of 143 points) |
+| !A1_N&A2_N&B2 | negative_unate | 3056.2 / 3140.1 / 4831.8 | 1 (default at 50 of 143 points) | 1455.1 / 1525.7 / 2964.1 | 1 (default at 11 of 143 points) |
+| A1_N&A2_N&B2 | negative_unate | 3055.1 / 3139.5 / 4831.5 | 1 | 1455.1 / 1525.7 / 2964.1 | 1 (default at 127 of 143 points) |
 
 ### B2 to Y
 
+Slews 10, 223.6 and 5000 ps, load 148.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A1_N&!A2_N&B1 | negative_unate | 1510.4 / 1557.5 / 2041.5 | 1 (default) | 726.5 / 767.5 / 1297.5 | 1 |
-| !A1_N&A2_N&B1 | negative_unate | 1510.4 / 1557.5 / 2041.5 | 1 | 726.5 / 767.5 / 1297.5 | 1 |
-| A1_N&A2_N&B1 | negative_unate | 1509.3 / 1556.8 / 2041.1 | 1 | 726.6 / 767.5 / 1297.5 | 1 (default) |
+| A1_N&!A2_N&B1 | negative_unate | 3036.4 / 3120.8 / 4808.0 | 1 (default at 95 of 156 points) | 1449.9 / 1529.6 / 3290.2 | 1 (default at 11 of 156 points) |
+| !A1_N&A2_N&B1 | negative_unate | 3036.4 / 3120.8 / 4808.0 | 1 (default at 61 of 156 points) | 1449.9 / 1529.6 / 3290.2 | 1 (default at 21 of 156 points) |
+| A1_N&A2_N&B1 | negative_unate | 3035.4 / 3120.2 / 4807.6 | 1 | 1450.0 / 1529.6 / 3290.2 | 1 (default at 124 of 156 points) |
 
 ## sky130_fd_sc_hd__mux2i_1
 
-Slews 10, 122.5 and 1500 ps, load 72.34 fF.
-
 ### A0 to Y
+
+Slews 10, 223.6 and 5000 ps, load 142.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A1&!S | negative_unate | 1498.7 / 1542.8 / 2102.5 | 1 | 729.2 / 771.6 / 1300.4 | 1 (default) |
-| A1&!S | negative_unate | 1520.2 / 1564.3 / 2124.0 | 1 (default) | 713.5 / 755.9 / 1284.8 | 1 |
+| !A1&!S | negative_unate | 2904.5 / 2989.8 / 4957.0 | 1 | 1394.7 / 1476.0 / 3220.7 | 1 (default) |
+| A1&!S | negative_unate | 2924.5 / 3009.8 / 4976.7 | 1 (default) | 1379.5 / 1460.7 / 3202.1 | 1 |
 
 ### A1 to Y
 
+Slews 10, 223.6 and 5000 ps, load 142.7 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A0&S | negative_unate | 1498.5 / 1542.7 / 2102.4 | 1 | 729.4 / 771.7 / 1300.4 | 1 (default) |
-| A0&S | negative_unate | 1520.1 / 1564.3 / 2124.0 | 1 (default) | 713.8 / 756.1 / 1284.9 | 1 |
+| !A0&S | negative_unate | 2904.3 / 2989.7 / 4956.9 | 1 | 1394.9 / 1476.0 / 3220.7 | 1 (default) |
+| A0&S | negative_unate | 2924.4 / 3009.9 / 4976.8 | 1 (default) | 1379.8 / 1460.8 / 3202.1 | 1 |
 
 ### S to Y
 
+Slews 10, 223.6 and 5000 ps, load 142.7 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A0&!A1 | positive_unate | 1553.3 / 1595.5 / 1708.5 | 2 (default) | 780.2 / 830.3 / 1102.3 | 1 (default) |
-| !A0&A1 | negative_unate | 1528.0 / 1574.8 / 2063.1 | 1 (default) | 731.6 / 769.4 / 1207.7 | 1 (default) |
+| A0&!A1 | positive_unate | 2956.9 / 3021.1 / 3134.7 | 2 (default) | 1445.6 / 1532.8 / 2132.1 | 2 (default) |
+| !A0&A1 | negative_unate | 2931.7 / 3015.8 / 4709.1 | 1 (default) | 1397.0 / 1467.5 / 2896.0 | 1 (default) |
 
 ## sky130_fd_sc_hd__inv_1
 
-Slews 10, 122.5 and 1500 ps, load 187.7 fF.
-
 ### A to Y
+
+Slews 10, 223.6 and 5000 ps, load 409.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| (none) | negative_unate | 1773.1 / 1825.2 / 2469.0 | 1 (default) | 982.7 / 1028.5 / 1606.0 | 1 (default) |
+| (none) | negative_unate | 3845.9 / 3945.3 / 6183.5 | 1 (default) | 2128.7 / 2216.9 / 4222.9 | 1 (default) |
 
 ## sky130_fd_sc_hd__buf_1
 
-Slews 10, 122.5 and 1500 ps, load 130.9 fF.
-
 ### A to X
+
+Slews 10, 223.6 and 5000 ps, load 274.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| (none) | positive_unate | 1616.5 / 1656.5 / 1792.3 | 1 (default) | 958.8 / 1007.8 / 1280.7 | 1 (default) |
+| (none) | positive_unate | 3335.5 / 3398.7 / 3592.7 | 1 (default) | 1936.3 / 2023.1 / 2611.3 | 1 (default) |

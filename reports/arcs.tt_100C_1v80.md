@@ -1,28 +1,32 @@
 # Arc states at tt_100C_1v80
 
-Model section tt, 1.8 V, 100 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. The default arc of each sense and edge is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+Model section tt, 1.8 V, 100 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
 
 ## sky130_fd_sc_hd__fa_1
 
-Slews 10, 122.5 and 1500 ps, load 163.9 fF.
-
 ### A to COUT
+
+Slews 10, 122.5 and 1500 ps, load 163.9 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| B&!CIN | positive_unate | 1201.0 / 1230.0 / 1331.4 | 1 | 875.5 / 912.1 / 1276.0 | 1 |
-| !B&CIN | positive_unate | 1200.7 / 1230.6 / 1332.4 | 1 (default) | 880.6 / 915.3 / 1282.4 | 1 (default) |
+| B&!CIN | positive_unate | 1201.0 / 1230.0 / 1331.4 | 1 (default at 7 of 99 points) | 875.5 / 912.1 / 1276.0 | 1 |
+| !B&CIN | positive_unate | 1200.7 / 1230.6 / 1332.4 | 1 (default at 92 of 99 points) | 880.6 / 915.3 / 1282.4 | 1 (default) |
 
 ### A to SUM
 
+Slews 10, 122.5 and 1500 ps, load 163 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !B&!CIN | positive_unate | 1190.6 / 1221.7 / 1308.1 | 3 | 963.8 / 994.4 / 1290.9 | 1 (default) |
-| B&!CIN | negative_unate | 1428.0 / 1464.5 / 1811.2 | 1 | 864.9 / 894.7 / 996.2 | 3 |
-| !B&CIN | negative_unate | 1431.3 / 1466.8 / 1817.6 | 1 (default) | 873.6 / 902.6 / 1003.5 | 3 (default) |
-| B&CIN | positive_unate | 1218.7 / 1242.6 / 1321.5 | 3 (default) | 844.7 / 882.7 / 1232.7 | 2 |
+| !B&!CIN | positive_unate | 1184.4 / 1215.5 / 1301.9 | 3 | 960.5 / 991.1 / 1287.6 | 1 (default) |
+| B&!CIN | negative_unate | 1421.9 / 1458.4 / 1805.0 | 1 (default at 22 of 99 points) | 861.6 / 891.4 / 992.9 | 3 |
+| !B&CIN | negative_unate | 1425.2 / 1460.6 / 1811.4 | 1 (default at 77 of 99 points) | 870.4 / 899.3 / 1000.2 | 3 (default) |
+| B&CIN | positive_unate | 1212.5 / 1236.4 / 1315.3 | 3 (default) | 841.4 / 879.5 / 1229.5 | 2 |
 
 ### B to COUT
+
+Slews 10, 122.5 and 1500 ps, load 163.9 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
@@ -31,59 +35,69 @@ Slews 10, 122.5 and 1500 ps, load 163.9 fF.
 
 ### B to SUM
 
+Slews 10, 122.5 and 1500 ps, load 163 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A&!CIN | positive_unate | 1183.5 / 1215.3 / 1286.1 | 3 | 967.3 / 997.1 / 1376.0 | 1 (default) |
-| A&!CIN | negative_unate | 1416.1 / 1447.5 / 1770.5 | 1 | 865.6 / 900.9 / 1025.0 | 2 |
-| !A&CIN | negative_unate | 1440.1 / 1467.4 / 1901.7 | 1 (default) | 895.9 / 921.9 / 994.1 | 2 (default) |
-| A&CIN | positive_unate | 1218.2 / 1247.7 / 1357.7 | 3 (default) | 819.5 / 854.8 / 1188.0 | 2 |
+| !A&!CIN | positive_unate | 1177.3 / 1209.2 / 1280.0 | 3 | 964.0 / 993.8 / 1372.7 | 1 (default) |
+| A&!CIN | negative_unate | 1409.9 / 1441.3 / 1764.3 | 1 | 862.3 / 897.6 / 1021.8 | 2 (default at 28 of 99 points) |
+| !A&CIN | negative_unate | 1433.9 / 1461.3 / 1895.6 | 1 (default) | 892.7 / 918.6 / 990.8 | 2 (default at 71 of 99 points) |
+| A&CIN | positive_unate | 1212.0 / 1241.5 / 1351.5 | 3 (default) | 816.2 / 851.5 / 1184.7 | 2 |
 
 ### CIN to COUT
 
+Slews 10, 122.5 and 1500 ps, load 163.9 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!B | positive_unate | 1196.8 / 1233.5 / 1344.8 | 1 (default) | 860.1 / 893.4 / 1330.0 | 1 |
-| !A&B | positive_unate | 1197.0 / 1233.2 / 1344.8 | 1 | 866.6 / 899.9 / 1343.8 | 1 (default) |
+| A&!B | positive_unate | 1196.8 / 1233.5 / 1344.8 | 1 (default at 93 of 110 points) | 860.1 / 893.4 / 1330.0 | 1 |
+| !A&B | positive_unate | 1197.0 / 1233.2 / 1344.8 | 1 (default at 17 of 110 points) | 866.6 / 899.9 / 1343.8 | 1 (default) |
 
 ### CIN to SUM
 
+Slews 10, 122.5 and 1500 ps, load 163 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| !A&!B | positive_unate | 1186.1 / 1215.1 / 1267.5 | 3 | 958.0 / 971.2 / 1411.5 | 1 (default) |
-| A&!B | negative_unate | 1406.8 / 1440.0 / 1848.3 | 1 | 866.7 / 896.9 / 999.4 | 2 |
-| !A&B | negative_unate | 1417.6 / 1450.7 / 1874.7 | 1 (default) | 893.6 / 923.9 / 1018.2 | 2 (default) |
-| A&B | positive_unate | 1215.3 / 1248.0 / 1365.4 | 3 (default) | 810.1 / 841.9 / 1154.9 | 2 |
+| !A&!B | positive_unate | 1179.9 / 1209.0 / 1261.3 | 3 | 954.7 / 967.9 / 1408.2 | 1 (default) |
+| A&!B | negative_unate | 1400.6 / 1433.8 / 1842.1 | 1 | 863.5 / 893.6 / 996.1 | 2 |
+| !A&B | negative_unate | 1411.4 / 1444.6 / 1868.6 | 1 (default) | 890.3 / 920.6 / 1014.9 | 2 (default) |
+| A&B | positive_unate | 1209.2 / 1241.8 / 1359.2 | 3 (default) | 806.8 / 838.7 / 1151.6 | 2 |
 
 ## sky130_fd_sc_hd__maj3_1
 
-Slews 10, 122.5 and 1500 ps, load 164.8 fF.
-
 ### A to X
+
+Slews 10, 122.5 and 1500 ps, load 164.8 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| B&!C | positive_unate | 1201.3 / 1229.9 / 1323.6 | 1 | 861.0 / 896.1 / 1256.2 | 1 (default) |
-| !B&C | positive_unate | 1201.0 / 1230.0 / 1325.9 | 1 (default) | 854.9 / 889.8 / 1244.9 | 1 |
+| B&!C | positive_unate | 1201.3 / 1229.9 / 1323.6 | 1 (default at 22 of 99 points) | 861.0 / 896.1 / 1256.2 | 1 (default) |
+| !B&C | positive_unate | 1201.0 / 1230.0 / 1325.9 | 1 (default at 77 of 99 points) | 854.9 / 889.8 / 1244.9 | 1 |
 
 ### B to X
 
+Slews 10, 122.5 and 1500 ps, load 164.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!C | positive_unate | 1202.4 / 1238.0 / 1331.0 | 1 (default) | 854.6 / 878.3 / 1286.8 | 1 |
-| !A&C | positive_unate | 1202.5 / 1237.3 / 1330.9 | 1 | 862.5 / 886.2 / 1302.9 | 1 (default) |
+| A&!C | positive_unate | 1202.4 / 1238.0 / 1331.0 | 1 (default at 120 of 143 points) | 854.6 / 878.3 / 1286.8 | 1 |
+| !A&C | positive_unate | 1202.5 / 1237.3 / 1330.9 | 1 (default at 23 of 143 points) | 862.5 / 886.2 / 1302.9 | 1 (default) |
 
 ### C to X
 
+Slews 10, 122.5 and 1500 ps, load 164.8 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A&!B | positive_unate | 1202.3 / 1238.6 / 1350.4 | 1 (default) | 847.3 / 876.8 / 1214.4 | 2 |
-| !A&B | positive_unate | 1201.7 / 1229.3 / 1306.1 | 1 | 871.8 / 899.2 / 1337.5 | 1 (default) |
+| A&!B | positive_unate | 1202.3 / 1238.6 / 1350.4 | 1 (default at 130 of 132 points) | 847.3 / 876.8 / 1214.4 | 2 |
+| !A&B | positive_unate | 1201.7 / 1229.3 / 1306.1 | 1 (default at 2 of 132 points) | 871.8 / 899.2 / 1337.5 | 1 (default) |
 
 ## sky130_fd_sc_hd__xnor2_2
 
-Slews 10, 122.5 and 1500 ps, load 126.4 fF.
-
 ### A to Y
+
+Slews 10, 122.5 and 1500 ps, load 126.4 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
@@ -92,6 +106,8 @@ Slews 10, 122.5 and 1500 ps, load 126.4 fF.
 
 ### B to Y
 
+Slews 10, 122.5 and 1500 ps, load 126.4 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
 | !A | negative_unate | 910.7 / 950.7 / 1470.9 | 1 (default) | 410.1 / 442.3 / 774.4 | 1 (default) |
@@ -99,9 +115,9 @@ Slews 10, 122.5 and 1500 ps, load 126.4 fF.
 
 ## sky130_fd_sc_hd__a2bb2oi_1
 
-Slews 10, 122.5 and 1500 ps, load 72.34 fF.
-
 ### A1_N to Y
+
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
@@ -111,6 +127,8 @@ Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 ### A2_N to Y
 
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
 | !A1_N&!B1&!B2 | positive_unate | 770.6 / 797.6 / 807.2 | 3 | 353.2 / 391.5 / 656.6 | 1 |
@@ -119,25 +137,29 @@ Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 ### B1 to Y
 
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A1_N&!A2_N&B2 | negative_unate | 1047.2 / 1086.7 / 1524.1 | 1 (default) | 473.3 / 504.8 / 852.2 | 1 |
-| !A1_N&A2_N&B2 | negative_unate | 1047.2 / 1086.7 / 1524.1 | 1 | 473.3 / 504.8 / 852.2 | 1 |
-| A1_N&A2_N&B2 | negative_unate | 1046.5 / 1086.3 / 1523.9 | 1 | 473.3 / 504.8 / 852.2 | 1 (default) |
+| A1_N&!A2_N&B2 | negative_unate | 1047.2 / 1086.7 / 1524.1 | 1 (default at 95 of 143 points) | 473.3 / 504.8 / 852.2 | 1 (default at 1 of 143 points) |
+| !A1_N&A2_N&B2 | negative_unate | 1047.2 / 1086.7 / 1524.1 | 1 (default at 48 of 143 points) | 473.3 / 504.8 / 852.2 | 1 (default at 5 of 143 points) |
+| A1_N&A2_N&B2 | negative_unate | 1046.5 / 1086.3 / 1523.9 | 1 | 473.3 / 504.8 / 852.2 | 1 (default at 137 of 143 points) |
 
 ### B2 to Y
 
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
-| A1_N&!A2_N&B1 | negative_unate | 1034.5 / 1073.7 / 1508.1 | 1 (default) | 469.7 / 506.4 / 950.1 | 1 |
-| !A1_N&A2_N&B1 | negative_unate | 1034.5 / 1073.7 / 1508.1 | 1 | 469.7 / 506.4 / 950.1 | 1 |
-| A1_N&A2_N&B1 | negative_unate | 1033.8 / 1073.3 / 1507.8 | 1 | 469.7 / 506.4 / 950.1 | 1 (default) |
+| A1_N&!A2_N&B1 | negative_unate | 1034.5 / 1073.7 / 1508.1 | 1 (default at 69 of 143 points) | 469.7 / 506.4 / 950.1 | 1 (default at 6 of 143 points) |
+| !A1_N&A2_N&B1 | negative_unate | 1034.5 / 1073.7 / 1508.1 | 1 (default at 74 of 143 points) | 469.7 / 506.4 / 950.1 | 1 (default at 9 of 143 points) |
+| A1_N&A2_N&B1 | negative_unate | 1033.8 / 1073.3 / 1507.8 | 1 | 469.7 / 506.4 / 950.1 | 1 (default at 128 of 143 points) |
 
 ## sky130_fd_sc_hd__mux2i_1
 
-Slews 10, 122.5 and 1500 ps, load 72.34 fF.
-
 ### A0 to Y
+
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
@@ -146,12 +168,16 @@ Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 ### A1 to Y
 
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
+
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
 | !A0&S | negative_unate | 1027.1 / 1066.8 / 1582.7 | 1 | 471.9 / 509.3 / 952.2 | 1 (default) |
 | A0&S | negative_unate | 1040.6 / 1080.3 / 1596.0 | 1 (default) | 462.7 / 500.1 / 941.1 | 1 |
 
 ### S to Y
+
+Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
@@ -160,9 +186,9 @@ Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 ## sky130_fd_sc_hd__inv_1
 
-Slews 10, 122.5 and 1500 ps, load 187.7 fF.
-
 ### A to Y
+
+Slews 10, 122.5 and 1500 ps, load 187.7 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|
@@ -170,9 +196,9 @@ Slews 10, 122.5 and 1500 ps, load 187.7 fF.
 
 ## sky130_fd_sc_hd__buf_1
 
-Slews 10, 122.5 and 1500 ps, load 130.9 fF.
-
 ### A to X
+
+Slews 10, 122.5 and 1500 ps, load 130.9 fF.
 
 | State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
 |---|---|---|---|---|---|

@@ -6,8 +6,8 @@ The medians of the absolute error are listed below.
 
 | Tables | Entries | Median (%) |
 |---|---|---|
-| all | 34436 | 16.45 |
-| default arcs only | 12636 | 16.18 |
+| all | 34436 | 16.44 |
+| default arcs only | 12636 | 16.15 |
 
 The histogram below counts entries per bin of signed error.
 
@@ -15,12 +15,12 @@ The histogram below counts entries per bin of signed error.
 |---|---|---|---|
 | below -50% | 235 | 27 |  |
 | -50 to -40% | 902 | 129 | # |
-| -40 to -30% | 3712 | 1027 | ##### |
-| -30 to -20% | 8687 | 3380 | ############# |
-| -20 to -10% | 9377 | 3834 | ############## |
-| -10 to -5% | 4125 | 1600 | ###### |
-| -5 to 0% | 3166 | 1117 | ##### |
-| 0 to 5% | 2685 | 902 | #### |
+| -40 to -30% | 3728 | 1041 | ##### |
+| -30 to -20% | 8673 | 3367 | ############# |
+| -20 to -10% | 9374 | 3829 | ############## |
+| -10 to -5% | 4122 | 1599 | ###### |
+| -5 to 0% | 3173 | 1123 | ##### |
+| 0 to 5% | 2682 | 901 | #### |
 | 5 to 10% | 1290 | 425 | ## |
 | 10 to 20% | 129 | 67 |  |
 | 20 to 30% | 115 | 115 |  |
@@ -34,7 +34,7 @@ The medians per cell are listed below.
 |---|---|---|---|
 | sky130_fd_sc_hd__a2bb2oi_1 | 7616 | 9.83 | 9.12 |
 | sky130_fd_sc_hd__buf_1 | 400 | 13.20 | 13.20 |
-| sky130_fd_sc_hd__fa_1 | 11220 | 21.35 | 20.00 |
+| sky130_fd_sc_hd__fa_1 | 11220 | 21.37 | 20.01 |
 | sky130_fd_sc_hd__inv_1 | 624 | 12.06 | 12.06 |
 | sky130_fd_sc_hd__maj3_1 | 4488 | 19.85 | 19.86 |
 | sky130_fd_sc_hd__mux2i_1 | 5512 | 9.23 | 9.33 |
