@@ -46,7 +46,7 @@ The cells and corners built are listed below. ebufn_8 waits for the three-state 
 
 | Set | Cells | Corners |
 |---|---|---|
-| CI sample | xnor2_2, mux2i_1, a2bb2oi_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
+| CI sample | maj3_1, xnor2_2, mux2i_1, a2bb2oi_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
 | Library | fa_1, maj3_1, xnor2_2, a2bb2oi_1, mux2i_1, inv_1, buf_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
 
 The figures below come from the runs named in the first column.
@@ -54,7 +54,7 @@ The figures below come from the runs named in the first column.
 | Run | Result |
 |---|---|
 | `signoff run signoff/sortarc.toml` after `make lib` | SIGNOFF PASS, 1785 of 1785 arc items, kit median 16.4% (plain, bound 25%), fa_1 furthest |
-| `.ci/run` on a clean clone, limited to two cores | SIGNOFF PASS, 843 of 843 arc items, kit median 12.5%, 682 s in all |
+| `.ci/run` on a clean clone, limited to two cores | SIGNOFF PASS, 1068 of 1068 arc items, kit median 13.9%, maj3_1 furthest, 1073 s in all |
 
 Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, and the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`.
 
