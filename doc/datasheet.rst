@@ -47,12 +47,12 @@ ss_125C_1v60   ss       1.60     125       hot sign-off
 ss_150C_1v60   ss       1.60     150       hot sign-off, extrapolated
 =============  =======  =======  ========  =====================================
 
-The index grids of each output pin are read from the kit's tt_100C_1v80
-Liberty at the reference corner and from its ss_100C_1v60 Liberty at the two
-ss corners, whose slews reach 5 ns because the outputs' own transitions at
-1.6 V run past the tt grid's last slew of 1.5 ns. Every Liberty file and
-report at ss_150C_1v60 says that 150 C lies beyond the temperature range of
-the device models.
+The header and the index grids of each output pin are read from the kit's
+tt_100C_1v80 Liberty at the reference corner and from its ss_100C_1v60
+Liberty at the two ss corners, whose slews reach 5 ns because the outputs'
+own transitions at 1.6 V run past the tt grid's last slew of 1.5 ns. Every
+Liberty file and report at ss_150C_1v60 says that 150 C lies beyond the
+temperature range of the device models.
 
 3. Measurement
 --------------
@@ -60,8 +60,9 @@ the device models.
 Each deck is loaded once into a libngspice session. Python then alters the
 input ramp and the load for every point, runs one transient per point and
 input edge, and measures the waveforms. The thresholds, slew derate and
-driver waveform are read from the header of the kit's tt_100C_1v80 Liberty,
-as listed below.
+driver waveform are read from the header of the kit Liberty that gives the
+corner its grids (Section 2), and the two headers agree on them, as listed
+below.
 
 =======================  =================================================
 Quantity                 Definition

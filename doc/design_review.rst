@@ -244,8 +244,10 @@ pin capacitance.
        simulation gave 408.6 ps where linear extrapolation of the table gave
        441.5 ps and a clamp 342.0 ps.
      - serious
-     - The ss corners take their grids from the kit's ss_100C_1v60 Liberty,
-       whose slews reach 5 ns and whose loads are about twice the tt ones.
+     - The ss corners take their grids and header from the kit's
+       ss_100C_1v60 Liberty, whose slews and driver waveform reach 5 ns and
+       whose loads are about twice the tt ones. Its thresholds equal the tt
+       ones.
      - ``tests/test_header.py`` (the ss grid reaches 5 ns), and ``make lib``
        at both ss corners.
    * - B4

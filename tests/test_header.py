@@ -92,3 +92,10 @@ def test_ss_grid_reaches_five_nanoseconds():
     assert slews[-1] == pytest.approx(5.0)
     tt_slews, _ = kit_grid("sky130_fd_sc_hd__xnor2_2", kit.grid_liberty("tt_100C_1v80"))
     assert tt_slews[-1] == pytest.approx(1.5)
+
+
+def test_ss_header_keeps_the_tt_thresholds():
+    tt = header.read_kit_header(kit.grid_liberty("tt_100C_1v80"))
+    ss = header.read_kit_header(kit.grid_liberty("ss_125C_1v60"))
+    assert ss.thresholds() == tt.thresholds()
+    assert ss.normalized_driver_waveform.index_1[-1] == pytest.approx(5.0)

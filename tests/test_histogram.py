@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sortarc.histogram import (EDGES, HistogramError, bin_counts, median_abs, read_entries,
+from sortarc.histogram import (BIN_EDGES, HistogramError, bin_counts, median_abs, read_entries,
                                report)
 
 CASES = Path(__file__).parent / "cases" / "histogram"
@@ -15,7 +15,7 @@ def test_bin_edges_are_closed_below():
     counts = bin_counts([-50.0, -50.01, 0.0, -0.01, 50.0, 49.99])
     assert counts[0] == 1                      # -50.01
     assert counts[1] == 1                      # -50.0
-    zero = EDGES.index(0)
+    zero = BIN_EDGES.index(0)
     assert counts[zero] == 1                   # -0.01
     assert counts[zero + 1] == 1               # 0.0
     assert counts[-2] == 1 and counts[-1] == 1  # 49.99 and 50.0

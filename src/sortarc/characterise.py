@@ -41,47 +41,37 @@ def pin_cap_side(analysis: dict, pin: str) -> dict:
     raise CharacteriseError(f"{analysis['cell']}: input {pin} has no sensitising state")
 
 
+def _cell_fields(analysis: dict, corner: kit.Corner, header: KitHeader) -> dict:
+    return {
+        "cell":       analysis["cell"],
+        "corner":     corner,
+        "netlist":    kit.cell_spice(),
+        "ports":      list(analysis["ports"]),
+        "outputs":    list(analysis["outputs"]),
+        "thresholds": header.thresholds(),
+    }
+
+
 def arc_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[ArcJob]:
-    thresholds = header.thresholds()
+    fields = _cell_fields(analysis, corner, header)
     jobs = []
     for arc in timed_arcs(analysis):
         slews, loads = kit_grid(analysis["cell"], kit.grid_liberty(corner.name), arc["output"])
         for state in arc["states"]:
-            jobs.append(ArcJob(
-                cell=analysis["cell"],
-                corner=corner,
-                netlist=kit.cell_spice(),
-                ports=list(analysis["ports"]),
-                related_pin=arc["related_pin"],
-                output=arc["output"],
-                outputs=list(analysis["outputs"]),
-                side=dict(state["side"]),
-                slews=midpoint_grid(slews),
-                loads=midpoint_grid(loads),
-                thresholds=thresholds,
-            ))
+            jobs.append(ArcJob(related_pin=arc["related_pin"], output=arc["output"],
+                               side=dict(state["side"]), slews=midpoint_grid(slews),
+                               loads=midpoint_grid(loads), **fields))
     return jobs
 
 
 def pin_cap_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[PinCapJob]:
+    fields = _cell_fields(analysis, corner, header)
     slews, _ = kit_grid(analysis["cell"], kit.grid_liberty(corner.name))
 
     # middle of the kit's slew grid
     slew = slews[len(slews) // 2]
-    jobs = []
-    for pin in analysis["inputs"]:
-        jobs.append(PinCapJob(
-            cell=analysis["cell"],
-            corner=corner,
-            netlist=kit.cell_spice(),
-            ports=list(analysis["ports"]),
-            pin=pin,
-            side=pin_cap_side(analysis, pin),
-            outputs=list(analysis["outputs"]),
-            slew=slew,
-            thresholds=header.thresholds(),
-        ))
-    return jobs
+    return [PinCapJob(pin=pin, side=pin_cap_side(analysis, pin), slew=slew, **fields)
+            for pin in analysis["inputs"]]
 
 
 # ----------------------------------------------------------------------------

@@ -56,7 +56,7 @@ def command_characterise(arguments) -> int:
     from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
-    header = read_kit_header()
+    header = read_kit_header(kit.grid_liberty(corner.name))
     cells = _cells(arguments)
 
     jobs, owners = [], []
@@ -86,7 +86,7 @@ def command_write(arguments) -> int:
     from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
-    header = read_kit_header()
+    header = read_kit_header(kit.grid_liberty(corner.name))
     choices = {}
     for cell in _cells(arguments):
         analysis = read_analysis(_analysis_path(arguments.build, cell))

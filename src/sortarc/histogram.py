@@ -10,7 +10,7 @@ from pathlib import Path
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 
 # Signed error bins in percent; the outer two are open
-EDGES = (-50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50)
+BIN_EDGES = (-50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50)
 BAR = 50
 
 
@@ -51,19 +51,19 @@ def read_entries(path: Path) -> list[dict]:
 # ----------------------------------------------------------------------------
 def bin_counts(errors: list[float]) -> list[int]:
     """Counts below the first edge, in each interval [low, high), and from the last edge up."""
-    counts = [0] * (len(EDGES) + 1)
+    counts = [0] * (len(BIN_EDGES) + 1)
     for error in errors:
         slot = 0
-        while slot < len(EDGES) and error >= EDGES[slot]:
+        while slot < len(BIN_EDGES) and error >= BIN_EDGES[slot]:
             slot += 1
         counts[slot] += 1
     return counts
 
 
 def bin_labels() -> list[str]:
-    labels = [f"below {EDGES[0]}%"]
-    labels += [f"{low} to {high}%" for low, high in zip(EDGES, EDGES[1:])]
-    labels.append(f"{EDGES[-1]}% and above")
+    labels = [f"below {BIN_EDGES[0]}%"]
+    labels += [f"{low} to {high}%" for low, high in zip(BIN_EDGES, BIN_EDGES[1:])]
+    labels.append(f"{BIN_EDGES[-1]}% and above")
     return labels
 
 

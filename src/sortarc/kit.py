@@ -29,10 +29,11 @@ class Corner:
     grid_corner: str
 
 
-# The ss corners take their index grids from the kit's ss_100C_1v60 Liberty,
-# because at 1.6 V the outputs' own transitions run far past the tt grid's
-# last slew of 1.5 ns (inv_1 fell in 2.6 ns at ss_125C_1v60 and its tt last
-# load in the first make lib).
+# The ss corners take their index grids and header from the kit's
+# ss_100C_1v60 Liberty, because at 1.6 V the outputs' own transitions run far
+# past the tt grid's last slew of 1.5 ns (inv_1 fell in 2.6 ns at
+# ss_125C_1v60 and its tt last load in the first make lib). The thresholds of
+# the two headers are equal, and the ss driver waveform reaches 5 ns.
 CORNERS = {
     "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.80, 100.0, True,  False, "tt_100C_1v80"),
     "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 1.60, 125.0, False, False, "ss_100C_1v60"),
@@ -93,7 +94,7 @@ def cell_lef() -> Path:
 
 
 def grid_liberty(corner_name: str) -> Path:
-    """The kit Liberty whose index grids the corner's tables use."""
+    """The kit Liberty whose header and index grids the corner uses."""
     return kit_liberty(corner(corner_name).grid_corner)
 
 

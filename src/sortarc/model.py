@@ -5,9 +5,7 @@ from __future__ import annotations
 
 from sortarc import kit, tables
 from sortarc.header import cell_area, kit_grid
-
-EDGES = ("rise", "fall")
-SENSES = ("positive_unate", "negative_unate")
+from sortarc.tables import EDGES, SENSES
 
 
 class ModelError(Exception):
@@ -17,7 +15,7 @@ class ModelError(Exception):
 # ----------------------------------------------------------------------------
 # Record lookup
 # ----------------------------------------------------------------------------
-def _arc_record(records: list[dict], arc: dict, state: dict) -> dict:
+def arc_record(records: list[dict], arc: dict, state: dict) -> dict:
     found = [record for record in records
              if record.get("kind") == "arc"
              and record.get("related_pin") == arc["related_pin"]
@@ -71,7 +69,7 @@ def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[l
     states = arc["states"]
     measured = []
     for state in states:
-        record = _arc_record(records, arc, state)
+        record = arc_record(records, arc, state)
         tables.confirm_sense(record, state["sense"])
         measured.append(tables.state_tables(record))
 
@@ -104,8 +102,8 @@ def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[l
 def _owner_counts(envelope: dict, owners: list[list[int]], grid: tuple, sides: list[dict]):
     """How many written points of the default come from each state."""
     slews, loads = grid
-    rows = [envelope["index_1"].index(slew) for slew in slews]
-    columns = [envelope["index_2"].index(load) for load in loads]
+    rows = [tables.grid_index(envelope["index_1"], slew, "slew") for slew in slews]
+    columns = [tables.grid_index(envelope["index_2"], load, "load") for load in loads]
     counts = {}
     for i in rows:
         for j in columns:

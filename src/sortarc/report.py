@@ -4,7 +4,8 @@
 from __future__ import annotations
 
 from sortarc import kit, tables
-from sortarc.model import EDGES, _arc_record
+from sortarc.model import arc_record
+from sortarc.tables import EDGES
 
 TIE_PCT = 5.0
 TIE_PS = 2.0
@@ -67,7 +68,7 @@ def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple
     slews = [base_slews[0], base_slews[len(base_slews) // 2], base_slews[-1]]
     load = base_loads[-1]
 
-    measured = [tables.state_tables(_arc_record(records, arc, state)) for state in arc["states"]]
+    measured = [tables.state_tables(arc_record(records, arc, state)) for state in arc["states"]]
     lines = [f"### {arc['related_pin']} to {arc['output']}", "",
              f"Slews {slews[0] * 1000:.4g}, {slews[1] * 1000:.4g} and {slews[2] * 1000:.4g} ps, "
              f"load {load * 1000:.4g} fF.", "",

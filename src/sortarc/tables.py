@@ -51,7 +51,7 @@ def _same_axis(a, b) -> bool:
     return len(a) == len(b) and all(_same(x, y) for x, y in zip(a, b))
 
 
-def _position(axis: list[float], value: float, name: str) -> int:
+def grid_index(axis: list[float], value: float, name: str) -> int:
     for k, point in enumerate(axis):
         if _same(point, value):
             return k
@@ -214,8 +214,8 @@ def refine(base_slews, base_loads, tables_list, rel: float = 0.02,
 def subset(table: dict, slews, loads) -> dict:
     rows_axis = _axis(table.get("index_1", []), "index_1")
     columns_axis = _axis(table.get("index_2", []), "index_2")
-    rows = [_position(rows_axis, float(s), "slew") for s in slews]
-    columns = [_position(columns_axis, float(c), "load") for c in loads]
+    rows = [grid_index(rows_axis, float(s), "slew") for s in slews]
+    columns = [grid_index(columns_axis, float(c), "load") for c in loads]
 
     picked = {"index_1": [rows_axis[i] for i in rows],
               "index_2": [columns_axis[j] for j in columns]}
