@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from sortarc import kit, switch
-from sortarc.checks.summary import run_checks
+from sortarc.checks.summary import run_checks, vector_text
 
 TOOL = "kit-verilog"
 
@@ -129,10 +129,6 @@ def parse_output(analysis: dict, text: str) -> dict:
 # ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
-def vector_text(inputs, vector: int) -> str:
-    return " ".join(f"{pin}={(vector >> index) & 1}" for index, pin in enumerate(inputs))
-
-
 def compare(analysis: dict, kit_truth: dict) -> list[str]:
     lines = []
     for output in analysis["outputs"]:

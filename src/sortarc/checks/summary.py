@@ -1,9 +1,14 @@
 # ============================================================================
-# summary.py  Shared mismatch tally for check commands
+# summary.py  Shared tally and vector text for checks
 # ============================================================================
 from __future__ import annotations
 
 from sortarc import kit
+
+
+def vector_text(inputs, vector: int) -> str:
+    """Input values of vector index `vector`, where input i is bit i."""
+    return " ".join(f"{pin}={(vector >> index) & 1}" for index, pin in enumerate(inputs))
 
 
 def run_checks(tool: str, items: list, check) -> int:

@@ -11,6 +11,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from sortarc.checks.summary import vector_text
+
 TOOLS = ("yosys", "iverilog", "vvp")
 LEVELS = "01ZX"
 PREFIX = "yosys-truth:"
@@ -41,10 +43,6 @@ def _validate(analysis: dict) -> tuple[str, list[str], list[str]]:
         if any(level not in LEVELS for level in table):
             raise TruthCheckError(f"analysis {cell}: truth of {output} holds {table!r}")
     return cell, list(inputs), list(outputs)
-
-
-def _vector_text(inputs: list[str], vector: int) -> str:
-    return " ".join(f"{pin}={(vector >> i) & 1}" for i, pin in enumerate(inputs))
 
 
 # ----------------------------------------------------------------------------
@@ -163,7 +161,7 @@ def check_library(lib_path, analyses: list[dict]) -> list[str]:
             expected = analysis["truth"][output]
             for vector, (got, want) in enumerate(zip(liberty[output], expected)):
                 if got != want:
-                    mismatches.append(f"{PREFIX} {cell} {output} at {_vector_text(inputs, vector)}: "
+                    mismatches.append(f"{PREFIX} {cell} {output} at {vector_text(inputs, vector)}: "
                                       f"liberty {got}, analysis {want}")
     return mismatches
 
