@@ -167,3 +167,17 @@ def test_merge_missing_file_raises(tmp_path):
     with pytest.raises(LibertyError, match="missing"):
         merge_libraries([write(tmp_path, "xnor2"), tmp_path / "absent.lib"],
                         tmp_path / "merged.lib", "sortarc__tt_100C_1v80", GENERATOR)
+
+
+def test_writer_failing_halfway_keeps_the_previous_liberty(tmp_path, monkeypatch):
+    from sortarc import files
+    from test_files import HalfWriter
+
+    path = write(tmp_path, "xnor2")
+    before = path.read_text()
+    real = files.os.fdopen
+    monkeypatch.setattr(files.os, "fdopen", lambda *args: HalfWriter(real(*args)))
+    with pytest.raises(files.FileError, match=f"cannot write {path}: No space left"):
+        write(tmp_path, "xnor2")
+    assert path.read_text() == before
+    assert [item.name for item in tmp_path.iterdir()] == [path.name]

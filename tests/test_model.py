@@ -151,3 +151,13 @@ def test_records_missing_or_garbled_fail(tmp_path):
     path.write_text(json.dumps({"version": 0, "records": []}))
     with pytest.raises(CharacteriseError, match="version"):
         read_records(path)
+
+
+def test_edited_record_file_is_refused(tmp_path):
+    path = tmp_path / "cell.json"
+    write_records(path, "case_cell", "tt_100C_1v80",
+                  [{"kind": "arc"}, {"kind": "pin_cap", "rise_capacitance": 0.00714}])
+    path.write_text(path.read_text().replace("0.00714", "0.714"))
+    with pytest.raises(CharacteriseError,
+                       match=f"record 2 of {path} does not match its SHA-256.*delete {path}"):
+        read_records(path)

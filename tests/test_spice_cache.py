@@ -3,6 +3,10 @@
 # ============================================================================
 import json
 import os
+import signal
+import subprocess
+import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,6 +33,8 @@ class RcJob:
     broken: bool = False
     crash: bool = False
     kind: str = "rc"
+    pause: float = 0.0
+    pid_folder: str = ""
 
     def label(self) -> str:
         return f"rc {self.capacitance:g}{' broken' if self.broken else ''}"
@@ -47,13 +53,16 @@ class RcJob:
         return {"kind": "rc", "broken": self.broken, "crash": self.crash}
 
     def run(self, session) -> dict:
+        if self.pid_folder:
+            Path(self.pid_folder, f"{os.getpid()}.pid").write_text("")
+        time.sleep(self.pause)
         if self.crash:
             os._exit(3)
 
         # A zero TSTOP is refused by ngspice itself
         session.tran(2e-12, 0.0 if self.broken else 2e-9)
-        time = session.vector("time")
-        delay = measure.delay(time, session.vector("v(in)"), session.vector("v(out)"), 1.8,
+        axis = session.vector("time")
+        delay = measure.delay(axis, session.vector("v(in)"), session.vector("v(out)"), 1.8,
                               "rise", "rise", LIBERTY)
         return {"kind": "rc", "delay": delay, "process": os.getpid()}
 
@@ -180,7 +189,7 @@ def test_unchanged_deck_hits_and_starts_no_session(tmp_path, monkeypatch):
     def no_pool(*args):
         raise AssertionError("a cache hit started a worker")
 
-    monkeypatch.setattr(pool, "_open_pool", no_pool)
+    monkeypatch.setattr(pool, "_start", no_pool)
     second = RunStats()
     assert run_jobs(jobs, workers=1, build_dir=tmp_path, stats=second) == records
     assert (second.decks, second.cache_hits, second.transients) == (0, 1, 0)
@@ -212,12 +221,11 @@ def test_dead_worker_fails_only_its_job(tmp_path):
     assert len(records_in(tmp_path)) == 2
 
 
-def test_workers_are_replaced_after_a_fixed_count(tmp_path, monkeypatch):
-    monkeypatch.setattr(pool, "DECKS_PER_WORKER", 2)
+def test_every_deck_gets_a_process_of_its_own(tmp_path):
     records = run_jobs([RcJob(value * 1e-15) for value in range(1, 6)], workers=1,
                        build_dir=tmp_path)
     processes = [record["process"] for record in records]
-    assert [processes.count(process) for process in dict.fromkeys(processes)] == [2, 2, 1]
+    assert len(set(processes)) == 5 and os.getpid() not in processes
     assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["worker-1"]
 
 
@@ -232,3 +240,141 @@ def test_garbled_record_fails_the_run(tmp_path):
 def test_worker_count_must_be_positive(tmp_path):
     with pytest.raises(SimulationError, match="not positive"):
         run_jobs([RcJob(10e-15)], workers=0, build_dir=tmp_path)
+
+
+def test_failed_deck_keeps_its_deck_and_log(tmp_path):
+    with pytest.raises(SimulationError) as failure:
+        run_jobs([RcJob(20e-15, broken=True)], workers=1, build_dir=tmp_path)
+    deck = next((tmp_path / "run" / "worker-1").glob("deck-*.sp"))
+    log = deck.with_suffix(".log")
+    assert f"deck {deck}, log {log}" in str(failure.value)
+    assert deck.read_text().startswith("* sortarc")
+    assert "TSTOP is invalid" in log.read_text()
+
+
+def test_finished_deck_leaves_no_deck_behind(tmp_path):
+    run_jobs([RcJob(10e-15)], workers=1, build_dir=tmp_path)
+    assert not list((tmp_path / "run").glob("*/deck-*"))
+
+
+# ----------------------------------------------------------------------------
+# Record integrity and source keys
+# ----------------------------------------------------------------------------
+def test_edited_record_is_refused(tmp_path):
+    store = Cache(tmp_path)
+    key = "ef" * 32
+    path = store.store(key, {"kind": "pin_cap", "rise_capacitance": 0.00714})
+    path.write_text(path.read_text().replace("0.00714", "0.714"))
+    with pytest.raises(CacheError, match=f"{path} does not match its SHA-256.*delete {path}"):
+        store.load(key)
+
+    # an unsealed record of the earlier layout is refused too
+    path.write_text(json.dumps({"key": key, "record": {"kind": "pin_cap"}}))
+    with pytest.raises(CacheError, match="not a sealed record"):
+        store.load(key)
+
+
+def test_changed_session_module_misses_the_cache(tmp_path):
+    package = tmp_path / "spice"
+    package.mkdir()
+    for source in cache.PACKAGE_DIR.glob("*.py"):
+        (package / source.name).write_bytes(source.read_bytes())
+    deck = "* deck\nr1 a 0 1k\n.end\n"
+    module = Path(__file__)
+
+    before = deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test", module=module, package=package)
+    assert before == deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test", module=module,
+                              package=package)
+    session = package / "ngspice.py"
+    session.write_text(session.read_text() + "\n# alter\n")
+    assert deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test", module=module,
+                    package=package) != before
+
+    # the job's own module counts as well
+    other = tmp_path / "job.py"
+    other.write_text("# a job\n")
+    changed = deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test", module=other, package=package)
+    other.write_text("# a job, changed\n")
+    assert deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test", module=other,
+                    package=package) != changed
+
+
+def test_job_module_must_have_a_source():
+    class Floating:
+        pass
+
+    Floating.__module__ = "no_such_module"
+    with pytest.raises(CacheError, match="no module source"):
+        cache.job_module(Floating())
+
+
+# ----------------------------------------------------------------------------
+# Interrupted runs
+# ----------------------------------------------------------------------------
+INTERRUPTED_RUN = """
+import sys
+sys.path.insert(0, {tests!r})
+from sortarc import characterise, cli, header, switch
+from test_spice_cache import RcJob
+
+quick = [RcJob(value * 1e-15) for value in (1, 2)]
+slow = [RcJob(value * 1e-15, pause=120, pid_folder={pids!r}) for value in (3, 4, 5, 6)]
+characterise.arc_jobs = lambda *args: quick + slow
+characterise.pin_cap_jobs = lambda *args: []
+switch.read_analysis = lambda path: {{}}
+sys.exit(cli.main(["--build", {build!r}, "characterise", "-j", "2", "inv_1"]))
+"""
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
+def test_killed_run_ends_its_workers_and_resumes(tmp_path, number):
+    build, pids = tmp_path / "build", tmp_path / "pids"
+    pids.mkdir()
+    script = INTERRUPTED_RUN.format(tests=str(Path(__file__).parent), pids=str(pids),
+                                    build=str(build))
+    run = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE,
+                           stderr=subprocess.PIPE, text=True)
+
+    # both slow decks running, the quick ones stored
+    deadline = time.monotonic() + 120
+    while len(list(pids.iterdir())) < 2 or len(records_in(build)) < 2:
+        assert run.poll() is None and time.monotonic() < deadline
+        time.sleep(0.2)
+    run.send_signal(number)
+    stdout, stderr = run.communicate(timeout=30)
+
+    assert run.returncode == 128 + number
+    assert "Traceback" not in stderr
+    assert stderr.strip().splitlines() == [
+        f"sortarc characterise: stopped by {signal.Signals(number).name}; finished decks "
+        f"stay in the cache and a rerun resumes from them"]
+    assert "2 decks" in stdout and "0.0 s wall" not in stdout
+    for pid in (int(path.stem) for path in pids.iterdir()):
+        assert not Path(f"/proc/{pid}").exists(), f"worker {pid} outlived its run"
+
+    # the rerun finds the finished decks
+    stats = RunStats()
+    jobs = [RcJob(value * 1e-15) for value in range(1, 7)]
+    run_jobs(jobs, workers=2, build_dir=build, stats=stats)
+    assert (stats.cache_hits, stats.decks) == (2, 4)
+
+
+# ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+def test_progress_prints_at_most_once_a_period():
+    now = [0.0]
+    lines = []
+    meter = pool.Progress("run", 4, clock=lambda: now[0], write=lines.append, period=5.0)
+    now[0] = 4.9
+    meter.update(failed=False)
+    assert lines == []
+    now[0] = 5.0
+    meter.update(failed=True)
+    assert lines == ["run: 2/4 decks, 1 failed, about 5 s left"]
+    now[0] = 6.0
+    meter.update(failed=False)
+    assert len(lines) == 1
+    now[0] = 600.0
+    meter.update(failed=False)
+    assert lines[-1] == "run: 4/4 decks, 1 failed"

@@ -1,6 +1,9 @@
 # ============================================================================
 # test_spice_decks.py  Deck rendering, windows and kit cell runs
 # ============================================================================
+import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -124,6 +127,26 @@ def test_fast_load_settles_without_doubling():
 # ----------------------------------------------------------------------------
 # Kit cell through the pool
 # ----------------------------------------------------------------------------
+MEAS_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def batch_measure(text: str, folder: Path) -> dict[str, float]:
+    """Run a deck in batch ngspice with the session's init lines; its .meas results."""
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(ngspice.INIT_LINES) + "\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stderr
+    found = {}
+    for line in run.stdout.splitlines():
+        match = MEAS_LINE.match(line.strip())
+        if match and match.group(1) in ("delay", "transition"):
+            found[match.group(1)] = float(match.group(2))
+    assert set(found) == {"delay", "transition"}, run.stdout
+    return found
+
+
 def test_inv_1_arc_and_pin_cap(tmp_path):
     cell = kit.full_name("inv_1")
     arc = ArcJob(cell, CORNER, kit.cell_spice(), INV_PORTS, "A", "Y", ["Y"], {},
@@ -142,7 +165,14 @@ def test_inv_1_arc_and_pin_cap(tmp_path):
             assert point["delay"] > 0
     check = record["step_check"]
     assert (check["slew"], check["load"], check["in_edge"]) == (1.5, 0.126353, "rise")
-    decks.check_step(check["delay"], check["delay_half_step"])
+
+    # the same point in batch ngspice, measured by its own .meas
+    point = next(p for p in record["points"]
+                 if (p["slew"], p["load"], p["in_edge"]) == (1.5, 0.126353, "rise"))
+    measured = batch_measure(arc.point_deck(point), tmp_path / "batch")
+    assert measured["delay"] == pytest.approx(point["delay"] * 1e-9, rel=0.01)
+    assert measured["transition"] == pytest.approx(point["transition"] * 1e-9, rel=0.01)
+    assert check["delay"] == pytest.approx(point["delay"], rel=1e-12)
 
     # slower with more load, for both edges
     by_point = {(p["slew"], p["load"], p["in_edge"]): p for p in record["points"]}
@@ -173,3 +203,20 @@ def test_library_override_must_exist(monkeypatch, tmp_path):
     monkeypatch.setenv("SORTARC_LIBNGSPICE", str(tmp_path / "libnone.so"))
     with pytest.raises(SpiceError, match="missing file"):
         ngspice.library_path()
+
+
+def test_point_deck_needs_a_whole_point():
+    job = xnor_job()
+    point = {"slew": 0.01, "load": 0.0005, "in_edge": "rise", "out_edge": "rise", "tstop": 1.2}
+    text = job.point_deck(point)
+    assert text.splitlines()[-1] == ".end"
+    assert ".meas tran delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 rise=last" in text
+    assert ".tran 2e-11 1.2e-09" in text
+
+    # a falling output is timed from its upper slew threshold down
+    falling = job.point_deck(dict(point, in_edge="fall", out_edge="fall"))
+    assert "trig v(y) val=1.44 fall=last targ v(y) val=0.36 fall=last" in falling
+    with pytest.raises(DeckError, match="lacks"):
+        job.point_deck({key: value for key, value in point.items() if key != "tstop"})
+    with pytest.raises(DeckError, match="not rise or fall"):
+        job.point_deck(dict(point, out_edge="up"))

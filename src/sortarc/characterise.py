@@ -7,11 +7,12 @@ import json
 from pathlib import Path
 
 from sortarc import kit
+from sortarc.files import FileError, seal, unseal, write_json
 from sortarc.header import KitHeader, kit_grid
 from sortarc.spice.decks import ArcJob, PinCapJob
 from sortarc.tables import midpoint_grid
 
-RECORD_VERSION = 1
+RECORD_VERSION = 2
 
 
 class CharacteriseError(Exception):
@@ -82,24 +83,32 @@ def records_path(build: Path, corner_name: str, cell: str) -> Path:
 
 
 def write_records(path: Path, cell: str, corner_name: str, records: list[dict]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
     body = {"version": RECORD_VERSION, "cell": cell, "corner": corner_name,
-            "records": records}
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(body, indent=1, sort_keys=True))
-    temporary.replace(path)
+            "records": [seal(record) for record in records]}
+    write_json(path, body, indent=1, sort_keys=True)
 
 
 def read_records(path: Path) -> list[dict]:
     path = Path(path)
+    clear = (f"delete {path} and run sortarc characterise again, which rebuilds it from "
+             f"the cache")
     if not path.is_file():
-        raise CharacteriseError(f"measurement records missing: {path}")
+        raise CharacteriseError(f"measurement records missing: {path}; run sortarc "
+                                f"characterise first")
     try:
         body = json.loads(path.read_text())
         version = body["version"]
-        records = body["records"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CharacteriseError(f"measurement records unreadable: {path}: {error}") from None
+        entries = body["records"]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"measurement records unreadable: {path} ({error}); "
+                                f"{clear}") from None
     if version != RECORD_VERSION:
-        raise CharacteriseError(f"{path}: record version {version}, expected {RECORD_VERSION}")
-    return records
+        raise CharacteriseError(f"{path}: record version {version}, expected "
+                                f"{RECORD_VERSION}; {clear}")
+    if not isinstance(entries, list):
+        raise CharacteriseError(f"measurement records unreadable: {path}; {clear}")
+    try:
+        return [unseal(entry, f"record {number} of {path}", clear)
+                for number, entry in enumerate(entries, 1)]
+    except FileError as error:
+        raise CharacteriseError(str(error)) from None

@@ -5,12 +5,26 @@ from __future__ import annotations
 
 import argparse
 import json
+import signal
 import sys
 from pathlib import Path
 
 from sortarc import __version__, kit
+from sortarc.files import build_lock, write_atomic, write_json
 
 GENERATOR = f"sortarc {__version__}"
+
+
+class Interrupted(BaseException):
+    """SIGINT or SIGTERM; a BaseException, so that no handler of errors swallows it."""
+
+    def __init__(self, number: int):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+def _interrupt(number, frame):
+    raise Interrupted(number)
 
 
 def _cells(arguments) -> list[str]:
@@ -67,14 +81,17 @@ def command_characterise(arguments) -> int:
             owners.append(cell)
 
     stats = RunStats()
-    try:
-        records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build, stats=stats)
-    finally:
-        print(f"characterise: {corner.name}: {len(cells)} cells: {stats.summary()}")
+    with build_lock(arguments.build, f"characterise.{corner.name}"):
+        try:
+            records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build,
+                               stats=stats, progress=f"characterise: {corner.name}")
+        finally:
+            print(f"characterise: {corner.name}: {len(cells)} cells: {stats.summary()}")
 
-    for cell in cells:
-        mine = [record for record, owner in zip(records, owners) if owner == cell]
-        write_records(records_path(arguments.build, corner.name, cell), cell, corner.name, mine)
+        for cell in cells:
+            mine = [record for record, owner in zip(records, owners) if owner == cell]
+            write_records(records_path(arguments.build, corner.name, cell), cell, corner.name,
+                          mine)
     return 0
 
 
@@ -88,22 +105,28 @@ def command_write(arguments) -> int:
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
     choices = {}
-    for cell in _cells(arguments):
-        analysis = read_analysis(_analysis_path(arguments.build, cell))
-        records = read_records(records_path(arguments.build, corner.name, cell))
-        model, chosen = cell_model(analysis, records, corner)
-        path = arguments.build / "lib" / corner.name / f"{cell}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        write_cell_library(path, header, corner, model, _generator(corner))
-        choices[cell] = chosen
-        print(f"write: {path}")
+    with build_lock(arguments.build, f"write.{corner.name}"):
+        for cell in _cells(arguments):
+            analysis = read_analysis(_analysis_path(arguments.build, cell))
+            records = read_records(records_path(arguments.build, corner.name, cell))
+            model, chosen = cell_model(analysis, records, corner)
+            path = arguments.build / "lib" / corner.name / f"{cell}.lib"
+            write_cell_library(path, header, corner, model, _generator(corner))
+            choices[cell] = chosen
+            print(f"write: {path}")
 
-    report = arguments.build / "report" / f"defaults.{corner.name}.json"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    previous = json.loads(report.read_text()) if report.is_file() else {}
-    previous.update(choices)
-    report.write_text(json.dumps(previous, indent=1, sort_keys=True))
+        report = arguments.build / "report" / f"defaults.{corner.name}.json"
+        previous = _read_json(report) if report.is_file() else {}
+        previous.update(choices)
+        write_json(report, previous, indent=1, sort_keys=True)
     return 0
+
+
+def _read_json(path: Path):
+    try:
+        return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise kit.KitError(f"{path} does not parse ({error}); delete it and run again") from None
 
 
 def command_merge(arguments) -> int:
@@ -127,7 +150,7 @@ def command_report(arguments) -> int:
     defaults_path = arguments.build / "report" / f"defaults.{corner.name}.json"
     if not defaults_path.is_file():
         raise kit.KitError(f"{defaults_path} is missing; run sortarc write first")
-    defaults = json.loads(defaults_path.read_text())
+    defaults = _read_json(defaults_path)
 
     cells = []
     for cell in _cells(arguments):
@@ -140,9 +163,57 @@ def command_report(arguments) -> int:
         cells.append((analysis, records, grids, defaults[cell]))
 
     path = arguments.build / "report" / f"arcs.{corner.name}.md"
-    path.write_text(corner_report(corner, cells, arguments.run))
+    write_atomic(path, corner_report(corner, cells, arguments.run))
     print(f"report: {path}")
     return 0
+
+
+def command_deck(arguments) -> int:
+    from sortarc.characterise import arc_jobs, read_records, records_path
+    from sortarc.header import read_kit_header
+    from sortarc.model import arc_record
+    from sortarc.spice.ngspice import INIT_LINES
+    from sortarc.switch import read_analysis
+    from sortarc.tables import grid_index
+
+    corner = kit.corner(arguments.corner)
+    cell = kit.full_name(arguments.cell)
+    analysis = read_analysis(_analysis_path(arguments.build, cell))
+    side = _side(arguments.side)
+    header = read_kit_header(kit.grid_liberty(corner.name))
+    jobs = [job for job in arc_jobs(analysis, corner, header)
+            if (job.related_pin, job.output, job.side) == (arguments.pin, arguments.output, side)]
+    if len(jobs) != 1:
+        raise kit.KitError(f"{kit.short_name(cell)} has no arc {arguments.pin} to "
+                           f"{arguments.output} with side state {arguments.side or '-'}")
+    job = jobs[0]
+
+    records = read_records(records_path(arguments.build, corner.name, cell))
+    record = arc_record(records, {"related_pin": job.related_pin, "output": job.output},
+                        {"side": side})
+    slews = sorted({point["slew"] for point in record["points"]})
+    loads = sorted({point["load"] for point in record["points"]})
+    slew = slews[grid_index(slews, arguments.slew, "slew")]
+    load = loads[grid_index(loads, arguments.load, "load")]
+    point = next(point for point in record["points"]
+                 if (point["slew"], point["load"], point["in_edge"]) == (slew, load, arguments.edge))
+
+    folder = Path(arguments.out)
+    write_atomic(folder / "deck.sp", job.point_deck(point))
+    write_atomic(folder / ".spiceinit", "\n".join(INIT_LINES) + "\n")
+    print(f"deck: {folder / 'deck.sp'} (run: cd {folder} && ngspice -b deck.sp)")
+    print(f"deck: record delay {point['delay']:.6g} ns, transition {point['transition']:.6g} ns")
+    return 0
+
+
+def _side(words: list[str]) -> dict[str, int]:
+    side = {}
+    for word in words:
+        pin, _, bit = word.partition("=")
+        if not pin or bit not in ("0", "1") or pin in side:
+            raise kit.KitError(f"side input '{word}' is not PIN=0 or PIN=1, once per pin")
+        side[pin] = int(bit)
+    return side
 
 
 def command_histogram(arguments) -> int:
@@ -150,8 +221,7 @@ def command_histogram(arguments) -> int:
 
     text = report(Path(arguments.csv), arguments.corner, arguments.run)
     out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
+    write_atomic(out, text)
     print(f"histogram: {out}")
     return 0
 
@@ -180,6 +250,23 @@ def main(argv=None) -> int:
             sub.add_argument("--run", default="make lib", help="the run named in the report")
         sub.set_defaults(function=function)
 
+    deck = commands.add_parser(
+        "deck", help="write the deck of one recorded arc point for batch ngspice",
+        description="Reads build/analysis/CELL.json and build/records/CORNER/CELL.json, and "
+                    "writes OUT/deck.sp with .tran and .meas lines and OUT/.spiceinit with "
+                    "the session's init lines. The slew and load must be grid points of "
+                    "the record.")
+    deck.add_argument("cell")
+    deck.add_argument("--corner", default=kit.REFERENCE_CORNER)
+    deck.add_argument("--pin", required=True, help="related input pin")
+    deck.add_argument("--output", required=True)
+    deck.add_argument("--side", nargs="*", default=[], metavar="PIN=BIT")
+    deck.add_argument("--slew", type=float, required=True, help="input slew, ns")
+    deck.add_argument("--load", type=float, required=True, help="load, pF")
+    deck.add_argument("--edge", choices=("rise", "fall"), default="rise", help="input edge")
+    deck.add_argument("--out", required=True, help="folder for the deck")
+    deck.set_defaults(function=command_deck)
+
     histogram = commands.add_parser("histogram")
     histogram.add_argument("csv", help="the reference table that signoff writes")
     histogram.add_argument("--corner", default=kit.REFERENCE_CORNER)
@@ -188,11 +275,21 @@ def main(argv=None) -> int:
     histogram.set_defaults(function=command_histogram)
 
     arguments = parser.parse_args(argv)
+    handlers = {number: signal.signal(number, _interrupt)
+                for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         return arguments.function(arguments)
+    except Interrupted as stop:
+        kept = "; finished decks stay in the cache and a rerun resumes from them" \
+            if arguments.command == "characterise" else ""
+        print(f"sortarc {arguments.command}: stopped by {stop}{kept}", file=sys.stderr)
+        return 128 + stop.number
     except Exception as error:  # noqa: BLE001  every failure ends the command
         print(f"sortarc {arguments.command}: error: {error}", file=sys.stderr)
         return 1
+    finally:
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from sortarc import header as kit_header
+from sortarc.files import write_atomic
 from sortarc.header import HeaderError, KitHeader
 from sortarc.kit import Corner
 
@@ -291,10 +292,7 @@ def write_cell_library(path, header: KitHeader, corner: Corner, cell_model: dict
     _write_cell(out, header, cell_model)
     out.close()
 
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(out.text())
-    return path
+    return write_atomic(path, out.text())
 
 
 def _canonical(text: str, what: str) -> str:
@@ -379,10 +377,7 @@ def merge_libraries(paths, out_path, library_name: str, generator: str) -> Path:
         lines.append(INDENT + text)
     lines.append("}")
 
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text("\n".join(lines) + "\n")
-    return out_path
+    return write_atomic(out_path, "\n".join(lines) + "\n")
 
 
 def _template_order(name: str):

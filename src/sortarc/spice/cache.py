@@ -7,10 +7,12 @@ import hashlib
 import json
 import os
 import re
-import tempfile
+import sys
 from pathlib import Path
 
-SOURCE_MODULES = ("measure.py", "decks.py")
+from sortarc.files import FileError, seal, unseal, write_json
+
+PACKAGE_DIR = Path(__file__).resolve().parent
 
 DIRECTIVE = re.compile(r"^\s*\.(include|inc|lib|endl)\b(.*)$", re.IGNORECASE)
 INLINE_COMMENT = re.compile(r"\s(?:;|\$\s)")
@@ -120,14 +122,36 @@ def included_files(deck_text: str, folder: Path | None = None,
 # ----------------------------------------------------------------------------
 # Keys
 # ----------------------------------------------------------------------------
-def source_hashes() -> dict[str, str]:
-    folder = Path(__file__).parent
-    return {name: hashlib.sha256((folder / name).read_bytes()).hexdigest()
-            for name in SOURCE_MODULES}
+def _file_digest(path: Path) -> str:
+    try:
+        return hashlib.sha256(path.read_bytes()).hexdigest()
+    except OSError as exc:
+        raise CacheError(f"cannot read source {path}: {exc.strerror}") from None
+
+
+def job_module(job) -> Path:
+    module = sys.modules.get(type(job).__module__)
+    source = getattr(module, "__file__", None)
+    if not source:
+        raise CacheError(f"job {type(job).__name__} has no module source to hash")
+    return Path(source).resolve()
+
+
+def source_hashes(module: Path | None = None, package: Path | None = None) -> dict[str, str]:
+    """SHA-256 of every module of the simulation package, and of the job's own module."""
+    package = Path(package or PACKAGE_DIR)
+    sources = {path.relative_to(package).as_posix(): _file_digest(path)
+               for path in sorted(package.rglob("*.py"))}
+    if not sources:
+        raise CacheError(f"no simulation sources found in {package}")
+    if module is not None:
+        sources[f"job:{Path(module).name}"] = _file_digest(Path(module))
+    return sources
 
 
 def deck_key(deck_text: str, program: dict, init_lines, version: str,
-             folder: Path | None = None) -> str:
+             folder: Path | None = None, module: Path | None = None,
+             package: Path | None = None) -> str:
     if not version:
         raise CacheError("no ngspice version for the cache key")
     content = {
@@ -136,7 +160,7 @@ def deck_key(deck_text: str, program: dict, init_lines, version: str,
         "files":   included_files(deck_text, folder),
         "init":    list(init_lines),
         "version": version,
-        "sources": source_hashes(),
+        "sources": source_hashes(module, package),
     }
     try:
         text = json.dumps(content, sort_keys=True, separators=(",", ":"), allow_nan=False)
@@ -161,26 +185,24 @@ class Cache:
         path = self.path(key)
         if not path.exists():
             return None
+        clear = f"delete {path} and run again to simulate the deck anew"
         try:
             content = json.loads(path.read_text())
         except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
-            raise CacheError(f"cache record {path} does not parse: {exc}") from None
-        if (not isinstance(content, dict) or content.get("key") != key
-                or not isinstance(content.get("record"), dict)
-                or "kind" not in content["record"]):
-            raise CacheError(f"cache record {path} is not a record for key {key}")
-        return content["record"]
+            raise CacheError(f"cache record {path} does not parse ({exc}); {clear}") from None
+        if not isinstance(content, dict) or content.get("key") != key:
+            raise CacheError(f"cache record {path} is not a record for key {key}; {clear}")
+        try:
+            record = unseal(content.get("record"), f"cache record {path}", clear)
+        except FileError as exc:
+            raise CacheError(str(exc)) from None
+        if not isinstance(record, dict) or "kind" not in record:
+            raise CacheError(f"cache record {path} is not a record for key {key}; {clear}")
+        return record
 
     def store(self, key: str, record: dict) -> Path:
         path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        text = json.dumps({"key": key, "record": record}, indent=1, allow_nan=False)
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".tmp")
         try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            os.replace(temporary, path)
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise
-        return path
+            return write_json(path, {"key": key, "record": seal(record)}, indent=1)
+        except (TypeError, ValueError) as exc:
+            raise CacheError(f"record for {path} is not plain JSON: {exc}") from None

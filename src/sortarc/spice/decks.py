@@ -211,9 +211,11 @@ class ArcJob:
     def check_point(self) -> tuple[float, float, str]:
         return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2], "rise"
 
-    def deck_text(self) -> str:
+    def deck_text(self, slew: float | None = None, load: float | None = None,
+                  edge: str = "rise") -> str:
         vdd = self.corner.vdd
-        slew, load, edge = self.slews[0], self.loads[0], "rise"
+        slew = self.slews[0] if slew is None else slew
+        load = self.loads[0] if load is None else load
         signals = {self.related_pin, *self.side, *self.outputs}
         values = _common(self.cell, self.corner, self.netlist)
         values.update(_pulse(edge, vdd, self.thresholds.ramp_time(slew, edge)))
@@ -227,6 +229,42 @@ class ArcJob:
             "load":         spice_number(load * PF),
         })
         return render("arc", values)
+
+    def point_deck(self, point: dict) -> str:
+        """The deck of one recorded point with `.tran` and `.meas`, for batch ngspice alone."""
+        try:
+            slew, load = float(point["slew"]), float(point["load"])
+            in_edge, out_edge = point["in_edge"], point["out_edge"]
+            stop = float(point["tstop"])
+        except (KeyError, TypeError, ValueError) as exc:
+            raise DeckError(f"{self.label()}: point lacks its slew, load, edges or "
+                            f"window ({exc})") from None
+        if in_edge not in measure.EDGES or out_edge not in measure.EDGES:
+            raise DeckError(f"{self.label()}: edges {in_edge!r} and {out_edge!r} are not "
+                            f"rise or fall")
+        vdd = self.corner.vdd
+        limits = self.thresholds
+        in_level = vdd * (limits.input_rise if in_edge == "rise" else limits.input_fall)
+        out_level = vdd * (limits.output_rise if out_edge == "rise" else limits.output_fall)
+        if out_edge == "rise":
+            first, second = limits.slew_lower_rise * vdd, limits.slew_upper_rise * vdd
+        else:
+            first, second = limits.slew_upper_fall * vdd, limits.slew_lower_fall * vdd
+        pin, out = node(self.related_pin), node(self.output)
+        analysis = [
+            "",
+            "* one point: slew %s ns, load %s pF, input %s" % (slew, load, in_edge),
+            f".tran {spice_number(PRINT_STEP * NS)} {spice_number(stop * NS)}",
+            f".meas tran delay trig v({pin}) val={spice_number(in_level)} {in_edge}=1 "
+            f"targ v({out}) val={spice_number(out_level)} {out_edge}=last",
+            f".meas tran slew_time trig v({out}) val={spice_number(first)} {out_edge}=last "
+            f"targ v({out}) val={spice_number(second)} {out_edge}=last",
+            f".meas tran transition param='slew_time/{spice_number(limits.slew_derate)}'",
+        ]
+        lines = self.deck_text(slew, load, in_edge).splitlines()
+        if not lines or lines[-1].strip().lower() != ".end":
+            raise DeckError(f"{self.label()}: rendered deck does not end with .end")
+        return "\n".join(lines[:-1] + analysis + [".end"]) + "\n"
 
     def program(self) -> dict:
         slew, load, edge = self.check_point()

@@ -5,20 +5,23 @@ from __future__ import annotations
 
 import fcntl
 import multiprocessing
+import multiprocessing.connection
 import os
+import signal
 import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_COMPLETED, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from sortarc.spice.cache import Cache, deck_key
+from sortarc.spice.cache import Cache, deck_key, job_module
 from sortarc.spice.ngspice import INIT_LINES, Session, library_path, version
 
 # A libngspice instance that has run one deck runs the next one markedly
-# slower, and the loss grows with every deck, so each deck gets a fresh worker.
-DECKS_PER_WORKER = 1
+# slower, and the loss grows with every deck, so each deck gets a process of
+# its own.
+PROGRESS_PERIOD = 5.0
+STOP_GRACE      = 5.0
 
 
 class SimulationError(Exception):
@@ -48,17 +51,52 @@ class RunStats:
 
 
 # ----------------------------------------------------------------------------
+# Progress
+# ----------------------------------------------------------------------------
+class Progress:
+    """Decks done of the total, failures and time left, printed at most once a period."""
+
+    def __init__(self, label: str, total: int, clock=time.monotonic, write=print,
+                 period: float = PROGRESS_PERIOD):
+        self.label = label
+        self.total = total
+        self.clock = clock
+        self.write = write
+        self.period = period
+        self.started = clock()
+        self.last = self.started
+        self.done = 0
+        self.failed = 0
+
+    def line(self) -> str:
+        text = f"{self.label}: {self.done}/{self.total} decks, {self.failed} failed"
+        elapsed = self.clock() - self.started
+        if 0 < self.done < self.total:
+            left = elapsed / self.done * (self.total - self.done)
+            text += f", about {_duration(left)} left"
+        return text
+
+    def update(self, failed: bool) -> None:
+        self.done += 1
+        self.failed += int(failed)
+        now = self.clock()
+        if now - self.last >= self.period or self.done == self.total:
+            self.last = now
+            self.write(self.line())
+
+
+def _duration(seconds: float) -> str:
+    if seconds < 90:
+        return f"{seconds:.0f} s"
+    return f"{seconds / 60:.0f} min"
+
+
+# ----------------------------------------------------------------------------
 # Worker side
 # ----------------------------------------------------------------------------
-_run_lock = None
-
-
-def _worker_start(build_dir: str) -> None:
-    global _run_lock
-    os.environ["OMP_NUM_THREADS"] = "1"
-
-    # Replacement workers take the lowest free folder; the lock drops when a worker exits
-    run_root = Path(build_dir) / "run"
+def _claim_run_folder(build_dir: Path):
+    """Lowest free run folder under build/run, held by a lock for the process's life."""
+    run_root = build_dir / "run"
     run_root.mkdir(parents=True, exist_ok=True)
     number = 1
     while True:
@@ -71,28 +109,45 @@ def _worker_start(build_dir: str) -> None:
             handle.close()
             number += 1
             continue
-        _run_lock = handle
-        os.chdir(folder)
-        return
+        return folder, handle
 
 
-def _run_job(item) -> tuple:
-    index, job = item
+def _deck_main(connection, build_dir: str, key: str, job) -> None:
+    """Run one deck, store its record in the cache and report to the parent."""
+    # The parent ends its workers itself, so a Ctrl-C in the terminal is left to it
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    build_dir = Path(build_dir)
+    folder, lock = _claim_run_folder(build_dir)
+    os.chdir(folder)
+
+    deck = folder / f"deck-{key[:16]}.sp"
+    log = folder / f"deck-{key[:16]}.log"
     started = time.process_time()
+    message = {"deck": str(deck), "log": str(log)}
     session = None
-    record = error = None
     try:
+        deck.write_text(job.deck_text())
         session = Session()
         session.load(job.deck_text().splitlines())
         record = job.run(session)
+        record["run"] = {"cpu_s": time.process_time() - started,
+                         "transients": session.transients}
+        Cache(build_dir / "cache").store(key, record)
+        deck.unlink()
+        message["error"] = None
     except Exception as exc:
-        error = f"{type(exc).__name__}: {exc}"
+        message["error"] = f"{type(exc).__name__}: {exc}"
+        lines = session.log if session is not None else []
+        log.write_text("\n".join(lines) + "\n")
     finally:
         if session is not None:
             session.close()
-    transients = session.transients if session is not None else 0
-    usable = session is None or not session.lib.exited
-    return index, record, error, transients, time.process_time() - started, usable
+    message["transients"] = session.transients if session is not None else 0
+    message["cpu"] = time.process_time() - started
+    connection.send(message)
+    connection.close()
+    lock.close()
 
 
 def _print_version() -> None:
@@ -126,74 +181,79 @@ def default_workers() -> int:
     return max(1, cores - cores // 4)
 
 
-def _open_pool(build_dir: Path) -> ProcessPoolExecutor:
-    return ProcessPoolExecutor(max_workers=1, mp_context=multiprocessing.get_context("spawn"),
-                               initializer=_worker_start, initargs=(str(build_dir),))
+@dataclass
+class _Running:
+    index: int
+    process: multiprocessing.Process
+    reader: multiprocessing.connection.Connection
 
 
-class _Worker:
-    """One worker process, retired after DECKS_PER_WORKER decks or a crash.
-
-    Each worker is a single-process executor. max_tasks_per_child hangs the
-    executor in Python 3.11 and multiprocessing.Pool hangs when a worker dies
-    inside libngspice, so replacement is done here.
-    """
-
-    def __init__(self, build_dir: Path):
-        self.build_dir = build_dir
-        self.executor: ProcessPoolExecutor | None = None
-        self.decks = 0
-
-    def submit(self, function, argument) -> Future:
-        if self.executor is None or self.decks >= DECKS_PER_WORKER:
-            self.retire()
-            self.executor = _open_pool(self.build_dir)
-        self.decks += 1
-        return self.executor.submit(function, argument)
-
-    def retire(self) -> None:
-        if self.executor is not None:
-            self.executor.shutdown(wait=True, cancel_futures=True)
-        self.executor = None
-        self.decks = 0
+def _start(context, build_dir: Path, key: str, job, index: int) -> _Running:
+    reader, writer = context.Pipe(duplex=False)
+    process = context.Process(target=_deck_main, args=(writer, str(build_dir), key, job),
+                              name=f"sortarc-deck-{index}")
+    process.start()
+    writer.close()
+    return _Running(index, process, reader)
 
 
-def _simulate(jobs, missing: list[int], count: int, build_dir: Path):
-    """Yield (index, record, error, transients, cpu) as the workers finish."""
+def _finish(running: _Running) -> dict:
+    message = None
+    try:
+        if running.reader.poll():
+            message = running.reader.recv()
+    except (EOFError, OSError):
+        message = None
+    running.process.join()
+    running.reader.close()
+    if message is None:
+        code = running.process.exitcode
+        how = f"signal {-code}" if code is not None and code < 0 else f"exit code {code}"
+        return {"error": f"worker lost ({how}); the deck is kept in its run folder",
+                "transients": 0, "cpu": 0.0}
+    return message
+
+
+def _stop(running: list[_Running]) -> None:
+    for item in running:
+        if item.process.is_alive():
+            item.process.terminate()
+    deadline = time.monotonic() + STOP_GRACE
+    for item in running:
+        item.process.join(max(0.0, deadline - time.monotonic()))
+        if item.process.is_alive():
+            item.process.kill()
+            item.process.join()
+        item.reader.close()
+
+
+def _simulate(jobs, keys, missing: list[int], count: int, build_dir: Path):
+    """Yield (index, message) as the deck processes end."""
+    context = multiprocessing.get_context("spawn")
     waiting = list(reversed(missing))
-    idle = [_Worker(build_dir) for _ in range(count)]
-    running: dict[Future, tuple[int, _Worker]] = {}
+    running: dict[int, _Running] = {}
     try:
         while waiting or running:
-            while waiting and idle:
-                worker = idle.pop()
+            while waiting and len(running) < count:
                 index = waiting.pop()
-                running[worker.submit(_run_job, (index, jobs[index]))] = (index, worker)
+                item = _start(context, build_dir, keys[index], jobs[index], index)
+                running[item.process.sentinel] = item
 
-            finished, _ = wait(running, return_when=FIRST_COMPLETED)
-            for future in finished:
-                index, worker = running.pop(future)
-                try:
-                    *result, usable = future.result()
-                except Exception as exc:
-                    result = [index, None, f"worker lost: {type(exc).__name__}: {exc}", 0, 0.0]
-                    usable = False
-
-                # A library that called its exit callback cannot load another deck
-                if not usable:
-                    worker.retire()
-                idle.append(worker)
-                yield tuple(result)
+            ready = multiprocessing.connection.wait(list(running))
+            for sentinel in ready:
+                item = running.pop(sentinel)
+                yield item.index, _finish(item)
     finally:
-        for worker in idle + [worker for _, worker in running.values()]:
-            worker.retire()
+        _stop(list(running.values()))
 
 
 def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
-             stats: RunStats | None = None) -> list[dict]:
+             stats: RunStats | None = None, progress: str | None = None) -> list[dict]:
     """Records for `jobs` in job order, read from the cache or simulated.
 
-    `stats`, when given, is filled in with the counts of this run.
+    `stats`, when given, is filled in with the counts of this run, also when
+    the run is interrupted. With `progress`, a line under that label reports
+    the decks done while they run.
     """
     clock = time.monotonic()
     stats = stats if stats is not None else RunStats()
@@ -201,33 +261,45 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
     cache = Cache(build_dir / "cache")
     jobs = list(jobs)
     stats.jobs = len(jobs)
-
-    # cache lookup
-    version = ngspice_version()
-    keys = [deck_key(job.deck_text(), job.program(), INIT_LINES, version) for job in jobs]
-    records: list[dict | None] = [cache.load(key) for key in keys]
-    missing = [index for index, record in enumerate(records) if record is None]
-    stats.cache_hits = len(jobs) - len(missing)
-
-    # simulation
     errors: dict[int, str] = {}
-    if missing:
+    try:
+        # cache lookup
+        version = ngspice_version()
+        keys = [deck_key(job.deck_text(), job.program(), INIT_LINES, version,
+                         module=job_module(job)) for job in jobs]
+        records: list[dict | None] = [cache.load(key) for key in keys]
+        missing = [index for index, record in enumerate(records) if record is None]
+        stats.cache_hits = len(jobs) - len(missing)
+        if not missing:
+            return records
         if workers is not None and workers < 1:
             raise SimulationError(f"worker count {workers} is not positive")
-        count = min(workers or default_workers(), len(missing))
-        for index, record, error, transients, cpu in _simulate(jobs, missing, count, build_dir):
-            stats.decks += 1
-            stats.transients += transients
-            stats.cpu_seconds += cpu
-            if error is not None:
-                errors[index] = error
-                continue
-            cache.store(keys[index], record)
-            records[index] = record
-            stats.points += len(record.get("points", []))
 
-    stats.wall_seconds = time.monotonic() - clock
-    stats.failures = [f"{jobs[index].label()}: {errors[index]}" for index in sorted(errors)]
+        # simulation
+        count = min(workers or default_workers(), len(missing))
+        meter = Progress(progress, len(missing)) if progress else None
+        for index, message in _simulate(jobs, keys, missing, count, build_dir):
+            stats.decks += 1
+            stats.transients += message["transients"]
+            stats.cpu_seconds += message["cpu"]
+            error = message["error"]
+            if error is None:
+                record = cache.load(keys[index])
+                if record is None:
+                    error = f"the worker stored no record under {cache.path(keys[index])}"
+            if error is not None:
+                kept = f" (deck {message['deck']}, log {message['log']})" \
+                    if "deck" in message else ""
+                errors[index] = error + kept
+            else:
+                records[index] = record
+                stats.points += len(record.get("points", []))
+            if meter:
+                meter.update(error is not None)
+    finally:
+        stats.wall_seconds = time.monotonic() - clock
+        stats.failures = [f"{jobs[index].label()}: {errors[index]}" for index in sorted(errors)]
+
     if errors:
         raise SimulationError(f"{len(errors)} of {len(jobs)} jobs failed:\n"
                               + "\n".join(stats.failures))
