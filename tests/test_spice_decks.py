@@ -169,6 +169,28 @@ def test_session_reports_ngspice_errors():
             session.tran(2e-12, 0.0)
 
 
+def test_session_counts_parse_and_transient_cpu():
+    with rc_session(10e-15) as session:
+        parsed = session.parse_seconds
+        assert parsed > 0 and session.transient_seconds == 0
+        session.tran(2e-12, 1e-9)
+        first = session.transient_seconds
+        assert first > 0 and session.parse_seconds == parsed
+        session.tran(2e-12, 2e-9)
+        assert session.transient_seconds > first
+
+        # a refused analysis still costs its time
+        spent = session.transient_seconds
+        with pytest.raises(SpiceError, match="TSTOP"):
+            session.tran(2e-12, 0.0)
+        assert session.transient_seconds > spent and session.parse_seconds == parsed
+
+    broken = Session()
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        broken.load(["* sortarc broken deck", "x1 a b nosuchcell", ".end"])
+    assert broken.parse_seconds > 0 and broken.transient_seconds == 0
+
+
 def test_library_override_must_exist(monkeypatch, tmp_path):
     monkeypatch.setenv("SORTARC_LIBNGSPICE", str(tmp_path / "libnone.so"))
     with pytest.raises(SpiceError, match="missing file"):

@@ -8,6 +8,7 @@ import ctypes.util
 import os
 import tempfile
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -185,12 +186,18 @@ def error_lines(lines: list[str]) -> list[str]:
 # Session
 # ----------------------------------------------------------------------------
 class Session:
-    """One deck loaded into libngspice, with every command's output checked."""
+    """One deck loaded into libngspice, with every command's output checked.
+
+    `parse_seconds` and `transient_seconds` are the process CPU spent in
+    ngSpice_Circ and in `tran` commands.
+    """
 
     def __init__(self):
         self.lib = library()
         self.loaded = False
         self.transients = 0
+        self.parse_seconds = 0.0
+        self.transient_seconds = 0.0
         self.log: list[str] = []
 
     def __enter__(self) -> "Session":
@@ -236,7 +243,9 @@ class Session:
         lib = self.lib
         with lib.lock:
             start = len(lib.lines)
+            started = time.process_time()
             status = lib.dll.ngSpice_Circ(array)
+            self.parse_seconds += time.process_time() - started
             output = lib.lines[start:]
             del lib.lines[start:]
         self.log.extend(output)
@@ -260,7 +269,11 @@ class Session:
         if max_step is not None:
             text += f" 0 {max_step:.6g}"
         self.command("destroy all", check=False)
-        output = self.command(text)
+        started = time.process_time()
+        try:
+            output = self.command(text)
+        finally:
+            self.transient_seconds += time.process_time() - started
         self.transients += 1
         if "tran" not in (self.current_plot() or ""):
             raise SpiceError(f"'{text}' produced no transient plot:\n" + "\n".join(output))
