@@ -1,0 +1,4 @@
+* ============================================================================
+* parameters_fet_tt.spice  Corner parameter of the case FET
+* ============================================================================
+.param case_nfet_vth0=0.45
