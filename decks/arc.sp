@@ -2,7 +2,7 @@
 * ============================================================================
 * arc.sp  One arc state over its slew and load grid
 * ============================================================================
-.lib "${model_library}" ${section}
+${models}
 .include "${netlist}"
 .temp ${temp}
 

@@ -2,7 +2,7 @@
 * ============================================================================
 * pin_cap.sp  Charge drawn by one input pin over a ramp
 * ============================================================================
-.lib "${model_library}" ${section}
+${models}
 .include "${netlist}"
 .temp ${temp}
 

@@ -3,19 +3,24 @@
 # ============================================================================
 import json
 import os
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
+from sortarc import kit
 from sortarc.spice import cache, measure, pool
 from sortarc.spice.cache import Cache, CacheError, deck_key
-from sortarc.spice.decks import render, spice_number
+from sortarc.spice.decks import ArcJob, render, spice_number
 from sortarc.spice.ngspice import INIT_LINES
 from sortarc.spice.pool import RunStats, SimulationError, run_jobs
 from sortarc.thresholds import Thresholds
 
 CASES = Path(__file__).parent / "cases" / "spice"
+MODEL_CASES = Path(__file__).parent / "cases" / "models"
+NETLIST = Path(__file__).parent / "cases" / "netlists" / "models.spice"
+INV_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 PROGRAM = {"kind": "test", "points": [1]}
 
@@ -137,14 +142,57 @@ def test_missing_include_or_section_raises(tmp_path):
 
 
 def test_kit_model_section_pulls_in_its_files():
-    from sortarc import kit
-
     deck = f"* deck\n.lib \"{kit.model_library()}\" tt\n.end\n"
     names = {Path(path).relative_to(kit.pdk_root()).as_posix()
              for path, _ in cache.included_files(deck)}
     assert "libs.tech/combined/continuous/models_fet.spice" in names
     assert "libs.tech/combined/continuous/parameters_fet_tt.spice" in names
     assert "libs.tech/combined/continuous/parameters_fet_ss.spice" not in names
+
+
+def included_paths(deck: str) -> set[str]:
+    return {str(Path(line.split('"')[1]).resolve())
+            for line in deck.splitlines() if line.startswith(".include")}
+
+
+def nmos_arc(cell: str, netlist: Path) -> ArcJob:
+    return ArcJob(cell, kit.CORNERS["tt_100C_1v80"], netlist, INV_PORTS, "A", "Y", ["Y"], {},
+                  [0.1], [0.01], LIBERTY)
+
+
+def test_subset_deck_hashes_every_file_it_names():
+    deck = nmos_arc(kit.full_name("inv_1"), kit.cell_spice()).deck_text()
+    named = included_paths(deck)
+    assert len(named) == 6
+    assert {path for path, _ in cache.included_files(deck)} == named
+
+
+def test_subset_deck_key_follows_the_kept_model_files(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    shutil.copytree(MODEL_CASES, folder)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK", "sky130A")
+    job = nmos_arc("sky130_fd_sc_hd__case_nmos", NETLIST)
+    deck = job.deck_text()
+    assert {Path(path).name for path in included_paths(deck)} == {
+        "parameters_fet_tt.spice", "models_fet.spice", "models.spice"}
+
+    def key() -> str:
+        assert job.deck_text() == deck
+        return deck_key(deck, PROGRAM, INIT_LINES, "ngspice-test")
+
+    # kept files change the key, a file left out does not
+    before = key()
+    write(folder / "continuous" / "parameters_fet_tt.spice", ".param case_nfet_vth0=0.5\n")
+    changed = key()
+    assert changed != before
+    models_fet = folder / "continuous" / "models_fet.spice"
+    write(models_fet, models_fet.read_text().replace("level=1", "level=1 kp=2e-4"))
+    assert key() not in (before, changed)
+    after = key()
+    diodes = folder / "continuous" / "models_diodes.spice"
+    write(diodes, diodes.read_text() + "* edited\n")
+    assert key() == after
 
 
 # ----------------------------------------------------------------------------

@@ -49,7 +49,10 @@ def test_arc_deck_text():
     lines = xnor_job().deck_text().splitlines()
     assert lines[0] == "* sortarc arc deck sky130_fd_sc_hd__xnor2_2 A to Y"
     assert lines[-1] == ".end"
-    assert f'.lib "{kit.model_library()}" tt' in lines
+    assert not any(line.startswith(".lib") for line in lines)
+    models = kit.model_library().parent / "continuous"
+    assert f'.include "{models / "parameters_fet_tt.spice"}"' in lines
+    assert f'.include "{models / "models_fet.spice"}"' in lines
     assert f'.include "{kit.cell_spice()}"' in lines
     assert ".temp 100" in lines
     assert "vside_b b 0 1.8" in lines

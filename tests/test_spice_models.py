@@ -2,16 +2,22 @@
 # test_spice_models.py  Model subsets against the whole section
 # ============================================================================
 import shutil
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 from sortarc import kit
 from sortarc.netlist import NetlistError
+from sortarc.spice.decks import ArcJob
 from sortarc.spice.models import ModelError, cell_model_lines, model_lines
+from sortarc.spice.pool import run_jobs
+from sortarc.thresholds import Thresholds
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "netlists" / "models.spice"
+LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+INV_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 SECTION_PARAMS = [
     ".param MC_MM_SWITCH=0",
@@ -148,3 +154,42 @@ def test_case_library_faults(tmp_path, monkeypatch):
     models_fet.unlink()
     with pytest.raises(ModelError, match="model file missing: .*models_fet.spice"):
         model_lines("tt", fet)
+
+
+# ----------------------------------------------------------------------------
+# Subset against the whole section
+# ----------------------------------------------------------------------------
+@dataclass
+class WholeSectionArc(ArcJob):
+    def deck_text(self) -> str:
+        text = super().deck_text()
+        block = "\n".join(cell_model_lines(self.corner.section, self.cell, self.netlist))
+        whole = f'.lib "{kit.model_library()}" {self.corner.section}'
+        assert text.count(block) == 1
+        return text.replace(block, whole)
+
+
+def inv_arc(job_class, corner: str) -> ArcJob:
+    return job_class(kit.full_name("inv_1"), kit.CORNERS[corner], kit.cell_spice(), INV_PORTS,
+                     "A", "Y", ["Y"], {}, [0.1], [0.01], LIBERTY)
+
+
+def test_subset_delays_equal_the_whole_section(tmp_path):
+    # Exact equality is asked for, because both decks hold the same devices
+    # with the same parameter values, so ngspice does the same arithmetic.
+    # Any difference at all means that a model or parameter differs.
+    corners = ["tt_100C_1v80", "ss_125C_1v60", "ss_150C_1v60"]
+    subset = [inv_arc(ArcJob, corner) for corner in corners]
+    whole = [inv_arc(WholeSectionArc, corner) for corner in corners]
+    assert ".lib " not in subset[0].deck_text() and ".lib " in whole[0].deck_text()
+
+    records = run_jobs(subset + whole, workers=2, build_dir=tmp_path)
+    for corner, own, full in zip(corners, records[:3], records[3:]):
+        assert own["corner"] == full["corner"] == corner
+        assert len(own["points"]) == len(full["points"]) == 2
+        for point, reference in zip(own["points"], full["points"]):
+            assert point["in_edge"] == reference["in_edge"]
+            assert point["delay"] > 0 and point["transition"] > 0
+            assert (point["delay"], point["transition"]) == (reference["delay"],
+                                                             reference["transition"])
+        assert own["step_check"] == full["step_check"]

@@ -10,7 +10,7 @@ import re
 import tempfile
 from pathlib import Path
 
-SOURCE_MODULES = ("measure.py", "decks.py")
+SOURCE_MODULES = ("measure.py", "decks.py", "models.py")
 
 DIRECTIVE = re.compile(r"^\s*\.(include|inc|lib|endl)\b(.*)$", re.IGNORECASE)
 INLINE_COMMENT = re.compile(r"\s(?:;|\$\s)")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sortarc import kit
 from sortarc.kit import Corner
-from sortarc.spice import measure
+from sortarc.spice import measure, models
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
 
@@ -117,8 +117,7 @@ def _pulse_vector(edge: str, vdd: float, ramp: float) -> str:
 def _common(cell: str, corner: Corner, netlist: Path) -> dict:
     return {
         "cell":          cell,
-        "model_library": kit.model_library(),
-        "section":       corner.section,
+        "models":        "\n".join(models.cell_model_lines(corner.section, cell, netlist)),
         "netlist":       Path(netlist).resolve(),
         "temp":          spice_number(corner.temp),
         "vdd":           spice_number(corner.vdd),
