@@ -54,6 +54,20 @@ own transitions at 1.6 V run past the tt grid's last slew of 1.5 ns. Every
 Liberty file and report at ss_150C_1v60 says that 150 C lies beyond the
 temperature range of the device models.
 
+A deck loads only the part of its section that the cell's devices need.
+It takes the section's ``.param`` lines, every file of the section that
+defines no device model (the FET parameters of the corner, the nominal
+resistor and capacitor parameters and ``models_global.spice``), and
+``continuous/models_fet.spice``, which defines the ``nfet_01v8`` and
+``pfet_01v8_hvt`` subcircuits of the hd cells. The files are chosen from the
+section's own include list by the model names in the cell's netlist. A cell
+that names a model defined by no file of the section, by more than one, or
+by any model file other than ``models_fet.spice`` is refused with the model
+name and the section. In a fresh process an inv_1 arc deck parsed in 0.2 to
+0.4 CPU-s with these files and in 7.6 to 12.3 CPU-s with the whole section.
+The delays and transitions of inv_1 at all three corners and of every xnor2_2
+deck at tt_100C_1v80 were equal in every bit between the two.
+
 3. Measurement
 --------------
 
