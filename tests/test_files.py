@@ -97,3 +97,8 @@ def test_second_holder_stops_with_a_message(tmp_path):
 
     with build_lock(tmp_path, "characterise.tt_100C_1v80"):
         pass
+
+
+def test_written_file_takes_the_usual_mode(tmp_path):
+    path = write_atomic(tmp_path / "cell.lib", "text")
+    assert path.stat().st_mode & 0o777 == files.FILE_MODE

@@ -52,7 +52,10 @@ def test_arc_deck_text():
     lines = xnor_job().deck_text().splitlines()
     assert lines[0] == "* sortarc arc deck sky130_fd_sc_hd__xnor2_2 A to Y"
     assert lines[-1] == ".end"
-    assert f'.lib "{kit.model_library()}" tt' in lines
+    assert not any(line.startswith(".lib") for line in lines)
+    models = kit.model_library().parent / "continuous"
+    assert f'.include "{models / "parameters_fet_tt.spice"}"' in lines
+    assert f'.include "{models / "models_fet.spice"}"' in lines
     assert f'.include "{kit.cell_spice()}"' in lines
     assert ".temp 100" in lines
     assert "vside_b b 0 1.8" in lines
@@ -197,6 +200,28 @@ def test_session_reports_ngspice_errors():
             session.vector("v(nothere)")
         with pytest.raises(SpiceError, match="TSTOP"):
             session.tran(2e-12, 0.0)
+
+
+def test_session_counts_parse_and_transient_cpu():
+    with rc_session(10e-15) as session:
+        parsed = session.parse_seconds
+        assert parsed > 0 and session.transient_seconds == 0
+        session.tran(2e-12, 1e-9)
+        first = session.transient_seconds
+        assert first > 0 and session.parse_seconds == parsed
+        session.tran(2e-12, 2e-9)
+        assert session.transient_seconds > first
+
+        # a refused analysis still costs its time
+        spent = session.transient_seconds
+        with pytest.raises(SpiceError, match="TSTOP"):
+            session.tran(2e-12, 0.0)
+        assert session.transient_seconds > spent and session.parse_seconds == parsed
+
+    broken = Session()
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        broken.load(["* sortarc broken deck", "x1 a b nosuchcell", ".end"])
+    assert broken.parse_seconds > 0 and broken.transient_seconds == 0
 
 
 def test_library_override_must_exist(monkeypatch, tmp_path):

@@ -12,6 +12,12 @@ from contextlib import contextmanager
 from pathlib import Path
 
 
+# mkstemp makes its files private, so a written file takes the usual mode instead
+_UMASK = os.umask(0)
+os.umask(_UMASK)
+FILE_MODE = 0o666 & ~_UMASK
+
+
 class FileError(Exception):
     pass
 
@@ -32,6 +38,7 @@ def write_atomic(path, text: str) -> Path:
     except OSError as exc:
         raise FileError(f"cannot write {path}: {exc.strerror or exc}") from None
     try:
+        os.fchmod(handle, FILE_MODE)
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
             stream.flush()

@@ -39,6 +39,8 @@ class RunStats:
     cache_hits: int = 0
     points: int = 0
     cpu_seconds: float = 0.0
+    parse_seconds: float = 0.0
+    transient_seconds: float = 0.0
     wall_seconds: float = 0.0
     failures: list[str] = field(default_factory=list)
 
@@ -46,7 +48,8 @@ class RunStats:
         per_point = self.cpu_seconds / self.points if self.points else 0.0
         return (f"{self.jobs} jobs: {self.decks} decks, {self.transients} transients, "
                 f"{self.cache_hits} cache hits, {self.cpu_seconds:.1f} CPU-s "
-                f"({per_point:.3f} per point), {self.wall_seconds:.1f} s wall, "
+                f"({per_point:.3f} per point; parse {self.parse_seconds:.1f}, transients "
+                f"{self.transient_seconds:.1f}), {self.wall_seconds:.1f} s wall, "
                 f"{len(self.failures)} failed")
 
 
@@ -127,11 +130,14 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
     message = {"deck": str(deck), "log": str(log)}
     session = None
     try:
-        deck.write_text(job.deck_text())
+        text = job.deck_text()
+        deck.write_text(text)
         session = Session()
-        session.load(job.deck_text().splitlines())
+        session.load(text.splitlines())
         record = job.run(session)
         record["run"] = {"cpu_s": time.process_time() - started,
+                         "parse_cpu_s": session.parse_seconds,
+                         "transient_cpu_s": session.transient_seconds,
                          "transients": session.transients}
         Cache(build_dir / "cache").store(key, record)
         deck.unlink()
@@ -143,7 +149,8 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
     finally:
         if session is not None:
             session.close()
-    message["transients"] = session.transients if session is not None else 0
+    for name in ("transients", "parse_seconds", "transient_seconds"):
+        message[name] = getattr(session, name) if session is not None else 0
     message["cpu"] = time.process_time() - started
     connection.send(message)
     connection.close()
@@ -210,7 +217,7 @@ def _finish(running: _Running) -> dict:
         code = running.process.exitcode
         how = f"signal {-code}" if code is not None and code < 0 else f"exit code {code}"
         return {"error": f"worker lost ({how}); the deck is kept in its run folder",
-                "transients": 0, "cpu": 0.0}
+                "transients": 0, "parse_seconds": 0.0, "transient_seconds": 0.0, "cpu": 0.0}
     return message
 
 
@@ -282,6 +289,8 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
             stats.decks += 1
             stats.transients += message["transients"]
             stats.cpu_seconds += message["cpu"]
+            stats.parse_seconds += message["parse_seconds"]
+            stats.transient_seconds += message["transient_seconds"]
             error = message["error"]
             if error is None:
                 record = cache.load(keys[index])
