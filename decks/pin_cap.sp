@@ -6,8 +6,7 @@ ${models}
 .include "${netlist}"
 .temp ${temp}
 
-* With the default trtol the step control crossed a fast output edge under a
-* slow input ramp too coarsely, and its slew read up to 20% high.
+* integration, as in the arc deck
 .option method=gear reltol=1e-4 trtol=0.15
 
 * supply

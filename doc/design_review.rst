@@ -9,10 +9,11 @@ Design review
 -------------------------------
 
 Before any design work, three passes read the architecture against the
-specification, each working concrete failing cases through the plan.
-The table below gives each finding with its severity, the fix now in the
-design, and the test, run or open row that covers it. A row of
-``signoff/pending`` is named where the part is not built yet.
+specification, each working concrete failing cases through the plan. Their
+findings are recorded in Design review of the sortarc architecture,
+Sections 1 and 2. The table below gives each finding with its severity, the
+fix now in the design, and the test, run or open row that covers it. A row
+of ``signoff/pending`` is named where the part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ design, and the test, run or open row that covers it. A row of
        (``model.pin_pair_groups``).
      - ``tests/test_tables.py`` (per-edge choice, both orders). The check on
        fa_1 under the sign-off pi is open as
-       ``brief:check:default-arc-worst-under-pi``.
+       ``spec:check:default-arc-worst-under-pi``.
    * - R2
      - ebufn_8 enable from the operating point has no 50% crossing, and a
        disable into a bare capacitor never switches.
@@ -41,14 +42,14 @@ design, and the test, run or open row that covers it. A row of
        the cell's output current against a 10 kohm pull, senses come from
        the ``three_state`` expression.
      - Analysis senses in ``tests/test_switch.py``. Decks open as
-       ``brief:part:three-state`` and ``brief:check:three-state-disable``.
+       ``spec:part:three-state`` and ``spec:check:three-state-disable``.
    * - R3
      - CharLib fed with the analysis's own functions agrees by
        construction, and writes no sense.
      - serious
      - CharLib's functions come from the kit Verilog, its senses from its
        own edges.
-     - Open as ``brief:check:charlib``.
+     - Open as ``spec:check:charlib``.
    * - R4
      - mux2i_1's Y stage tested with free inner nets looks three-state.
      - serious
@@ -60,7 +61,7 @@ design, and the test, run or open row that covers it. A row of
      - serious
      - Tables are indexed by the external load, and the STA check reads
        SPEF with ``-pin_cap_included``.
-     - Open as ``brief:check:sta-four-stage-paths``.
+     - Open as ``spec:check:sta-four-stage-paths``.
    * - R6
      - A series PMOS parsed as parallel gives contention, and a crash would
        not count as a catch.
@@ -75,14 +76,15 @@ design, and the test, run or open row that covers it. A row of
      - serious
      - Ceff equals C1 + C2 exactly at R C2 = 0, and ebufn_8 hosts the
        fault.
-     - Open as ``brief:part:two-ceff`` and ``brief:fault:c2-folded-into-c1``.
+     - Open as ``spec:part:two-ceff`` and ``spec:fault:c2-folded-into-c1``.
    * - R8
      - A CDL deck cannot load, and a faithful translation switches on
        stress terms that the kit SPICE leaves off.
      - serious
      - The CDL is read for analysis only, never simulated.
-     - The CDL reader and its cross-check are not built yet. No row of the
-       locked list names them.
+     - ``tests/test_cdl.py``, and ``make check-kit``, which compares the
+       functions and per-pin gate widths of both readers on every cell of
+       ``cells.txt`` in CI.
    * - R9
      - The whole library at three corners exceeds the 60-minute CI on two
        cores.
@@ -95,40 +97,41 @@ design, and the test, run or open row that covers it. A row of
      - serious
      - Lumped ranks come from the tables, pi and ladder ranks from one deck
        per cell and corner.
-     - Open as ``brief:part:state-ranking``.
+     - Open as ``spec:part:state-ranking``.
    * - R11
      - CharLib on all inputs takes 30 to 36 CPU-minutes.
      - serious
      - CharLib runs on the sample at one slew and one load.
-     - Open as ``brief:check:charlib``.
+     - Open as ``spec:check:charlib``.
    * - M1
      - States that differ only inside a holding stage rank by solver
        noise.
      - minor
      - Ranks use a tie margin of 5% or 2 ps, bus patterns 0.5% by class.
-     - Open as ``brief:part:state-ranking`` and ``brief:study:bus-rc-rlc``.
+     - Open as ``spec:part:state-ranking`` and ``spec:study:bus-rc-rlc``.
    * - M2
      - ``when`` tables are scored against the kit's unconditioned tables.
      - minor
      - Histograms with and without ``when`` tables, gate unchanged.
-     - Open as ``brief:report:kit-histograms``.
+     - ``make histograms-sample`` in CI, ``tests/test_histogram.py``, and
+       ``reports/kit-histograms.tt_100C_1v80.md`` from ``make lib``.
    * - M3
      - The bus-invert encoder needs a register that no written library
        has.
      - minor
      - The combinational encoder is mapped.
-     - Open as ``brief:check:yosys-mapping``.
+     - Open as ``spec:check:yosys-mapping``.
    * - M4
      - Exact symmetry never applies to the first set.
      - minor
      - A second reduction by stage inputs.
-     - Open as ``brief:part:symmetry-reduction``.
+     - Open as ``spec:part:symmetry-reduction``.
    * - M5
      - A single-segment pi gives C1 of about 1e-29 F, and a ladder with no
        resistance gives 0/0.
      - minor
      - C1 below 1e-9 y1 is 0, and y2 = 0 gives a plain capacitor.
-     - Open as ``brief:part:pi-reduction``.
+     - Open as ``spec:part:pi-reduction``.
    * - M6
      - A cache key on the top deck alone reuses stale records.
      - minor
@@ -145,7 +148,7 @@ design, and the test, run or open row that covers it. A row of
      - ebufn_8's last grid load is 0.411 pF, so its ladder is 2388 um.
      - minor
      - Corrected in the load plan.
-     - Open as ``brief:part:two-ceff``.
+     - Open as ``spec:part:two-ceff``.
    * - M9
      - CharLib and ``signoff`` start ngspice with OpenMP threads.
      - minor
@@ -179,7 +182,7 @@ stands.
      - Both Ceffs are to come from the pi's response to a ramp behind a
        fitted resistance, Ceff2 may exceed C1 + C2, and the load grid is
        extended to cover it.
-     - The rule stands in the ``brief:part:two-ceff`` row until the model
+     - The rule stands in the ``spec:part:two-ceff`` row until the model
        is built and tested on ebufn_8 fall first.
    * - L2
      - fa_1 and maj3_1 were outside the CI sample, so no own check ever ran
@@ -190,7 +193,7 @@ stands.
        runs the Yosys truth check on them.
      - ``make check-kit`` in CI, ``make lib`` with
        ``signoff/sortarc.toml`` before a release. The default-arc check is
-       open as ``brief:check:default-arc-worst-under-pi``, whose row carries
+       open as ``spec:check:default-arc-worst-under-pi``, whose row carries
        the rule for fa_1 and maj3_1.
 
 3. Changes made during the build
@@ -202,11 +205,11 @@ Python through ``alter`` and ``tran`` and measured with numpy instead of
 gets a fresh worker process, every deck simulates the full midpoint grid,
 the default arc is chosen from the simulated states, pin capacitance is
 charge over swing at the middle grid slew, the CI sample was set, and the
-kit header is read from the tt_100C_1v80 Liberty at every corner. One fresh
-reviewer worked cases through these changes with short runs on the built
-records. The faults found are listed below. No fault was found in the
-measurement, the integration options, the worker pool, the refinement or the
-pin capacitance.
+kit header was first read from the tt_100C_1v80 Liberty at every corner
+(since B3, the ss corners read the ss_100C_1v60 Liberty). One fresh
+reviewer worked cases through these changes with short ngspice runs on the
+records of the library then built. The faults it found are listed below with
+the figures of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +238,8 @@ pin capacitance.
      - serious
      - maj3_1 joined the sample. ebufn_8 and the extracted netlists stay in
        the sample plan and on ``signoff/pending``.
-     - ``signoff/sortarc-sample.toml``, rows ``brief:cell:...ebufn_8``,
-       ``brief:extracted:...`` and ``brief:fault:c2-folded-into-c1``.
+     - ``signoff/sortarc-sample.toml``, rows ``spec:cell:...ebufn_8``,
+       ``spec:extracted:...`` and ``spec:fault:c2-folded-into-c1``.
    * - B3
      - At the ss corners the tt grid ends at a 1.5 ns slew, while the
        library's own outputs fall in up to 2.6 ns (inv_1 at ss_125C_1v60).
@@ -257,3 +260,171 @@ pin capacitance.
      - minor
      - The grid is read for each output pin.
      - ``tests/test_header.py`` (fa_1 SUM and COUT grids).
+
+4. Review of the plan's later changes
+-------------------------------------
+
+The plan changed again after the first library was measured (the default
+arc, the sign-off ladder, output load limits, the cache key, decks that run
+alone, a third sign-off configuration and the open-item keys). One fresh
+reviewer read the changed sections, and its findings are recorded in Design
+review of the sortarc architecture, Section 3. The table below gives each
+with the work item or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A ``sortarc:`` row covers nothing under another configuration's name,
+       and an extracted library built at one corner leaves two corners
+       without a file.
+     - serious
+     - Rows keyed by each configuration's own name; the extracted pair is
+       built at all three corners.
+     - ``signoff lock`` in every ``signoff run``; the extracted sign-off at
+       three corners is open as ``spec:extracted:...`` (work item
+       Magic-extracted xnor2_2 and mux2i_1).
+   * - S2
+     - The default-arc check on fa_1 in CI needs fa_1's tables, which CI
+       never built.
+     - serious
+     - fa_1 is characterised at tt_100C_1v80 in CI for that check.
+     - Open as ``spec:check:default-arc-worst-under-pi`` (work item Ranking
+       of side states under lumped and pi loads).
+   * - S3
+     - The budget table predated measurement, and CharLib's 776 CPU-s for
+       one point makes its planned share impossible.
+     - serious
+     - The budget starts from measured figures; CharLib runs on one xnor2_2
+       point in CI.
+     - CI wall time and CPU-s in each closing note; CharLib open as
+       ``spec:check:charlib``.
+   * - S4
+     - Build paths keyed by cell name alone let an extracted xnor2_2
+       overwrite the plain one.
+     - serious
+     - The extracted flow has its own build root, ``build/extracted/``.
+     - Open as ``spec:extracted:...``; its work item asks for a test that a
+       plain rewrite after an extracted build keeps the plain tables.
+   * - S5
+     - A default per output edge that ignores timing sense mixes xnor2_2's
+       positive and negative states and fails ``signoff``.
+     - serious
+     - Ranking, the default arc, its check and the best-state fault work
+       per sense and output edge.
+     - Defaults per sense in ``tests/test_model.py``; the rest open as
+       ``spec:part:state-ranking`` and ``spec:fault:best-state-as-worst``.
+   * - S6
+     - The disable delay timed against a 10 kohm pull measured the test
+       circuit (106.7 ps with 10 kohm, 48.7 ps with 5 kohm at 10 fF).
+     - serious
+     - Z held at half the supply by an ideal source, timed to 10% of the
+       initial current; checked by a standalone ``.meas`` deck.
+     - Open as ``spec:part:three-state`` and
+       ``spec:check:three-state-disable`` (work item ebufn_8: three-state
+       timing).
+   * - S7
+     - One AC point at half the supply differs from the Z capacitance by
+       charge by 16 to 19%.
+     - serious
+     - AC capacitance at 13 bias points integrated over the swing, within
+       5%; the largest state of A is written.
+     - Open as ``spec:check:three-state-capacitance`` (work item ebufn_8:
+       three-state timing).
+
+5. Findings from running the tool
+---------------------------------
+
+The built tool was then run as a new user would run it, and each fault
+below was seen in a run unless it says that it was read in the code. Each
+is repaired, and the test named in the last column fails without the
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``kill -TERM`` of ``sortarc characterise`` left its workers running
+       under init, and SIGINT printed a traceback.
+     - serious
+     - Each deck process stores its own record; the parent ends its
+       processes on SIGINT and SIGTERM and exits with one line.
+     - ``tests/test_spice_cache.py`` (killed run, both signals, resumes
+       from the cache).
+   * - U2
+     - A cached record edited from 0.00714 to 0.714 pF went into the
+       Liberty with exit 0.
+     - serious
+     - Every record carries the SHA-256 of its body, in the cache and in
+       the records file, and is refused with its path.
+     - ``tests/test_spice_cache.py``, ``tests/test_model.py``,
+       ``tests/test_files.py``.
+   * - U3
+     - Only two modules were hashed into the cache key (read in the code).
+     - serious
+     - The key holds every module of the simulation package and the job's
+       own module.
+     - ``tests/test_spice_cache.py`` (a changed session module misses).
+   * - U4
+     - Two identical runs into one build folder both simulated every deck
+       and renamed through one temporary name.
+     - minor
+     - A lock per build folder and corner; unique temporary names.
+     - ``tests/test_files.py``, ``tests/test_cli.py``.
+   * - U5
+     - On a full disk ``write`` left a truncated Liberty and named no path.
+     - serious
+     - Every output is written to a temporary file and renamed; the error
+       names the path.
+     - ``tests/test_liberty.py``, ``tests/test_files.py``.
+   * - U6
+     - A contention netlist analysed with exit 0, a duplicate cell ran its
+       decks twice, binary inputs gave no path, and pass-transistor stages
+       were refused as a feedback loop.
+     - serious
+     - Each is refused with its vector, line or file; pass-transistor
+       stages are named as not supported.
+     - ``tests/test_switch.py``, ``tests/test_netlist.py``; xor3_1 is a
+       ``miss:`` row.
+   * - U7
+     - A failed deck kept neither its text nor the ngspice log.
+     - minor
+     - Both stay in the worker's run folder and are named in the error;
+       ``sortarc deck`` writes any recorded point for batch ngspice.
+     - ``tests/test_spice_cache.py``; ``tests/test_spice_decks.py`` runs a
+       rendered inv_1 deck and finds the record within 1%.
+   * - U8
+     - mux2i_1 S was written as 3.98 fF, the value of one side state, while
+       another state draws 4.19 fF.
+     - serious
+     - Every sensitising state is measured and the largest is written.
+     - ``tests/test_model.py`` (both orders).
+   * - U9
+     - The corners were written in two places besides the locked limits.
+     - minor
+     - One corner table, held to the locked limits by a test.
+     - ``tests/test_kit.py``.
+   * - U10
+     - A corner ran for minutes with nothing printed.
+     - minor
+     - Decks done of the total, failures and the time left, at most once
+       every 5 s.
+     - ``tests/test_spice_cache.py`` (progress).
+   * - U11
+     - Every deck parsed the whole model section, close to half of the
+       characterisation CPU.
+     - serious
+     - A deck loads the section's parameters and the FET model file only.
+     - ``tests/test_spice_models.py`` (equal results at every corner).

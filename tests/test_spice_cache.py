@@ -275,6 +275,10 @@ def test_dead_worker_fails_only_its_job(tmp_path):
     assert "1 of 3 jobs failed" in str(failure.value)
     assert len(records_in(tmp_path)) == 2
 
+    # the lost deck stays in its run folder and is named
+    deck = next((tmp_path / "run" / "worker-1").glob("deck-*.sp"))
+    assert f"worker lost (exit code 3) (deck {deck})" in str(failure.value)
+
 
 def test_every_deck_gets_a_process_of_its_own(tmp_path):
     records = run_jobs([RcJob(value * 1e-15) for value in range(1, 6)], workers=1,

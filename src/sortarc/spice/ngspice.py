@@ -105,8 +105,6 @@ class _Library:
         dll.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
         dll.ngSpice_CurPlot.argtypes = []
         dll.ngSpice_CurPlot.restype = ctypes.c_char_p
-        dll.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
-        dll.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # Callbacks must outlive the library, so they are kept on the object
         self.callbacks = (
@@ -285,16 +283,6 @@ class Session:
     def current_plot(self) -> str:
         name = self.lib.dll.ngSpice_CurPlot()
         return name.decode() if name else ""
-
-    def vectors(self) -> list[str]:
-        plot = self.current_plot().encode()
-        names = self.lib.dll.ngSpice_AllVecs(plot)
-        found = []
-        index = 0
-        while names and names[index]:
-            found.append(names[index].decode())
-            index += 1
-        return found
 
     def vector(self, name: str) -> np.ndarray:
         info = self.lib.dll.ngGet_Vec_Info(name.encode())

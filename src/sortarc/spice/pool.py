@@ -11,6 +11,7 @@ import signal
 import subprocess
 import sys
 import time
+from contextlib import closing
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -132,6 +133,7 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
     try:
         text = job.deck_text()
         deck.write_text(text)
+        connection.send(dict(message))
         session = Session()
         session.load(text.splitlines())
         record = job.run(session)
@@ -205,33 +207,47 @@ def _start(context, build_dir: Path, key: str, job, index: int) -> _Running:
 
 
 def _finish(running: _Running) -> dict:
-    message = None
+    """The deck's report: where its deck lies, then its result, unless the process died."""
+    message = {}
     try:
-        if running.reader.poll():
-            message = running.reader.recv()
+        while running.reader.poll():
+            message.update(running.reader.recv())
     except (EOFError, OSError):
-        message = None
+        pass
     running.process.join()
     running.reader.close()
-    if message is None:
+    if "error" not in message:
         code = running.process.exitcode
         how = f"signal {-code}" if code is not None and code < 0 else f"exit code {code}"
-        return {"error": f"worker lost ({how}); the deck is kept in its run folder",
-                "transients": 0, "parse_seconds": 0.0, "transient_seconds": 0.0, "cpu": 0.0}
+        message.update({"error": f"worker lost ({how})", "transients": 0, "cpu": 0.0,
+                        "parse_seconds": 0.0, "transient_seconds": 0.0})
     return message
 
 
+def _kept(message: dict) -> str:
+    """The deck and log files that a failed deck left, as a note for its error."""
+    if "deck" not in message:
+        return ""
+    files = [f"deck {message['deck']}"]
+    if Path(message["log"]).is_file():
+        files.append(f"log {message['log']}")
+    return f" ({', '.join(files)})"
+
+
 def _stop(running: list[_Running]) -> None:
+    # A process started just before a signal may not be listed yet, so every
+    # live child is ended
     for item in running:
-        if item.process.is_alive():
-            item.process.terminate()
-    deadline = time.monotonic() + STOP_GRACE
-    for item in running:
-        item.process.join(max(0.0, deadline - time.monotonic()))
-        if item.process.is_alive():
-            item.process.kill()
-            item.process.join()
         item.reader.close()
+    children = multiprocessing.active_children()
+    for process in children:
+        process.terminate()
+    deadline = time.monotonic() + STOP_GRACE
+    for process in children:
+        process.join(max(0.0, deadline - time.monotonic()))
+        if process.is_alive():
+            process.kill()
+            process.join()
 
 
 def _simulate(jobs, keys, missing: list[int], count: int, build_dir: Path):
@@ -285,26 +301,25 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
         # simulation
         count = min(workers or default_workers(), len(missing))
         meter = Progress(progress, len(missing)) if progress else None
-        for index, message in _simulate(jobs, keys, missing, count, build_dir):
-            stats.decks += 1
-            stats.transients += message["transients"]
-            stats.cpu_seconds += message["cpu"]
-            stats.parse_seconds += message["parse_seconds"]
-            stats.transient_seconds += message["transient_seconds"]
-            error = message["error"]
-            if error is None:
-                record = cache.load(keys[index])
-                if record is None:
-                    error = f"the worker stored no record under {cache.path(keys[index])}"
-            if error is not None:
-                kept = f" (deck {message['deck']}, log {message['log']})" \
-                    if "deck" in message else ""
-                errors[index] = error + kept
-            else:
-                records[index] = record
-                stats.points += len(record.get("points", []))
-            if meter:
-                meter.update(error is not None)
+        with closing(_simulate(jobs, keys, missing, count, build_dir)) as finished:
+            for index, message in finished:
+                stats.decks += 1
+                stats.transients += message["transients"]
+                stats.cpu_seconds += message["cpu"]
+                stats.parse_seconds += message["parse_seconds"]
+                stats.transient_seconds += message["transient_seconds"]
+                error = message["error"]
+                if error is None:
+                    record = cache.load(keys[index])
+                    if record is None:
+                        error = f"the worker stored no record under {cache.path(keys[index])}"
+                if error is not None:
+                    errors[index] = error + _kept(message)
+                else:
+                    records[index] = record
+                    stats.points += len(record.get("points", []))
+                if meter:
+                    meter.update(error is not None)
     finally:
         stats.wall_seconds = time.monotonic() - clock
         stats.failures = [f"{jobs[index].label()}: {errors[index]}" for index in sorted(errors)]
