@@ -151,3 +151,6 @@ def test_records_missing_or_garbled_fail(tmp_path):
     path.write_text(json.dumps({"version": 0, "records": []}))
     with pytest.raises(CharacteriseError, match="version"):
         read_records(path)
+    path.write_bytes(b"\x1f\x8b\x08\x00\xff")
+    with pytest.raises(CharacteriseError, match=r"unreadable: .*bad\.json"):
+        read_records(path)

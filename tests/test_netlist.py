@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from sortarc import kit, netlist
+from sortarc import cdl, kit, netlist
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 
@@ -105,3 +105,18 @@ def test_stray_continuation_raises(tmp_path):
     path.write_text("+ w=1u\n")
     with pytest.raises(netlist.NetlistError, match="stray.spice:1: continuation with no card"):
         netlist.read_subcircuit("inv_1", path)
+
+
+def test_binary_netlist_names_file(tmp_path):
+    path = tmp_path / "binary.spice"
+    path.write_bytes(b".subckt sky130_fd_sc_hd__inv_1 A Y\n\x89PNG\r\n")
+    with pytest.raises(kit.KitError, match=r"netlist .*binary\.spice is not a text file "
+                       r"\(byte 0x89 at offset 35 is not UTF-8\)"):
+        netlist.read_subcircuit("inv_1", path)
+
+
+def test_netlist_with_nul_names_file(tmp_path):
+    path = tmp_path / "nul.cdl"
+    path.write_bytes(b"* header\n\x00\x00")
+    with pytest.raises(kit.KitError, match=r"netlist .*nul\.cdl is not a text file \(NUL byte at offset 9\)"):
+        cdl.read_subcircuit("inv_1", path)

@@ -98,7 +98,7 @@ def read_records(path: Path) -> list[dict]:
         body = json.loads(path.read_text())
         version = body["version"]
         records = body["records"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise CharacteriseError(f"measurement records unreadable: {path}: {error}") from None
     if version != RECORD_VERSION:
         raise CharacteriseError(f"{path}: record version {version}, expected {RECORD_VERSION}")

@@ -16,6 +16,23 @@ class KitError(Exception):
 
 
 # ----------------------------------------------------------------------------
+# Text files
+# ----------------------------------------------------------------------------
+def read_text(path, what: str) -> str:
+    """A file as UTF-8 text; a binary file fails with its path."""
+    path = Path(path)
+    data = path.read_bytes()
+    if b"\0" in data:
+        offset = data.index(b"\0")
+        raise KitError(f"{what} {path} is not a text file (NUL byte at offset {offset})")
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise KitError(f"{what} {path} is not a text file (byte 0x{data[error.start]:02x} "
+                       f"at offset {error.start} is not UTF-8)") from None
+
+
+# ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------
 @dataclass(frozen=True)
@@ -129,7 +146,7 @@ def read_cell_list(path: Path) -> list[str]:
     if not Path(path).is_file():
         raise KitError(f"cell list missing: {path}")
     cells = []
-    for line in Path(path).read_text().splitlines():
+    for line in read_text(path, "cell list").splitlines():
         line = line.split("#", 1)[0].strip()
         if line:
             cells.append(full_name(line))

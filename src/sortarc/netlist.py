@@ -96,7 +96,7 @@ def _logical_lines(path: Path, clean=str.strip):
     can cut comments that may end a line whose card goes on after a `+`.
     """
     number, card = 0, None
-    for index, raw in enumerate(path.read_text().splitlines(), start=1):
+    for index, raw in enumerate(kit.read_text(path, "netlist").splitlines(), start=1):
         if raw.lstrip().startswith("*"):
             continue
         line = clean(raw)
