@@ -14,12 +14,7 @@ GENERATOR = f"sortarc {__version__}"
 
 
 def _cells(arguments) -> list[str]:
-    cells = [kit.full_name(cell) for cell in arguments.cells]
-    if arguments.cell_list:
-        cells += kit.read_cell_list(Path(arguments.cell_list))
-    if not cells:
-        raise kit.KitError("no cell given")
-    return cells
+    return kit.select_cells(arguments.cells, arguments.cell_list)
 
 
 def _generator(corner: kit.Corner) -> str:

@@ -142,14 +142,43 @@ def short_name(cell: str) -> str:
     return full_name(cell)[len(PREFIX):]
 
 
-def read_cell_list(path: Path) -> list[str]:
-    if not Path(path).is_file():
+def read_cell_lines(path) -> list[tuple[int, str]]:
+    """(line number, full cell name) for each cell of a list; a repeated cell fails."""
+    path = Path(path)
+    if not path.is_file():
         raise KitError(f"cell list missing: {path}")
-    cells = []
-    for line in read_text(path, "cell list").splitlines():
+    rows, first = [], {}
+    for number, line in enumerate(read_text(path, "cell list").splitlines(), start=1):
         line = line.split("#", 1)[0].strip()
-        if line:
-            cells.append(full_name(line))
-    if not cells:
+        if not line:
+            continue
+        cell = full_name(line)
+        if cell in first:
+            raise KitError(f"{path}:{number}: {cell} is listed twice (first at line {first[cell]})")
+        first[cell] = number
+        rows.append((number, cell))
+    if not rows:
         raise KitError(f"cell list {path} names no cell")
+    return rows
+
+
+def read_cell_list(path) -> list[str]:
+    return [cell for _, cell in read_cell_lines(path)]
+
+
+def select_cells(names, list_path=None) -> list[str]:
+    """Cells named on a command line followed by those of a cell list, each once."""
+    cells = []
+    for name in names:
+        cell = full_name(name)
+        if cell in cells:
+            raise KitError(f"{cell} is given twice on the command line")
+        cells.append(cell)
+    if list_path is not None:
+        for number, cell in read_cell_lines(list_path):
+            if cell in cells:
+                raise KitError(f"{list_path}:{number}: {cell} is also given on the command line")
+            cells.append(cell)
+    if not cells:
+        raise KitError("no cell given")
     return cells

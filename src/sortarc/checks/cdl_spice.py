@@ -132,10 +132,7 @@ def _parse_arguments(arguments):
             raise kit.KitError(f"unknown option {word}")
         else:
             cells.append(word)
-    if options["--cell-list"] is not None:
-        cells += kit.read_cell_list(options["--cell-list"])
-    if not cells:
-        raise kit.KitError("no cell given")
+    cells = kit.select_cells(cells, options["--cell-list"])
     return cells, options["--spice"], options["--cdl"]
 
 
