@@ -11,6 +11,7 @@ from pathlib import Path
 from sortarc import __version__, kit
 
 GENERATOR = f"sortarc {__version__}"
+DEFAULT_BUILD = Path("build")
 
 
 def _cells(arguments) -> list[str]:
@@ -26,6 +27,33 @@ def _generator(corner: kit.Corner) -> str:
 
 def _analysis_path(build: Path, cell: str) -> Path:
     return build / "analysis" / f"{cell}.json"
+
+
+def _command(arguments, text: str) -> str:
+    """A sortarc command line for a hint, with the build folder when it is not the default."""
+    build = "" if arguments.build == DEFAULT_BUILD else f"--build {arguments.build} "
+    return f"sortarc {build}{text}"
+
+
+def _read_analysis(arguments, cell: str) -> dict:
+    from sortarc.switch import read_analysis
+
+    path = _analysis_path(arguments.build, cell)
+    if not path.is_file():
+        raise kit.KitError(f"analysis missing: {path}; "
+                           f"run {_command(arguments, f'analyse {cell}')} first")
+    return read_analysis(path)
+
+
+def _read_records(arguments, corner: kit.Corner, cell: str) -> list[dict]:
+    from sortarc.characterise import read_records, records_path
+
+    path = records_path(arguments.build, corner.name, cell)
+    if not path.is_file():
+        command = f"characterise --corner {corner.name} {cell}"
+        raise kit.KitError(f"measurement records missing: {path}; "
+                           f"run {_command(arguments, command)} first")
+    return read_records(path)
 
 
 # ----------------------------------------------------------------------------
@@ -48,7 +76,6 @@ def command_characterise(arguments) -> int:
     from sortarc.characterise import arc_jobs, pin_cap_jobs, records_path, write_records
     from sortarc.header import read_kit_header
     from sortarc.spice.pool import RunStats, run_jobs
-    from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
@@ -56,7 +83,7 @@ def command_characterise(arguments) -> int:
 
     jobs, owners = [], []
     for cell in cells:
-        analysis = read_analysis(_analysis_path(arguments.build, cell))
+        analysis = _read_analysis(arguments, cell)
         for job in arc_jobs(analysis, corner, header) + pin_cap_jobs(analysis, corner, header):
             jobs.append(job)
             owners.append(cell)
@@ -74,18 +101,16 @@ def command_characterise(arguments) -> int:
 
 
 def command_write(arguments) -> int:
-    from sortarc.characterise import read_records, records_path
     from sortarc.header import read_kit_header
     from sortarc.liberty import write_cell_library
     from sortarc.model import cell_model
-    from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
     choices = {}
     for cell in _cells(arguments):
-        analysis = read_analysis(_analysis_path(arguments.build, cell))
-        records = read_records(records_path(arguments.build, corner.name, cell))
+        analysis = _read_analysis(arguments, cell)
+        records = _read_records(arguments, corner, cell)
         model, chosen = cell_model(analysis, records, corner)
         path = arguments.build / "lib" / corner.name / f"{cell}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -113,10 +138,8 @@ def command_merge(arguments) -> int:
 
 
 def command_report(arguments) -> int:
-    from sortarc.characterise import read_records, records_path
     from sortarc.header import kit_grid
     from sortarc.report import corner_report
-    from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
     defaults_path = arguments.build / "report" / f"defaults.{corner.name}.json"
@@ -128,8 +151,8 @@ def command_report(arguments) -> int:
     for cell in _cells(arguments):
         if cell not in defaults:
             raise kit.KitError(f"{cell} has no default choice in {defaults_path}")
-        analysis = read_analysis(_analysis_path(arguments.build, cell))
-        records = read_records(records_path(arguments.build, corner.name, cell))
+        analysis = _read_analysis(arguments, cell)
+        records = _read_records(arguments, corner, cell)
         grids = {output: kit_grid(cell, kit.grid_liberty(corner.name), output)
                  for output in analysis["outputs"]}
         cells.append((analysis, records, grids, defaults[cell]))
@@ -156,7 +179,7 @@ def command_histogram(arguments) -> int:
 # ----------------------------------------------------------------------------
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="sortarc")
-    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--build", type=Path, default=DEFAULT_BUILD)
     commands = parser.add_subparsers(dest="command", required=True)
 
     for name, function in (("analyse", command_analyse),
