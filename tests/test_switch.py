@@ -152,8 +152,15 @@ def test_contention_recorded_with_vector():
 
 
 def test_feedback_loop_raises():
-    with pytest.raises(switch.AnalysisError, match="case_latch: stages form a feedback loop"):
+    with pytest.raises(switch.AnalysisError, match=r"case_latch: structure not supported "
+                       r"\(pass-transistor or feedback stages\), loop through Q, QN$"):
         switch.analyse("case_latch", CASES / "errors.spice")
+
+
+def test_xor3_1_pass_transistor_stages_refused():
+    with pytest.raises(switch.AnalysisError, match=r"xor3_1: structure not supported "
+                       r"\(pass-transistor or feedback stages\), loop through a_931_365#$"):
+        switch.analyse("xor3_1")
 
 
 def test_garbled_netlist_raises():

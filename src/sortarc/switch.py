@@ -242,7 +242,11 @@ def find_stages(subcircuit, inputs, outputs):
             if set(driver["outputs"]) & set(stage["inputs"]):
                 order.add_edge(earlier, later)
     if not nx.is_directed_acyclic_graph(order):
-        raise AnalysisError(f"{subcircuit.name}: stages form a feedback loop")
+        looped = {index for cycle in nx.simple_cycles(order) for index in cycle}
+        gates = {net for index in looped for net in stages[index]["inputs"]}
+        nets = sorted(net for index in looped for net in stages[index]["outputs"] if net in gates)
+        raise AnalysisError(f"{subcircuit.name}: structure not supported (pass-transistor or "
+                            f"feedback stages), loop through {', '.join(nets)}")
     ranked = nx.lexicographical_topological_sort(order, key=lambda index: stages[index]["outputs"][0])
     return [stages[index] for index in ranked]
 

@@ -42,7 +42,7 @@ The project needs the machine's `signoff` command. It is configured by `signoff/
 
 ## 4. Coverage and results
 
-The cells and corners built are listed below. ebufn_8 waits for the three-state decks, and the extracted netlists are not built yet.
+The cells and corners built are listed below. ebufn_8 waits for the three-state decks, and the extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row.
 
 | Set | Cells | Corners |
 |---|---|---|
