@@ -82,9 +82,15 @@ samples:
 CHECK_CORNERS ?= $(SAMPLE_CORNERS)
 CHECK_CELLS   ?= $(SAMPLE_CELLS)
 
-check-kit: analyse
-	$(PYTHON) -m sortarc.checks.kit_verilog $(foreach cell,$(ALL_CELLS),$(BUILD)/analysis/$(cell).json)
-	$(PYTHON) -m sortarc.checks.cdl_spice --cell-list cells.txt
+# Every step runs even when an earlier one fails, because the kit-Verilog
+# check is the one that prints a contention vector as a mismatch.
+check-kit: venv
+	status=0; \
+	$(SORTARC) analyse --cell-list cells.txt || status=1; \
+	$(PYTHON) -m sortarc.checks.kit_verilog \
+	    $(foreach cell,$(ALL_CELLS),$(BUILD)/analysis/$(cell).json) || status=1; \
+	$(PYTHON) -m sortarc.checks.cdl_spice --cell-list cells.txt || status=1; \
+	exit $$status
 
 check-function: check-kit
 	for corner in $(CHECK_CORNERS); do \

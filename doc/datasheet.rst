@@ -13,9 +13,9 @@ derives the function of each output from its pull-up and pull-down graphs.
 Devices are grouped into channel-connected stages, each graph is reduced by
 series and parallel rules, and every primary-input vector is evaluated
 stage by stage in dependency order. An output that floats at some vectors is
-three-state, and an output driven both ways is contention, which is
-reported with its vector. Stages that drive their own gates, as
-pass-transistor and feedback structures do, are refused.
+three-state, and an output driven both ways is contention, which fails the
+analysis and is reported with its vector. Stages that drive their own gates,
+as pass-transistor and feedback structures do, are refused.
 
 For each input and output, the side states that sensitise the pair are
 those assignments of the other inputs at which the output follows the pin.

@@ -1,7 +1,16 @@
 # ============================================================================
 # test_cli.py  Command line on bad input
 # ============================================================================
-from sortarc import cli
+import json
+from pathlib import Path
+
+import pytest
+
+from sortarc import cli, switch
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+CONTENTION = CASES / "contention.spice"
+CONTENDED = "sky130_fd_sc_hd__case_maj3_contention"
 
 
 def run(tmp_path, *words):
@@ -10,6 +19,60 @@ def run(tmp_path, *words):
 
 def analysis_path(tmp_path, cell):
     return tmp_path / "build" / "analysis" / f"{cell}.json"
+
+
+# ----------------------------------------------------------------------------
+# Contention
+# ----------------------------------------------------------------------------
+def test_analyse_writes_contended_cell_and_fails(tmp_path, capsys):
+    assert run(tmp_path, "analyse", "--netlist", str(CONTENTION), "case_maj3", CONTENDED) == 1
+    captured = capsys.readouterr()
+    assert f"analyse: {CONTENDED}: contention on X at A=0 B=1 C=0" in captured.out.splitlines()
+    assert "1 of 2 cells failed" in captured.err
+
+    written = switch.read_analysis(analysis_path(tmp_path, CONTENDED), contention_allowed=True)
+    assert written["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}}]
+    assert written["functions"] == {}
+    assert switch.read_analysis(analysis_path(tmp_path, "sky130_fd_sc_hd__case_maj3"))
+
+
+@pytest.mark.parametrize("command", ["characterise", "write", "report"])
+def test_later_commands_refuse_contention(tmp_path, capsys, command):
+    run(tmp_path, "analyse", "--netlist", str(CONTENTION), CONTENDED)
+    defaults = tmp_path / "build" / "report" / "defaults.tt_100C_1v80.json"
+    defaults.parent.mkdir(parents=True)
+    defaults.write_text(json.dumps({CONTENDED: []}))
+    capsys.readouterr()
+
+    assert run(tmp_path, command, CONTENDED) == 1
+    assert capsys.readouterr().err.strip().endswith(
+        f"{CONTENDED}.json: contention on X at A=0 B=1 C=0")
+
+
+def test_failed_analysis_removes_stale_file(tmp_path, capsys):
+    run(tmp_path, "analyse", "--netlist", str(CONTENTION), "case_maj3")
+    stale = analysis_path(tmp_path, "sky130_fd_sc_hd__case_maj3")
+    assert stale.is_file()
+
+    # the same cell name, now read from a file that lacks it
+    assert run(tmp_path, "analyse", "--netlist", str(CASES / "errors.spice"), "case_maj3") == 1
+    assert "subcircuit sky130_fd_sc_hd__case_maj3 not found" in capsys.readouterr().out
+    assert not stale.exists()
+
+
+def test_kit_verilog_reports_contention_as_mismatch(tmp_path, capsys):
+    from sortarc.checks import kit_verilog
+
+    # The case gate has the ports and function of maj3_1, so it is checked
+    # against that kit model under the kit name.
+    analysis = switch.analyse(CONTENDED, CONTENTION)
+    path = tmp_path / "maj3_1.json"
+    switch.write_analysis({**analysis, "cell": "sky130_fd_sc_hd__maj3_1"}, path)
+    assert kit_verilog.main([str(path)]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        "kit-verilog: sky130_fd_sc_hd__maj3_1 X mismatch at A=0 B=1 C=0: analysis X, kit 0",
+        "kit-verilog: 1 cells, 1 mismatches",
+    ]
 
 
 # ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_fault_patches.py  Planted Liberty fault applies and bites
+# test_fault_patches.py  Planted faults apply and bite
 # ============================================================================
 import json
 import shutil
@@ -7,9 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sortarc.kit import read_cell_list
+
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "xnor2_positive_unate.patch"
+SERIES_PATCH = ROOT / "tests" / "faults" / "series_pmos_as_parallel.patch"
 MODEL = ROOT / "tests" / "cases" / "liberty_model_xnor2.json"
+
+XNOR2_CONTENTION = "kit-verilog: sky130_fd_sc_hd__xnor2_2 Y mismatch at A=1 B=0: analysis X, kit 0"
 
 WRITE = """
 import json, sys
@@ -58,3 +63,43 @@ def test_patched_copy_writes_only_positive_unate(tmp_path):
     text = write_copy(tmp_path, patched=True)
     assert "negative_unate" not in text
     assert "timing_sense : positive_unate" in text
+
+
+# ----------------------------------------------------------------------------
+# Series PMOS parsed as parallel, judged by make check-kit
+# ----------------------------------------------------------------------------
+def check_kit(tmp_path: Path, patched: bool) -> subprocess.CompletedProcess:
+    copy = tmp_path / ("patched" if patched else "clean")
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(
+        ".git", ".venv", "build", "__pycache__", "*.egg-info", ".pytest_cache"))
+    if patched:
+        subprocess.run(["patch", "-p1", "-i", str(SERIES_PATCH)], cwd=copy, check=True,
+                       capture_output=True)
+
+    # The copy runs its own sources with this interpreter, so its venv target
+    # is taken as made.
+    return subprocess.run(["make", "--no-print-directory", "-o", ".venv/.installed",
+                           f"PYTHON={sys.executable}", "check-kit"],
+                          cwd=copy, env=_environment(), capture_output=True, text=True)
+
+
+def test_series_patch_starts_with_its_purpose():
+    assert SERIES_PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_clean_copy_passes_check_kit(tmp_path):
+    result = check_kit(tmp_path, patched=False)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cells = len(read_cell_list(ROOT / "cells.txt"))
+    assert f"kit-verilog: {cells} cells, 0 mismatches" in result.stdout.splitlines()
+    assert f"cdl-spice: {cells} cells, 0 mismatches" in result.stdout.splitlines()
+
+
+def test_patched_copy_fails_check_kit_on_contention(tmp_path):
+    result = check_kit(tmp_path, patched=True)
+    lines = result.stdout.splitlines()
+    assert result.returncode != 0
+    assert "Traceback" not in result.stdout + result.stderr
+    assert "analyse: sky130_fd_sc_hd__xnor2_2: contention on Y at A=1 B=0" in lines
+    assert XNOR2_CONTENTION in lines
+    assert any(line.startswith("cdl-spice: ") and " cells, " in line for line in lines)

@@ -134,7 +134,7 @@ def test_series_pmos_fault_prints_contention(tmp_path):
               "switch.write_analysis(switch.analyse('xnor2_2'), sys.argv[1])\n")
     subprocess.run([sys.executable, "-c", script, str(output), str(tmp_path)],
                    env=environment, check=True, capture_output=True, text=True)
-    analysis = switch.read_analysis(output)
+    analysis = switch.read_analysis(output, contention_allowed=True)
     assert {"output": "Y", "vector": {"A": 1, "B": 0}} in analysis["contention"]
 
     check = subprocess.run([sys.executable, "-m", "sortarc.checks.kit_verilog", str(output)],

@@ -163,6 +163,47 @@ def test_xor3_1_pass_transistor_stages_refused():
         switch.analyse("xor3_1")
 
 
+# ----------------------------------------------------------------------------
+# Contention
+# ----------------------------------------------------------------------------
+def test_contended_output_has_no_function():
+    clean = switch.analyse("case_maj3", CASES / "contention.spice")
+    assert clean["truth"] == {"X": "00010111"}
+    assert clean["functions"] == {"X": "(A&B) | (A&C) | (B&C)"}
+
+    analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
+    assert analysis["truth"] == {"X": "00X10111"}
+    assert analysis["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}}]
+    assert analysis["functions"] == {}
+    assert switch.contention_lines(analysis) == ["contention on X at A=0 B=1 C=0"]
+
+
+def test_read_contended_analysis_names_vector(tmp_path):
+    path = tmp_path / "contended.json"
+    analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
+    switch.write_analysis(analysis, path)
+    with pytest.raises(switch.AnalysisError, match=r"contended\.json: contention on X at A=0 B=1 C=0$"):
+        switch.read_analysis(path)
+    assert switch.read_analysis(path, contention_allowed=True) == analysis
+
+
+def test_read_old_contended_analysis_refused(tmp_path):
+    # written before contended outputs lost their function
+    path = tmp_path / "old.json"
+    analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
+    path.write_text(json.dumps({**analysis, "contention": [],
+                                "functions": {"X": "(A&B) | (A&C) | (B&C)"}}))
+    with pytest.raises(switch.AnalysisError, match="contention on X at A=0 B=1 C=0"):
+        switch.read_analysis(path)
+
+
+def test_read_analysis_without_function_refused(tmp_path, xnor2_2):
+    path = tmp_path / "nofunction.json"
+    path.write_text(json.dumps({**xnor2_2, "functions": {}}))
+    with pytest.raises(switch.AnalysisError, match="no function for Y"):
+        switch.read_analysis(path)
+
+
 def test_garbled_netlist_raises():
     with pytest.raises(switch.netlist.NetlistError, match=r"errors\.spice:7: cannot parse device card"):
         switch.analyse("case_garbled", CASES / "errors.spice")

@@ -60,15 +60,34 @@ def _read_records(arguments, corner: kit.Corner, cell: str) -> list[dict]:
 # Commands
 # ----------------------------------------------------------------------------
 def command_analyse(arguments) -> int:
-    from sortarc.switch import analyse, write_analysis
+    from sortarc.switch import analyse, contention_lines, write_analysis
 
-    for cell in _cells(arguments):
-        analysis = analyse(cell)
-        write_analysis(analysis, _analysis_path(arguments.build, cell))
+    cells = _cells(arguments)
+    failed = 0
+    for cell in cells:
+        # Remove the last run's file first, so that no check reads a stale
+        # analysis of a cell that fails now.
+        path = _analysis_path(arguments.build, cell)
+        path.unlink(missing_ok=True)
+        try:
+            analysis = analyse(cell, arguments.netlist)
+        except kit.KitError as error:
+            print(f"analyse: {cell}: error: {error}")
+            failed += 1
+            continue
+
+        # A contended cell is written for the kit-Verilog check to report
+        write_analysis(analysis, path)
         arcs = sum(len(arc["states"]) for arc in analysis["arcs"])
         print(f"analyse: {cell}: {len(analysis['arcs'])} pin pairs, {arcs} states")
-        for item in analysis["contention"]:
-            print(f"analyse: {cell}: contention on {item['output']} at {item['vector']}")
+        contention = contention_lines(analysis)
+        for line in contention:
+            print(f"analyse: {cell}: {line}")
+        failed += bool(contention)
+
+    if failed:
+        print(f"sortarc analyse: error: {failed} of {len(cells)} cells failed", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -190,7 +209,9 @@ def main(argv=None) -> int:
         sub = commands.add_parser(name)
         sub.add_argument("cells", nargs="*")
         sub.add_argument("--cell-list")
-        if name != "analyse":
+        if name == "analyse":
+            sub.add_argument("--netlist", type=Path, help="SPICE file in place of the kit's")
+        else:
             sub.add_argument("--corner", default=kit.REFERENCE_CORNER)
         if name == "characterise":
             sub.add_argument("-j", "--jobs", type=int, default=None)

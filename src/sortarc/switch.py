@@ -10,6 +10,7 @@ from pathlib import Path
 import networkx as nx
 
 from sortarc import cdl, kit, netlist
+from sortarc.checks.summary import vector_text
 
 POWER  = "VPWR"
 GROUND = "VGND"
@@ -456,12 +457,16 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
                 levels = {pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
                 contention.append({"output": output, "vector": levels})
 
+    # A contended output gets no function, because any sum of products
+    # written beside an X would read as the cell's logic.
     functions, three_state = {}, {}
     for output in outputs:
         table = truth[output]
+        if "X" in table:
+            continue
         ones = [vector for vector in vectors if table[vector] == "1"]
         floating = [vector for vector in vectors if table[vector] == "Z"]
-        if floating and "X" not in table:
+        if floating:
             three_state[output] = render_cubes(minimise(floating, [], len(inputs)), inputs)
             functions[output] = render_cubes(minimise(ones, floating, len(inputs)), inputs)
         else:
@@ -492,10 +497,28 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
 def write_analysis(analysis: dict, path) -> None:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(analysis, sort_keys=True, indent=1) + "\n")
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(analysis, sort_keys=True, indent=1) + "\n")
+    temporary.replace(path)
 
 
-def read_analysis(path) -> dict:
+def contention_lines(analysis: dict) -> list[str]:
+    """Each output and vector at which the truth table holds X."""
+    lines = []
+    for output in analysis["outputs"]:
+        for vector, level in enumerate(analysis["truth"][output]):
+            if level == "X":
+                lines.append(f"contention on {output} at {vector_text(analysis['inputs'], vector)}")
+    return lines
+
+
+def read_analysis(path, contention_allowed: bool = False) -> dict:
+    """An analysis file; one with contention fails unless `contention_allowed`.
+
+    Contention is taken from the truth tables rather than the contention
+    list, so that a file written before contended outputs lost their
+    function is refused as well.
+    """
     path = Path(path)
     if not path.is_file():
         raise AnalysisError(f"analysis missing: {path}")
@@ -513,4 +536,13 @@ def read_analysis(path) -> dict:
         if not isinstance(table, str) or len(table) != 1 << len(analysis["inputs"]) \
                 or set(table) - set("01ZX"):
             raise AnalysisError(f"analysis {path} has a bad truth table for {output}")
+
+    if contention_allowed:
+        return analysis
+    contention = contention_lines(analysis)
+    if contention:
+        raise AnalysisError(f"analysis {path}: {'; '.join(contention)}")
+    for output in analysis["outputs"]:
+        if not isinstance(analysis["functions"].get(output), str):
+            raise AnalysisError(f"analysis {path} has no function for {output}")
     return analysis

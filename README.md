@@ -17,7 +17,7 @@ The other targets are listed below.
 |---|---|
 | `make lib` | every supported cell at every corner, merged per corner into `build/lib/sortarc__CORNER.lib` |
 | `make samples` | copies the Liberty of inv_1 at each corner into `samples/` after `make lib` |
-| `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt` |
+| `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample` | `signoff run` on the whole library or on the sample |
 | `make histograms`, `make histograms-sample` | error histograms against the kit from the last sign-off run |
 
@@ -33,6 +33,8 @@ The stages below each write a file that the next one reads.
 | Simulation | `sortarc characterise --corner C` | `build/records/C/CELL.json`, cache in `build/cache/` |
 | Liberty | `sortarc write`, `sortarc merge` | `build/lib/C/CELL.lib`, `build/lib/sortarc__C.lib` |
 | Report | `sortarc report` | `build/report/arcs.C.md` |
+
+A cell with contention fails `sortarc analyse`, which prints each contended output and vector. Its analysis file is still written, with the contention and with no function for a contended output, so that `make check-kit` reports the vectors as mismatches against the kit. `characterise`, `write` and `report` refuse such a file and name the vectors. A cell whose analysis fails for any other reason is left with no analysis file. A cell named twice (in `cells.txt`, or on the command line and in the list) is refused with its line number.
 
 Simulation runs one ngspice session per deck in a pool of worker processes (`-j`, default three quarters of the cores, rounded up), each with `OMP_NUM_THREADS=1`, a run folder of its own and a fresh process for every deck. Records are cached under the SHA-256 of the deck, its includes, the ngspice init lines and version, and the measurement code.
 
