@@ -73,7 +73,8 @@ Transition               output between 20% and 80%, derate 1.0
 Input edge               straight ramp, 0 to 100% in slew / 0.6
 Load                     external capacitor equal to the index value
 Pin capacitance          charge drawn from the pin's source over a ramp at
-                         the middle grid slew, divided by the swing
+                         the middle grid slew, divided by the swing, at
+                         every sensitising side state of the pin
 Window                   lengthened by doubling, at most four times, until
                          the output rests within 1% of its rail
 =======================  =================================================
@@ -92,7 +93,8 @@ with half the step, and its delay must move by less than 1% or 0.5 ps.
 Each file has the kit's units and thresholds, the normalized driver
 waveform, the corner's operating conditions, ``area`` from the kit LEF,
 ``pg_pin`` groups for VPWR, VGND, VPB and VNB, input pins with
-``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, output pins
+``rise_capacitance`` and ``fall_capacitance`` (each the largest over the
+pin's side states) and ``capacitance`` (their mean), output pins
 with ``function``, and the timing groups of Section 1. Tables are indexed
 by the external load. ``make`` merges the cells of a corner into
 ``build/lib/sortarc__CORNER.lib``.

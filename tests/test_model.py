@@ -5,9 +5,12 @@ import json
 
 import pytest
 
-from sortarc.characterise import (CharacteriseError, pin_cap_side, read_records,
+from sortarc.characterise import (CharacteriseError, pin_cap_jobs, pin_cap_sides, read_records,
                                   timed_arcs, write_records)
-from sortarc.model import ModelError, pin_pair_groups
+from sortarc.header import read_kit_header
+from sortarc.kit import corner, grid_liberty
+from sortarc.model import ModelError, pin_capacitance, pin_pair_groups
+from sortarc.switch import analyse
 from sortarc.tables import SenseError, midpoint_grid
 
 BASE = ([0.01, 0.05, 0.25], [0.001, 0.005, 0.025])
@@ -128,11 +131,31 @@ def test_three_state_arcs_are_refused():
         timed_arcs(analysis)
 
 
-def test_pin_cap_side_is_a_sensitising_state():
+def test_pin_cap_sides_are_every_sensitising_state():
     analysis = {"cell": "case_cell", "arcs": [arc(TWO_STATES)]}
-    assert pin_cap_side(analysis, "A") == {"B": 0}
-    with pytest.raises(CharacteriseError):
-        pin_cap_side(analysis, "B")
+    assert pin_cap_sides(analysis, "A") == [{"B": 0}, {"B": 1}]
+    with pytest.raises(CharacteriseError, match="input B has no sensitising state"):
+        pin_cap_sides(analysis, "B")
+
+
+def test_pin_cap_sides_merge_arcs_of_two_outputs():
+    first = arc(TWO_STATES)
+    second = {**arc([({"B": 1}, "B", "negative_unate"), ({"B": 0}, "!B", "negative_unate")]),
+              "output": "Z"}
+    analysis = {"cell": "case_cell", "arcs": [first, second]}
+    assert pin_cap_sides(analysis, "A") == [{"B": 0}, {"B": 1}]
+
+
+def test_mux2i_1_gets_a_pin_cap_job_per_state():
+    analysis = analyse("mux2i_1")
+    tt = corner("tt_100C_1v80")
+    jobs = pin_cap_jobs(analysis, tt, read_kit_header(grid_liberty(tt.name)))
+    sides = [(job.pin, job.side) for job in jobs]
+    assert sides == [
+        ("A0", {"A1": 0, "S": 0}), ("A0", {"A1": 1, "S": 0}),
+        ("A1", {"A0": 0, "S": 1}), ("A1", {"A0": 1, "S": 1}),
+        ("S",  {"A0": 1, "A1": 0}), ("S",  {"A0": 0, "A1": 1}),
+    ]
 
 
 def test_records_round_trip(tmp_path):
@@ -154,3 +177,69 @@ def test_records_missing_or_garbled_fail(tmp_path):
     path.write_bytes(b"\x1f\x8b\x08\x00\xff")
     with pytest.raises(CharacteriseError, match=r"unreadable: .*bad\.json"):
         read_records(path)
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance over the side states
+# ----------------------------------------------------------------------------
+S_STATES = [({"A0": 1, "A1": 0}, "A0&!A1", "positive_unate"),
+            ({"A0": 0, "A1": 1}, "!A0&A1", "negative_unate")]
+
+
+def pin_cap(side, rise, fall, pin="A"):
+    return {"kind": "pin_cap", "cell": "case_cell", "corner": "tt_100C_1v80", "pin": pin,
+            "side": side, "rise_capacitance": rise, "fall_capacitance": fall}
+
+
+def cap_analysis(states=S_STATES):
+    return {"cell": "case_cell", "arcs": [arc(states)]}
+
+
+@pytest.mark.parametrize("states", [S_STATES, S_STATES[::-1]])
+@pytest.mark.parametrize("flip", [False, True])
+def test_largest_capacitance_wins_in_either_order(states, flip):
+    # rise is largest at the first side state and fall at the second, then the other way
+    records = [pin_cap({"A0": 1, "A1": 0}, 0.00398, 0.00430),
+               pin_cap({"A0": 0, "A1": 1}, 0.00419, 0.00402)]
+    if flip:
+        records = records[::-1]
+    values = pin_capacitance(cap_analysis(states), records, "A")
+    assert values["rise_capacitance"] == 0.00419
+    assert values["fall_capacitance"] == 0.00430
+    assert values["capacitance"] == pytest.approx((0.00419 + 0.00430) / 2)
+
+
+def test_missing_pin_cap_record_fails():
+    records = [pin_cap({"A0": 1, "A1": 0}, 0.004, 0.004)]
+    with pytest.raises(ModelError, match="case_cell A: 0 pin capacitance records for side A0=0 A1=1"):
+        pin_capacitance(cap_analysis(), records, "A")
+
+
+def test_twice_measured_state_fails():
+    records = [pin_cap({"A0": 1, "A1": 0}, 0.004, 0.004), pin_cap({"A0": 0, "A1": 1}, 0.004, 0.004),
+               pin_cap({"A0": 0, "A1": 1}, 0.005, 0.004)]
+    with pytest.raises(ModelError, match="2 pin capacitance records for side A0=0 A1=1"):
+        pin_capacitance(cap_analysis(), records, "A")
+
+
+def test_record_of_unknown_state_fails():
+    records = [pin_cap({"A0": 1, "A1": 0}, 0.004, 0.004), pin_cap({"A0": 0, "A1": 1}, 0.004, 0.004),
+               pin_cap({"A0": 1, "A1": 1}, 0.004, 0.004)]
+    with pytest.raises(ModelError, match="matches no sensitising state"):
+        pin_capacitance(cap_analysis(), records, "A")
+
+
+@pytest.mark.parametrize("key", ["rise", "fall"])
+@pytest.mark.parametrize("value", [0.0, -1e-6, None, float("nan"), "0.004"])
+def test_non_positive_capacitance_fails(key, value):
+    good = pin_cap({"A0": 1, "A1": 0}, 0.004, 0.004)
+    bad = pin_cap({"A0": 0, "A1": 1}, 0.004, 0.004)
+    bad[f"{key}_capacitance"] = value
+    with pytest.raises(ModelError, match=f"{key}_capacitance .* at side A0=0 A1=1 is not positive"):
+        pin_capacitance(cap_analysis(), [good, bad], "A")
+
+
+def test_smallest_positive_capacitance_is_taken():
+    records = [pin_cap({"A0": 1, "A1": 0}, 1e-9, 1e-9), pin_cap({"A0": 0, "A1": 1}, 1e-9, 2e-9)]
+    values = pin_capacitance(cap_analysis(), records, "A")
+    assert (values["rise_capacitance"], values["fall_capacitance"]) == (1e-9, 2e-9)

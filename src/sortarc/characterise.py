@@ -33,12 +33,18 @@ def timed_arcs(analysis: dict) -> list[dict]:
     return arcs
 
 
-def pin_cap_side(analysis: dict, pin: str) -> dict:
-    """Side state of the first arc from the pin, so that the output switches."""
+def pin_cap_sides(analysis: dict, pin: str) -> list[dict]:
+    """Distinct side states of every arc from the pin, in the order of the arcs."""
+    sides = []
     for arc in analysis["arcs"]:
-        if arc["related_pin"] == pin and arc["states"]:
-            return dict(arc["states"][0]["side"])
-    raise CharacteriseError(f"{analysis['cell']}: input {pin} has no sensitising state")
+        if arc["related_pin"] != pin:
+            continue
+        for state in arc["states"]:
+            if state["side"] not in sides:
+                sides.append(dict(state["side"]))
+    if not sides:
+        raise CharacteriseError(f"{analysis['cell']}: input {pin} has no sensitising state")
+    return sides
 
 
 def _cell_fields(analysis: dict, corner: kit.Corner, header: KitHeader) -> dict:
@@ -70,8 +76,8 @@ def pin_cap_jobs(analysis: dict, corner: kit.Corner, header: KitHeader) -> list[
 
     # middle of the kit's slew grid
     slew = slews[len(slews) // 2]
-    return [PinCapJob(pin=pin, side=pin_cap_side(analysis, pin), slew=slew, **fields)
-            for pin in analysis["inputs"]]
+    return [PinCapJob(pin=pin, side=side, slew=slew, **fields)
+            for pin in analysis["inputs"] for side in pin_cap_sides(analysis, pin)]
 
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,10 @@
 # ============================================================================
 from __future__ import annotations
 
+import math
+
 from sortarc import kit, tables
+from sortarc.characterise import CharacteriseError, pin_cap_sides
 from sortarc.header import cell_area, kit_grid
 from sortarc.tables import EDGES, SENSES
 
@@ -28,12 +31,41 @@ def arc_record(records: list[dict], arc: dict, state: dict) -> dict:
     return found[0]
 
 
-def _pin_cap_record(records: list[dict], pin: str) -> dict:
-    found = [record for record in records
-             if record.get("kind") == "pin_cap" and record.get("pin") == pin]
-    if len(found) != 1:
-        raise ModelError(f"{len(found)} pin capacitance records for {pin}, expected 1")
-    return found[0]
+def _side_text(side: dict) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in side.items()) or "-"
+
+
+def pin_capacitance(analysis: dict, records: list[dict], pin: str) -> dict:
+    """Largest rise and fall capacitance of an input over its sensitising side states."""
+    cell = analysis["cell"]
+    try:
+        sides = pin_cap_sides(analysis, pin)
+    except CharacteriseError as error:
+        raise ModelError(str(error)) from None
+    mine = [record for record in records
+            if record.get("kind") == "pin_cap" and record.get("pin") == pin]
+    stray = [record.get("side") for record in mine if record.get("side") not in sides]
+    if stray:
+        raise ModelError(f"{cell} {pin}: pin capacitance record for side {stray[0]} "
+                         f"matches no sensitising state")
+
+    values = {"rise_capacitance": [], "fall_capacitance": []}
+    for side in sides:
+        found = [record for record in mine if record.get("side") == side]
+        if len(found) != 1:
+            raise ModelError(f"{cell} {pin}: {len(found)} pin capacitance records for side "
+                             f"{_side_text(side)}, expected 1")
+        for key, column in values.items():
+            value = found[0].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{cell} {pin}: {key} {value!r} pF at side "
+                                 f"{_side_text(side)} is not positive")
+            column.append(value)
+
+    rise = max(values["rise_capacitance"])
+    fall = max(values["fall_capacitance"])
+    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
 
 
 # ----------------------------------------------------------------------------
@@ -120,17 +152,7 @@ def cell_model(analysis: dict, records: list[dict], corner: kit.Corner) -> tuple
 
     pins = {}
     for pin in analysis["inputs"]:
-        record = _pin_cap_record(records, pin)
-        rise = record["rise_capacitance"]
-        fall = record["fall_capacitance"]
-        if not (rise > 0 and fall > 0):
-            raise ModelError(f"{cell} {pin}: capacitance rise {rise} fall {fall} pF")
-        pins[pin] = {
-            "direction": "input",
-            "capacitance": (rise + fall) / 2,
-            "rise_capacitance": rise,
-            "fall_capacitance": fall,
-        }
+        pins[pin] = {"direction": "input", **pin_capacitance(analysis, records, pin)}
     for output in analysis["outputs"]:
         pins[output] = {"direction": "output", "function": analysis["functions"][output]}
         if output in analysis.get("three_state", {}):
