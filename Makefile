@@ -14,8 +14,16 @@ export PYTHONPATH := $(CURDIR)/src
 # ----------------------------------------------------------------------------
 # Cell sets
 # ----------------------------------------------------------------------------
+# The corners are those of corners.toml, read before the virtual environment
+# exists, so the system python3 stands in for it then.
+CORNER_PYTHON  := $(if $(wildcard $(PYTHON)),$(PYTHON),python3)
+CORNERS        := $(shell PYTHONPATH=$(CURDIR)/src $(CORNER_PYTHON) -m sortarc.cli corners)
+ifneq ($(.SHELLSTATUS),0)
+$(error the corner table could not be read)
+endif
+REFERENCE      := $(shell PYTHONPATH=$(CURDIR)/src $(CORNER_PYTHON) -m sortarc.cli corners --reference)
+
 # Cells with a three-state output wait for the three-state decks.
-CORNERS        := tt_100C_1v80 ss_125C_1v60 ss_150C_1v60
 LIB_CELLS      := fa_1 maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 inv_1 buf_1
 LIB_CORNERS    := $(CORNERS)
 SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1
@@ -111,7 +119,7 @@ signoff:
 	signoff run signoff/sortarc.toml
 
 # histograms NAME, from the reference table of the last signoff run of NAME
-histograms = $(SORTARC) histogram $(BUILD)/signoff/$(1)/models/reference.tt_100C_1v80.csv \
+histograms = $(SORTARC) histogram $(BUILD)/signoff/$(1)/models/reference.$(REFERENCE).csv \
 	    --run "signoff run signoff/$(1).toml" --out $(BUILD)/report/kit-histograms.$(1).md
 
 histograms-sample: venv

@@ -37,8 +37,10 @@ is not written.
 ----------
 
 Each corner uses one section of ``libs.tech/combined/sky130.lib.spice`` and
-one temperature, as listed below. Of these corners the kit ships tables at
-the reference corner only.
+one temperature, as listed below. The list is kept in ``corners.toml``, which
+may be extended, and each corner of ``signoff/sortarc.limits.toml`` must keep
+its section, supply and temperature there. Of these corners the kit ships
+tables at the reference corner only.
 
 =============  =======  =======  ========  =====================================
 Corner         Section  VDD (V)  Temp (C)  Role

@@ -121,3 +121,18 @@ def test_binary_cell_list_refused(tmp_path, capsys):
     cells.write_bytes(b"\x1f\x8b\x08\x00")
     assert run(tmp_path, "analyse", "--cell-list", str(cells)) == 1
     assert f"cell list {cells} is not a text file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+def test_corners_command(capsys):
+    assert cli.main(["corners"]) == 0
+    assert capsys.readouterr().out.split() == ["tt_100C_1v80", "ss_125C_1v60", "ss_150C_1v60"]
+    assert cli.main(["corners", "--reference"]) == 0
+    assert capsys.readouterr().out.split() == ["tt_100C_1v80"]
+
+
+def test_unknown_corner_refused(tmp_path, capsys):
+    assert run(tmp_path, "characterise", "--corner", "nokit", "inv_1") == 1
+    assert "unknown corner 'nokit'" in capsys.readouterr().err

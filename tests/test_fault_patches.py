@@ -29,6 +29,7 @@ write_cell_library(sys.argv[2], read_kit_header(), corner("tt_100C_1v80"), model
 def write_copy(tmp_path: Path, patched: bool) -> str:
     copy = tmp_path / ("patched" if patched else "clean")
     shutil.copytree(ROOT / "src", copy / "src")
+    shutil.copy2(ROOT / "corners.toml", copy)
     if patched:
         subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True,
                        capture_output=True)

@@ -15,7 +15,7 @@ from sortarc.thresholds import Thresholds
 
 CASES = Path(__file__).parent / "cases" / "spice"
 LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
-CORNER = kit.CORNERS["tt_100C_1v80"]
+CORNER = kit.corner("tt_100C_1v80")
 INV_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 XNOR_PORTS = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
 

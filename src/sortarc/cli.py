@@ -185,11 +185,20 @@ def command_report(arguments) -> int:
 def command_histogram(arguments) -> int:
     from sortarc.histogram import report
 
-    text = report(Path(arguments.csv), arguments.corner, arguments.run)
+    text = report(Path(arguments.csv), kit.corner(arguments.corner).name, arguments.run)
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"histogram: {out}")
+    return 0
+
+
+def command_corners(arguments) -> int:
+    if arguments.reference:
+        print(kit.reference_corner().name)
+        return 0
+    for name in kit.corners():
+        print(name)
     return 0
 
 
@@ -212,7 +221,7 @@ def main(argv=None) -> int:
         if name == "analyse":
             sub.add_argument("--netlist", type=Path, help="SPICE file in place of the kit's")
         else:
-            sub.add_argument("--corner", default=kit.REFERENCE_CORNER)
+            sub.add_argument("--corner", help="a corner of corners.toml; the reference by default")
         if name == "characterise":
             sub.add_argument("-j", "--jobs", type=int, default=None)
         if name == "report":
@@ -221,10 +230,14 @@ def main(argv=None) -> int:
 
     histogram = commands.add_parser("histogram")
     histogram.add_argument("csv", help="the reference table that signoff writes")
-    histogram.add_argument("--corner", default=kit.REFERENCE_CORNER)
+    histogram.add_argument("--corner")
     histogram.add_argument("--run", required=True, help="the run named in the report")
     histogram.add_argument("--out", required=True)
     histogram.set_defaults(function=command_histogram)
+
+    corners = commands.add_parser("corners", help="names of the corners of corners.toml")
+    corners.add_argument("--reference", action="store_true", help="the reference corner alone")
+    corners.set_defaults(function=command_corners)
 
     arguments = parser.parse_args(argv)
     try:

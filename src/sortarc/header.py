@@ -204,7 +204,7 @@ def _liberty_text(path: Path) -> str:
 
 
 def _kit_path(path) -> Path:
-    return Path(path) if path is not None else kit.kit_liberty(kit.REFERENCE_CORNER)
+    return Path(path) if path is not None else kit.kit_liberty()
 
 
 # ----------------------------------------------------------------------------

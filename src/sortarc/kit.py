@@ -3,7 +3,11 @@
 # ============================================================================
 from __future__ import annotations
 
+import functools
+import math
 import os
+import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,25 +50,122 @@ class Corner:
     grid_corner: str
 
 
-# The ss corners take their index grids and header from the kit's
-# ss_100C_1v60 Liberty, because at 1.6 V the outputs' own transitions run far
-# past the tt grid's last slew of 1.5 ns (inv_1 fell in 2.6 ns at
-# ss_125C_1v60 and its tt last load in the first make lib). The thresholds of
-# the two headers are equal, and the ss driver waveform reaches 5 ns.
-CORNERS = {
-    "tt_100C_1v80": Corner("tt_100C_1v80", "tt", 1.80, 100.0, True,  False, "tt_100C_1v80"),
-    "ss_125C_1v60": Corner("ss_125C_1v60", "ss", 1.60, 125.0, False, False, "ss_100C_1v60"),
-    "ss_150C_1v60": Corner("ss_150C_1v60", "ss", 1.60, 150.0, False, True,  "ss_100C_1v60"),
+CORNER_TABLE = Path(__file__).resolve().parents[2] / "corners.toml"
+
+CORNER_FIELDS = {
+    "name":         str,
+    "section":      str,
+    "vdd":          float,
+    "temp":         float,
+    "reference":    bool,
+    "extrapolated": bool,
+    "grid_corner":  str,
 }
 
-REFERENCE_CORNER = "tt_100C_1v80"
+WORD = re.compile(r"^[A-Za-z0-9_]+$")
 
 
-def corner(name: str) -> Corner:
+def _corner_field(where: str, key: str, value):
+    kind = CORNER_FIELDS[key]
+    if kind is float:
+        # TOML gives 100 as an integer, and a bool is an int to Python
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise KitError(f"{where}: {key} must be a number, not {value!r}")
+        return float(value)
+    if not isinstance(value, kind):
+        raise KitError(f"{where}: {key} must be a {kind.__name__}, not {value!r}")
+    if kind is str and not WORD.match(value):
+        raise KitError(f"{where}: {key} {value!r} is not a plain name")
+    return value
+
+
+def read_corners(path=CORNER_TABLE) -> dict[str, Corner]:
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"corner table missing: {path}")
     try:
-        return CORNERS[name]
-    except KeyError:
-        raise KitError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})") from None
+        table = tomllib.loads(read_text(path, "corner table"))
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"corner table {path} is not valid TOML: {error}") from None
+
+    unknown = sorted(set(table) - {"corner"})
+    if unknown:
+        raise KitError(f"corner table {path}: unknown key {', '.join(unknown)}")
+    rows = table.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise KitError(f"corner table {path} has no [[corner]] rows")
+
+    found = {}
+    for number, row in enumerate(rows, start=1):
+        where = f"corner table {path}, corner {number}"
+        if not isinstance(row, dict):
+            raise KitError(f"{where} is not a table")
+        missing = [key for key in CORNER_FIELDS if key not in row]
+        extra = sorted(set(row) - set(CORNER_FIELDS))
+        if missing:
+            raise KitError(f"{where} lacks {', '.join(missing)}")
+        if extra:
+            raise KitError(f"{where}: unknown key {', '.join(extra)}")
+        fields = {key: _corner_field(where, key, row[key]) for key in CORNER_FIELDS}
+        if fields["vdd"] <= 0:
+            raise KitError(f"{where}: vdd must be positive, not {fields['vdd']:g}")
+        if fields["name"] in found:
+            raise KitError(f"{where}: corner {fields['name']} is listed twice")
+        found[fields["name"]] = Corner(**fields)
+
+    references = [name for name, row in found.items() if row.reference]
+    if len(references) != 1:
+        raise KitError(f"corner table {path} must mark exactly one reference corner, "
+                       f"not {len(references)}")
+    return found
+
+
+@functools.cache
+def corners() -> dict[str, Corner]:
+    return read_corners()
+
+
+def reference_corner() -> Corner:
+    return next(corner for corner in corners().values() if corner.reference)
+
+
+def corner(name: str | None = None) -> Corner:
+    """The named corner of the table, or the reference corner."""
+    if name is None:
+        return reference_corner()
+    table = corners()
+    if name not in table:
+        raise KitError(f"unknown corner '{name}' (known: {', '.join(table)}, from {CORNER_TABLE})")
+    return table[name]
+
+
+def locked_corner_mismatches(table: dict[str, Corner], limits_path) -> list[str]:
+    """Differences between the corner table and the locked corners of the limits."""
+    limits_path = Path(limits_path)
+    if not limits_path.is_file():
+        raise KitError(f"limits missing: {limits_path}")
+    try:
+        limits = tomllib.loads(read_text(limits_path, "limits"))
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"limits {limits_path} is not valid TOML: {error}") from None
+    locked = limits.get("corner")
+    if not isinstance(locked, list) or not locked:
+        raise KitError(f"limits {limits_path} have no [[corner]] rows")
+
+    lines = []
+    for row in locked:
+        if not isinstance(row, dict) or not all(key in row for key in ("name", "process", "vdd", "temp")):
+            raise KitError(f"limits {limits_path}: corner row {row!r} lacks name, process, vdd or temp")
+        name = row["name"]
+        if name not in table:
+            lines.append(f"{name}: locked corner missing from the corner table")
+            continue
+        ours = table[name]
+        for key, mine in (("process", ours.section), ("vdd", ours.vdd), ("temp", ours.temp)):
+            if mine != row[key]:
+                lines.append(f"{name}: {key} {mine!r} in the corner table, {row[key]!r} locked")
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -115,7 +216,10 @@ def grid_liberty(corner_name: str) -> Path:
     return kit_liberty(corner(corner_name).grid_corner)
 
 
-def kit_liberty(corner_name: str = REFERENCE_CORNER) -> Path:
+def kit_liberty(corner_name: str | None = None) -> Path:
+    """The kit Liberty of a kit corner, by default that of the reference corner."""
+    if corner_name is None:
+        corner_name = reference_corner().grid_corner
     return _existing(library_dir() / "lib" / f"{LIBRARY}__{corner_name}.lib")
 
 

@@ -36,6 +36,8 @@ The stages below each write a file that the next one reads.
 
 A cell with contention fails `sortarc analyse`, which prints each contended output and vector. Its analysis file is still written, with the contention and with no function for a contended output, so that `make check-kit` reports the vectors as mismatches against the kit. `characterise`, `write` and `report` refuse such a file and name the vectors. A cell whose analysis fails for any other reason is left with no analysis file. A cell named twice (in `cells.txt`, or on the command line and in the list) is refused with its line number.
 
+The corners are kept in `corners.toml`, one `[[corner]]` each with its model section, supply, temperature, reference and extrapolation marks and the kit Liberty whose header and grids it takes. `sortarc corners` prints their names, and the Makefile builds every corner of the table. A test holds the table to the locked corners of `signoff/sortarc.limits.toml` (equal process, vdd and temp).
+
 Simulation runs one ngspice session per deck in a pool of worker processes (`-j`, default three quarters of the cores, rounded up), each with `OMP_NUM_THREADS=1`, a run folder of its own and a fresh process for every deck. Records are cached under the SHA-256 of the deck, its includes, the ngspice init lines and version, and the measurement code.
 
 ## 3. Sign-off
