@@ -13,8 +13,9 @@ derives the function of each output from its pull-up and pull-down graphs.
 Devices are grouped into channel-connected stages, each graph is reduced by
 series and parallel rules, and every primary-input vector is evaluated
 stage by stage in dependency order. An output that floats at some vectors is
-three-state, and an output driven both ways is contention, which is
-reported with its vector.
+three-state, and an output driven both ways is contention, which fails the
+analysis and is reported with its vector. Stages that drive their own gates,
+as pass-transistor and feedback structures do, are refused.
 
 For each input and output, the side states that sensitise the pair are
 those assignments of the other inputs at which the output follows the pin.
@@ -36,8 +37,10 @@ is not written.
 ----------
 
 Each corner uses one section of ``libs.tech/combined/sky130.lib.spice`` and
-one temperature, as listed below. Of these corners the kit ships tables at
-the reference corner only.
+one temperature, as listed below. The list is kept in ``corners.toml``, which
+may be extended, and each corner of ``signoff/sortarc.limits.toml`` must keep
+its section, supply and temperature there. Of these corners the kit ships
+tables at the reference corner only.
 
 =============  =======  =======  ========  =====================================
 Corner         Section  VDD (V)  Temp (C)  Role
@@ -86,7 +89,8 @@ Transition               output between 20% and 80%, derate 1.0
 Input edge               straight ramp, 0 to 100% in slew / 0.6
 Load                     external capacitor equal to the index value
 Pin capacitance          charge drawn from the pin's source over a ramp at
-                         the middle grid slew, divided by the swing
+                         the middle grid slew, divided by the swing, at
+                         every sensitising side state of the pin
 Window                   lengthened by doubling, at most four times, until
                          the output rests within 1% of its rail
 =======================  =================================================
@@ -105,7 +109,8 @@ with half the step, and its delay must move by less than 1% or 0.5 ps.
 Each file has the kit's units and thresholds, the normalized driver
 waveform, the corner's operating conditions, ``area`` from the kit LEF,
 ``pg_pin`` groups for VPWR, VGND, VPB and VNB, input pins with
-``capacitance``, ``rise_capacitance`` and ``fall_capacitance``, output pins
+``rise_capacitance`` and ``fall_capacitance`` (each the largest over the
+pin's side states) and ``capacitance`` (their mean), output pins
 with ``function``, and the timing groups of Section 1. Tables are indexed
 by the external load. ``make`` merges the cells of a corner into
 ``build/lib/sortarc__CORNER.lib``.

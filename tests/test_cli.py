@@ -1,22 +1,159 @@
 # ============================================================================
 # test_cli.py  Command line errors, locks and the point deck
 # ============================================================================
+import json
 import os
+from pathlib import Path
 
 import pytest
 
 from sortarc import characterise, cli, switch
 from sortarc.files import build_lock
 
+CASES = Path(__file__).parent / "cases" / "netlists"
+CONTENTION = CASES / "contention.spice"
+CONTENDED = "sky130_fd_sc_hd__case_maj3_contention"
 
-def no_jobs(monkeypatch):
+
+def run(tmp_path, *words):
+    return cli.main(["--build", str(tmp_path / "build"), *words])
+
+
+def analysis_path(tmp_path, cell):
+    return tmp_path / "build" / "analysis" / f"{cell}.json"
+
+
+# ----------------------------------------------------------------------------
+# Contention
+# ----------------------------------------------------------------------------
+def test_analyse_writes_contended_cell_and_fails(tmp_path, capsys):
+    assert run(tmp_path, "analyse", "--netlist", str(CONTENTION), "case_maj3", CONTENDED) == 1
+    captured = capsys.readouterr()
+    assert f"analyse: {CONTENDED}: contention on X at A=0 B=1 C=0" in captured.out.splitlines()
+    assert "1 of 2 cells failed" in captured.err
+
+    written = switch.read_analysis(analysis_path(tmp_path, CONTENDED), contention_allowed=True)
+    assert written["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}}]
+    assert written["functions"] == {}
+    assert switch.read_analysis(analysis_path(tmp_path, "sky130_fd_sc_hd__case_maj3"))
+
+
+@pytest.mark.parametrize("command", ["characterise", "write", "report"])
+def test_later_commands_refuse_contention(tmp_path, capsys, command):
+    run(tmp_path, "analyse", "--netlist", str(CONTENTION), CONTENDED)
+    defaults = tmp_path / "build" / "report" / "defaults.tt_100C_1v80.json"
+    defaults.parent.mkdir(parents=True)
+    defaults.write_text(json.dumps({CONTENDED: []}))
+    capsys.readouterr()
+
+    assert run(tmp_path, command, CONTENDED) == 1
+    assert capsys.readouterr().err.strip().endswith(
+        f"{CONTENDED}.json: contention on X at A=0 B=1 C=0")
+
+
+def test_failed_analysis_removes_stale_file(tmp_path, capsys):
+    run(tmp_path, "analyse", "--netlist", str(CONTENTION), "case_maj3")
+    stale = analysis_path(tmp_path, "sky130_fd_sc_hd__case_maj3")
+    assert stale.is_file()
+
+    # the same cell name, now read from a file that lacks it
+    assert run(tmp_path, "analyse", "--netlist", str(CASES / "errors.spice"), "case_maj3") == 1
+    assert "subcircuit sky130_fd_sc_hd__case_maj3 not found" in capsys.readouterr().out
+    assert not stale.exists()
+
+
+def test_kit_verilog_reports_contention_as_mismatch(tmp_path, capsys):
+    from sortarc.checks import kit_verilog
+
+    # The case gate has the ports and function of maj3_1, so it is checked
+    # against that kit model under the kit name.
+    analysis = switch.analyse(CONTENDED, CONTENTION)
+    path = tmp_path / "maj3_1.json"
+    switch.write_analysis({**analysis, "cell": "sky130_fd_sc_hd__maj3_1"}, path)
+    assert kit_verilog.main([str(path)]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        "kit-verilog: sky130_fd_sc_hd__maj3_1 X mismatch at A=0 B=1 C=0: analysis X, kit 0",
+        "kit-verilog: 1 cells, 1 mismatches",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Order of commands and cell lists
+# ----------------------------------------------------------------------------
+def test_characterise_before_analyse_names_command(tmp_path, capsys):
+    assert run(tmp_path, "characterise", "mux2i_1") == 1
+    path = analysis_path(tmp_path, "sky130_fd_sc_hd__mux2i_1")
+    assert capsys.readouterr().err.strip() == (
+        f"sortarc characterise: error: analysis missing: {path}; "
+        f"run sortarc --build {tmp_path / 'build'} analyse sky130_fd_sc_hd__mux2i_1 first")
+
+
+def test_default_build_hint_has_no_build_option(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["write", "mux2i_1"]) == 1
+    assert capsys.readouterr().err.strip() == (
+        "sortarc write: error: analysis missing: build/analysis/sky130_fd_sc_hd__mux2i_1.json; "
+        "run sortarc analyse sky130_fd_sc_hd__mux2i_1 first")
+
+
+def test_write_before_characterise_names_command(tmp_path, capsys):
+    run(tmp_path, "analyse", "inv_1")
+    assert run(tmp_path, "write", "--corner", "ss_125C_1v60", "inv_1") == 1
+    assert capsys.readouterr().err.strip().endswith(
+        "; run sortarc --build " + str(tmp_path / "build")
+        + " characterise --corner ss_125C_1v60 sky130_fd_sc_hd__inv_1 first")
+
+
+def test_duplicate_cell_refused(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("inv_1\nbuf_1\ninv_1\n")
+    assert run(tmp_path, "analyse", "--cell-list", str(cells)) == 1
+    assert "cells.txt:3: sky130_fd_sc_hd__inv_1 is listed twice (first at line 1)" \
+        in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+    cells.write_text("inv_1\nbuf_1\n")
+    assert run(tmp_path, "analyse", "buf_1", "--cell-list", str(cells)) == 1
+    assert "cells.txt:2: sky130_fd_sc_hd__buf_1 is also given on the command line" \
+        in capsys.readouterr().err
+
+
+def test_binary_cell_list_refused(tmp_path, capsys):
+    cells = tmp_path / "cells.txt"
+    cells.write_bytes(b"\x1f\x8b\x08\x00")
+    assert run(tmp_path, "analyse", "--cell-list", str(cells)) == 1
+    assert f"cell list {cells} is not a text file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+def test_corners_command(capsys):
+    assert cli.main(["corners"]) == 0
+    assert capsys.readouterr().out.split() == ["tt_100C_1v80", "ss_125C_1v60", "ss_150C_1v60"]
+    assert cli.main(["corners", "--reference"]) == 0
+    assert capsys.readouterr().out.split() == ["tt_100C_1v80"]
+
+
+def test_unknown_corner_refused(tmp_path, capsys):
+    assert run(tmp_path, "characterise", "--corner", "nokit", "inv_1") == 1
+    assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+
+# ----------------------------------------------------------------------------
+# Locks and the point deck
+# ----------------------------------------------------------------------------
+def no_jobs(monkeypatch, build):
+    (build / "analysis").mkdir(parents=True)
+    (build / "analysis" / "sky130_fd_sc_hd__inv_1.json").write_text("{}")
     monkeypatch.setattr(characterise, "arc_jobs", lambda *args: [])
     monkeypatch.setattr(characterise, "pin_cap_jobs", lambda *args: [])
     monkeypatch.setattr(switch, "read_analysis", lambda path: {})
 
 
 def test_characterise_on_a_locked_corner_stops(tmp_path, monkeypatch, capsys):
-    no_jobs(monkeypatch)
+    no_jobs(monkeypatch, tmp_path)
     arguments = ["--build", str(tmp_path), "characterise", "--corner", "tt_100C_1v80", "inv_1"]
     with build_lock(tmp_path, "characterise.tt_100C_1v80"):
         assert cli.main(arguments) == 1
@@ -36,3 +173,15 @@ def test_deck_refuses_a_garbled_side_state(tmp_path, monkeypatch, capsys, side, 
                  "--side", *side]
     assert cli.main(arguments) == 1
     assert message in capsys.readouterr().err
+
+
+def test_help_names_corners_jobs_and_files(capsys):
+    from sortarc.spice.pool import default_workers
+
+    with pytest.raises(SystemExit) as done:
+        cli.main(["characterise", "--help"])
+    assert done.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    assert "one of tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 (corners.toml)" in text
+    assert f"(default {default_workers()}, three quarters of the cores" in text
+    assert "BUILD/records/CORNER/CELL.json" in text

@@ -165,7 +165,7 @@ def included_paths(deck: str) -> set[str]:
 
 
 def nmos_arc(cell: str, netlist: Path) -> ArcJob:
-    return ArcJob(cell, kit.CORNERS["tt_100C_1v80"], netlist, INV_PORTS, "A", "Y", ["Y"], {},
+    return ArcJob(cell, kit.corner("tt_100C_1v80"), netlist, INV_PORTS, "A", "Y", ["Y"], {},
                   [0.1], [0.01], LIBERTY)
 
 
@@ -371,6 +371,7 @@ def test_job_module_must_have_a_source():
 # Interrupted runs
 # ----------------------------------------------------------------------------
 INTERRUPTED_RUN = """
+import pathlib
 import sys
 sys.path.insert(0, {tests!r})
 from sortarc import characterise, cli, header, switch
@@ -381,6 +382,9 @@ slow = [RcJob(value * 1e-15, pause=120, pid_folder={pids!r}) for value in (3, 4,
 characterise.arc_jobs = lambda *args: quick + slow
 characterise.pin_cap_jobs = lambda *args: []
 switch.read_analysis = lambda path: {{}}
+analysis = pathlib.Path({build!r}, "analysis", "sky130_fd_sc_hd__inv_1.json")
+analysis.parent.mkdir(parents=True)
+analysis.write_text("{{}}")
 sys.exit(cli.main(["--build", {build!r}, "characterise", "-j", "2", "inv_1"]))
 """
 

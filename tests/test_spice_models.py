@@ -170,7 +170,7 @@ class WholeSectionArc(ArcJob):
 
 
 def inv_arc(job_class, corner: str) -> ArcJob:
-    return job_class(kit.full_name("inv_1"), kit.CORNERS[corner], kit.cell_spice(), INV_PORTS,
+    return job_class(kit.full_name("inv_1"), kit.corner(corner), kit.cell_spice(), INV_PORTS,
                      "A", "Y", ["Y"], {}, [0.1], [0.01], LIBERTY)
 
 

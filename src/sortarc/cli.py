@@ -13,6 +13,7 @@ from sortarc import __version__, kit
 from sortarc.files import build_lock, write_atomic, write_json
 
 GENERATOR = f"sortarc {__version__}"
+DEFAULT_BUILD = Path("build")
 
 
 class Interrupted(BaseException):
@@ -28,12 +29,7 @@ def _interrupt(number, frame):
 
 
 def _cells(arguments) -> list[str]:
-    cells = [kit.full_name(cell) for cell in arguments.cells]
-    if arguments.cell_list:
-        cells += kit.read_cell_list(Path(arguments.cell_list))
-    if not cells:
-        raise kit.KitError("no cell given")
-    return cells
+    return kit.select_cells(arguments.cells, arguments.cell_list)
 
 
 def _generator(corner: kit.Corner) -> str:
@@ -47,19 +43,65 @@ def _analysis_path(build: Path, cell: str) -> Path:
     return build / "analysis" / f"{cell}.json"
 
 
+def _command(arguments, text: str) -> str:
+    """A sortarc command line for a hint, with the build folder when it is not the default."""
+    build = "" if arguments.build == DEFAULT_BUILD else f"--build {arguments.build} "
+    return f"sortarc {build}{text}"
+
+
+def _read_analysis(arguments, cell: str) -> dict:
+    from sortarc.switch import read_analysis
+
+    path = _analysis_path(arguments.build, cell)
+    if not path.is_file():
+        raise kit.KitError(f"analysis missing: {path}; "
+                           f"run {_command(arguments, f'analyse {cell}')} first")
+    return read_analysis(path)
+
+
+def _read_records(arguments, corner: kit.Corner, cell: str) -> list[dict]:
+    from sortarc.characterise import read_records, records_path
+
+    path = records_path(arguments.build, corner.name, cell)
+    if not path.is_file():
+        command = f"characterise --corner {corner.name} {cell}"
+        raise kit.KitError(f"measurement records missing: {path}; "
+                           f"run {_command(arguments, command)} first")
+    return read_records(path)
+
+
 # ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
 def command_analyse(arguments) -> int:
-    from sortarc.switch import analyse, write_analysis
+    from sortarc.switch import analyse, contention_lines, write_analysis
 
-    for cell in _cells(arguments):
-        analysis = analyse(cell)
-        write_analysis(analysis, _analysis_path(arguments.build, cell))
+    cells = _cells(arguments)
+    failed = 0
+    for cell in cells:
+        # Remove the last run's file first, so that no check reads a stale
+        # analysis of a cell that fails now.
+        path = _analysis_path(arguments.build, cell)
+        path.unlink(missing_ok=True)
+        try:
+            analysis = analyse(cell, arguments.netlist)
+        except kit.KitError as error:
+            print(f"analyse: {cell}: error: {error}")
+            failed += 1
+            continue
+
+        # A contended cell is written for the kit-Verilog check to report
+        write_analysis(analysis, path)
         arcs = sum(len(arc["states"]) for arc in analysis["arcs"])
         print(f"analyse: {cell}: {len(analysis['arcs'])} pin pairs, {arcs} states")
-        for item in analysis["contention"]:
-            print(f"analyse: {cell}: contention on {item['output']} at {item['vector']}")
+        contention = contention_lines(analysis)
+        for line in contention:
+            print(f"analyse: {cell}: {line}")
+        failed += bool(contention)
+
+    if failed:
+        print(f"sortarc analyse: error: {failed} of {len(cells)} cells failed", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -67,7 +109,6 @@ def command_characterise(arguments) -> int:
     from sortarc.characterise import arc_jobs, pin_cap_jobs, records_path, write_records
     from sortarc.header import read_kit_header
     from sortarc.spice.pool import RunStats, run_jobs
-    from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
@@ -75,7 +116,7 @@ def command_characterise(arguments) -> int:
 
     jobs, owners = [], []
     for cell in cells:
-        analysis = read_analysis(_analysis_path(arguments.build, cell))
+        analysis = _read_analysis(arguments, cell)
         for job in arc_jobs(analysis, corner, header) + pin_cap_jobs(analysis, corner, header):
             jobs.append(job)
             owners.append(cell)
@@ -96,19 +137,17 @@ def command_characterise(arguments) -> int:
 
 
 def command_write(arguments) -> int:
-    from sortarc.characterise import read_records, records_path
     from sortarc.header import read_kit_header
     from sortarc.liberty import write_cell_library
     from sortarc.model import cell_model
-    from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
     choices = {}
     with build_lock(arguments.build, f"write.{corner.name}"):
         for cell in _cells(arguments):
-            analysis = read_analysis(_analysis_path(arguments.build, cell))
-            records = read_records(records_path(arguments.build, corner.name, cell))
+            analysis = _read_analysis(arguments, cell)
+            records = _read_records(arguments, corner, cell)
             model, chosen = cell_model(analysis, records, corner)
             path = arguments.build / "lib" / corner.name / f"{cell}.lib"
             write_cell_library(path, header, corner, model, _generator(corner))
@@ -141,10 +180,8 @@ def command_merge(arguments) -> int:
 
 
 def command_report(arguments) -> int:
-    from sortarc.characterise import read_records, records_path
     from sortarc.header import kit_grid
     from sortarc.report import corner_report
-    from sortarc.switch import read_analysis
 
     corner = kit.corner(arguments.corner)
     defaults_path = arguments.build / "report" / f"defaults.{corner.name}.json"
@@ -156,8 +193,8 @@ def command_report(arguments) -> int:
     for cell in _cells(arguments):
         if cell not in defaults:
             raise kit.KitError(f"{cell} has no default choice in {defaults_path}")
-        analysis = read_analysis(_analysis_path(arguments.build, cell))
-        records = read_records(records_path(arguments.build, corner.name, cell))
+        analysis = _read_analysis(arguments, cell)
+        records = _read_records(arguments, corner, cell)
         grids = {output: kit_grid(cell, kit.grid_liberty(corner.name), output)
                  for output in analysis["outputs"]}
         cells.append((analysis, records, grids, defaults[cell]))
@@ -169,17 +206,16 @@ def command_report(arguments) -> int:
 
 
 def command_deck(arguments) -> int:
-    from sortarc.characterise import arc_jobs, read_records, records_path
+    from sortarc.characterise import arc_jobs
     from sortarc.header import read_kit_header
     from sortarc.model import arc_record
     from sortarc.spice.ngspice import INIT_LINES
-    from sortarc.switch import read_analysis
     from sortarc.tables import grid_index
 
+    side = _side(arguments.side)
     corner = kit.corner(arguments.corner)
     cell = kit.full_name(arguments.cell)
-    analysis = read_analysis(_analysis_path(arguments.build, cell))
-    side = _side(arguments.side)
+    analysis = _read_analysis(arguments, cell)
     header = read_kit_header(kit.grid_liberty(corner.name))
     jobs = [job for job in arc_jobs(analysis, corner, header)
             if (job.related_pin, job.output, job.side) == (arguments.pin, arguments.output, side)]
@@ -188,7 +224,7 @@ def command_deck(arguments) -> int:
                            f"{arguments.output} with side state {arguments.side or '-'}")
     job = jobs[0]
 
-    records = read_records(records_path(arguments.build, corner.name, cell))
+    records = _read_records(arguments, corner, cell)
     record = arc_record(records, {"related_pin": job.related_pin, "output": job.output},
                         {"side": side})
     slews = sorted({point["slew"] for point in record["points"]})
@@ -219,45 +255,90 @@ def _side(words: list[str]) -> dict[str, int]:
 def command_histogram(arguments) -> int:
     from sortarc.histogram import report
 
-    text = report(Path(arguments.csv), arguments.corner, arguments.run)
+    text = report(Path(arguments.csv), kit.corner(arguments.corner).name, arguments.run)
     out = Path(arguments.out)
     write_atomic(out, text)
     print(f"histogram: {out}")
     return 0
 
 
+def command_corners(arguments) -> int:
+    if arguments.reference:
+        print(kit.reference_corner().name)
+        return 0
+    for name in kit.corners():
+        print(name)
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="sortarc")
-    parser.add_argument("--build", type=Path, default=Path("build"))
-    commands = parser.add_subparsers(dest="command", required=True)
+CELL_COMMANDS = {
+    "analyse": (command_analyse, "derive functions, arcs and side states from the netlist",
+                "Reads the kit SPICE netlist (or --netlist) and writes "
+                "BUILD/analysis/CELL.json. A cell with contention is written with its "
+                "vectors and fails."),
+    "characterise": (command_characterise, "simulate every state and pin in ngspice",
+                     "Reads BUILD/analysis/CELL.json, the kit Liberty that gives the corner "
+                     "its header and grids, and the kit models. Writes one record per deck "
+                     "under BUILD/cache, BUILD/records/CORNER/CELL.json, and run folders "
+                     "BUILD/run/worker-N, where a failed deck keeps its text and log."),
+    "write": (command_write, "write the Liberty of each cell",
+              "Reads BUILD/analysis/CELL.json, BUILD/records/CORNER/CELL.json, the kit "
+              "Liberty header and the kit LEF. Writes BUILD/lib/CORNER/CELL.lib and "
+              "BUILD/report/defaults.CORNER.json."),
+    "merge": (command_merge, "merge the cells of a corner into one library",
+              "Reads BUILD/lib/CORNER/CELL.lib and writes BUILD/lib/sortarc__CORNER.lib."),
+    "report": (command_report, "write the per-arc state report",
+               "Reads BUILD/analysis, BUILD/records and BUILD/report/defaults.CORNER.json, and "
+               "writes BUILD/report/arcs.CORNER.md."),
+}
 
-    for name, function in (("analyse", command_analyse),
-                           ("characterise", command_characterise),
-                           ("write", command_write),
-                           ("merge", command_merge),
-                           ("report", command_report)):
-        sub = commands.add_parser(name)
-        sub.add_argument("cells", nargs="*")
-        sub.add_argument("--cell-list")
-        if name != "analyse":
-            sub.add_argument("--corner", default=kit.REFERENCE_CORNER)
+
+def _corner_help() -> str:
+    try:
+        names = ", ".join(kit.corners())
+        reference = kit.reference_corner().name
+    except kit.KitError as error:
+        return f"a corner of corners.toml (unreadable: {error})"
+    return f"one of {names} (corners.toml); default {reference}"
+
+
+def main(argv=None) -> int:
+    from sortarc.spice.pool import default_workers
+
+    parser = argparse.ArgumentParser(
+        prog="sortarc", description="Timing-arc characteriser for sky130_fd_sc_hd cells.")
+    parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
+                        help=f"build folder, BUILD below (default {DEFAULT_BUILD})")
+    commands = parser.add_subparsers(dest="command", required=True)
+    corner_help = _corner_help()
+
+    for name, (function, summary, description) in CELL_COMMANDS.items():
+        sub = commands.add_parser(name, help=summary, description=description)
+        sub.add_argument("cells", nargs="*", help="cell names, with or without the library prefix")
+        sub.add_argument("--cell-list", help="file of cell names, one a line")
+        if name == "analyse":
+            sub.add_argument("--netlist", type=Path, help="SPICE file in place of the kit's")
+        else:
+            sub.add_argument("--corner", help=corner_help)
         if name == "characterise":
-            sub.add_argument("-j", "--jobs", type=int, default=None)
+            sub.add_argument("-j", "--jobs", type=int, default=None,
+                             help=f"decks run at once (default {default_workers()}, three "
+                                  f"quarters of the cores this process may use)")
         if name == "report":
             sub.add_argument("--run", default="make lib", help="the run named in the report")
         sub.set_defaults(function=function)
 
     deck = commands.add_parser(
         "deck", help="write the deck of one recorded arc point for batch ngspice",
-        description="Reads build/analysis/CELL.json and build/records/CORNER/CELL.json, and "
+        description="Reads BUILD/analysis/CELL.json and BUILD/records/CORNER/CELL.json, and "
                     "writes OUT/deck.sp with .tran and .meas lines and OUT/.spiceinit with "
                     "the session's init lines. The slew and load must be grid points of "
                     "the record.")
     deck.add_argument("cell")
-    deck.add_argument("--corner", default=kit.REFERENCE_CORNER)
+    deck.add_argument("--corner", help=corner_help)
     deck.add_argument("--pin", required=True, help="related input pin")
     deck.add_argument("--output", required=True)
     deck.add_argument("--side", nargs="*", default=[], metavar="PIN=BIT")
@@ -267,12 +348,20 @@ def main(argv=None) -> int:
     deck.add_argument("--out", required=True, help="folder for the deck")
     deck.set_defaults(function=command_deck)
 
-    histogram = commands.add_parser("histogram")
+    histogram = commands.add_parser(
+        "histogram", help="histograms of the error against the kit's tables",
+        description="Reads the reference table that signoff run writes and writes the "
+                    "histogram report named by --out.")
     histogram.add_argument("csv", help="the reference table that signoff writes")
-    histogram.add_argument("--corner", default=kit.REFERENCE_CORNER)
+    histogram.add_argument("--corner", help=corner_help)
     histogram.add_argument("--run", required=True, help="the run named in the report")
     histogram.add_argument("--out", required=True)
     histogram.set_defaults(function=command_histogram)
+
+    corners = commands.add_parser("corners", help="names of the corners of corners.toml",
+                                  description="Reads corners.toml and prints its corner names.")
+    corners.add_argument("--reference", action="store_true", help="the reference corner alone")
+    corners.set_defaults(function=command_corners)
 
     arguments = parser.parse_args(argv)
     handlers = {number: signal.signal(number, _interrupt)

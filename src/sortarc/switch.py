@@ -10,6 +10,8 @@ from pathlib import Path
 import networkx as nx
 
 from sortarc import cdl, kit, netlist
+from sortarc.checks.summary import vector_text
+from sortarc.files import write_json
 
 POWER  = "VPWR"
 GROUND = "VGND"
@@ -242,7 +244,11 @@ def find_stages(subcircuit, inputs, outputs):
             if set(driver["outputs"]) & set(stage["inputs"]):
                 order.add_edge(earlier, later)
     if not nx.is_directed_acyclic_graph(order):
-        raise AnalysisError(f"{subcircuit.name}: stages form a feedback loop")
+        looped = {index for cycle in nx.simple_cycles(order) for index in cycle}
+        gates = {net for index in looped for net in stages[index]["inputs"]}
+        nets = sorted(net for index in looped for net in stages[index]["outputs"] if net in gates)
+        raise AnalysisError(f"{subcircuit.name}: structure not supported (pass-transistor or "
+                            f"feedback stages), loop through {', '.join(nets)}")
     ranked = nx.lexicographical_topological_sort(order, key=lambda index: stages[index]["outputs"][0])
     return [stages[index] for index in ranked]
 
@@ -452,12 +458,16 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
                 levels = {pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
                 contention.append({"output": output, "vector": levels})
 
+    # A contended output gets no function, because any sum of products
+    # written beside an X would read as the cell's logic.
     functions, three_state = {}, {}
     for output in outputs:
         table = truth[output]
+        if "X" in table:
+            continue
         ones = [vector for vector in vectors if table[vector] == "1"]
         floating = [vector for vector in vectors if table[vector] == "Z"]
-        if floating and "X" not in table:
+        if floating:
             three_state[output] = render_cubes(minimise(floating, [], len(inputs)), inputs)
             functions[output] = render_cubes(minimise(ones, floating, len(inputs)), inputs)
         else:
@@ -486,12 +496,26 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
 # Analysis files
 # ----------------------------------------------------------------------------
 def write_analysis(analysis: dict, path) -> None:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(analysis, sort_keys=True, indent=1) + "\n")
+    write_json(path, analysis, sort_keys=True, indent=1)
 
 
-def read_analysis(path) -> dict:
+def contention_lines(analysis: dict) -> list[str]:
+    """Each output and vector at which the truth table holds X."""
+    lines = []
+    for output in analysis["outputs"]:
+        for vector, level in enumerate(analysis["truth"][output]):
+            if level == "X":
+                lines.append(f"contention on {output} at {vector_text(analysis['inputs'], vector)}")
+    return lines
+
+
+def read_analysis(path, contention_allowed: bool = False) -> dict:
+    """An analysis file; one with contention fails unless `contention_allowed`.
+
+    Contention is taken from the truth tables rather than the contention
+    list, so that a file written before contended outputs lost their
+    function is refused as well.
+    """
     path = Path(path)
     if not path.is_file():
         raise AnalysisError(f"analysis missing: {path}")
@@ -509,4 +533,13 @@ def read_analysis(path) -> dict:
         if not isinstance(table, str) or len(table) != 1 << len(analysis["inputs"]) \
                 or set(table) - set("01ZX"):
             raise AnalysisError(f"analysis {path} has a bad truth table for {output}")
+
+    if contention_allowed:
+        return analysis
+    contention = contention_lines(analysis)
+    if contention:
+        raise AnalysisError(f"analysis {path}: {'; '.join(contention)}")
+    for output in analysis["outputs"]:
+        if not isinstance(analysis["functions"].get(output), str):
+            raise AnalysisError(f"analysis {path} has no function for {output}")
     return analysis

@@ -13,7 +13,6 @@ from sortarc import kit, netlist
 # model that another file of the section defines is refused.
 LOADABLE = ("continuous/models_fet.spice",)
 
-SECTIONS = tuple(sorted({corner.section for corner in kit.CORNERS.values()}))
 
 CARD = re.compile(r"^\s*\.(\w+)\b(.*)$")
 DEFINITION = re.compile(rb"^[ \t]*\.(?:subckt|model)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -123,8 +122,9 @@ def defined_names(path: Path) -> frozenset[str]:
 def model_lines(section: str, models) -> list[str]:
     """The section's `.param` lines and the `.include` lines of the files that
     define `models`, with every parameter file of the section kept."""
-    if section not in SECTIONS:
-        raise ModelError(f"unknown model section '{section}' (known: {', '.join(SECTIONS)})")
+    sections = sorted({corner.section for corner in kit.corners().values()})
+    if section not in sections:
+        raise ModelError(f"unknown model section '{section}' (known: {', '.join(sections)})")
     library = kit.model_library()
     cards = section_cards(library, section)
 
