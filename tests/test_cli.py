@@ -176,7 +176,7 @@ def test_deck_refuses_a_garbled_side_state(tmp_path, monkeypatch, capsys, side, 
 
 
 def test_help_names_corners_jobs_and_files(capsys):
-    from sortarc.spice.pool import default_workers
+    from sortarc.spice import default_workers
 
     with pytest.raises(SystemExit) as done:
         cli.main(["characterise", "--help"])

@@ -306,7 +306,7 @@ def _corner_help() -> str:
 
 
 def main(argv=None) -> int:
-    from sortarc.spice.pool import default_workers
+    from sortarc.spice import default_workers
 
     parser = argparse.ArgumentParser(
         prog="sortarc", description="Timing-arc characteriser for sky130_fd_sc_hd cells.")

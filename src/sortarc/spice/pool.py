@@ -15,6 +15,7 @@ from contextlib import closing
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sortarc.spice import default_workers
 from sortarc.spice.cache import Cache, deck_key, job_module
 from sortarc.spice.ngspice import INIT_LINES, Session, library_path, version
 
@@ -182,12 +183,6 @@ def ngspice_version() -> str:
             raise SimulationError(f"cannot read the ngspice version:\n{result.stderr}")
         _versions[memo_key] = lines[-1]
     return _versions[memo_key]
-
-
-def default_workers() -> int:
-    """Three quarters of the cores this process may use, rounded up."""
-    cores = len(os.sched_getaffinity(0))
-    return max(1, cores - cores // 4)
 
 
 @dataclass
