@@ -66,10 +66,14 @@ resistor and capacitor parameters and ``models_global.spice``), and
 section's own include list by the model names in the cell's netlist. A cell
 that names a model defined by no file of the section, by more than one, or
 by any model file other than ``models_fet.spice`` is refused with the model
-name and the section. In a fresh process an inv_1 arc deck parsed in 0.2 to
-0.4 CPU-s with these files and in 7.6 to 12.3 CPU-s with the whole section.
-The delays and transitions of inv_1 at all three corners and of every xnor2_2
-deck at tt_100C_1v80 were equal in every bit between the two.
+name and the section. ``tests/test_spice_models.py`` holds the delays and
+transitions of one inv_1 point at each corner equal in every bit between
+these files and the whole section, and ``sortarc characterise -j 2 --corner
+tt_100C_1v80 xnor2_2`` gave equal values for all 2712 delays and transitions
+on commit 3c5617d (whole section) and on commit c70a72e (these files), in
+132.7 and 73.9 CPU-s. In the ``.ci/run`` of commit 32d77b1 the 56 sample
+decks at tt_100C_1v80 spent 15.8 CPU-s parsing and 266.3 CPU-s in
+transients, of 301.7 CPU-s in all.
 
 3. Measurement
 --------------
@@ -90,6 +94,8 @@ Input edge               straight ramp, 0 to 100% in slew / 0.6
 Load                     external capacitor equal to the index value
 Pin capacitance          charge drawn from the pin's source over a ramp at
                          the middle grid slew, divided by the swing, at
+                         every sensitising side state; the largest rise
+                         and the largest fall are written, at
                          every sensitising side state of the pin
 Window                   lengthened by doubling, at most four times, until
                          the output rests within 1% of its rail
@@ -115,7 +121,29 @@ with ``function``, and the timing groups of Section 1. Tables are indexed
 by the external load. ``make`` merges the cells of a corner into
 ``build/lib/sortarc__CORNER.lib``.
 
-5. Checks
+5. Runs and records
+-------------------
+
+Every deck runs in a process of its own with ``OMP_NUM_THREADS=1``, in the
+lowest free run folder ``build/run/worker-N``. The process stores the deck's
+record in the cache as soon as the deck ends, under the SHA-256 of the deck
+text, of every file that it includes, of the ngspice init lines and version,
+and of the source of the whole simulation package and of the job's module.
+Each stored record, in the cache and in ``build/records/CORNER/CELL.json``,
+carries the SHA-256 of its own body, and a record that does not match is
+refused with its path. Every output file is written to a temporary file
+beside it and renamed, so a failed write leaves the previous file in place.
+
+A run stopped by SIGINT or SIGTERM ends its deck processes and exits with
+one line, and a rerun finds the finished decks in the cache. A deck that
+fails keeps its text and its ngspice log in its run folder, and a lost
+process keeps its text there. ``sortarc deck`` writes one recorded arc point
+as a deck with ``.tran`` and ``.meas`` lines that batch ngspice runs alone,
+and a test finds such a deck of inv_1 within 1% of its record in delay and
+transition. A second ``characterise``, or a second ``write``, on a build
+folder and corner that another run holds stops with a message.
+
+6. Checks
 ---------
 
 The project's own checks are listed below. ``signoff`` judges the written

@@ -66,10 +66,11 @@ of ``signoff/pending`` is named where the part is not built yet.
      - A series PMOS parsed as parallel gives contention, and a crash would
        not count as a catch.
      - serious
-     - The analysis records contention and the kit Verilog check prints
-       the vector as a mismatch.
-     - ``[[fault]]`` series_pmos_as_parallel in both configurations, and
-       ``tests/test_kit_verilog.py``.
+     - The analysis writes the contended cell with its vectors and fails,
+       and ``make check-kit`` still runs the kit Verilog check, which
+       prints each vector as a mismatch.
+     - ``[[fault]]`` series_pmos_as_parallel in both configurations,
+       ``tests/test_kit_verilog.py`` and ``tests/test_fault_patches.py``.
    * - R7
      - The C2-folded patch gives R = 0 and C2 = 0, a division by zero in a
        closed form.
@@ -396,8 +397,9 @@ repair.
      - serious
      - Each is refused with its vector, line or file; pass-transistor
        stages are named as not supported.
-     - ``tests/test_switch.py``, ``tests/test_netlist.py``; xor3_1 is a
-       ``miss:`` row.
+     - ``tests/test_cli.py``, ``tests/test_switch.py``,
+       ``tests/test_netlist.py``, ``tests/test_kit.py`` and
+       ``tests/test_fault_patches.py``; xor3_1 is a ``miss:`` row.
    * - U7
      - A failed deck kept neither its text nor the ngspice log.
      - minor

@@ -2,49 +2,56 @@
 
 sortarc characterises sky130_fd_sc_hd cells from their transistor netlists with no Liberty as input. The function of each output is derived from its pull-up and pull-down graphs, every timing arc and the side-input states that sensitise it are enumerated, each state is simulated in ngspice, and the result is written as NLDM Liberty with a `when` group for every state. The kit's shipped Liberty is read only for its header attributes and index grids. The design is described in `doc/datasheet.rst`.
 
-## 1. Commands
+## 1. Prerequisites
 
-On a fresh machine of the project's kind, the first command sets up the virtual environment and runs the main job (the CI sample), and the second runs the tests.
+The tools and settings below must be present before the first command. All of them are on a machine of the project's kind.
+
+| Item | Use |
+|---|---|
+| `PDK_ROOT`, `PDK` | the process kit, `$PDK_ROOT/$PDK` (sky130A): cell SPICE, CDL, Verilog, LEF and Liberty, and `libs.tech/combined` models |
+| libngspice (ngspice 45) | found by the loader, or at `/usr/local/lib/libngspice.so`, or named by `SORTARC_LIBNGSPICE` |
+| `ngspice`, `iverilog`, `vvp`, `yosys`, `sta`, `signoff` | on `PATH`, for the tests, the checks and sign-off |
+| Python 3.11 as `python3` | the virtual environment, and the corner list that the Makefile reads |
+
+## 2. Commands
+
+On a fresh machine the first command sets up the virtual environment in `.venv` and runs the main job (the CI sample at every corner), and the second runs the tests.
 
 ```
 make sample
 make test
 ```
 
-The other targets are listed below.
+`make sample` took 812 s of wall time on two cores, in a `.ci/run` of commit 32d77b1 on a clean clone pinned to two cores with `taskset`. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
 
 | Target | Action |
 |---|---|
 | `make lib` | every supported cell at every corner, merged per corner into `build/lib/sortarc__CORNER.lib` |
-| `make samples` | copies the Liberty of inv_1 at each corner into `samples/` after `make lib` |
+| `make samples` | after `make lib`, overwrites `samples/CORNER/sky130_fd_sc_hd__inv_1.lib` at every corner with the Liberty just built |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample` | `signoff run` on the whole library or on the sample |
 | `make histograms`, `make histograms-sample` | error histograms against the kit from the last sign-off run |
 
-`.ci/run` installs what it uses, runs the tests, builds the sample, signs it off, writes its histograms and prints `signoff/pending`.
+The command `sortarc` is installed in `.venv/bin`. `.venv/bin/sortarc --help` lists its commands, and `.venv/bin/sortarc COMMAND --help` gives the corners, the default job count and the files that each command reads and writes. Every command takes `--build` (default `build`).
 
-## 2. Flow
+## 3. Flow
 
 The stages below each write a file that the next one reads.
 
 | Stage | Command | Writes |
 |---|---|---|
 | Analysis | `sortarc analyse` | `build/analysis/CELL.json` |
-| Simulation | `sortarc characterise --corner C` | `build/records/C/CELL.json`, cache in `build/cache/` |
+| Simulation | `sortarc characterise --corner C` | a record per deck in `build/cache/`, `build/records/C/CELL.json` |
 | Liberty | `sortarc write`, `sortarc merge` | `build/lib/C/CELL.lib`, `build/lib/sortarc__C.lib` |
 | Report | `sortarc report` | `build/report/arcs.C.md` |
 
-A cell with contention fails `sortarc analyse`, which prints each contended output and vector. Its analysis file is still written, with the contention and with no function for a contended output, so that `make check-kit` reports the vectors as mismatches against the kit. `characterise`, `write` and `report` refuse such a file and name the vectors. A cell whose analysis fails for any other reason is left with no analysis file. A cell named twice (in `cells.txt`, or on the command line and in the list) is refused with its line number.
+The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc point as a deck with `.tran` and `.meas` lines for batch ngspice. Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
 
-The corners are kept in `corners.toml`, one `[[corner]]` each with its model section, supply, temperature, reference and extrapolation marks and the kit Liberty whose header and grids it takes. `sortarc corners` prints their names, and the Makefile builds every corner of the table. A test holds the table to the locked corners of `signoff/sortarc.limits.toml` (equal process, vdd and temp).
-
-Simulation runs one ngspice session per deck in a pool of worker processes (`-j`, default three quarters of the cores, rounded up), each with `OMP_NUM_THREADS=1`, a run folder of its own and a fresh process for every deck. Records are cached under the SHA-256 of the deck, its includes, the ngspice init lines and version, and the measurement code.
-
-## 3. Sign-off
+## 4. Sign-off
 
 The project needs the machine's `signoff` command. It is configured by `signoff/sortarc.toml` (the whole library) and `signoff/sortarc-sample.toml` (the CI sample), both including the specification's limits in `signoff/sortarc.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, the list of open items.
 
-## 4. Coverage and results
+## 5. Coverage and results
 
 The cells and corners built are listed below. ebufn_8 waits for the three-state decks, and the extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row.
 
@@ -58,19 +65,19 @@ The figures below come from the runs named in the first column.
 | Run | Result |
 |---|---|
 | `signoff run signoff/sortarc.toml` after `make lib` | SIGNOFF PASS, 1785 of 1785 arc items, kit median 16.4% (plain, bound 25%), fa_1 furthest |
-| `.ci/run` on a clean clone, limited to two cores | SIGNOFF PASS, 1068 of 1068 arc items, kit median 13.9%, maj3_1 furthest, 1073 s in all |
+| `.ci/run` of commit 32d77b1 on a clean clone, limited to two cores | SIGNOFF PASS, 1068 of 1068 arc items, kit median 13.85%, 997 s to the end of sign-off |
 
 Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, and the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`.
 
-## 5. Tools and packages
+## 6. Tools and packages
 
 | Tool or package | Use |
 |---|---|
-| ngspice 45 (libngspice, through ctypes) | all simulation |
+| ngspice 45 (libngspice, through ctypes) | all simulation; batch `ngspice` runs a rendered point deck in the tests |
 | Icarus Verilog | kit Verilog models and the logic that Yosys derives from written Liberty |
 | Yosys | reads the written Liberty |
 | OpenSTA (`sta`) | reads the written Liberty in tests |
 | numpy, networkx, liberty-parser | from PyPI, installed by `make venv` |
 | pytest, scipy | from PyPI for the tests (scipy solves the closed-form RC ramp crossing) |
 
-Every package that the specification names is served, so none is replaced. The process kit is found through `$PDK_ROOT` and `$PDK` (sky130A).
+Every package that the specification names is served, so none is replaced.
