@@ -80,14 +80,19 @@ def _corner_field(where: str, key: str, value):
     return value
 
 
-def read_corners(path=CORNER_TABLE) -> dict[str, Corner]:
+def read_toml(path, what: str) -> dict:
     path = Path(path)
     if not path.is_file():
-        raise KitError(f"corner table missing: {path}")
+        raise KitError(f"{what} missing: {path}")
     try:
-        table = tomllib.loads(read_text(path, "corner table"))
+        return tomllib.loads(read_text(path, what))
     except tomllib.TOMLDecodeError as error:
-        raise KitError(f"corner table {path} is not valid TOML: {error}") from None
+        raise KitError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def read_corners(path=CORNER_TABLE) -> dict[str, Corner]:
+    path = Path(path)
+    table = read_toml(path, "corner table")
 
     unknown = sorted(set(table) - {"corner"})
     if unknown:
@@ -143,12 +148,7 @@ def corner(name: str | None = None) -> Corner:
 def locked_corner_mismatches(table: dict[str, Corner], limits_path) -> list[str]:
     """Differences between the corner table and the locked corners of the limits."""
     limits_path = Path(limits_path)
-    if not limits_path.is_file():
-        raise KitError(f"limits missing: {limits_path}")
-    try:
-        limits = tomllib.loads(read_text(limits_path, "limits"))
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"limits {limits_path} is not valid TOML: {error}") from None
+    limits = read_toml(limits_path, "limits")
     locked = limits.get("corner")
     if not isinstance(locked, list) or not locked:
         raise KitError(f"limits {limits_path} have no [[corner]] rows")
