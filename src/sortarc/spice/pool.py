@@ -130,6 +130,7 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
     log = folder / f"deck-{key[:16]}.log"
     started = time.process_time()
     message = {"deck": str(deck), "log": str(log)}
+    log.unlink(missing_ok=True)
     session = None
     try:
         text = job.deck_text()
@@ -221,12 +222,9 @@ def _finish(running: _Running) -> dict:
 
 def _kept(message: dict) -> str:
     """The deck and log files that a failed deck left, as a note for its error."""
-    if "deck" not in message:
-        return ""
-    files = [f"deck {message['deck']}"]
-    if Path(message["log"]).is_file():
-        files.append(f"log {message['log']}")
-    return f" ({', '.join(files)})"
+    files = [f"{kind} {message[kind]}" for kind in ("deck", "log")
+             if kind in message and Path(message[kind]).is_file()]
+    return f" ({', '.join(files)})" if files else ""
 
 
 def _stop(running: list[_Running]) -> None:
