@@ -99,3 +99,10 @@ def test_ss_header_keeps_the_tt_thresholds():
     ss = header.read_kit_header(kit.grid_liberty("ss_125C_1v60"))
     assert ss.thresholds() == tt.thresholds()
     assert ss.normalized_driver_waveform.index_1[-1] == pytest.approx(5.0)
+
+
+def test_binary_kit_liberty_names_its_file(tmp_path):
+    binary = tmp_path / "kit.lib"
+    binary.write_bytes(b"library (x) {\x00\xff")
+    with pytest.raises(kit.KitError, match=f"Liberty file {binary} is not a text file"):
+        header.read_kit_header(binary)

@@ -82,3 +82,10 @@ def test_missing_library_fails(tmp_path):
 def test_unparsed_simulator_output_raises(text):
     with pytest.raises(TruthCheckError):
         parse_simulation(text, [("test_and2", ["A", "B"], ["Y"])])
+
+
+def test_binary_analysis_names_its_file(tmp_path, capsys):
+    binary = tmp_path / "cell.json"
+    binary.write_bytes(b"\x1f\x8b\x08\x00\xff")
+    assert yosys_truth.main([str(GOOD), str(binary)]) == 1
+    assert f"analysis {binary} is not a text file" in capsys.readouterr().out

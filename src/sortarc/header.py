@@ -200,7 +200,7 @@ def cell_text(text: str, cell: str) -> str:
 def _liberty_text(path: Path) -> str:
     if not path.is_file():
         raise HeaderError(f"Liberty file missing: {path}")
-    return path.read_text()
+    return kit.read_text(path, "Liberty file")
 
 
 def _kit_path(path) -> Path:
@@ -370,7 +370,7 @@ def _kit_grid(cell: str, path: Path, output: str | None) -> tuple[list[float], l
 def _lef_sizes(path: Path) -> dict[str, tuple[float, float]]:
     sizes = {}
     macro = None
-    for line in path.read_text().splitlines():
+    for line in kit.read_text(path, "LEF file").splitlines():
         words = line.split()
         if len(words) >= 2 and words[0] == "MACRO":
             macro = words[1]

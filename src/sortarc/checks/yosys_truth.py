@@ -11,6 +11,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+from sortarc import kit
 from sortarc.checks.summary import vector_text
 
 TOOLS = ("yosys", "iverilog", "vvp")
@@ -166,15 +167,22 @@ def check_library(lib_path, analyses: list[dict]) -> list[str]:
     return mismatches
 
 
+def _read_analysis(name: str) -> dict:
+    try:
+        return json.loads(kit.read_text(name, "analysis"))
+    except json.JSONDecodeError as error:
+        raise TruthCheckError(f"analysis {name} is not valid JSON: {error}") from None
+
+
 def main(argv=None) -> int:
     args = list(sys.argv[1:] if argv is None else argv)
     if len(args) < 2:
         print("usage: python -m sortarc.checks.yosys_truth LIB ANALYSIS.json...", file=sys.stderr)
         return 2
     try:
-        analyses = [json.loads(Path(name).read_text()) for name in args[1:]]
+        analyses = [_read_analysis(name) for name in args[1:]]
         mismatches = check_library(args[0], analyses)
-    except (OSError, ValueError, TruthCheckError) as error:
+    except (OSError, ValueError, TruthCheckError, kit.KitError) as error:
         print(f"{PREFIX} cannot check: {error}")
         return 1
 
