@@ -149,7 +149,7 @@ def test_case_library_faults(tmp_path, monkeypatch):
     # a model file that pulls in a library section is not followed
     models_fet = folder / "continuous" / "models_fet.spice"
     models_fet.write_text(models_fet.read_text() + '.lib "other.lib" tt\n')
-    with pytest.raises(ModelError, match="cannot follow '.lib \"other.lib\" tt'"):
+    with pytest.raises(ModelError, match="cannot follow '.lib other.lib tt'"):
         model_lines("tt", fet)
     models_fet.unlink()
     with pytest.raises(ModelError, match="model file missing: .*models_fet.spice"):

@@ -155,7 +155,9 @@ def main(argv=None) -> int:
         print(f"{TOOL}: usage: python -m sortarc.checks.kit_verilog ANALYSIS.json ...")
         return 1
 
-    return run_checks(TOOL, paths, lambda path: check_cell(switch.read_analysis(path, contention_allowed=True)))
+    # contention is read, so that its vectors are printed as mismatches
+    return run_checks(TOOL, paths, lambda path: check_cell(
+        switch.read_analysis(path, contention_allowed=True)))
 
 
 if __name__ == "__main__":

@@ -26,7 +26,9 @@ class CacheError(Exception):
 # ----------------------------------------------------------------------------
 # Include scanning
 # ----------------------------------------------------------------------------
-def _arguments(text: str) -> list[str]:
+def directive_words(text: str) -> list[str]:
+    """Words of a directive's arguments, with inline comments cut and quotes removed."""
+    text = INLINE_COMMENT.split(text)[0]
     words = []
     for word in WORD.findall(text):
         if word[0] in "\"'":
@@ -48,7 +50,7 @@ def directives(text: str) -> tuple[list[tuple[str | None, str, str, str | None]]
         if not match:
             continue
         kind = match.group(1).lower()
-        words = _arguments(INLINE_COMMENT.split(match.group(2))[0])
+        words = directive_words(match.group(2))
         if kind == "endl":
             block = None
         elif kind == "lib" and len(words) == 1:

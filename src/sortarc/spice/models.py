@@ -7,6 +7,7 @@ import re
 from pathlib import Path
 
 from sortarc import kit, netlist
+from sortarc.spice.cache import CacheError, directive_words, directives
 
 # Device-model files that may be loaded without the rest of their section.
 # Only the FET models are held equal to the whole section by the tests, so a
@@ -16,7 +17,6 @@ LOADABLE = ("continuous/models_fet.spice",)
 
 CARD = re.compile(r"^\s*\.(\w+)\b(.*)$")
 DEFINITION = re.compile(rb"^[ \t]*\.(?:subckt|model)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
-DIRECTIVE = re.compile(rb"^[ \t]*\.(include|inc|lib)\b([^\n]*)", re.IGNORECASE | re.MULTILINE)
 
 
 class ModelError(kit.KitError):
@@ -27,15 +27,12 @@ class ModelError(kit.KitError):
 # Section cards
 # ----------------------------------------------------------------------------
 def _target(text: str) -> str:
-    words = text.split()
-    if len(words) != 1:
+    """The one file named by a directive's arguments, or an empty string."""
+    try:
+        words = directive_words(text)
+    except CacheError:
         return ""
-    word = words[0]
-    if word[0] in "\"'":
-        if len(word) < 2 or word[-1] != word[0]:
-            return ""
-        word = word[1:-1]
-    return word
+    return words[0] if len(words) == 1 else ""
 
 
 def section_cards(library: Path, section: str) -> list[tuple[str, str]]:
@@ -89,14 +86,17 @@ def _scan(path: Path) -> tuple[frozenset[str], tuple[Path, ...]]:
         data = path.read_bytes()
         names = frozenset(name.decode(errors="replace").lower()
                           for name in DEFINITION.findall(data))
-        included = []
-        for keyword, rest in DIRECTIVE.findall(data):
-            target = _target(rest.decode(errors="replace"))
-            if keyword.lower() == b"lib" or not target:
-                line = (keyword + rest).decode(errors="replace").strip()
-                raise ModelError(f"{path}: cannot follow '.{line}'")
-            included.append((path.parent / target).resolve())
-        _scans[memo_key] = (names, tuple(included))
+        try:
+            entries, sections = directives(data.decode(errors="replace"))
+        except CacheError as exc:
+            raise ModelError(f"{path}: {exc}") from None
+        if sections:
+            raise ModelError(f"{path}: cannot follow its sections {', '.join(sorted(sections))}")
+        for _, kind, target, wanted in entries:
+            if kind == "lib":
+                raise ModelError(f"{path}: cannot follow '.lib {target} {wanted}'")
+        included = tuple((path.parent / target).resolve() for _, _, target, _ in entries)
+        _scans[memo_key] = (names, included)
     return _scans[memo_key]
 
 
