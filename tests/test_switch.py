@@ -102,6 +102,23 @@ def test_ebufn_8_three_state_arcs():
         assert {state["sense"] for state in states} == {sense}
 
 
+def test_active_high_enable_mirrors_three_state_senses():
+    analysis = switch.analyse("case_ebuf_te", CASES / "enable_high.spice")
+    assert analysis["three_state"] == {"Z": "!TE"}
+    assert analysis["functions"] == {"Z": "A"}
+    assert analysis["truth"] == {"Z": "ZZ01"}
+
+    arcs = {(arc["related_pin"], arc["timing_type"]): arc for arc in analysis["arcs"]}
+    assert sorted(arcs) == [("A", "combinational"), ("TE", "three_state_disable"),
+                            ("TE", "three_state_enable")]
+    assert [state["side"] for state in arcs["A", "combinational"]["states"]] == [{"TE": 1}]
+    for timing_type, sense in (("three_state_enable", "positive_unate"),
+                               ("three_state_disable", "negative_unate")):
+        states = arcs["TE", timing_type]["states"]
+        assert [state["side"] for state in states] == [{"A": 0}, {"A": 1}]
+        assert {state["sense"] for state in states} == {sense}
+
+
 def test_fa_1_two_outputs():
     analysis = switch.analyse("fa_1")
     assert analysis["outputs"] == ["COUT", "SUM"]
