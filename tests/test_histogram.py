@@ -32,6 +32,20 @@ def test_errors_and_medians_worked_out():
     assert "| all | 4 | 15.00 |" in text
     assert "| default arcs only | 2 | 15.00 |" in text
     assert "`a test run`" in text
+    assert "| combinational | 4 | 15.00 |" in text
+
+
+def test_medians_per_timing_type(tmp_path):
+    table = tmp_path / "reference.csv"
+    table.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                     "case_cell,A-Z,combinational,cell_rise,0 0,90,100\n"
+                     "case_cell,TE_B-Z,three_state_enable,cell_rise,0 0,130,100\n"
+                     "case_cell,TE_B-Z,three_state_enable,cell_fall,0 0,110,100\n"
+                     "case_cell,TE_B-Z,three_state_disable,cell_rise,0 0,60,100\n")
+    text = report(table, "tt_100C_1v80", "a test run")
+    assert "| combinational | 1 | 10.00 |" in text
+    assert "| three_state_enable | 2 | 20.00 |" in text
+    assert "| three_state_disable | 1 | 40.00 |" in text
 
 
 def test_median_unequal_both_orders():

@@ -39,6 +39,7 @@ def read_entries(path: Path) -> list[dict]:
             if kit <= 0:
                 raise HistogramError(f"{path}:{number}: kit value {kit} ps is not positive")
             entries.append({"cell": row["cell"], "arc": row["arc"], "table": row["table"],
+                            "timing_type": row["timing_type"],
                             "conditional": "@" in row["arc"],
                             "error_pct": 100.0 * (own - kit) / kit})
     if not entries:
@@ -118,4 +119,12 @@ def report(path: Path, corner: str, run: str) -> str:
         lines.append(f"| {cell} | {len(mine)} | "
                      f"{median_abs([entry['error_pct'] for entry in mine]):.2f} | "
                      f"{median_abs(mine_default):.2f} |")
+    lines.append("")
+
+    # per timing type
+    lines += ["The medians per timing type are listed below.", "",
+              "| Timing type | Entries | Median all (%) |", "|---|---|---|"]
+    for timing_type in sorted({entry["timing_type"] for entry in entries}):
+        mine = [entry["error_pct"] for entry in entries if entry["timing_type"] == timing_type]
+        lines.append(f"| {timing_type} | {len(mine)} | {median_abs(mine):.2f} |")
     return "\n".join(lines) + "\n"
