@@ -248,3 +248,20 @@ def test_envelope_empty_or_mixed_grids_raise():
     other["index_2"] = [0.0005, 0.006]
     with pytest.raises(TableError):
         slowest_envelope([edge_table([[0.1, 0.2], [0.2, 0.3]]), other])
+
+
+def test_envelope_of_delays_alone():
+    first = {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.005], "delay": [[0.3, 0.3], [0.2, 0.2]]}
+    second = {**first, "delay": [[0.1, 0.1], [0.4, 0.4]]}
+    table, owners = slowest_envelope([first, second])
+    assert table["delay"] == [[0.3, 0.3], [0.4, 0.4]]
+    assert "transition" not in table
+    assert owners == [[0, 0], [1, 1]]
+
+
+def test_envelope_of_mixed_tables_raises():
+    delays = {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.005], "delay": [[0.3, 0.3], [0.2, 0.2]]}
+    with pytest.raises(TableError, match="candidate 1 does not hold"):
+        slowest_envelope([delays, edge_table([[0.1, 0.2], [0.2, 0.3]])])
+    with pytest.raises(TableError, match="candidate 0 holds no delay table"):
+        slowest_envelope([{"index_1": [0.01, 0.1], "index_2": [0.0005, 0.005]}])

@@ -43,17 +43,17 @@ def midpoint_grid(values) -> list[float]:
     return grid
 
 
-def _same(a: float, b: float) -> bool:
+def same(a: float, b: float) -> bool:
     return a == b or abs(a - b) <= MATCH_REL * max(abs(a), abs(b))
 
 
 def _same_axis(a, b) -> bool:
-    return len(a) == len(b) and all(_same(x, y) for x, y in zip(a, b))
+    return len(a) == len(b) and all(same(x, y) for x, y in zip(a, b))
 
 
 def grid_index(axis: list[float], value: float, name: str) -> int:
     for k, point in enumerate(axis):
-        if _same(point, value):
+        if same(point, value):
             return k
     raise TableError(f"{name} {value!r} is not a grid point of {axis}")
 
@@ -76,10 +76,15 @@ def _matrix(values, rows: int, columns: int, name: str = "values") -> list[list[
     return matrix
 
 
-def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+def checked_table(index_1, index_2, values, name: str = "values"):
+    """Slew axis, load axis and value rows of a table, each checked."""
     slews = _axis(index_1, "index_1")
     loads = _axis(index_2, "index_2")
-    table = _matrix(values, len(slews), len(loads))
+    return slews, loads, _matrix(values, len(slews), len(loads), name)
+
+
+def interpolate(index_1, index_2, values, x: float, y: float) -> float:
+    slews, loads, table = checked_table(index_1, index_2, values)
     i = _interval(slews, x, "slew")
     j = _interval(loads, y, "load")
 
@@ -253,7 +258,8 @@ def slowest_envelope(candidates: list[dict]) -> tuple[dict, list[list[int]]]:
 
     Each candidate is one state's table for one output edge. Returns the
     table and, per point, the index of the candidate it came from; equal
-    delays go to the lower index.
+    delays go to the lower index. Candidates without a transition (the
+    three-state disable delays) give an envelope of delays alone.
     """
     if not candidates:
         raise TableError("no candidate states to pick from")
@@ -262,28 +268,33 @@ def slowest_envelope(candidates: list[dict]) -> tuple[dict, list[list[int]]]:
         if not (_same_axis(table["index_1"], first["index_1"])
                 and _same_axis(table["index_2"], first["index_2"])):
             raise TableError(f"candidate {k} has a different grid from candidate 0")
+    carried = [key for key in ("delay", "transition") if key in first]
+    if "delay" not in carried:
+        raise TableError("candidate 0 holds no delay table")
+    for k, table in enumerate(candidates[1:], start=1):
+        if [key for key in ("delay", "transition") if key in table] != carried:
+            raise TableError(f"candidate {k} does not hold the tables of candidate 0 "
+                             f"({', '.join(carried)})")
 
     rows = len(first["index_1"])
     columns = len(first["index_2"])
-    delays = [_matrix(table["delay"], rows, columns, "delay") for table in candidates]
-    transitions = [_matrix(table["transition"], rows, columns, "transition")
-                   for table in candidates]
+    matrices = {key: [_matrix(table[key], rows, columns, key) for table in candidates]
+                for key in carried}
+    delays = matrices["delay"]
 
-    delay, transition, owners = [], [], []
+    envelope = {"index_1": list(first["index_1"]), "index_2": list(first["index_2"])}
+    envelope.update({key: [] for key in carried})
+    owners = []
     for i in range(rows):
-        delay_row, transition_row, owner_row = [], [], []
+        owner_row = []
         for j in range(columns):
             worst = 0
             for k in range(1, len(candidates)):
                 if delays[k][i][j] > delays[worst][i][j]:
                     worst = k
-            delay_row.append(delays[worst][i][j])
-            transition_row.append(transitions[worst][i][j])
             owner_row.append(worst)
-        delay.append(delay_row)
-        transition.append(transition_row)
         owners.append(owner_row)
-
-    envelope = {"index_1": list(first["index_1"]), "index_2": list(first["index_2"]),
-                "delay": delay, "transition": transition}
+        for key in carried:
+            envelope[key].append([matrices[key][worst][i][j]
+                                  for j, worst in enumerate(owner_row)])
     return envelope, owners
