@@ -5,10 +5,16 @@ from __future__ import annotations
 
 import math
 
-from sortarc import kit, tables
+from sortarc import kit, load_limit, tables
 from sortarc.characterise import CharacteriseError, pin_cap_sides
-from sortarc.header import cell_area, kit_grid
+from sortarc.header import cell_area, kit_grid, read_kit_header
 from sortarc.tables import EDGES, SENSES
+
+RECORD_KINDS = {
+    "combinational":       "arc",
+    "three_state_enable":  "tristate_enable",
+    "three_state_disable": "tristate_disable",
+}
 
 
 class ModelError(Exception):
@@ -18,21 +24,49 @@ class ModelError(Exception):
 # ----------------------------------------------------------------------------
 # Record lookup
 # ----------------------------------------------------------------------------
-def arc_record(records: list[dict], arc: dict, state: dict) -> dict:
+def arc_record(records: list[dict], arc: dict, state: dict, kind: str = "arc") -> dict:
     found = [record for record in records
-             if record.get("kind") == "arc"
+             if record.get("kind") == kind
              and record.get("related_pin") == arc["related_pin"]
              and record.get("output") == arc["output"]
              and record.get("side") == state["side"]]
     if len(found) != 1:
         raise ModelError(
-            f"{len(found)} arc records for {arc['related_pin']} to {arc['output']} "
+            f"{len(found)} {kind} records for {arc['related_pin']} to {arc['output']} "
             f"side {state['side']}, expected 1")
     return found[0]
 
 
 def _side_text(side: dict) -> str:
     return " ".join(f"{pin}={level}" for pin, level in side.items()) or "-"
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance
+# ----------------------------------------------------------------------------
+def _largest_capacitance(where: str, sides: list[dict], mine: list[dict], what: str,
+                         states: str) -> dict:
+    stray = [record.get("side") for record in mine if record.get("side") not in sides]
+    if stray:
+        raise ModelError(f"{where}: {what} record for side {stray[0]} matches no {states}")
+
+    values = {"rise_capacitance": [], "fall_capacitance": []}
+    for side in sides:
+        found = [record for record in mine if record.get("side") == side]
+        if len(found) != 1:
+            raise ModelError(f"{where}: {len(found)} {what} records for side "
+                             f"{_side_text(side)}, expected 1")
+        for key, column in values.items():
+            value = found[0].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{where}: {key} {value!r} pF at side "
+                                 f"{_side_text(side)} is not positive")
+            column.append(value)
+
+    rise = max(values["rise_capacitance"])
+    fall = max(values["fall_capacitance"])
+    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
 
 
 def pin_capacitance(analysis: dict, records: list[dict], pin: str) -> dict:
@@ -44,34 +78,34 @@ def pin_capacitance(analysis: dict, records: list[dict], pin: str) -> dict:
         raise ModelError(str(error)) from None
     mine = [record for record in records
             if record.get("kind") == "pin_cap" and record.get("pin") == pin]
-    stray = [record.get("side") for record in mine if record.get("side") not in sides]
-    if stray:
-        raise ModelError(f"{cell} {pin}: pin capacitance record for side {stray[0]} "
-                         f"matches no sensitising state")
+    return _largest_capacitance(f"{cell} {pin}", sides, mine, "pin capacitance",
+                                "sensitising state")
 
-    values = {"rise_capacitance": [], "fall_capacitance": []}
-    for side in sides:
-        found = [record for record in mine if record.get("side") == side]
-        if len(found) != 1:
-            raise ModelError(f"{cell} {pin}: {len(found)} pin capacitance records for side "
-                             f"{_side_text(side)}, expected 1")
-        for key, column in values.items():
-            value = found[0].get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
-                raise ModelError(f"{cell} {pin}: {key} {value!r} pF at side "
-                                 f"{_side_text(side)} is not positive")
-            column.append(value)
 
-    rise = max(values["rise_capacitance"])
-    fall = max(values["fall_capacitance"])
-    return {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+def floating_sides(analysis: dict, output: str) -> list[dict]:
+    """Input vectors at which the output floats, in truth-table order."""
+    inputs = analysis["inputs"]
+    return [{pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
+            for vector, level in enumerate(analysis["truth"][output]) if level == "Z"]
+
+
+def output_capacitance(analysis: dict, records: list[dict], output: str) -> dict:
+    """Largest rise and fall capacitance of a three-state output over its floating states."""
+    cell = analysis["cell"]
+    sides = floating_sides(analysis, output)
+    if not sides:
+        raise ModelError(f"{cell} {output}: the output never floats")
+    mine = [record for record in records
+            if record.get("kind") == "output_cap" and record.get("pin") == output]
+    return _largest_capacitance(f"{cell} {output}", sides, mine, "output capacitance",
+                                "floating state")
 
 
 # ----------------------------------------------------------------------------
 # Timing groups of one pin pair
 # ----------------------------------------------------------------------------
 def _group(arc: dict, sense: str, grid: tuple, source: dict, when=None, sdf_cond=None) -> dict:
+    """A timing group holding the tables of the edges in `source`."""
     slews, loads = grid
     group = {
         "output": arc["output"],
@@ -84,9 +118,12 @@ def _group(arc: dict, sense: str, grid: tuple, source: dict, when=None, sdf_cond
         "index_2": list(loads),
     }
     for edge in EDGES:
+        if edge not in source:
+            continue
         table = tables.subset(source[edge], slews, loads)
         group[f"cell_{edge}"] = table["delay"]
-        group[f"{edge}_transition"] = table["transition"]
+        if "transition" in table:
+            group[f"{edge}_transition"] = table["transition"]
     return group
 
 
@@ -144,11 +181,125 @@ def _owner_counts(envelope: dict, owners: list[list[int]], grid: tuple, sides: l
 
 
 # ----------------------------------------------------------------------------
+# Three-state groups
+# ----------------------------------------------------------------------------
+def _arc_name(arc: dict) -> str:
+    return f"{arc['related_pin']} to {arc['output']} {arc['timing_type']}"
+
+
+def _three_state_sense(arc: dict) -> str:
+    # The output edge of a three-state arc is set by the initial condition,
+    # so the sense is taken from the analysis and not from the records.
+    senses = {state["sense"] for state in arc["states"]}
+    if len(senses) != 1 or not senses <= set(SENSES):
+        raise ModelError(f"{_arc_name(arc)}: states give senses {sorted(senses)}, "
+                         f"expected one of {', '.join(SENSES)}")
+    return senses.pop()
+
+
+def _record_edge(record: dict, arc: dict, state: dict) -> str:
+    edges = {point.get("out_edge") for point in record.get("points") or []}
+    if len(edges) != 1 or not edges <= set(EDGES):
+        raise ModelError(f"{_arc_name(arc)} side {_side_text(state['side'])}: output edges "
+                         f"{sorted(map(str, edges))}, expected one of {', '.join(EDGES)}")
+    return edges.pop()
+
+
+def _disable_table(record: dict, arc: dict, state: dict, loads: list[float]) -> dict:
+    """The record's delay per slew, repeated along the load axis."""
+    where = f"{_arc_name(arc)} side {_side_text(state['side'])}"
+    delays = {}
+    for point in record["points"]:
+        try:
+            slew, delay = float(point["slew"]), float(point["delay"])
+        except (KeyError, TypeError, ValueError):
+            raise ModelError(f"{where}: point {point!r} lacks a slew or delay") from None
+        if not math.isfinite(delay):
+            raise ModelError(f"{where}: delay {delay!r} at slew {slew:g} ns")
+        if slew in delays:
+            raise ModelError(f"{where}: slew {slew:g} ns appears twice")
+        delays[slew] = delay
+    slews = sorted(delays)
+    return {"index_1": slews, "index_2": list(loads),
+            "delay": [[delays[slew]] * len(loads) for slew in slews]}
+
+
+def _edge_groups(arc: dict, sense: str, grid: tuple, by_edge: dict) -> tuple[list[dict], dict]:
+    """Default group and shared-edge `when` groups of a three-state arc."""
+    missing = [edge for edge in EDGES if not by_edge[edge]]
+    if missing:
+        raise ModelError(f"{_arc_name(arc)}: no state gives a {' or '.join(missing)} "
+                         f"output edge, so the default group would lack "
+                         f"{', '.join('cell_' + edge for edge in missing)}")
+
+    source = {}
+    choice = {}
+    for edge in EDGES:
+        envelope, owners = tables.slowest_envelope([table for _, table in by_edge[edge]])
+        source[edge] = envelope
+        choice[(sense, edge)] = _owner_counts(envelope, owners, grid,
+                                              [state["side"] for state, _ in by_edge[edge]])
+    groups = [_group(arc, sense, grid, source)]
+
+    # A state gets a `when` group only for an edge that it shares with another
+    # state, because the default already holds a lone state's own tables
+    # (ebufn_8 has none, as in the kit's own cell).
+    for edge in EDGES:
+        if len(by_edge[edge]) < 2:
+            continue
+        for state, table in by_edge[edge]:
+            groups.append(_group(arc, sense, grid, {edge: table},
+                                 when=state["when"], sdf_cond=state["sdf_cond"]))
+    return groups, choice
+
+
+def enable_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[list[dict], dict]:
+    """cell_rise and rise_transition from states that rise, fall from those that fall."""
+    sense = _three_state_sense(arc)
+    by_edge = {edge: [] for edge in EDGES}
+    for state in arc["states"]:
+        record = arc_record(records, arc, state, RECORD_KINDS[arc["timing_type"]])
+        edge = _record_edge(record, arc, state)
+        by_edge[edge].append((state, tables.state_tables(record)[edge]))
+
+    grid = tables.refine(base_grid[0], base_grid[1],
+                         [table for pairs in by_edge.values() for _, table in pairs])
+    return _edge_groups(arc, sense, grid, by_edge)
+
+
+def disable_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[list[dict], dict]:
+    """cell_rise (Z leaving 0) and cell_fall (Z leaving 1), flat along the load axis."""
+    sense = _three_state_sense(arc)
+    base_slews, base_loads = base_grid
+    by_edge = {edge: [] for edge in EDGES}
+    for state in arc["states"]:
+        record = arc_record(records, arc, state, RECORD_KINDS[arc["timing_type"]])
+        edge = _record_edge(record, arc, state)
+        table = _disable_table(record, arc, state, tables.midpoint_grid(base_loads))
+        by_edge[edge].append((state, table))
+
+    # The midpoint rule's centre test adds a load point wherever it adds a
+    # slew point. A flat table is exact along the load axis, so the slews of
+    # the rule are taken and the kit's loads kept.
+    slews, _ = tables.refine(base_slews, base_loads,
+                             [table for pairs in by_edge.values() for _, table in pairs])
+    return _edge_groups(arc, sense, (slews, list(base_loads)), by_edge)
+
+
+GROUP_BUILDERS = {
+    "combinational":       pin_pair_groups,
+    "three_state_enable":  enable_groups,
+    "three_state_disable": disable_groups,
+}
+
+
+# ----------------------------------------------------------------------------
 # Whole cell
 # ----------------------------------------------------------------------------
 def cell_model(analysis: dict, records: list[dict], corner: kit.Corner) -> tuple[dict, list[dict]]:
     cell = analysis["cell"]
     grid_source = kit.grid_liberty(corner.name)
+    limit = read_kit_header(grid_source).default_max_transition
 
     pins = {}
     for pin in analysis["inputs"]:
@@ -157,16 +308,33 @@ def cell_model(analysis: dict, records: list[dict], corner: kit.Corner) -> tuple
         pins[output] = {"direction": "output", "function": analysis["functions"][output]}
         if output in analysis.get("three_state", {}):
             pins[output]["three_state"] = analysis["three_state"][output]
+            pins[output].update(output_capacitance(analysis, records, output))
 
     timing = []
     choices = []
     for arc in analysis["arcs"]:
+        builder = GROUP_BUILDERS.get(arc["timing_type"])
+        if builder is None:
+            raise ModelError(f"{cell} {_arc_name(arc)}: no timing groups for this type")
         base_grid = kit_grid(cell, grid_source, arc["output"])
-        groups, choice = pin_pair_groups(arc, records, base_grid)
+        try:
+            groups, choice = builder(arc, records, base_grid)
+        except ModelError as error:
+            raise ModelError(f"{cell}: {error}") from None
         timing.extend(groups)
         for (sense, edge), owners in sorted(choice.items()):
             choices.append({"related_pin": arc["related_pin"], "output": arc["output"],
-                            "sense": sense, "edge": edge, "states": owners})
+                            "timing_type": arc["timing_type"], "sense": sense, "edge": edge,
+                            "states": owners})
+
+    # output load limits
+    for output in analysis["outputs"]:
+        groups = [group for group in timing if group["output"] == output]
+        try:
+            pins[output]["max_capacitance"] = load_limit.max_capacitance(
+                groups, limit, f"{cell} {output}")
+        except load_limit.LoadLimitError as error:
+            raise ModelError(str(error)) from None
 
     model = {
         "cell": cell,
