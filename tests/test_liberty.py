@@ -101,25 +101,91 @@ def test_three_state_cell_parses_back(tmp_path):
     assert types == ["combinational", "three_state_enable", "three_state_disable"]
 
 
+def test_disable_group_holds_delays_only(tmp_path):
+    library = parse_liberty(write(tmp_path, "ebuf").read_text())
+    disable = cell_group(library, "test_ebuf").get_group("pin", "Z").get_groups("timing")[2]
+    assert [group.group_name for group in disable.groups] == ["cell_rise", "cell_fall"]
+    assert disable.get_group("cell_rise").get_array("values").tolist() == [[0.08, 0.08],
+                                                                          [0.20, 0.20]]
+
+
+def test_pin_attributes(tmp_path):
+    library = parse_liberty(write(tmp_path, "ebuf").read_text())
+    cell = cell_group(library, "test_ebuf")
+    for pin in ("A", "TE_B"):
+        assert cell.get_group("pin", pin)["max_transition"] == pytest.approx(1.5)
+    pin_z = cell.get_group("pin", "Z")
+    assert pin_z["max_capacitance"] == pytest.approx(0.395)
+    assert pin_z["power_down_function"].value == "(!VPWR + VGND)"
+    assert not pin_z.get_attributes("max_transition")
+    bias = {text_of(group.args[0]): group.get_attributes("related_bias_pin")
+            for group in cell.get_groups("pg_pin")}
+    assert {pin: [text_of(value) for value in values] for pin, values in bias.items()} == {
+        "VGND": ["VNB"], "VNB": [], "VPB": [], "VPWR": ["VPB"]}
+
+
+def test_input_max_transition_follows_the_header(tmp_path):
+    other = dataclasses.replace(header.read_kit_header(), default_max_transition=5.0)
+    library = parse_liberty(write(tmp_path, "xnor2", kit_header=other).read_text())
+    assert cell_group(library, "test_xnor2").get_group("pin", "A")["max_transition"] == 5.0
+
+
 @pytest.mark.parametrize("name", ["xnor2", "ebuf"])
 def test_opensta_reads_without_warning(tmp_path, name):
     messages = sta_messages(write(tmp_path, name))
     assert "Warning" not in messages and "Error" not in messages, messages
 
 
-def test_garbled_model_raises(tmp_path):
-    kit_header = header.read_kit_header()
+def broken_models():
     short_row = model("xnor2")
     short_row["timing"][0]["cell_fall"][1] = [0.1, 0.2]
-    no_table = model("ebuf")
-    del no_table["timing"][2]["fall_transition"]
+    transition_alone = model("ebuf")
+    del transition_alone["timing"][1]["cell_fall"]
+    no_delay = model("ebuf")
+    del no_delay["timing"][2]["cell_rise"], no_delay["timing"][2]["cell_fall"]
+    disable_transition = model("ebuf")
+    disable_transition["timing"][2]["rise_transition"] = [[0.03, 0.03], [0.04, 0.04]]
     no_capacitance = model("ebuf")
     del no_capacitance["pins"]["A"]["rise_capacitance"]
+    no_output_capacitance = model("ebuf")
+    del no_output_capacitance["pins"]["Z"]["fall_capacitance"]
     unknown_rail = model("ebuf")
     unknown_rail["pg_pins"]["VDDX"] = "primary_power"
-    for broken in (short_row, no_table, no_capacitance, unknown_rail):
-        with pytest.raises(LibertyError):
-            write_cell_library(tmp_path / "broken.lib", kit_header, REFERENCE, broken, GENERATOR)
+    no_well = model("ebuf")
+    del no_well["pg_pins"]["VPB"]
+    no_load_limit = model("xnor2")
+    del no_load_limit["pins"]["Y"]["max_capacitance"]
+    zero_load_limit = model("ebuf")
+    zero_load_limit["pins"]["Z"]["max_capacitance"] = 0.0
+    return {
+        "short row":                      (short_row, "cell_fall is not 3x4"),
+        "transition without delay":       (transition_alone, "fall_transition without cell_fall"),
+        "no delay":                       (no_delay, "no cell_rise or cell_fall"),
+        "disable transition":             (disable_transition,
+                                           "three_state_disable holds rise_transition"),
+        "no input capacitance":           (no_capacitance, "missing rise_capacitance"),
+        "no three-state capacitance":     (no_output_capacitance,
+                                           "three-state output missing fall_capacitance"),
+        "unknown rail":                   (unknown_rail, "no voltage_map"),
+        "no nwell":                       (no_well, "0 nwell pins"),
+        "no max_capacitance":             (no_load_limit, "max_capacitance None"),
+        "zero max_capacitance":           (zero_load_limit, "max_capacitance 0.0"),
+    }
+
+
+@pytest.mark.parametrize("case", list(broken_models()))
+def test_garbled_model_raises(tmp_path, case):
+    broken, message = broken_models()[case]
+    with pytest.raises(LibertyError, match=message):
+        write_cell_library(tmp_path / "broken.lib", header.read_kit_header(), REFERENCE, broken,
+                           GENERATOR)
+
+
+def test_yosys_reads_the_three_state_cell(tmp_path):
+    from sortarc.checks.yosys_truth import check_library
+
+    analysis = json.loads((CASES / "truth_ebuf.json").read_text())
+    assert check_library(write(tmp_path, "ebuf"), [analysis]) == []
 
 
 # ----------------------------------------------------------------------------

@@ -20,6 +20,9 @@ PG_TYPES = ("primary_power", "primary_ground", "nwell", "pwell")
 DIRECTIONS = ("input", "output", "inout")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+DELAY_TABLES = {"rise_transition": "cell_rise", "fall_transition": "cell_fall"}
+BIAS_TYPES = {"primary_power": "nwell", "primary_ground": "pwell"}
+POWER_DOWN_FUNCTION = "(!VPWR + VGND)"
 
 
 class LibertyError(Exception):
@@ -104,10 +107,9 @@ def _axis(values, name: str, where: str) -> list[float]:
 
 
 def _table(timing: dict, kind: str, rows: int, columns: int, where: str):
-    values = timing.get(kind)
-    if values is None:
-        raise LibertyError(f"{where}: no {kind} table")
-    if len(values) != rows or any(len(row) != columns for row in values):
+    values = timing[kind]
+    if not isinstance(values, list) or len(values) != rows \
+            or any(not isinstance(row, list) or len(row) != columns for row in values):
         raise LibertyError(f"{where}: {kind} is not {rows}x{columns} (rows are input slews)")
     for row in values:
         for value in row:
@@ -116,11 +118,43 @@ def _table(timing: dict, kind: str, rows: int, columns: int, where: str):
 
 
 def _timing_tables(timing: dict, where: str):
+    """The tables that a group holds: at least one delay, and no transition without its delay."""
     index_1 = _axis(timing.get("index_1", []), "index_1", where)
     index_2 = _axis(timing.get("index_2", []), "index_2", where)
+    present = [kind for kind in TABLE_KINDS if timing.get(kind) is not None]
+    if not {"cell_rise", "cell_fall"} & set(present):
+        raise LibertyError(f"{where}: no cell_rise or cell_fall table")
+    for transition, delay in DELAY_TABLES.items():
+        if transition in present and delay not in present:
+            raise LibertyError(f"{where}: {transition} without {delay}")
+    if timing.get("timing_type") == "three_state_disable":
+        extra = [kind for kind in DELAY_TABLES if kind in present]
+        if extra:
+            raise LibertyError(f"{where}: three_state_disable holds {', '.join(extra)}")
     tables = {kind: _table(timing, kind, len(index_1), len(index_2), where)
-              for kind in TABLE_KINDS}
+              for kind in present}
     return index_1, index_2, tables
+
+
+def _positive(model: dict, key: str, where: str):
+    value = model.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise LibertyError(f"{where}: {key} {value!r} is not a positive number")
+
+
+def _bias_pins(pg_pins: dict, name: str) -> dict:
+    """The bias pin of each supply and ground pin, found by pg_type."""
+    bias = {}
+    for pin, pg_type in pg_pins.items():
+        if pg_type not in BIAS_TYPES:
+            continue
+        found = [other for other, kind in pg_pins.items() if kind == BIAS_TYPES[pg_type]]
+        if len(found) != 1:
+            raise LibertyError(f"{name} pg_pin {pin}: {len(found)} {BIAS_TYPES[pg_type]} "
+                               f"pins for its related_bias_pin, expected 1")
+        bias[pin] = found[0]
+    return bias
 
 
 def _check_model(cell_model: dict, header: KitHeader):
@@ -141,6 +175,12 @@ def _check_model(cell_model: dict, header: KitHeader):
         else:
             if not model.get("function"):
                 raise LibertyError(f"{name} pin {pin}: output without function")
+            _positive(model, "max_capacitance", f"{name} pin {pin}")
+            if model.get("three_state"):
+                missing = [key for key in PIN_CAPACITANCES if key not in model]
+                if missing:
+                    raise LibertyError(f"{name} pin {pin}: three-state output missing "
+                                       f"{', '.join(missing)}")
     pg_pins = cell_model.get("pg_pins") or {}
     if not pg_pins:
         raise LibertyError(f"{name}: no pg_pins")
@@ -149,6 +189,7 @@ def _check_model(cell_model: dict, header: KitHeader):
             raise LibertyError(f"{name} pg_pin {pin}: pg_type {pg_type!r}")
         if pin not in header.voltage_names:
             raise LibertyError(f"{name} pg_pin {pin}: no voltage_map of that name in the header")
+    _bias_pins(pg_pins, name)
     for timing in cell_model.get("timing", []):
         where = f"{name} {timing.get('related_pin')}->{timing.get('output')}"
         if pins.get(timing.get("output"), {}).get("direction") not in ("output", "inout"):
@@ -231,10 +272,13 @@ def _write_cell(out: _Lines, header: KitHeader, cell_model: dict):
     out.attribute("driver_waveform_rise", _quoted(waveform))
     out.attribute("driver_waveform_fall", _quoted(waveform))
 
+    bias = _bias_pins(cell_model["pg_pins"], name)
     for pin, pg_type in cell_model["pg_pins"].items():
         out.open("pg_pin", _quoted(pin))
         out.attribute("pg_type", pg_type)
         out.attribute("voltage_name", _quoted(pin))
+        if pin in bias:
+            out.attribute("related_bias_pin", _quoted(bias[pin]))
         out.close()
 
     timings = cell_model.get("timing", [])
@@ -246,10 +290,15 @@ def _write_cell(out: _Lines, header: KitHeader, cell_model: dict):
         for key in PIN_CAPACITANCES:
             if key in model:
                 out.attribute(key, _number(model[key]))
+        if model["direction"] == "input":
+            out.attribute("max_transition", _number(header.default_max_transition))
         if model.get("function"):
             out.attribute("function", _quoted(model["function"]))
         if model.get("three_state"):
             out.attribute("three_state", _quoted(model["three_state"]))
+        if model["direction"] != "input":
+            out.attribute("max_capacitance", _number(model["max_capacitance"]))
+            out.attribute("power_down_function", _quoted(POWER_DOWN_FUNCTION))
         for timing in timings:
             if timing["output"] == pin:
                 _write_timing(out, timing, f"{name} {timing['related_pin']}->{pin}")
@@ -268,7 +317,7 @@ def _write_timing(out: _Lines, timing: dict, where: str):
         out.attribute("when", _quoted(timing["when"]))
     if timing.get("sdf_cond"):
         out.attribute("sdf_cond", _quoted(timing["sdf_cond"]))
-    for kind in TABLE_KINDS:
+    for kind in tables:
         out.open(kind, _quoted(template))
         out.table("values", index_1, index_2, tables[kind])
         out.close()
