@@ -142,6 +142,51 @@ def test_unknown_corner_refused(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Write and report of a three-state cell
+# ----------------------------------------------------------------------------
+EBUFN = "sky130_fd_sc_hd__ebufn_8"
+
+
+def made_up_ebufn_build(tmp_path):
+    from test_model import TT, ebufn_records
+
+    from sortarc.header import kit_grid
+    from sortarc.kit import grid_liberty
+
+    assert run(tmp_path, "analyse", EBUFN) == 0
+    grid = kit_grid(EBUFN, grid_liberty(TT), "Z")
+    path = characterise.records_path(tmp_path / "build", TT, EBUFN)
+    characterise.write_records(path, EBUFN, TT, ebufn_records(grid))
+
+
+def test_write_and_report_a_three_state_cell(tmp_path, capsys):
+    made_up_ebufn_build(tmp_path)
+    assert run(tmp_path, "write", "--corner", "tt_100C_1v80", EBUFN) == 0
+    assert run(tmp_path, "report", "--corner", "tt_100C_1v80", EBUFN) == 0
+
+    report = tmp_path / "build" / "report"
+    written = json.loads((report / "defaults.tt_100C_1v80.json").read_text())[EBUFN]
+    assert sorted({choice["timing_type"] for choice in written["defaults"]}) == [
+        "combinational", "three_state_disable", "three_state_enable"]
+    assert written["max_capacitance"]["Z"] == pytest.approx((1.5 / 1.4 - 0.16) / 8)
+    text = (report / "arcs.tt_100C_1v80.md").read_text()
+    assert "### TE_B to Z, three-state enable" in text
+    assert "### TE_B to Z, three-state disable" in text
+
+
+def test_report_from_an_older_defaults_file_names_the_write(tmp_path, capsys):
+    made_up_ebufn_build(tmp_path)
+    defaults = tmp_path / "build" / "report" / "defaults.tt_100C_1v80.json"
+    defaults.parent.mkdir(parents=True)
+    defaults.write_text(json.dumps({EBUFN: []}))
+    capsys.readouterr()
+    assert run(tmp_path, "report", "--corner", "tt_100C_1v80", EBUFN) == 1
+    assert capsys.readouterr().err.strip().endswith(
+        f"lacks its defaults or max_capacitance; run sortarc --build {tmp_path / 'build'} "
+        f"write --corner tt_100C_1v80 {EBUFN} again")
+
+
+# ----------------------------------------------------------------------------
 # Locks and the point deck
 # ----------------------------------------------------------------------------
 def no_jobs(monkeypatch, build):

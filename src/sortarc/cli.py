@@ -151,7 +151,9 @@ def command_write(arguments) -> int:
             model, chosen = cell_model(analysis, records, corner)
             path = arguments.build / "lib" / corner.name / f"{cell}.lib"
             write_cell_library(path, header, corner, model, _generator(corner))
-            choices[cell] = chosen
+            choices[cell] = {"defaults": chosen,
+                             "max_capacitance": {output: model["pins"][output]["max_capacitance"]
+                                                 for output in analysis["outputs"]}}
             print(f"write: {path}")
 
         report = arguments.build / "report" / f"defaults.{corner.name}.json"
@@ -194,10 +196,17 @@ def command_report(arguments) -> int:
         if cell not in defaults:
             raise kit.KitError(f"{cell} has no default choice in {defaults_path}")
         analysis = _read_analysis(arguments, cell)
+        written = defaults[cell]
+        if not isinstance(written, dict) or not isinstance(written.get("defaults"), list) \
+                or not isinstance(written.get("max_capacitance"), dict):
+            raise kit.KitError(f"{cell} in {defaults_path} lacks its defaults or "
+                               f"max_capacitance; run "
+                               f"{_command(arguments, f'write --corner {corner.name} {cell}')} "
+                               f"again")
         records = _read_records(arguments, corner, cell)
         grids = {output: kit_grid(cell, kit.grid_liberty(corner.name), output)
                  for output in analysis["outputs"]}
-        cells.append((analysis, records, grids, defaults[cell]))
+        cells.append((analysis, records, grids, written))
 
     path = arguments.build / "report" / f"arcs.{corner.name}.md"
     write_atomic(path, corner_report(corner, cells, arguments.run))
@@ -287,7 +296,7 @@ CELL_COMMANDS = {
     "write": (command_write, "write the Liberty of each cell",
               "Reads BUILD/analysis/CELL.json, BUILD/records/CORNER/CELL.json, the kit "
               "Liberty header and the kit LEF. Writes BUILD/lib/CORNER/CELL.lib and "
-              "BUILD/report/defaults.CORNER.json."),
+              "BUILD/report/defaults.CORNER.json (default choices and max_capacitance)."),
     "merge": (command_merge, "merge the cells of a corner into one library",
               "Reads BUILD/lib/CORNER/CELL.lib and writes BUILD/lib/sortarc__CORNER.lib."),
     "report": (command_report, "write the per-arc state report",

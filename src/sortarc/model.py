@@ -197,7 +197,7 @@ def _three_state_sense(arc: dict) -> str:
     return senses.pop()
 
 
-def _record_edge(record: dict, arc: dict, state: dict) -> str:
+def record_edge(record: dict, arc: dict, state: dict) -> str:
     edges = {point.get("out_edge") for point in record.get("points") or []}
     if len(edges) != 1 or not edges <= set(EDGES):
         raise ModelError(f"{_arc_name(arc)} side {_side_text(state['side'])}: output edges "
@@ -205,11 +205,11 @@ def _record_edge(record: dict, arc: dict, state: dict) -> str:
     return edges.pop()
 
 
-def _disable_table(record: dict, arc: dict, state: dict, loads: list[float]) -> dict:
-    """The record's delay per slew, repeated along the load axis."""
+def disable_delays(record: dict, arc: dict, state: dict) -> dict[float, float]:
+    """Delay of a disable record per input slew."""
     where = f"{_arc_name(arc)} side {_side_text(state['side'])}"
     delays = {}
-    for point in record["points"]:
+    for point in record.get("points") or []:
         try:
             slew, delay = float(point["slew"]), float(point["delay"])
         except (KeyError, TypeError, ValueError):
@@ -219,6 +219,14 @@ def _disable_table(record: dict, arc: dict, state: dict, loads: list[float]) -> 
         if slew in delays:
             raise ModelError(f"{where}: slew {slew:g} ns appears twice")
         delays[slew] = delay
+    if not delays:
+        raise ModelError(f"{where}: no points")
+    return delays
+
+
+def _disable_table(record: dict, arc: dict, state: dict, loads: list[float]) -> dict:
+    """The record's delay per slew, repeated along the load axis."""
+    delays = disable_delays(record, arc, state)
     slews = sorted(delays)
     return {"index_1": slews, "index_2": list(loads),
             "delay": [[delays[slew]] * len(loads) for slew in slews]}
@@ -259,7 +267,7 @@ def enable_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[lis
     by_edge = {edge: [] for edge in EDGES}
     for state in arc["states"]:
         record = arc_record(records, arc, state, RECORD_KINDS[arc["timing_type"]])
-        edge = _record_edge(record, arc, state)
+        edge = record_edge(record, arc, state)
         by_edge[edge].append((state, tables.state_tables(record)[edge]))
 
     grid = tables.refine(base_grid[0], base_grid[1],
@@ -274,7 +282,7 @@ def disable_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[li
     by_edge = {edge: [] for edge in EDGES}
     for state in arc["states"]:
         record = arc_record(records, arc, state, RECORD_KINDS[arc["timing_type"]])
-        edge = _record_edge(record, arc, state)
+        edge = record_edge(record, arc, state)
         table = _disable_table(record, arc, state, tables.midpoint_grid(base_loads))
         by_edge[edge].append((state, table))
 

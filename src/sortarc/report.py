@@ -4,7 +4,7 @@
 from __future__ import annotations
 
 from sortarc import kit, tables
-from sortarc.model import arc_record
+from sortarc.model import RECORD_KINDS, arc_record, disable_delays, record_edge
 from sortarc.tables import EDGES
 
 TIE_PCT = 5.0
@@ -62,16 +62,35 @@ def _default_mark(owners: list[dict], side: dict) -> str:
     return ""
 
 
-def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple,
-                choices: list[dict]) -> list[str]:
+def _arc_defaults(analysis: dict, arc: dict, choices: list[dict]) -> dict:
+    defaults = {(choice["edge"], choice["sense"]): choice["states"] for choice in choices
+                if choice["related_pin"] == arc["related_pin"]
+                and choice["output"] == arc["output"]
+                and choice.get("timing_type") == arc["timing_type"]}
+    if not defaults:
+        raise ReportError(f"{analysis['cell']} {arc['related_pin']} to {arc['output']} "
+                          f"{arc['timing_type']}: no default choice; run sortarc write again")
+    return defaults
+
+
+def _report_slews(base_grid: tuple) -> tuple[list[float], float, str]:
     base_slews, base_loads = base_grid
     slews = [base_slews[0], base_slews[len(base_slews) // 2], base_slews[-1]]
     load = base_loads[-1]
+    text = (f"Slews {slews[0] * 1000:.4g}, {slews[1] * 1000:.4g} and {slews[2] * 1000:.4g} ps, "
+            f"load {load * 1000:.4g} fF.")
+    return slews, load, text
 
+
+def _state_name(state: dict) -> str:
+    return state["when"] or "(none)"
+
+
+def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple,
+                choices: list[dict]) -> list[str]:
+    slews, load, grid_text = _report_slews(base_grid)
     measured = [tables.state_tables(arc_record(records, arc, state)) for state in arc["states"]]
-    lines = [f"### {arc['related_pin']} to {arc['output']}", "",
-             f"Slews {slews[0] * 1000:.4g}, {slews[1] * 1000:.4g} and {slews[2] * 1000:.4g} ps, "
-             f"load {load * 1000:.4g} fF.", "",
+    lines = [f"### {arc['related_pin']} to {arc['output']}", "", grid_text, "",
              "| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |",
              "|---|---|---|---|---|---|"]
 
@@ -80,18 +99,80 @@ def arc_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple
         delays = [lumped_delays(table[edge], slews, load) for table in measured]
         columns[edge] = (delays, rank_states(delays))
 
-    defaults = {(choice["edge"], choice["sense"]): choice["states"] for choice in choices
-                if choice["related_pin"] == arc["related_pin"]
-                and choice["output"] == arc["output"]}
+    defaults = _arc_defaults(analysis, arc, choices)
 
     for index, state in enumerate(arc["states"]):
-        cells = [state["when"] or "(none)", state["sense"]]
+        cells = [_state_name(state), state["sense"]]
         for edge in EDGES:
             delays, ranks = columns[edge]
             mark = _default_mark(defaults.get((edge, state["sense"]), []), state["side"])
             cells.append(" / ".join(f"{value * 1000:.1f}" for value in delays[index]))
             cells.append(f"{ranks[index]}{mark}")
         lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    return lines
+
+
+def enable_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple,
+                   choices: list[dict]) -> list[str]:
+    slews, load, grid_text = _report_slews(base_grid)
+    defaults = _arc_defaults(analysis, arc, choices)
+    lines = [f"### {arc['related_pin']} to {arc['output']}, three-state enable", "", grid_text, "",
+             "| State | Output edge | Delays (ps) |", "|---|---|---|"]
+    for state in arc["states"]:
+        record = arc_record(records, arc, state, RECORD_KINDS[arc["timing_type"]])
+        edge = record_edge(record, arc, state)
+        delays = lumped_delays(tables.state_tables(record)[edge], slews, load)
+        mark = _default_mark(defaults.get((edge, state["sense"]), []), state["side"])
+        lines.append(f"| {_state_name(state)} | {edge}{mark} | "
+                     + " / ".join(f"{value * 1000:.1f}" for value in delays) + " |")
+    lines.append("")
+    return lines
+
+
+def disable_section(analysis: dict, arc: dict, records: list[dict], base_grid: tuple,
+                    choices: list[dict]) -> list[str]:
+    base_slews = base_grid[0]
+    defaults = _arc_defaults(analysis, arc, choices)
+    headings, columns = [], []
+    for state in arc["states"]:
+        record = arc_record(records, arc, state, RECORD_KINDS[arc["timing_type"]])
+        edge = record_edge(record, arc, state)
+        delays = disable_delays(record, arc, state)
+        recorded = sorted(delays)
+        mark = _default_mark(defaults.get((edge, state["sense"]), []), state["side"])
+        headings.append(f"{_state_name(state)}, {edge}{mark}")
+        columns.append([delays[recorded[tables.grid_index(recorded, slew, "slew")]]
+                        for slew in base_slews])
+
+    lines = [f"### {arc['related_pin']} to {arc['output']}, three-state disable", "",
+             "The disable delay does not depend on the load, so each state's delay (ps) is "
+             "listed once per slew of the kit grid.", "",
+             "| Slew (ps) | " + " | ".join(headings) + " |",
+             "|---" * (len(headings) + 1) + "|"]
+    for row, slew in enumerate(base_slews):
+        lines.append(f"| {slew * 1000:.4g} | "
+                     + " | ".join(f"{column[row] * 1000:.1f}" for column in columns) + " |")
+    lines.append("")
+    return lines
+
+
+SECTIONS = {
+    "combinational":       arc_section,
+    "three_state_enable":  enable_section,
+    "three_state_disable": disable_section,
+}
+
+
+def load_limit_lines(analysis: dict, limits: dict) -> list[str]:
+    lines = ["The largest load of each output, at which every transition table stays within "
+             "the library's default_max_transition, is listed below.", "",
+             "| Output | max_capacitance (fF) |", "|---|---|"]
+    for output in analysis["outputs"]:
+        if output not in limits:
+            raise ReportError(f"{analysis['cell']} {output}: no max_capacitance; "
+                              f"run sortarc write again")
+        lines.append(f"| {output} | {limits[output] * 1000:.4g} |")
     lines.append("")
     return lines
 
@@ -107,11 +188,18 @@ def corner_report(corner: kit.Corner, cells: list[tuple[dict, list[dict], dict, 
              "At every grid point the default arc of each sense and edge takes the tables of "
              "the state that is slowest there, and each state that it draws on is marked. "
              "States are ranked under the lumped load only, because the pi ranking is not "
-             "built yet.", ""]
+             "built yet. A three-state enable arc takes each output edge from the states "
+             "whose output moves that way, and its states are listed with that edge and "
+             "without a rank. Disable delays are listed per slew.", ""]
     if corner.extrapolated:
         lines += [EXTRAPOLATED.format(temp=corner.temp), ""]
-    for analysis, records, grids, choices in cells:
+    for analysis, records, grids, written in cells:
         lines += [f"## {analysis['cell']}", ""]
+        lines += load_limit_lines(analysis, written["max_capacitance"])
         for arc in analysis["arcs"]:
-            lines += arc_section(analysis, arc, records, grids[arc["output"]], choices)
+            section = SECTIONS.get(arc["timing_type"])
+            if section is None:
+                raise ReportError(f"{analysis['cell']} {arc['related_pin']} to {arc['output']}: "
+                                  f"no report section for {arc['timing_type']}")
+            lines += section(analysis, arc, records, grids[arc["output"]], written["defaults"])
     return "\n".join(lines).rstrip() + "\n"
