@@ -33,6 +33,17 @@ state's tables only where that state is slowest everywhere. Every state's
 timing sense must equal the output edges seen in its simulation, or the cell
 is not written.
 
+A three-state output also has ``three_state_enable`` and
+``three_state_disable`` groups from its enable pin. Their sense is taken from
+the ``three_state`` expression, because the output edge of such an arc is set
+by the initial condition of its deck. The enable group takes ``cell_rise``
+and ``rise_transition`` from the states whose output rises and the fall
+tables from those whose output falls. A ``when`` group is written only for an
+edge that two or more states share, so ebufn_8 has none, as in the kit's own
+cell. The disable group holds ``cell_rise`` (Z leaving 0) and ``cell_fall``
+(Z leaving 1) alone. Its delay is measured per input slew and repeated over
+the kit's loads, and only slew points are added to its grid.
+
 2. Corners
 ----------
 
@@ -120,6 +131,35 @@ pin's side states) and ``capacitance`` (their mean), output pins
 with ``function``, and the timing groups of Section 1. Tables are indexed
 by the external load. ``make`` merges the cells of a corner into
 ``build/lib/sortarc__CORNER.lib``.
+
+The pin and supply attributes that limit or relate pins are listed below.
+
+=========================  ==================================================
+Attribute                  Value
+=========================  ==================================================
+``max_transition``         every input pin, the header's
+                           ``default_max_transition`` of the corner
+``max_capacitance``        every output pin, from its transition tables
+``power_down_function``    every output pin, ``(!VPWR + VGND)``
+``related_bias_pin``       VPB on VPWR and VNB on VGND
+``three_state``            three-state outputs, the condition for Z
+``capacitance``            three-state outputs, measured with the driver off
+                           at every vector where the output floats; the
+                           largest rise and fall and their mean
+=========================  ==================================================
+
+``max_capacitance`` is the largest load at which every written transition
+table of the output (every default and ``when`` group, combinational and
+three-state enable, rise and fall) stays within ``default_max_transition``
+for every input slew up to that limit. Each table is read at its grid slews
+up to the limit and at the limit itself, interpolated between rows where it
+falls inside the grid. Along each row the first load where the transition
+passes the limit is interpolated between its two grid loads, and the least
+over rows, tables and edges is written. A row that never reaches the limit
+gives its last load. Because bilinear interpolation is linear in slew
+between rows, no slew between two rows can pass the limit at a smaller load,
+so this least is exact for the written tables. A table already past the
+limit at its first load fails the cell, naming the group and slew.
 
 5. Runs and records
 -------------------
