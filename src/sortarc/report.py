@@ -177,7 +177,7 @@ def load_limit_lines(analysis: dict, limits: dict) -> list[str]:
     return lines
 
 
-def corner_report(corner: kit.Corner, cells: list[tuple[dict, list[dict], dict, list[dict]]],
+def corner_report(corner: kit.Corner, cells: list[tuple[dict, list[dict], dict, dict]],
                   run: str) -> str:
     lines = [f"# Arc states at {corner.name}", "",
              f"Model section {corner.section}, {corner.vdd:g} V, {corner.temp:g} C. "
