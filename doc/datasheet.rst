@@ -41,8 +41,11 @@ and ``rise_transition`` from the states whose output rises and the fall
 tables from those whose output falls. A ``when`` group is written only for an
 edge that two or more states share, so ebufn_8 has none, as in the kit's own
 cell. The disable group holds ``cell_rise`` (Z leaving 0) and ``cell_fall``
-(Z leaving 1) alone. Its delay is measured per input slew and repeated over
-the kit's loads, and only slew points are added to its grid.
+(Z leaving 1). Its delay is measured per input slew and repeated over the
+kit's loads, and only slew points are added to its grid. A disabled output
+drives no edge of its own, so the group's ``rise_transition`` and
+``fall_transition`` are scalars of 0. They are written because OpenSTA warns
+on a delay table without its transition.
 
 2. Corners
 ----------

@@ -101,10 +101,15 @@ def test_three_state_cell_parses_back(tmp_path):
     assert types == ["combinational", "three_state_enable", "three_state_disable"]
 
 
-def test_disable_group_holds_delays_only(tmp_path):
+def test_disable_group_holds_delays_and_zero_transitions(tmp_path):
     library = parse_liberty(write(tmp_path, "ebuf").read_text())
     disable = cell_group(library, "test_ebuf").get_group("pin", "Z").get_groups("timing")[2]
-    assert [group.group_name for group in disable.groups] == ["cell_rise", "cell_fall"]
+    assert [group.group_name for group in disable.groups] == [
+        "cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    for name in ("rise_transition", "fall_transition"):
+        scalar = disable.get_group(name)
+        assert [text_of(arg) for arg in scalar.args] == ["scalar"]
+        assert scalar.get_array("values").tolist() == [[0.0]]
     assert disable.get_group("cell_rise").get_array("values").tolist() == [[0.08, 0.08],
                                                                           [0.20, 0.20]]
 

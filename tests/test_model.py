@@ -544,7 +544,8 @@ def test_ebufn_8_liberty_parses_back(ebufn_8):
     assert [t["timing_type"] for t in timings] == ["combinational", "three_state_enable",
                                                    "three_state_disable"]
     disable = timings[2]
-    assert [group.group_name for group in disable.groups] == ["cell_rise", "cell_fall"]
+    assert [group.group_name for group in disable.groups] == [
+        "cell_rise", "cell_fall", "rise_transition", "fall_transition"]
     rise = disable.get_group("cell_rise").get_array("values").tolist()
     fall = disable.get_group("cell_fall").get_array("values").tolist()
     assert [row[0] for row in rise] == pytest.approx([0.05 + 0.06 * slew for slew in grid[0]])

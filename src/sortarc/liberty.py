@@ -321,6 +321,15 @@ def _write_timing(out: _Lines, timing: dict, where: str):
         out.open(kind, _quoted(template))
         out.table("values", index_1, index_2, tables[kind])
         out.close()
+
+    # A disabled output drives no edge of its own, so its transition is 0 by
+    # definition. OpenSTA warns on a delay table that has no transition beside it.
+    if timing["timing_type"] == "three_state_disable":
+        for transition, delay in DELAY_TABLES.items():
+            if delay in tables:
+                out.open(transition, _quoted("scalar"))
+                out.add(f"values ({_quoted('0')});")
+                out.close()
     out.close()
 
 
