@@ -1,0 +1,322 @@
+# ============================================================================
+# tristate.py  States, written Liberty and reports for three-state checks
+# ============================================================================
+from __future__ import annotations
+
+import shlex
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, Group
+
+from sortarc import header, kit, switch
+from sortarc.characterise import CharacteriseError
+from sortarc.files import FileError, write_atomic
+from sortarc.spice.decks import DeckError, spice_number
+
+# ----------------------------------------------------------------------------
+# Bounds (ns, pF)
+# ----------------------------------------------------------------------------
+DELAY_RELATIVE = 0.05
+DELAY_FLOOR    = 0.002
+CAP_RELATIVE   = 0.05
+
+TIME_UNIT = "1ns"
+LOAD_UNIT = (1.0, "pf")
+
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+TABLES = {0: "cell_rise", 1: "cell_fall"}
+SENSE_EDGES = {"positive_unate": "rise", "negative_unate": "fall"}
+
+
+class TristateError(kit.KitError):
+    pass
+
+
+# Errors that leave a cell unchecked, which fails the check
+CHECK_ERRORS = (kit.KitError, header.HeaderError, DeckError, CharacteriseError, FileError)
+
+
+def delay_bound(measured: float) -> float:
+    return max(DELAY_RELATIVE * abs(measured), DELAY_FLOOR)
+
+
+def delay_agrees(written: float, measured: float) -> bool:
+    return abs(written - measured) <= delay_bound(measured)
+
+
+def capacitance_agrees(written: float, measured: float) -> bool:
+    return abs(written - measured) <= CAP_RELATIVE * abs(measured)
+
+
+def relative_error(written: float, measured: float) -> float:
+    return (written - measured) / abs(measured)
+
+
+# ----------------------------------------------------------------------------
+# Analysis states
+# ----------------------------------------------------------------------------
+def state_text(levels: dict) -> str:
+    return " ".join(f"{pin}={level}" for pin, level in sorted(levels.items()))
+
+
+def folder_name(levels: dict) -> str:
+    return "_".join(f"{pin}{level}" for pin, level in sorted(levels.items())) or "none"
+
+
+def _vector(inputs: list[str], levels: dict) -> int:
+    return sum(levels[pin] << index for index, pin in enumerate(inputs))
+
+
+def read_analysis(build, cell: str) -> dict:
+    path = Path(build) / "analysis" / f"{kit.full_name(cell)}.json"
+    if not path.is_file():
+        raise TristateError(f"analysis missing: {path}; run make analyse first")
+    return switch.read_analysis(path)
+
+
+def three_state_outputs(analysis: dict) -> list[str]:
+    outputs = [pin for pin in analysis["outputs"] if analysis["three_state"].get(pin)]
+    if not outputs:
+        raise TristateError(f"{analysis['cell']} has no three-state output")
+    return outputs
+
+
+def floating_states(analysis: dict, output: str) -> list[dict]:
+    """Every input vector that leaves `output` floating, as {pin: level}."""
+    inputs = analysis["inputs"]
+    table = analysis["truth"][output]
+    states = [{pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
+              for vector in range(1 << len(inputs)) if table[vector] == "Z"]
+    if not states:
+        raise TristateError(f"{analysis['cell']} {output} floats at no input vector")
+    return states
+
+
+@dataclass
+class DisableState:
+    output: str
+    enable_pin: str
+    side: dict
+    edge: str
+    driven: int
+    when: str
+
+    @property
+    def table(self) -> str:
+        return TABLES[self.driven]
+
+    @property
+    def label(self) -> str:
+        return state_text(self.side)
+
+
+def disable_states(analysis: dict, output: str) -> list[DisableState]:
+    """The disable states of `output`, each with the enable edge that turns the
+    driver off and the level that the output leaves, taken from the truth table."""
+    cell = analysis["cell"]
+    arcs = [arc for arc in analysis["arcs"]
+            if arc["output"] == output and arc["timing_type"] == "three_state_disable"]
+    if len(arcs) != 1:
+        raise TristateError(f"{cell} {output} has {len(arcs)} three_state_disable arcs, not one")
+    arc = arcs[0]
+    pin = arc["related_pin"]
+    inputs = analysis["inputs"]
+    table = analysis["truth"][output]
+
+    states = []
+    for state in arc["states"]:
+        side = dict(state["side"])
+        where = f"{cell} {pin}->{output} at {state_text(side) or 'no side input'}"
+        if pin in side or sorted([pin, *side]) != sorted(inputs):
+            raise TristateError(f"{where}: the side inputs and {pin} are not the cell inputs")
+        levels = {level: table[_vector(inputs, {**side, pin: level})] for level in (0, 1)}
+        off = [level for level, value in levels.items() if value == "Z"]
+        on = [level for level, value in levels.items() if value in "01"]
+        if len(off) != 1 or len(on) != 1:
+            raise TristateError(f"{where}: {output} is {levels[0]} and {levels[1]} with {pin} "
+                                f"at 0 and 1, not driven at one level and floating at the other")
+        edge = "rise" if off[0] == 1 else "fall"
+        if SENSE_EDGES.get(state["sense"]) != edge:
+            raise TristateError(f"{where}: the truth table disables on a {edge} of {pin}, "
+                                f"but the state's sense is {state['sense']}")
+        states.append(DisableState(output, pin, side, edge, int(levels[on[0]]),
+                                   state.get("when") or ""))
+
+    for name in TABLES.values():
+        owners = [state.label for state in states if state.table == name]
+        if len(owners) != 1:
+            raise TristateError(f"{cell} {pin}->{output}: {len(owners)} disable states "
+                                f"({', '.join(owners) or 'none'}) give {name}, not one")
+    return states
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+def node(pin: str) -> str:
+    return pin.lower()
+
+
+def port_nodes(ports: list[str], signals) -> str:
+    nodes = []
+    for port in ports:
+        if port in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[port])
+        elif port in signals:
+            nodes.append(node(port))
+        else:
+            raise TristateError(f"port {port} is neither a supply nor a pin of the deck")
+    return " ".join(nodes)
+
+
+def input_sources(levels: dict, vdd: float) -> str:
+    lines = [f"vin_{node(pin)} {node(pin)} 0 {spice_number(vdd * level)}"
+             for pin, level in sorted(levels.items())]
+    return "\n".join(lines) if lines else "* none"
+
+
+# ----------------------------------------------------------------------------
+# Written Liberty
+# ----------------------------------------------------------------------------
+def liberty_path(build, corner_name: str) -> Path:
+    return Path(build) / "lib" / f"sortarc__{corner_name}.lib"
+
+
+def _parse(text: str, what: str) -> Group:
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise TristateError(f"{what} does not parse: {error}") from None
+
+
+def attribute(group: Group, name: str, where: str):
+    values = group.get_attributes(name)
+    if len(values) != 1:
+        raise TristateError(f"{where}: {len(values)} '{name}' attributes, not one")
+    value = values[0]
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def number(group: Group, name: str, where: str) -> float:
+    value = attribute(group, name, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TristateError(f"{where}: '{name}' is not a number: {value!r}")
+    return float(value)
+
+
+def _numbers(item, what: str) -> list[float]:
+    text = item.value if isinstance(item, EscapedString) else str(item)
+    try:
+        return [float(part) for part in text.split(",")]
+    except ValueError:
+        raise TristateError(f"{what} holds a non-number: {text!r}") from None
+
+
+def table(timing: Group, kind: str, where: str) -> tuple[list[float], list[float], list[list[float]]]:
+    """index_1, index_2 and values of the one `kind` table of a timing group."""
+    found = timing.get_groups(kind)
+    if len(found) != 1:
+        raise TristateError(f"{where}: {len(found)} {kind} tables, not one")
+    group = found[0]
+    axes = []
+    for name in ("index_1", "index_2"):
+        value = group.get_attributes(name)
+        if len(value) != 1 or not isinstance(value[0], list) or len(value[0]) != 1:
+            raise TristateError(f"{where}: {kind} has no single {name}")
+        axes.append(_numbers(value[0][0], f"{where}: {kind} {name}"))
+    rows = group.get_attributes("values")
+    if len(rows) != 1 or not isinstance(rows[0], list):
+        raise TristateError(f"{where}: {kind} has no single values")
+    values = [_numbers(row, f"{where}: {kind} values") for row in rows[0]]
+    if len(values) != len(axes[0]) or any(len(row) != len(axes[1]) for row in values):
+        raise TristateError(f"{where}: {kind} values are not {len(axes[0])}x{len(axes[1])}")
+    return axes[0], axes[1], values
+
+
+def group_name(group: Group) -> str:
+    return str(group.args[0]).strip('"') if group.args else ""
+
+
+def read_cell(path, cell: str) -> Group:
+    """The cell group of a written library, whose units must be ns and pF."""
+    path = Path(path)
+    if not path.is_file():
+        raise TristateError(f"written Liberty missing: {path}")
+    text = kit.read_text(path, "written Liberty")
+    try:
+        _, start, end = header.library_span(text)
+        groups = header.child_groups(text, start, end)
+    except header.HeaderError as error:
+        raise TristateError(f"{path}: {error}") from None
+
+    library = _parse(header.header_text(text), f"header of {path}")
+    time_unit = attribute(library, "time_unit", str(path))
+    load_unit = attribute(library, "capacitive_load_unit", str(path))
+    if isinstance(load_unit, list) and len(load_unit) == 2:
+        scale, name = load_unit
+        load_unit = (scale, name.value if isinstance(name, EscapedString) else name)
+    if time_unit != TIME_UNIT or not isinstance(load_unit, tuple) \
+            or (float(load_unit[0]), str(load_unit[1]).lower()) != LOAD_UNIT:
+        raise TristateError(f"{path}: units {time_unit!r} and {load_unit!r}, "
+                            f"not {TIME_UNIT} and {LOAD_UNIT[0]:g} {LOAD_UNIT[1]}")
+
+    name = kit.full_name(cell)
+    spans = [(first, last) for kind, argument, first, last in groups
+             if kind == "cell" and argument == name]
+    if len(spans) != 1:
+        raise TristateError(f"cell {name} appears {len(spans)} times in {path}")
+    first, last = spans[0]
+    sliced = _parse("library (slice) {\n" + text[first:last] + "\n}\n", f"cell {name} in {path}")
+    return sliced.get_groups("cell")[0]
+
+
+def pin_group(cell_group: Group, pin: str, where: str) -> Group:
+    pins = [group for group in cell_group.get_groups("pin") if group_name(group) == pin]
+    if len(pins) != 1:
+        raise TristateError(f"{where}: {len(pins)} pin groups named {pin}, not one")
+    return pins[0]
+
+
+# ----------------------------------------------------------------------------
+# Command line and reports
+# ----------------------------------------------------------------------------
+def parse_arguments(arguments: list[str]) -> tuple[kit.Corner, Path, list[str]]:
+    options = {"--corner": None, "--build": None}
+    cells = []
+    arguments = list(arguments)
+    while arguments:
+        word = arguments.pop(0)
+        if word in options:
+            if not arguments or options[word] is not None:
+                raise kit.KitError(f"{word} needs exactly one value")
+            options[word] = arguments.pop(0)
+        elif word.startswith("-"):
+            raise kit.KitError(f"unknown option {word}")
+        else:
+            cells.append(word)
+    if options["--corner"] is None:
+        raise kit.KitError("--corner is required")
+    return (kit.corner(options["--corner"]), Path(options["--build"] or "build"),
+            kit.select_cells(cells))
+
+
+def report_path(build, check: str, corner_name: str) -> Path:
+    return Path(build) / "report" / f"{check}.{corner_name}.md"
+
+
+def command_text(module: str, argv: list[str]) -> str:
+    return shlex.join(["python", "-m", module, *argv])
+
+
+def write_report(path, text: str) -> None:
+    try:
+        write_atomic(path, text)
+    except FileError as error:
+        raise TristateError(str(error)) from None
+    print(text, end="")
+
+
+def percent(value: float) -> str:
+    return f"{100 * value:+.1f}%"
