@@ -1,0 +1,313 @@
+# ============================================================================
+# tristate_disable.py  Written disable times against a standalone deck
+# ============================================================================
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from sortarc import kit
+from sortarc.checks import batch, tristate
+from sortarc.checks.tristate import DisableState, TristateError
+from sortarc.header import read_kit_header
+from sortarc.spice import models
+from sortarc.spice.decks import render, spice_number
+from sortarc.thresholds import Thresholds
+
+TOOL   = "tristate-disable"
+MODULE = "sortarc.checks.tristate_disable"
+DECK   = "check_disable"
+
+# ----------------------------------------------------------------------------
+# Deck settings (ns)
+# ----------------------------------------------------------------------------
+INPUT_DELAY      = 0.05
+WINDOW           = 2.0
+HOLD_TIME        = 1.0e6
+FINAL_MARGIN     = 0.01
+RELEASE_FRACTION = 0.1
+SETTLED_FRACTION = 0.01
+
+# Halving the 1 ps step moved the ebufn_8 disable time by 0.01 ps. With a
+# 20 ps step under ngspice's own step control it moved by 4 ps (4.7%).
+STEP = 0.001
+
+NS = 1e-9
+
+MEASUREMENTS = ("edge_time", "initial_current", "final_current", "release_time")
+
+
+@dataclass
+class Point:
+    state: DisableState
+    group: str
+    slew: float
+    written: float
+
+
+@dataclass
+class Result:
+    point: Point
+    deck: dict
+
+    @property
+    def error(self) -> float:
+        return self.point.written - self.deck["delay"]
+
+    @property
+    def passed(self) -> bool:
+        return tristate.delay_agrees(self.point.written, self.deck["delay"])
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def deck_text(analysis: dict, state: DisableState, corner: kit.Corner,
+              thresholds: Thresholds, slew: float) -> str:
+    vdd = corner.vdd
+    cell = analysis["cell"]
+    ramp = thresholds.ramp_time(slew, state.edge)
+    start, end = (0.0, vdd) if state.edge == "rise" else (vdd, 0.0)
+    fraction = thresholds.input_rise if state.edge == "rise" else thresholds.input_fall
+    signals = {state.enable_pin, state.output, *state.side}
+    stop = INPUT_DELAY + ramp + WINDOW
+
+    values = {
+        "cell":              cell,
+        "enable_pin":        state.enable_pin,
+        "output":            state.output,
+        "models":            "\n".join(models.cell_model_lines(corner.section, cell,
+                                                               kit.cell_spice())),
+        "netlist":           kit.cell_spice().resolve(),
+        "temp":              spice_number(corner.temp),
+        "vdd":               spice_number(vdd),
+        "input_sources":     tristate.input_sources(state.side, vdd),
+        "enable_node":       tristate.node(state.enable_pin),
+        "start_level":       spice_number(start),
+        "end_level":         spice_number(end),
+        "input_delay":       spice_number(INPUT_DELAY * NS),
+        "ramp":              spice_number(ramp * NS),
+        "width":             spice_number(HOLD_TIME * NS),
+        "period":            spice_number(2 * HOLD_TIME * NS),
+        "output_node":       tristate.node(state.output),
+        "hold_level":        spice_number(vdd / 2),
+        "ports":             tristate.port_nodes(analysis["ports"], signals),
+        "step":              spice_number(STEP * NS),
+        "stop":              spice_number(stop * NS),
+        # ngspice may end a sample short of TSTOP, and a find there fails
+        "final_time":        spice_number((stop - FINAL_MARGIN) * NS),
+        "edge_level":        spice_number(fraction * vdd),
+        "edge":              state.edge,
+        "release_fraction":  spice_number(RELEASE_FRACTION),
+        # the current into a low output is negative and rises toward zero
+        "release_direction": "rise" if state.driven == 0 else "fall",
+    }
+    return render(DECK, values)
+
+
+def read_deck_output(output: str, state: DisableState) -> dict:
+    """Disable time in ns and the currents in A from a deck's printed results."""
+    found = batch.measurements(output, MEASUREMENTS)
+    initial, final = found["initial_current"], found["final_current"]
+    where = f"{state.enable_pin}->{state.output} at {state.label}"
+
+    # Current into the output is negative while the cell pulls it low
+    sign = -1.0 if state.driven == 0 else 1.0
+    if not sign * initial > 0:
+        raise TristateError(f"{where}: initial current {initial:.4g} A does not drive "
+                            f"{state.output} toward {state.driven}")
+    if not abs(final) <= SETTLED_FRACTION * abs(initial):
+        raise TristateError(f"{where}: current {final:.4g} A at the end of the window is more "
+                            f"than {SETTLED_FRACTION:.0%} of the initial {initial:.4g} A")
+    return {
+        "delay":           (found["release_time"] - found["edge_time"]) / NS,
+        "initial_current": initial,
+        "final_current":   final,
+    }
+
+
+def measure(analysis: dict, state: DisableState, corner: kit.Corner, thresholds: Thresholds,
+            slew: float, folder) -> dict:
+    text = deck_text(analysis, state, corner, thresholds, slew)
+    try:
+        return read_deck_output(batch.run_deck(text, folder), state)
+    except kit.KitError as error:
+        raise TristateError(f"{analysis['cell']} deck in {folder}: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# Written points
+# ----------------------------------------------------------------------------
+def _flat_middle(timing, kind: str, where: str) -> tuple[float, float]:
+    """Middle slew of a table flat along its load axis, and its value there."""
+    slews, _, values = tristate.table(timing, kind, where)
+    for slew, row in zip(slews, values):
+        if any(value != row[0] for value in row):
+            raise TristateError(f"{where}: {kind} is not flat along the load axis at slew "
+                                f"{slew:g} ns ({', '.join(f'{value:g}' for value in row)})")
+    middle = len(slews) // 2
+    return slews[middle], values[middle][0]
+
+
+def written_points(cell_group, states: list[DisableState]) -> list[Point]:
+    """One point per state from the default disable group, and one from each
+    `when` group for the state that it names."""
+    first = states[0]
+    where = f"{tristate.group_name(cell_group)} pin {first.output}"
+    pin = tristate.pin_group(cell_group, first.output, where)
+
+    groups = []
+    for timing in pin.get_groups("timing"):
+        kind = timing.get_attributes("timing_type")
+        related = timing.get_attributes("related_pin")
+        if kind == ["three_state_disable"] and \
+                [str(value).strip('"') for value in related] == [first.enable_pin]:
+            groups.append(timing)
+    defaults = [timing for timing in groups if not timing.get_attributes("when")]
+    if len(defaults) != 1:
+        raise TristateError(f"{where}: {len(defaults)} three_state_disable groups from "
+                            f"{first.enable_pin} without when, not one")
+
+    points = []
+    label = f"{where} default three_state_disable"
+    for state in states:
+        slew, value = _flat_middle(defaults[0], state.table, label)
+        points.append(Point(state, "default", slew, value))
+    for timing in groups:
+        if not timing.get_attributes("when"):
+            continue
+        when = str(tristate.attribute(timing, "when", where))
+        owners = [state for state in states if state.when == when]
+        if len(owners) != 1:
+            raise TristateError(f"{where}: three_state_disable when {when!r} names no "
+                                f"disable state")
+        state = owners[0]
+        slew, value = _flat_middle(timing, state.table, f"{where} three_state_disable {when}")
+        points.append(Point(state, when, slew, value))
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Cell check
+# ----------------------------------------------------------------------------
+def check_cell(analysis: dict, corner: kit.Corner, liberty_path, run_folder) -> list[Result]:
+    outputs = tristate.three_state_outputs(analysis)
+    thresholds = read_kit_header(kit.grid_liberty(corner.name)).thresholds()
+    cell_group = tristate.read_cell(liberty_path, analysis["cell"])
+
+    results = []
+    measured = {}
+    for output in outputs:
+        states = tristate.disable_states(analysis, output)
+        for point in written_points(cell_group, states):
+            key = (output, point.state.label, point.slew)
+            if key not in measured:
+                folder = (Path(run_folder) / output / tristate.folder_name(point.state.side)
+                          / f"slew_{point.slew:g}")
+                measured[key] = measure(analysis, point.state, corner, thresholds,
+                                        point.slew, folder)
+            results.append(Result(point, measured[key]))
+    return results
+
+
+def result_line(cell: str, result: Result) -> str:
+    point, deck = result.point, result.deck
+    state = point.state
+    return (f"{TOOL}: {kit.short_name(cell)} {state.enable_pin}->{state.output} {state.table} "
+            f"at {state.label} ({point.group}) slew {point.slew * 1e3:.1f} ps: written "
+            f"{point.written * 1e3:.2f} ps, deck {deck['delay'] * 1e3:.2f} ps, error "
+            f"{tristate.percent(tristate.relative_error(point.written, deck['delay']))} "
+            f"({result.error * 1e3:+.2f} ps) {'pass' if result.passed else 'MISS'}")
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+def report(corner: kit.Corner, command: str, liberty_path, checked: list, failures: list) -> str:
+    lines = [
+        f"# Three-state disable check at {corner.name}",
+        "",
+        f"Model section {corner.section}, {corner.vdd:g} V, {corner.temp:g} C. Made by "
+        f"`{command}` from `{liberty_path}`. Each written disable time is read at the middle "
+        f"slew of its table, which must be flat along the load axis, and compared with a "
+        f"standalone deck of that point run by batch ngspice. In the deck the output is held "
+        f"at half the supply, and ngspice's own measurements time the enable pin at its input "
+        f"threshold and the last crossing of the output current through "
+        f"{RELEASE_FRACTION:.0%} of its initial value, with a {STEP * 1e3:g} ps step. A point "
+        f"passes within {tristate.DELAY_RELATIVE:.0%} or {tristate.DELAY_FLOOR * 1e3:g} ps, "
+        f"whichever is larger.",
+        "",
+    ]
+    if checked:
+        lines += [
+            "The points compared are listed below.",
+            "",
+            "| Cell | Arc | Table | State | Group | Slew (ps) | Written (ps) | Deck (ps) "
+            "| Error | Result |",
+            "|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for cell, result in checked:
+            point, state = result.point, result.point.state
+            lines.append(
+                f"| {kit.short_name(cell)} | {state.enable_pin} to {state.output} "
+                f"| {state.table} | {state.label} | {point.group} | {point.slew * 1e3:.1f} "
+                f"| {point.written * 1e3:.2f} | {result.deck['delay'] * 1e3:.2f} "
+                f"| {tristate.percent(tristate.relative_error(point.written, result.deck['delay']))}"
+                f" ({result.error * 1e3:+.2f} ps) | {'pass' if result.passed else 'miss'} |")
+        lines.append("")
+    if failures:
+        lines += ["The cells below could not be checked, which fails the check.", ""]
+        lines += [f"- {kit.short_name(cell)}: {reason}" for cell, reason in failures]
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+USAGE = f"usage: python -m {MODULE} --corner CORNER [--build DIR] CELL ..."
+
+
+def main(argv=None) -> int:
+    arguments = list(sys.argv[1:] if argv is None else argv)
+    try:
+        corner, build, cells = tristate.parse_arguments(arguments)
+    except kit.KitError as error:
+        print(f"{TOOL}: {error}")
+        print(USAGE)
+        return 1
+
+    liberty_path = tristate.liberty_path(build, corner.name)
+    checked, failures = [], []
+    for cell in cells:
+        try:
+            analysis = tristate.read_analysis(build, cell)
+            run_folder = build / "check" / "tristate_disable" / corner.name / cell
+            results = check_cell(analysis, corner, liberty_path, run_folder)
+        except tristate.CHECK_ERRORS as error:
+            print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {error}")
+            failures.append((cell, str(error)))
+            continue
+        for result in results:
+            print(result_line(cell, result))
+            checked.append((cell, result))
+
+    misses = sum(not result.passed for _, result in checked)
+    command = tristate.command_text(MODULE, arguments)
+    try:
+        tristate.write_report(tristate.report_path(build, "tristate_disable", corner.name),
+                              report(corner, command, liberty_path, checked, failures))
+    except kit.KitError as error:
+        print(f"{TOOL}: {error}")
+        return 1
+
+    summary = f"{TOOL}: {corner.name}: {len(checked)} points, {misses} misses"
+    if failures:
+        summary += f", {len(failures)} cells not checked"
+    print(summary)
+    return 1 if misses or failures or not checked else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
