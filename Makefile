@@ -30,7 +30,7 @@ SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
-.PHONY: all venv analyse sample lib samples histograms histograms-sample write-sample write-lib check-function check-kit test signoff-sample signoff clean
+.PHONY: all venv analyse sample lib samples histograms histograms-sample write-sample write-lib check-function check-kit check-tristate test signoff-sample signoff clean
 
 all: sample
 
@@ -58,10 +58,12 @@ corner_flow = for corner in $(1); do \
 sample: analyse
 	$(call corner_flow,$(SAMPLE_CORNERS),$(SAMPLE_CELLS),make sample)
 	$(MAKE) check-function CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) check-tristate CHECK_CORNERS="$(SAMPLE_CORNERS)"
 
 lib: analyse
 	$(call corner_flow,$(LIB_CORNERS),$(LIB_CELLS),make lib)
 	$(MAKE) check-function CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
+	$(MAKE) check-tristate CHECK_CORNERS="$(LIB_CORNERS)"
 
 # rewrite CORNERS CELLS, from cached records
 rewrite = for corner in $(1); do \
@@ -87,8 +89,9 @@ samples:
 # ----------------------------------------------------------------------------
 # Own checks
 # ----------------------------------------------------------------------------
-CHECK_CORNERS ?= $(SAMPLE_CORNERS)
-CHECK_CELLS   ?= $(SAMPLE_CELLS)
+CHECK_CORNERS  ?= $(SAMPLE_CORNERS)
+CHECK_CELLS    ?= $(SAMPLE_CELLS)
+TRISTATE_CELLS ?= ebufn_8
 
 # Every step runs even when an earlier one fails, because the kit-Verilog
 # check is the one that prints a contention vector as a mismatch.
@@ -105,6 +108,16 @@ check-function: check-kit
 	    $(PYTHON) -m sortarc.checks.yosys_truth $(BUILD)/lib/sortarc__$$corner.lib \
 	        $(foreach cell,$(CHECK_CELLS),$(BUILD)/analysis/sky130_fd_sc_hd__$(cell).json) || exit 1; \
 	done
+
+# Both three-state checks run at every corner before the target fails, so
+# that every report is written.
+check-tristate: analyse
+	status=0; \
+	for corner in $(CHECK_CORNERS); do \
+	    $(PYTHON) -m sortarc.checks.tristate_disable --build $(BUILD) --corner $$corner $(TRISTATE_CELLS) || status=1; \
+	    $(PYTHON) -m sortarc.checks.tristate_cap --build $(BUILD) --corner $$corner $(TRISTATE_CELLS) || status=1; \
+	done; \
+	exit $$status
 
 test: venv
 	.venv/bin/pytest -q

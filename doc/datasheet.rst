@@ -161,4 +161,65 @@ Yosys truth table              the logic that Yosys derives from the
                                written Liberty equals the analysis's
 Sense by simulation            every state's output edges fit its sense
 Step                           half-step rerun within 1% or 0.5 ps
+Three-state disable            each written disable time at the middle
+                               slew of its table against a standalone
+                               deck, within 5% or 2 ps
+Three-state capacitance        the floating output's capacitance in the
+                               records and the Liberty against the AC
+                               capacitance integrated over the swing,
+                               within 5%
 =============================  ==========================================
+
+The two three-state checks run their own deck templates in batch ngspice,
+so that a fault in the characterisation decks is not repeated in them.
+``make check-tristate`` runs both for ``TRISTATE_CELLS`` (ebufn_8) at every
+check corner, and ``make sample`` and ``make lib`` call it after the
+function checks. Each writes ``build/report/tristate_disable.CORNER.md`` or
+``build/report/tristate_cap.CORNER.md`` and prints it. A cell without a
+three-state output, a missing Liberty, cell, pin, group, table or record,
+a failed measurement and an unparsed result line all fail the check.
+
+The disable deck ramps the enable pin to its disabling level, which is
+taken from the analysis's truth table and must agree with the state's
+sense, while an ideal source holds the output at half the supply. Its
+``meas`` commands take the enable pin at its input threshold, the output
+current at the operating point, and the last crossing of that current
+through 10% of its initial value, with a 1 ps step. The current must have
+fallen below 1% of its initial value 10 ps before the window ends. A
+``.meas`` line cannot take a crossing level measured in the same run, so
+the measurements run in the deck's control block. The written table must
+be flat along the load axis, to the last written digit.
+
+The capacitance deck sets every input of each floating vector and biases
+the output at 13 points evenly spread from 0 V to the supply. The AC
+capacitance at each point is the imaginary part of the output current at
+1 MHz divided by 2 pi f, and the trapezoid integral over the swing divided
+by the swing is compared with the rise and fall capacitance of the
+``output_cap`` record of that vector, and the largest integral of the
+output with its written ``rise_capacitance``, ``fall_capacitance`` and
+``capacitance``. 1 MHz lies well below the roll-off of the output
+channels, because the ebufn_8 half-supply point at tt_100C_1v80 moved by
+less than 0.01% from 100 kHz to 10 MHz and fell by 1.3 to 2.5% at 1 GHz. A
+few bias points still depend on frequency (at A=0 and 1.35 V, 8.3 fF at
+100 kHz and 5.1 fF at 10 MHz), where by the netlist an internal node
+reaches Z only through a channel near cut-off. The integral therefore
+moves by 1 to 2% per decade, and the report gives it at 100 kHz and
+10 MHz as well. The figures below were measured for ebufn_8 by the two
+check decks.
+
+=============  =====  =========  ===========  ===============  ===========
+Corner         A      Disable    AC integral  AC integral at   AC at half
+                      (ps)       (fF)         0.1 / 10 MHz     supply (fF)
+                                              (fF)
+=============  =====  =========  ===========  ===============  ===========
+tt_100C_1v80   0      86.59      10.866       11.018 / 10.664  12.519
+tt_100C_1v80   1      31.00      13.491       13.603 / 13.334  15.606
+ss_125C_1v60   0      144.15     10.865       11.118 / 10.703  12.169
+ss_125C_1v60   1      27.38      13.237       13.460 / 13.116  14.186
+ss_150C_1v60   0      145.56     10.977       11.193 / 10.768  12.254
+ss_150C_1v60   1      34.99      13.705       13.873 / 13.530  14.830
+=============  =====  =========  ===========  ===============  ===========
+
+The disable times are those of the standalone deck at the middle slew of
+the kit grid of each corner (122.5 ps at tt, 223.6 ps at ss). A is 0 for
+``cell_rise`` (Z leaving 0) and 1 for ``cell_fall`` (Z leaving 1).
