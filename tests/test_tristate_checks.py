@@ -208,6 +208,13 @@ def test_missing_liberty_fails(tmp_path, analysis, capsys):
     assert "written Liberty missing" in capsys.readouterr().out
 
 
+def test_liberty_in_other_units_fails(tmp_path, analysis):
+    build = write_build(tmp_path, analysis, model({"cell_rise": 0.1, "cell_fall": 0.03}))
+    path = tristate.liberty_path(build, CORNER.name)
+    path.write_text(path.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    with pytest.raises(TristateError, match="units '1ps'"):
+        tristate.read_cell(path, CELL)
+
 def test_missing_disable_group_fails(tmp_path, analysis, deck_results, cached_decks):
     cell_model = model(deck_delays(deck_results))
     cell_model["timing"] = [timing for timing in cell_model["timing"]
@@ -348,3 +355,4 @@ def test_cap_command_passes_and_fails_without_records(tmp_path, analysis, curves
     assert status == 0, output
     assert output.count(" pass\n") == 7
     assert "# Three-state output capacitance check at tt_100C_1v80" in output
+

@@ -255,10 +255,11 @@ def read_cell(path, cell: str) -> Group:
     time_unit = attribute(library, "time_unit", str(path))
     load_unit = attribute(library, "capacitive_load_unit", str(path))
     if isinstance(load_unit, list) and len(load_unit) == 2:
-        scale, name = load_unit
-        load_unit = (scale, name.value if isinstance(name, EscapedString) else name)
-    if time_unit != TIME_UNIT or not isinstance(load_unit, tuple) \
-            or (float(load_unit[0]), str(load_unit[1]).lower()) != LOAD_UNIT:
+        scale, unit = load_unit
+        unit = unit.value if isinstance(unit, EscapedString) else str(unit)
+        if isinstance(scale, (int, float)) and not isinstance(scale, bool):
+            load_unit = (float(scale), unit.lower())
+    if time_unit != TIME_UNIT or load_unit != LOAD_UNIT:
         raise TristateError(f"{path}: units {time_unit!r} and {load_unit!r}, "
                             f"not {TIME_UNIT} and {LOAD_UNIT[0]:g} {LOAD_UNIT[1]}")
 

@@ -74,7 +74,7 @@ Histograms of the error against the kit, with and without the `when` tables, are
 
 | Tool or package | Use |
 |---|---|
-| ngspice 45 (libngspice, through ctypes) | all simulation; batch `ngspice` runs a rendered point deck in the tests |
+| ngspice 45 (libngspice, through ctypes) | all simulation; batch `ngspice` runs the three-state check decks, and a rendered point deck in the tests |
 | Icarus Verilog | kit Verilog models and the logic that Yosys derives from written Liberty |
 | Yosys | reads the written Liberty |
 | OpenSTA (`sta`) | reads the written Liberty in tests |
