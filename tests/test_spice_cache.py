@@ -16,7 +16,8 @@ import pytest
 from sortarc import kit
 from sortarc.spice import cache, measure, pool
 from sortarc.spice.cache import Cache, CacheError, deck_key
-from sortarc.spice.decks import ArcJob, render, spice_number
+from sortarc.spice.decks import render, spice_number
+from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.ngspice import INIT_LINES
 from sortarc.spice.pool import RunStats, SimulationError, run_jobs
 from sortarc.thresholds import Thresholds

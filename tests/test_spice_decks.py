@@ -10,7 +10,9 @@ import pytest
 
 from sortarc import kit
 from sortarc.spice import decks, ngspice
-from sortarc.spice.decks import ArcJob, DeckError, PinCapJob, render, settle_run, spice_number
+from sortarc.spice.decks import DeckError, render, settle_run, spice_number
+from sortarc.spice.jobs.arc import ArcJob
+from sortarc.spice.jobs.pin_cap import PinCapJob
 from sortarc.spice.measure import MeasureError
 from sortarc.spice.ngspice import Session, SpiceError
 from sortarc.spice.pool import RunStats, run_jobs

@@ -9,7 +9,7 @@ import pytest
 
 from sortarc import kit
 from sortarc.netlist import NetlistError
-from sortarc.spice.decks import ArcJob
+from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.models import ModelError, cell_model_lines, model_lines
 from sortarc.spice.pool import run_jobs
 from sortarc.thresholds import Thresholds

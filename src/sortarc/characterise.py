@@ -9,7 +9,8 @@ from pathlib import Path
 from sortarc import kit
 from sortarc.files import FileError, seal, unseal, write_json
 from sortarc.header import KitHeader, kit_grid
-from sortarc.spice.decks import ArcJob, PinCapJob
+from sortarc.spice.jobs.arc import ArcJob
+from sortarc.spice.jobs.pin_cap import PinCapJob
 from sortarc.tables import midpoint_grid
 
 RECORD_VERSION = 2

@@ -1,0 +1,207 @@
+# ============================================================================
+# arc.py  Arc state over its slew and load grid
+# ============================================================================
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+from pathlib import Path
+from typing import ClassVar
+
+from sortarc import kit
+from sortarc.kit import Corner
+from sortarc.spice import measure
+from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, WINDOW_BASE,
+                                 WINDOW_PER_PF, DeckError, check_pins, check_step,
+                                 common_values, default_max_step, node, port_list, pulse,
+                                 pulse_vector, render, settle_run, side_sources, spice_number)
+from sortarc.spice.jobs import Job, register
+from sortarc.spice.measure import MeasureError
+from sortarc.thresholds import Thresholds
+
+
+@register
+@dataclass
+class ArcJob(Job):
+    kind: ClassVar[str] = "arc"
+    template: ClassVar[str] = "arc"
+
+    cell: str
+    corner: Corner
+    netlist: Path
+    ports: list[str]
+    related_pin: str
+    output: str
+    outputs: list[str]
+    side: dict[str, int]
+    slews: list[float]
+    loads: list[float]
+    thresholds: Thresholds
+
+    def __post_init__(self):
+        if self.output not in self.outputs:
+            raise DeckError(f"output {self.output} is not among {self.outputs}")
+        if not self.slews or not self.loads:
+            raise DeckError(f"a {self.kind} job needs at least one slew and one load")
+        if min(self.slews) <= 0 or min(self.loads) < 0:
+            raise DeckError("slews must be positive and loads not negative")
+        check_pins(self.ports, [self.related_pin], self.side, self.outputs)
+
+    # ----- variant hooks
+    def edges(self) -> tuple[str, ...]:
+        return measure.EDGES
+
+    def start_level(self) -> int | None:
+        return None
+
+    def deck_values(self) -> dict:
+        return {}
+
+    def program_values(self) -> dict:
+        return {}
+
+    # ----- deck
+    def label(self) -> str:
+        side = " ".join(f"{pin}={bit}" for pin, bit in sorted(self.side.items())) or "-"
+        return (f"{self.kind} {kit.short_name(self.cell)} {self.related_pin}->{self.output} "
+                f"side {side} {self.corner.name}")
+
+    def check_point(self) -> tuple[float, float, str]:
+        return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2], self.edges()[0]
+
+    def deck_text(self, slew: float | None = None, load: float | None = None,
+                  edge: str | None = None) -> str:
+        vdd = self.corner.vdd
+        slew = self.slews[0] if slew is None else slew
+        load = self.loads[0] if load is None else load
+        edge = self.edges()[0] if edge is None else edge
+        signals = {self.related_pin, *self.side, *self.outputs}
+        values = common_values(self.cell, self.corner, self.netlist)
+        values.update(pulse(edge, vdd, self.thresholds.ramp_time(slew, edge)))
+        values.update({
+            "related_pin":  self.related_pin,
+            "output":       self.output,
+            "side_sources": side_sources(self.side, vdd),
+            "input_node":   node(self.related_pin),
+            "output_node":  node(self.output),
+            "ports":        port_list(self.ports, signals),
+            "load":         spice_number(load * PF),
+        })
+        values.update(self.deck_values())
+        return render(self.template, values)
+
+    def point_deck(self, point: dict) -> str:
+        """The deck of one recorded point with `.tran` and `.meas`, for batch ngspice alone."""
+        try:
+            slew, load = float(point["slew"]), float(point["load"])
+            in_edge, out_edge = point["in_edge"], point["out_edge"]
+            stop = float(point["tstop"])
+        except (KeyError, TypeError, ValueError) as exc:
+            raise DeckError(f"{self.label()}: point lacks its slew, load, edges or "
+                            f"window ({exc})") from None
+        if in_edge not in measure.EDGES or out_edge not in measure.EDGES:
+            raise DeckError(f"{self.label()}: edges {in_edge!r} and {out_edge!r} are not "
+                            f"rise or fall")
+        if in_edge not in self.edges():
+            raise DeckError(f"{self.label()}: input edge {in_edge} is not timed by this job")
+        vdd = self.corner.vdd
+        limits = self.thresholds
+        in_level = vdd * (limits.input_rise if in_edge == "rise" else limits.input_fall)
+        out_level = vdd * (limits.output_rise if out_edge == "rise" else limits.output_fall)
+        if out_edge == "rise":
+            first, second = limits.slew_lower_rise * vdd, limits.slew_upper_rise * vdd
+        else:
+            first, second = limits.slew_upper_fall * vdd, limits.slew_lower_fall * vdd
+        pin, out = node(self.related_pin), node(self.output)
+        analysis = [
+            "",
+            "* one point: slew %s ns, load %s pF, input %s" % (slew, load, in_edge),
+            f".tran {spice_number(PRINT_STEP * NS)} {spice_number(stop * NS)}",
+            f".meas tran delay trig v({pin}) val={spice_number(in_level)} {in_edge}=1 "
+            f"targ v({out}) val={spice_number(out_level)} {out_edge}=last",
+            f".meas tran slew_time trig v({out}) val={spice_number(first)} {out_edge}=last "
+            f"targ v({out}) val={spice_number(second)} {out_edge}=last",
+            f".meas tran transition param='slew_time/{spice_number(limits.slew_derate)}'",
+        ]
+        lines = self.deck_text(slew, load, in_edge).splitlines()
+        if not lines or lines[-1].strip().lower() != ".end":
+            raise DeckError(f"{self.label()}: rendered deck does not end with .end")
+        return "\n".join(lines[:-1] + analysis + [".end"]) + "\n"
+
+    def program(self) -> dict:
+        slew, load, edge = self.check_point()
+        return {
+            "kind":        self.kind,
+            "slews":       list(self.slews),
+            "loads":       list(self.loads),
+            "edges":       list(self.edges()),
+            "thresholds":  asdict(self.thresholds),
+            "print_step":  PRINT_STEP,
+            "step_check":  {"slew": slew, "load": load, "in_edge": edge, "step": CHECK_STEP},
+            **self.program_values(),
+        }
+
+    # ----- simulation
+    def estimate(self, slew: float, load: float, edge: str) -> float:
+        ramp = self.thresholds.ramp_time(slew, edge)
+        return INPUT_DELAY + ramp + WINDOW_BASE + WINDOW_PER_PF * load
+
+    def _point(self, session, slew: float, load: float, edge: str, stop: float | None = None,
+               **step) -> dict:
+        vdd = self.corner.vdd
+        label = f"{self.label()} slew {slew} ns load {load} pF input {edge}"
+        ramp = self.thresholds.ramp_time(slew, edge)
+        session.alter("@vin[pulse]", pulse_vector(edge, vdd, ramp))
+        session.alter("cload", spice_number(load * PF))
+
+        stop = stop or self.estimate(slew, load, edge)
+        run = settle_run(session, stop, self.related_pin, [self.output], vdd, label,
+                         start_level=self.start_level(), **step)
+        output = run["outputs"][self.output]
+        try:
+            out_edge = measure.output_edge(output, vdd)
+            delay = measure.delay(run["time"], run["input"], output, vdd, edge, out_edge,
+                                  self.thresholds)
+            transition = measure.transition(run["time"], output, vdd, out_edge, self.thresholds)
+        except MeasureError as exc:
+            raise MeasureError(f"{label}: {exc}") from None
+        return {"slew": slew, "load": load, "in_edge": edge, "out_edge": out_edge,
+                "delay": delay, "transition": transition, "tstop": run["tstop"],
+                "doublings": run["doublings"]}
+
+    def run(self, session) -> dict:
+        # A window that had to double stays stretched for the later points of
+        # that edge, because at a slow corner nearly every point would
+        # otherwise run twice.
+        stretch = {edge: 1.0 for edge in self.edges()}
+        points = []
+        for slew in self.slews:
+            for load in self.loads:
+                for edge in self.edges():
+                    stop = self.estimate(slew, load, edge) * stretch[edge]
+                    point = self._point(session, slew, load, edge, stop=stop)
+                    stretch[edge] *= 2 ** point["doublings"]
+                    points.append(point)
+
+        # step check
+        slew, load, edge = self.check_point()
+        base = next(point for point in points
+                    if (point["slew"], point["load"], point["in_edge"]) == (slew, load, edge))
+        half = default_max_step(PRINT_STEP, base["tstop"]) / 2
+        fine = self._point(session, slew, load, edge, stop=base["tstop"], step=CHECK_STEP,
+                           max_step=half)
+        try:
+            check_step(base["delay"], fine["delay"])
+        except MeasureError as exc:
+            raise MeasureError(f"{self.label()} slew {slew} ns load {load} pF: {exc}") from None
+
+        return {
+            "kind":        self.kind,
+            "cell":        self.cell,
+            "corner":      self.corner.name,
+            "related_pin": self.related_pin,
+            "output":      self.output,
+            "side":        dict(self.side),
+            "points":      points,
+            "step_check":  {"slew": slew, "load": load, "in_edge": edge,
+                            "delay": base["delay"], "delay_half_step": fine["delay"]},
+        }
