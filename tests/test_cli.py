@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from sortarc import characterise, cli, switch
+from sortarc import characterise, cli, kit, switch
+from sortarc.characterise import records_path, write_records
 from sortarc.files import build_lock
 
 CASES = Path(__file__).parent / "cases" / "netlists"
@@ -147,8 +148,7 @@ def test_unknown_corner_refused(tmp_path, capsys):
 def no_jobs(monkeypatch, build):
     (build / "analysis").mkdir(parents=True)
     (build / "analysis" / "sky130_fd_sc_hd__inv_1.json").write_text("{}")
-    monkeypatch.setattr(characterise, "arc_jobs", lambda *args: [])
-    monkeypatch.setattr(characterise, "pin_cap_jobs", lambda *args: [])
+    monkeypatch.setattr(characterise, "cell_jobs", lambda *args: [])
     monkeypatch.setattr(switch, "read_analysis", lambda path: {})
 
 
@@ -185,3 +185,49 @@ def test_help_names_corners_jobs_and_files(capsys):
     assert "one of tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 (corners.toml)" in text
     assert f"(default {default_workers()}, three quarters of the cores" in text
     assert "BUILD/records/CORNER/CELL.json" in text
+
+
+def three_state_records(tmp_path):
+    assert run(tmp_path, "analyse", "ebufn_8") == 0
+    base = {"cell": kit.full_name("ebufn_8"), "corner": "tt_100C_1v80", "related_pin": "TE_B",
+            "output": "Z", "side": {"A": 1}, "step_check": {}}
+    enable = {**base, "kind": "tristate_enable", "points": [
+        {"slew": 0.01, "load": 0.0101671, "in_edge": "fall", "out_edge": "rise",
+         "delay": 0.051, "transition": 0.046, "tstop": 0.67, "doublings": 0}]}
+    disable = {**base, "kind": "tristate_disable", "load": 0.0101671, "points": [
+        {"slew": 0.01, "in_edge": "rise", "out_edge": "fall", "delay": 0.033,
+         "current_initial": 0.47, "current_final": -0.0001, "tstop": 0.37, "doublings": 0}]}
+    path = records_path(tmp_path / "build", "tt_100C_1v80", kit.full_name("ebufn_8"))
+    write_records(path, kit.full_name("ebufn_8"), "tt_100C_1v80", [enable, disable])
+
+
+def test_deck_writes_enable_and_disable_points(tmp_path, capsys):
+    three_state_records(tmp_path)
+    common = ["deck", "ebufn_8", "--pin", "TE_B", "--output", "Z", "--side", "A=1",
+              "--slew", "0.01"]
+
+    assert run(tmp_path, *common, "--load", "0.0101671", "--out", str(tmp_path / "both")) == 1
+    assert "ebufn_8 arc TE_B to Z with side state A=1 is timed as enable and disable; " \
+           "choose one with --type" in capsys.readouterr().err
+
+    assert run(tmp_path, *common, "--type", "enable", "--load", "0.0101671",
+               "--out", str(tmp_path / "enable")) == 0
+    text = (tmp_path / "enable" / "deck.sp").read_text()
+    assert ".ic v(z)=0" in text
+    assert ".meas tran delay trig v(te_b) val=0.9 fall=1 targ v(z) val=0.9 rise=last" in text
+    assert "record delay 0.051 ns, transition 0.046 ns" in capsys.readouterr().out
+
+    assert run(tmp_path, *common, "--type", "disable", "--out", str(tmp_path / "disable")) == 0
+    text = (tmp_path / "disable" / "deck.sp").read_text()
+    assert "vz z 0 0.9" in text
+    assert "targ i(vz) val=4.7e-05 fall=last" in text
+    assert "record delay 0.033 ns, initial current 0.47 mA" in capsys.readouterr().out
+
+    assert run(tmp_path, *common, "--type", "disable", "--load", "0.0101671",
+               "--out", str(tmp_path / "loaded")) == 1
+    assert "a disable record has no load axis" in capsys.readouterr().err
+    assert run(tmp_path, *common, "--type", "enable", "--out", str(tmp_path / "bare")) == 1
+    assert "a tristate_enable record needs --load" in capsys.readouterr().err
+    assert run(tmp_path, *common, "--type", "enable", "--load", "0.0101671", "--edge", "rise",
+               "--out", str(tmp_path / "rising")) == 1
+    assert "0 points at slew 0.01, load 0.0101671, input rise" in capsys.readouterr().err

@@ -123,12 +123,19 @@ def test_missing_record_fails():
 # ----------------------------------------------------------------------------
 # Jobs and record files
 # ----------------------------------------------------------------------------
-def test_three_state_arcs_are_refused():
-    analysis = {"cell": "case_cell", "arcs": [
-        {"related_pin": "TE_B", "output": "Z", "timing_type": "three_state_enable",
-         "states": []}]}
-    with pytest.raises(CharacteriseError, match="three_state_enable"):
-        timed_arcs(analysis)
+def test_only_unknown_timing_types_are_refused():
+    enable = {"related_pin": "TE_B", "output": "Z", "timing_type": "three_state_enable",
+              "states": []}
+    analysis = {"cell": "case_cell", "arcs": [arc(TWO_STATES), enable]}
+    assert timed_arcs(analysis) == analysis["arcs"]
+    assert timed_arcs(analysis, "three_state_enable") == [enable]
+    assert timed_arcs(analysis, "three_state_disable") == []
+
+    clock = {**enable, "timing_type": "rising_edge"}
+    with pytest.raises(CharacteriseError, match="rising_edge arcs have no deck"):
+        timed_arcs({"cell": "case_cell", "arcs": [arc(TWO_STATES), clock]})
+    with pytest.raises(CharacteriseError, match="no timing arc"):
+        timed_arcs({"cell": "case_cell", "arcs": []})
 
 
 def test_pin_cap_sides_are_every_sensitising_state():

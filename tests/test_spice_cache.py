@@ -380,8 +380,7 @@ from test_spice_cache import RcJob
 
 quick = [RcJob(value * 1e-15) for value in (1, 2)]
 slow = [RcJob(value * 1e-15, pause=120, pid_folder={pids!r}) for value in (3, 4, 5, 6)]
-characterise.arc_jobs = lambda *args: quick + slow
-characterise.pin_cap_jobs = lambda *args: []
+characterise.cell_jobs = lambda *args: quick + slow
 switch.read_analysis = lambda path: {{}}
 analysis = pathlib.Path({build!r}, "analysis", "sky130_fd_sc_hd__inv_1.json")
 analysis.parent.mkdir(parents=True)

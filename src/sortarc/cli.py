@@ -106,7 +106,7 @@ def command_analyse(arguments) -> int:
 
 
 def command_characterise(arguments) -> int:
-    from sortarc.characterise import arc_jobs, pin_cap_jobs, records_path, write_records
+    from sortarc.characterise import cell_jobs, records_path, write_records
     from sortarc.header import read_kit_header
     from sortarc.spice.pool import RunStats, run_jobs
 
@@ -117,7 +117,7 @@ def command_characterise(arguments) -> int:
     jobs, owners = [], []
     for cell in cells:
         analysis = _read_analysis(arguments, cell)
-        for job in arc_jobs(analysis, corner, header) + pin_cap_jobs(analysis, corner, header):
+        for job in cell_jobs(analysis, corner, header):
             jobs.append(job)
             owners.append(cell)
 
@@ -205,41 +205,85 @@ def command_report(arguments) -> int:
     return 0
 
 
+DECK_TYPES = {"arc": "arc", "enable": "tristate_enable", "disable": "tristate_disable"}
+
+
 def command_deck(arguments) -> int:
-    from sortarc.characterise import arc_jobs
+    from sortarc.characterise import arc_jobs, disable_jobs, enable_jobs
     from sortarc.header import read_kit_header
-    from sortarc.model import arc_record
     from sortarc.spice.ngspice import INIT_LINES
-    from sortarc.tables import grid_index
 
     side = _side(arguments.side)
     corner = kit.corner(arguments.corner)
     cell = kit.full_name(arguments.cell)
     analysis = _read_analysis(arguments, cell)
     header = read_kit_header(kit.grid_liberty(corner.name))
-    jobs = [job for job in arc_jobs(analysis, corner, header)
+
+    # job of the arc
+    jobs = [job for build in (arc_jobs, enable_jobs, disable_jobs)
+            for job in build(analysis, corner, header)
             if (job.related_pin, job.output, job.side) == (arguments.pin, arguments.output, side)]
-    if len(jobs) != 1:
-        raise kit.KitError(f"{kit.short_name(cell)} has no arc {arguments.pin} to "
-                           f"{arguments.output} with side state {arguments.side or '-'}")
+    if arguments.type:
+        jobs = [job for job in jobs if job.kind == DECK_TYPES[arguments.type]]
+    arc_name = (f"{arguments.type or 'arc'} {arguments.pin} to {arguments.output} with "
+                f"side state {' '.join(arguments.side) or '-'}")
+    if not jobs:
+        raise kit.KitError(f"{kit.short_name(cell)} has no {arc_name}")
+    if len(jobs) > 1:
+        kinds = [name for name, kind in DECK_TYPES.items() if kind in {job.kind for job in jobs}]
+        raise kit.KitError(f"{kit.short_name(cell)} {arc_name} is timed as "
+                           f"{' and '.join(kinds)}; choose one with --type")
     job = jobs[0]
 
+    # recorded point
     records = _read_records(arguments, corner, cell)
-    record = arc_record(records, {"related_pin": job.related_pin, "output": job.output},
-                        {"side": side})
-    slews = sorted({point["slew"] for point in record["points"]})
-    loads = sorted({point["load"] for point in record["points"]})
-    slew = slews[grid_index(slews, arguments.slew, "slew")]
-    load = loads[grid_index(loads, arguments.load, "load")]
-    point = next(point for point in record["points"]
-                 if (point["slew"], point["load"], point["in_edge"]) == (slew, load, arguments.edge))
+    found = [record for record in records
+             if record.get("kind") == job.kind and record.get("related_pin") == job.related_pin
+             and record.get("output") == job.output and record.get("side") == side]
+    if len(found) != 1:
+        raise kit.KitError(f"{len(found)} {job.kind} records for {kit.short_name(cell)} "
+                           f"{arc_name}, expected 1")
+    point = _point(found[0], job, arguments)
 
     folder = Path(arguments.out)
     write_atomic(folder / "deck.sp", job.point_deck(point))
     write_atomic(folder / ".spiceinit", "\n".join(INIT_LINES) + "\n")
     print(f"deck: {folder / 'deck.sp'} (run: cd {folder} && ngspice -b deck.sp)")
-    print(f"deck: record delay {point['delay']:.6g} ns, transition {point['transition']:.6g} ns")
+    if job.kind == "tristate_disable":
+        print(f"deck: record delay {point['delay']:.6g} ns, initial current "
+              f"{point['current_initial']:.6g} mA")
+    else:
+        print(f"deck: record delay {point['delay']:.6g} ns, transition "
+              f"{point['transition']:.6g} ns")
     return 0
+
+
+def _point(record: dict, job, arguments) -> dict:
+    """The record's point at the asked slew, load and input edge."""
+    from sortarc.tables import grid_index
+
+    edge = arguments.edge or job.edges()[0]
+    points = record.get("points") or []
+    try:
+        slews = sorted({point["slew"] for point in points})
+        slew = slews[grid_index(slews, arguments.slew, "slew")]
+        wanted = {"slew": slew, "in_edge": edge}
+        if job.kind == "tristate_disable":
+            if arguments.load is not None:
+                raise kit.KitError("a disable record has no load axis; leave out --load")
+        else:
+            if arguments.load is None:
+                raise kit.KitError(f"a {job.kind} record needs --load")
+            loads = sorted({point["load"] for point in points})
+            wanted["load"] = loads[grid_index(loads, arguments.load, "load")]
+    except (KeyError, TypeError) as error:
+        raise kit.KitError(f"{job.label()}: record point without {error}") from None
+    chosen = [point for point in points
+              if all(point.get(key) == value for key, value in wanted.items())]
+    if len(chosen) != 1:
+        raise kit.KitError(f"{job.label()}: {len(chosen)} points at slew {arguments.slew}, "
+                           f"load {arguments.load}, input {edge}")
+    return chosen[0]
 
 
 def _side(words: list[str]) -> dict[str, int]:
@@ -336,15 +380,19 @@ def main(argv=None) -> int:
         description="Reads BUILD/analysis/CELL.json and BUILD/records/CORNER/CELL.json, and "
                     "writes OUT/deck.sp with .tran and .meas lines and OUT/.spiceinit with "
                     "the session's init lines. The slew and load must be grid points of "
-                    "the record.")
+                    "the record. A disable record has no load, and a three-state pin pair "
+                    "needs --type.")
     deck.add_argument("cell")
     deck.add_argument("--corner", help=corner_help)
     deck.add_argument("--pin", required=True, help="related input pin")
     deck.add_argument("--output", required=True)
     deck.add_argument("--side", nargs="*", default=[], metavar="PIN=BIT")
+    deck.add_argument("--type", choices=tuple(DECK_TYPES),
+                      help="timing type, when the pin pair has more than one")
     deck.add_argument("--slew", type=float, required=True, help="input slew, ns")
-    deck.add_argument("--load", type=float, required=True, help="load, pF")
-    deck.add_argument("--edge", choices=("rise", "fall"), default="rise", help="input edge")
+    deck.add_argument("--load", type=float, help="load, pF (not for disable)")
+    deck.add_argument("--edge", choices=("rise", "fall"),
+                      help="input edge (default rise, or the one edge a three-state arc has)")
     deck.add_argument("--out", required=True, help="folder for the deck")
     deck.set_defaults(function=command_deck)
 

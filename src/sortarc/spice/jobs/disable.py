@@ -78,6 +78,9 @@ class DisableJob(Job):
         return (f"{self.kind} {kit.short_name(self.cell)} {self.related_pin}->{self.output} "
                 f"side {side} {self.corner.name}")
 
+    def edges(self) -> tuple[str, ...]:
+        return (self.disable_edge,)
+
     def out_edge(self) -> str:
         # Liberty names a disable edge by the level the output leaves
         return "rise" if self.driven_level == 0 else "fall"
