@@ -23,7 +23,7 @@ $(error the corner table could not be read)
 endif
 REFERENCE      := $(shell PYTHONPATH=$(CURDIR)/src $(CORNER_PYTHON) -m sortarc.cli corners --reference)
 
-# Cells with a three-state output wait for the three-state decks.
+# Cells with a three-state output wait for the three-state Liberty groups.
 LIB_CELLS      := fa_1 maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 inv_1 buf_1
 LIB_CORNERS    := $(CORNERS)
 SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1

@@ -99,7 +99,28 @@ Pin capacitance          charge drawn from the pin's source over a ramp at
                          every sensitising side state of the pin
 Window                   lengthened by doubling, at most four times, until
                          the output rests within 1% of its rail
+Three-state enable       enabling edge only; the output and its load start
+                         at the rail opposite the driven level (``.ic``),
+                         then delay and transition as above
+Three-state disable      output held at half the supply by an ideal
+                         source; from the enable pin at 50% to the last
+                         time the cell's current into the output falls
+                         to 10% of its value before the edge; no load axis
+Output capacitance       charge drawn by the disabled output from a ramp at
+                         the middle grid slew, divided by the swing, at
+                         every input vector where the output is off
 =======================  =================================================
+
+The enabling edge and the driven level of a three-state arc come from the
+sense of its state and from the truth table of the analysis. A disable
+window is lengthened by doubling, as above, until the current at its end is
+below 10% of the initial current, and an arc whose current stays above that
+fails. A cell that drives less than 1 uA into the held output before the
+edge is refused, because 10% of such a current lies within leakage and the
+solver's tolerance. In ``tests/test_tristate_runs.py`` the disable delays of
+ebufn_8 with 10.2 fF and 411 fF beside the holding source agree to nine
+digits, and a case inverter with 100 fF on its output measures 100.7 to
+100.8 fF.
 
 Transients use ``method=gear reltol=1e-4 trtol=0.15`` with a 20 ps print
 step. The first sample build used ngspice's default ``trtol``, and its
@@ -137,10 +158,10 @@ beside it and renamed, so a failed write leaves the previous file in place.
 A run stopped by SIGINT or SIGTERM ends its deck processes and exits with
 one line, and a rerun finds the finished decks in the cache. A deck that
 fails keeps its text and its ngspice log in its run folder, and a lost
-process keeps its text there. ``sortarc deck`` writes one recorded arc point
-as a deck with ``.tran`` and ``.meas`` lines that batch ngspice runs alone,
-and a test finds such a deck of inv_1 within 1% of its record in delay and
-transition. A second ``characterise``, or a second ``write``, on a build
+process keeps its text there. ``sortarc deck`` writes one recorded arc,
+enable or disable point as a deck with ``.tran`` and ``.meas`` lines that
+batch ngspice runs alone, and tests find such decks of inv_1 and of the
+ebufn_8 enable and disable within 1% of their records in delay. A second ``characterise``, or a second ``write``, on a build
 folder and corner that another run holds stops with a message.
 
 6. Checks

@@ -21,15 +21,15 @@ from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
 
 # ----------------------------------------------------------------------------
-# Current limits (mA)
+# Held output and current levels
 # ----------------------------------------------------------------------------
-CURRENT_FRACTION = 0.10
 HOLD_FRACTION    = 0.5
+CURRENT_FRACTION = 0.10
 MA               = 1e-3
 
-# The 10% level of a current near zero lies among leakage and the solver's
-# current tolerance, so its crossing would time noise rather than the cell.
-# A cell that drives less than this at half the supply is refused.
+# Currents are in mA. The 10% level of a current near zero lies among leakage
+# and the solver's current tolerance, so its crossing would time noise rather
+# than the cell. A cell that drives less than 1 uA before the edge is refused.
 CURRENT_FLOOR    = 1e-3
 
 

@@ -45,7 +45,7 @@ The stages below each write a file that the next one reads.
 | Liberty | `sortarc write`, `sortarc merge` | `build/lib/C/CELL.lib`, `build/lib/sortarc__C.lib` |
 | Report | `sortarc report` | `build/report/arcs.C.md` |
 
-The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc point as a deck with `.tran` and `.meas` lines for batch ngspice. Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
+The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc, three-state enable or three-state disable point as a deck with `.tran` and `.meas` lines for batch ngspice (`--type enable` or `--type disable` picks one of the two three-state arcs of a pin pair). Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
 
 ## 4. Sign-off
 
@@ -53,7 +53,7 @@ The project needs the machine's `signoff` command. It is configured by `signoff/
 
 ## 5. Coverage and results
 
-The cells and corners built are listed below. ebufn_8 waits for the three-state decks, and the extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row.
+The cells and corners built are listed below. ebufn_8 is simulated by `sortarc characterise` but waits for the three-state Liberty groups, and the extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row.
 
 | Set | Cells | Corners |
 |---|---|---|
