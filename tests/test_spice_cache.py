@@ -16,7 +16,8 @@ import pytest
 from sortarc import kit
 from sortarc.spice import cache, measure, pool
 from sortarc.spice.cache import Cache, CacheError, deck_key
-from sortarc.spice.decks import ArcJob, render, spice_number
+from sortarc.spice.decks import render, spice_number
+from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.ngspice import INIT_LINES
 from sortarc.spice.pool import RunStats, SimulationError, run_jobs
 from sortarc.thresholds import Thresholds
@@ -379,8 +380,7 @@ from test_spice_cache import RcJob
 
 quick = [RcJob(value * 1e-15) for value in (1, 2)]
 slow = [RcJob(value * 1e-15, pause=120, pid_folder={pids!r}) for value in (3, 4, 5, 6)]
-characterise.arc_jobs = lambda *args: quick + slow
-characterise.pin_cap_jobs = lambda *args: []
+characterise.cell_jobs = lambda *args: quick + slow
 switch.read_analysis = lambda path: {{}}
 analysis = pathlib.Path({build!r}, "analysis", "sky130_fd_sc_hd__inv_1.json")
 analysis.parent.mkdir(parents=True)
