@@ -23,10 +23,9 @@ $(error the corner table could not be read)
 endif
 REFERENCE      := $(shell PYTHONPATH=$(CURDIR)/src $(CORNER_PYTHON) -m sortarc.cli corners --reference)
 
-# Cells with a three-state output wait for the three-state Liberty groups.
-LIB_CELLS      := fa_1 maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 inv_1 buf_1
+LIB_CELLS      := fa_1 maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 ebufn_8 inv_1 buf_1
 LIB_CORNERS    := $(CORNERS)
-SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1
+SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 ebufn_8
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
