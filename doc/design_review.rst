@@ -39,10 +39,11 @@ of ``signoff/pending`` is named where the part is not built yet.
        disable into a bare capacitor never switches.
      - serious
      - Enable starts from ``.ic`` at the opposite rail, disable is timed on
-       the cell's output current against a 10 kohm pull, senses come from
-       the ``three_state`` expression.
-     - Analysis senses in ``tests/test_switch.py``. Decks open as
-       ``spec:part:three-state`` and ``spec:check:three-state-disable``.
+       the current that the cell drives into Z held at half the supply (S6),
+       senses come from the ``three_state`` expression.
+     - Analysis senses in ``tests/test_switch.py`` (ebufn_8 and an
+       active-high enable). Enable and disable decks in
+       ``tests/test_tristate_runs.py``, and ``make check-tristate``.
    * - R3
      - CharLib fed with the analysis's own functions agrees by
        construction, and writes no sense.
@@ -237,10 +238,10 @@ the figures of those runs.
      - The CI sample held no cell where the default arc crossed between
        states, no host for the C2-folded fault and no extracted netlist.
      - serious
-     - maj3_1 joined the sample. ebufn_8 and the extracted netlists stay in
-       the sample plan and on ``signoff/pending``.
-     - ``signoff/sortarc-sample.toml``, rows ``spec:cell:...ebufn_8``,
-       ``spec:extracted:...`` and ``spec:fault:c2-folded-into-c1``.
+     - maj3_1 and ebufn_8 joined the sample. The extracted netlists stay
+       in the sample plan and on ``signoff/pending``.
+     - ``signoff/sortarc-sample.toml``, rows ``spec:extracted:...`` and
+       ``spec:fault:c2-folded-into-c1``.
    * - B3
      - At the ss corners the tt grid ends at a 1.5 ns slew, while the
        library's own outputs fall in up to 2.6 ns (inv_1 at ss_125C_1v60).
@@ -326,18 +327,18 @@ with the work item or test that covers it.
        circuit (106.7 ps with 10 kohm, 48.7 ps with 5 kohm at 10 fF).
      - serious
      - Z held at half the supply by an ideal source, timed to 10% of the
-       initial current; checked by a standalone ``.meas`` deck.
-     - Open as ``spec:part:three-state`` and
-       ``spec:check:three-state-disable`` (work item ebufn_8: three-state
-       timing).
+       initial current; checked by a standalone deck measured by ngspice.
+     - ``tests/test_tristate_runs.py`` (two loads give one delay, a current
+       that stays up fails), and the disable check of ``make
+       check-tristate`` at every corner.
    * - S7
      - One AC point at half the supply differs from the Z capacitance by
        charge by 16 to 19%.
      - serious
      - AC capacitance at 13 bias points integrated over the swing, within
        5%; the largest state of A is written.
-     - Open as ``spec:check:three-state-capacitance`` (work item ebufn_8:
-       three-state timing).
+     - ``tests/test_tristate_checks.py``, and the capacitance check of
+       ``make check-tristate`` at every corner.
 
 5. Findings from running the tool
 ---------------------------------
@@ -430,3 +431,12 @@ repair.
      - serious
      - A deck loads the section's parameters and the FET model file only.
      - ``tests/test_spice_models.py`` (equal results at every corner).
+   * - U12
+     - A disable group holding delay tables alone made OpenSTA warn that
+       its transitions are missing, and ``signoff``'s Liberty check asks
+       for a library that OpenSTA reads with no warning.
+     - serious
+     - A disabled output drives no edge, so the disable group carries
+       scalar transitions of 0 beside its delays.
+     - ``tests/test_liberty.py`` (OpenSTA reads the three-state cell with
+       no warning).
