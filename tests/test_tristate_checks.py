@@ -344,7 +344,10 @@ def test_cap_command_passes_and_fails_without_records(tmp_path, analysis, curves
     largest = max(curve.integral() for curve in curves)
     build = write_build(tmp_path, analysis, model({"cell_rise": 0.1, "cell_fall": 0.03},
                                                   (largest, largest, largest)))
-    arguments = ["--build", str(build), "--corner", CORNER.name, "ebufn_8"]
+    pending = tmp_path / "pending"
+    pending.write_text("# no rows\n")
+    arguments = ["--build", str(build), "--corner", CORNER.name, "--pending", str(pending),
+                 "ebufn_8"]
     assert tristate_cap.main(arguments) == 1
     assert "measurement records missing" in capsys.readouterr().out
 
@@ -356,3 +359,65 @@ def test_cap_command_passes_and_fails_without_records(tmp_path, analysis, curves
     assert output.count(" pass\n") == 7
     assert "# Three-state output capacitance check at tt_100C_1v80" in output
 
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+LOW_FALL = "ebufn_8/Z/records/fall_capacitance/A=1,TE_B=1/tt_100C_1v80"
+
+
+def cap_run(tmp_path, analysis, curves, rows: str, fall_scale: float) -> tuple[int, str]:
+    """The capacitance command with the A=1 record's fall scaled, against a list of rows."""
+    largest = max(curve.integral() for curve in curves)
+    build = write_build(tmp_path, analysis, model({"cell_rise": 0.1, "cell_fall": 0.03},
+                                                  (largest, largest, largest)))
+    records = output_cap_records(curves)
+    records[1]["fall_capacitance"] *= fall_scale
+    write_records(records_path(build, CORNER.name, CELL), CELL, CORNER.name, records)
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    return tristate_cap.main(["--build", str(build), "--corner", CORNER.name,
+                              "--pending", str(pending), "ebufn_8"]), str(pending)
+
+
+def test_listed_miss_does_not_fail(tmp_path, analysis, curves, capsys):
+    status, pending = cap_run(tmp_path, analysis, curves,
+                              f"miss:check:three-state-capacitance:{LOW_FALL}  6% low\n", 0.94)
+    output = capsys.readouterr().out
+    assert status == 0, output
+    assert f"{LOW_FALL} misses and is listed in {pending}" in output
+
+
+def test_unlisted_miss_fails(tmp_path, analysis, curves, capsys):
+    other = LOW_FALL.replace("tt_100C_1v80", "ss_125C_1v60")
+    status, _ = cap_run(tmp_path, analysis, curves,
+                        f"miss:check:three-state-capacitance:{other}  at another corner\n", 0.94)
+    output = capsys.readouterr().out
+    assert status == 1
+    assert f"{LOW_FALL} misses and is not listed" in output
+
+
+def test_listed_item_that_passes_fails(tmp_path, analysis, curves, capsys):
+    status, _ = cap_run(tmp_path, analysis, curves,
+                        f"miss:check:three-state-capacitance:{LOW_FALL}  6% low\n", 0.96)
+    assert status == 1
+    assert "does not miss; remove its row" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("rows, match", [
+    ("miss:check:three-state-capacitance:{item}\n", "needs an item and a reason"),
+    ("miss:check:three-state-capacitance:  no item\n", "needs an item and a reason"),
+    ("miss:check:three-state-capacitance:{item}  a\nmiss:check:three-state-capacitance:{item}  b\n",
+     "listed twice"),
+])
+def test_garbled_miss_rows_fail(tmp_path, rows, match):
+    path = tmp_path / "pending"
+    path.write_text(rows.format(item=LOW_FALL))
+    with pytest.raises(tristate.TristateError, match=match):
+        tristate.listed_misses(path, "three-state-capacitance")
+
+
+def test_missing_miss_list_fails(tmp_path):
+    with pytest.raises(tristate.TristateError, match="open-item list missing"):
+        tristate.listed_misses(tmp_path / "none", "three-state-capacitance")

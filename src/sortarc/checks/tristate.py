@@ -283,8 +283,11 @@ def pin_group(cell_group: Group, pin: str, where: str) -> Group:
 # ----------------------------------------------------------------------------
 # Command line and reports
 # ----------------------------------------------------------------------------
-def parse_arguments(arguments: list[str]) -> tuple[kit.Corner, Path, list[str]]:
+def parse_arguments(arguments: list[str], pending: bool = False):
+    """Corner, build folder and cells, and the open-item list where `pending` allows it."""
     options = {"--corner": None, "--build": None}
+    if pending:
+        options["--pending"] = None
     cells = []
     arguments = list(arguments)
     while arguments:
@@ -299,8 +302,37 @@ def parse_arguments(arguments: list[str]) -> tuple[kit.Corner, Path, list[str]]:
             cells.append(word)
     if options["--corner"] is None:
         raise kit.KitError("--corner is required")
-    return (kit.corner(options["--corner"]), Path(options["--build"] or "build"),
-            kit.select_cells(cells))
+    chosen = (kit.corner(options["--corner"]), Path(options["--build"] or "build"),
+              kit.select_cells(cells))
+    if pending:
+        return chosen + (Path(options["--pending"] or PENDING),)
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# Listed misses
+# ----------------------------------------------------------------------------
+PENDING = Path("signoff/pending")
+
+
+def listed_misses(path, check: str) -> dict[str, str]:
+    """Items of the `miss:check:CHECK:ITEM` rows of the open-item list, with their reasons."""
+    path = Path(path)
+    if not path.is_file():
+        raise TristateError(f"open-item list missing: {path}")
+    prefix = f"miss:check:{check}:"
+    items = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or line.startswith("#") or not words[0].startswith(prefix):
+            continue
+        item = words[0][len(prefix):]
+        if not item or len(words) < 2 or not words[1].strip():
+            raise TristateError(f"{path}:{number}: a miss row needs an item and a reason")
+        if item in items:
+            raise TristateError(f"{path}:{number}: {item} is listed twice")
+        items[item] = words[1].strip()
+    return items
 
 
 def report_path(build, check: str, corner_name: str) -> Path:

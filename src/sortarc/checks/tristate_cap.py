@@ -276,13 +276,15 @@ def report(corner: kit.Corner, command: str, records_files: list, liberty_path,
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-USAGE = f"usage: python -m {MODULE} --corner CORNER [--build DIR] CELL ..."
+USAGE = (f"usage: python -m {MODULE} --corner CORNER [--build DIR] [--pending FILE] "
+         f"CELL ...")
+CHECK = "three-state-capacitance"
 
 
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
     try:
-        corner, build, cells = tristate.parse_arguments(arguments)
+        corner, build, cells, pending = tristate.parse_arguments(arguments, pending=True)
     except kit.KitError as error:
         print(f"{TOOL}: {error}")
         print(USAGE)
@@ -316,14 +318,40 @@ def main(argv=None) -> int:
         print(f"{TOOL}: {error}")
         return 1
 
-    compared = [item for result in results for item in result.comparisons]
-    misses = sum(not item.passed for item in compared)
+    compared = [(result.cell, item) for result in results for item in result.comparisons]
+    misses = {miss_key(cell, item, corner): item for cell, item in compared if not item.passed}
+    try:
+        listed = {key for key in tristate.listed_misses(pending, CHECK)
+                  if key.endswith(f"/{corner.name}")
+                  and key.split("/")[0] in {kit.short_name(cell) for cell in cells}}
+    except tristate.CHECK_ERRORS as error:
+        print(f"{TOOL}: {error}")
+        return 1
+
+    # A listed miss does not fail the run, and a row whose item no longer misses must go
+    for key in sorted(set(misses) & listed):
+        print(f"{TOOL}: {key} misses and is listed in {pending}")
+    unlisted = sorted(set(misses) - listed)
+    for key in unlisted:
+        print(f"{TOOL}: {key} misses and is not listed in {pending}")
+    stale = sorted(listed - set(misses))
+    for key in stale:
+        print(f"{TOOL}: {key} is listed in {pending} but does not miss; remove its row")
+
     unchecked = len(failures) + sum(len(result.problems) for result in results)
-    summary = f"{TOOL}: {corner.name}: {len(compared)} comparisons, {misses} misses"
+    summary = (f"{TOOL}: {corner.name}: {len(compared)} comparisons, {len(misses)} misses, "
+               f"{len(misses) - len(unlisted)} of them listed")
     if unchecked:
         summary += f", {unchecked} inputs not checked"
     print(summary)
-    return 1 if misses or unchecked or not compared else 0
+    return 1 if unlisted or stale or unchecked or not compared else 0
+
+
+def miss_key(cell: str, comparison: Comparison, corner: kit.Corner) -> str:
+    """Item of a `miss:check:three-state-capacitance:` row for one comparison."""
+    state = comparison.state.replace(" ", ",")
+    return (f"{kit.short_name(cell)}/{comparison.output}/{comparison.source}/"
+            f"{comparison.name}/{state}/{corner.name}")
 
 
 if __name__ == "__main__":
