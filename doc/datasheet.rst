@@ -109,8 +109,7 @@ Load                     external capacitor equal to the index value
 Pin capacitance          charge drawn from the pin's source over a ramp at
                          the middle grid slew, divided by the swing, at
                          every sensitising side state; the largest rise
-                         and the largest fall are written, at
-                         every sensitising side state of the pin
+                         and the largest fall are written
 Window                   lengthened by doubling, at most four times, until
                          the output rests within 1% of its rail
 Three-state enable       enabling edge only; the output and its load start
@@ -268,22 +267,50 @@ few bias points still depend on frequency (at A=0 and 1.35 V, 8.3 fF at
 100 kHz and 5.1 fF at 10 MHz), where by the netlist an internal node
 reaches Z only through a channel near cut-off. The integral therefore
 moves by 1 to 2% per decade, and the report gives it at 100 kHz and
-10 MHz as well. The figures below were measured for ebufn_8 by the two
-check decks.
+10 MHz as well.
 
-=============  =====  =========  ===========  ===============  ===========
-Corner         A      Disable    AC integral  AC integral at   AC at half
-                      (ps)       (fF)         0.1 / 10 MHz     supply (fF)
-                                              (fF)
-=============  =====  =========  ===========  ===============  ===========
-tt_100C_1v80   0      86.59      10.866       11.018 / 10.664  12.519
-tt_100C_1v80   1      31.00      13.491       13.603 / 13.334  15.606
-ss_125C_1v60   0      144.15     10.865       11.118 / 10.703  12.169
-ss_125C_1v60   1      27.38      13.237       13.460 / 13.116  14.186
-ss_150C_1v60   0      145.56     10.977       11.193 / 10.768  12.254
-ss_150C_1v60   1      34.99      13.705       13.873 / 13.530  14.830
-=============  =====  =========  ===========  ===============  ===========
+The figures below were made by ``make check-tristate`` within the ``make
+sample`` of the ``.ci/run`` of commit CIREF. Each disable point is the
+middle slew of the written table's slew axis.
 
-The disable times are those of the standalone deck at the middle slew of
-the kit grid of each corner (122.5 ps at tt, 223.6 ps at ss). A is 0 for
-``cell_rise`` (Z leaving 0) and 1 for ``cell_fall`` (Z leaving 1).
+=============  ======================  =========  =========  ======
+Corner         Disable point           Written    Deck       Error
+                                       (ps)       (ps)
+=============  ======================  =========  =========  ======
+tt_100C_1v80   cell_rise, 282.3 ps     115.24     115.19     +0.0%
+tt_100C_1v80   cell_fall, 282.3 ps     33.62      33.39      +0.7%
+ss_125C_1v60   cell_rise, 426.8 ps     190.22     189.47     +0.4%
+ss_125C_1v60   cell_fall, 426.8 ps     12.69      12.36      +2.7%
+ss_150C_1v60   cell_rise, 426.8 ps     190.17     190.00     +0.1%
+ss_150C_1v60   cell_fall, 426.8 ps     29.15      28.54      +2.1%
+=============  ======================  =========  =========  ======
+
+The capacitance figures of the same run are listed below, in fF. The
+records give the charge over a ramp at the middle slew of the kit grid.
+
+=============  ===  ========  ===========  ===========  ==========
+Corner         A    AC        Charge,      Charge,      AC at half
+                    integral  rise         fall         supply
+=============  ===  ========  ===========  ===========  ==========
+tt_100C_1v80   0    10.866    10.332       11.042       12.519
+tt_100C_1v80   1    13.491    13.680       12.786       15.606
+ss_125C_1v60   0    10.865    10.221       11.129       12.169
+ss_125C_1v60   1    13.237    13.448       12.276       14.186
+ss_150C_1v60   0    10.977    10.311       11.188       12.254
+ss_150C_1v60   1    13.705    13.754       12.642       14.830
+=============  ===  ========  ===========  ===========  ==========
+
+The written ``capacitance`` is within 1.9 to 3.7% of the largest AC
+integral at every corner. The rise at A=0 and the fall at A=1 read 4.9 to
+7.8% below the AC integral, and eight of these comparisons miss the 5%
+bound. They stand on ``signoff/pending`` as ``miss:`` rows with their
+errors, and the check fails on a miss that is not listed there and on a
+listed item that no longer misses. The cause is a node of the output stack
+that follows Z through a channel near cut-off on that edge, so its charge
+grows with the logarithm of time. In a trial at tt_100C_1v80 that kept the
+ramp and lengthened the window after it from 0.3 ns to 3, 30 and 300 ns,
+the A=0 rise read 10.33, 10.57, 10.79 and 10.99 fF while the fall stayed
+at 11.04 to 11.05 fF. The A=1 fall read 12.79, 13.18, 13.45 and 13.66 fF
+while the rise stayed at 13.68 to 13.69 fF. The library keeps the charge of
+the 0.3 ns window, because that is what a net driven by another cell sees
+within one transition.

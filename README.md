@@ -54,12 +54,12 @@ The project needs the machine's `signoff` command. It is configured by `signoff/
 
 ## 5. Coverage and results
 
-The cells and corners built are listed below. ebufn_8 is simulated by `sortarc characterise` but waits for the three-state Liberty groups, and the extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row.
+The cells and corners built are listed below. The extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row. ebufn_8 carries three-state enable and disable groups and its output capacitance with the driver off, and eight comparisons of that capacitance with the AC integral miss the 5% bound of the three-state check, each listed as a `miss:` row with its error (`doc/datasheet.rst`, Section 6).
 
 | Set | Cells | Corners |
 |---|---|---|
-| CI sample | maj3_1, xnor2_2, mux2i_1, a2bb2oi_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
-| Library | fa_1, maj3_1, xnor2_2, a2bb2oi_1, mux2i_1, inv_1, buf_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
+| CI sample | maj3_1, xnor2_2, mux2i_1, a2bb2oi_1, ebufn_8 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
+| Library | fa_1, maj3_1, xnor2_2, a2bb2oi_1, mux2i_1, ebufn_8, inv_1, buf_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
 
 The figures below come from the runs named in the first column.
 
