@@ -85,9 +85,9 @@ transitions of one inv_1 point at each corner equal in every bit between
 these files and the whole section, and ``sortarc characterise -j 2 --corner
 tt_100C_1v80 xnor2_2`` gave equal values for all 2712 delays and transitions
 on commit 3c5617d (whole section) and on commit c70a72e (these files), in
-132.7 and 73.9 CPU-s. In the ``.ci/run`` of commit 32d77b1 the 56 sample
-decks at tt_100C_1v80 spent 15.8 CPU-s parsing and 266.3 CPU-s in
-transients, of 301.7 CPU-s in all.
+132.7 and 73.9 CPU-s. In the ``.ci/run`` of commit 1bb3279 the 66 sample
+decks at tt_100C_1v80 spent 16.9 CPU-s parsing and 330.6 CPU-s in
+transients, of 367.3 CPU-s in all.
 
 3. Measurement
 --------------
@@ -270,7 +270,7 @@ moves by 1 to 2% per decade, and the report gives it at 100 kHz and
 10 MHz as well.
 
 The figures below were made by ``make check-tristate`` within the ``make
-sample`` of the ``.ci/run`` of commit CIREF. Each disable point is the
+sample`` of the ``.ci/run`` of commit 1bb3279. Each disable point is the
 middle slew of the written table's slew axis.
 
 =============  ======================  =========  =========  ======

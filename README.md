@@ -22,7 +22,7 @@ make sample
 make test
 ```
 
-`make sample` took 812 s of wall time on two cores, in a `.ci/run` of commit 32d77b1 on a clean clone pinned to two cores with `taskset`. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
+`make sample` took 919 s of wall time on two cores, in a `.ci/run` of commit 1bb3279 on a clean clone pinned to two cores with `taskset`. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
 
 | Target | Action |
 |---|---|
@@ -65,10 +65,10 @@ The figures below come from the runs named in the first column.
 
 | Run | Result |
 |---|---|
-| `signoff run signoff/sortarc.toml` after `make lib` | SIGNOFF PASS, 1785 of 1785 arc items, kit median 16.4% (plain, bound 25%), fa_1 furthest |
-| `.ci/run` of commit 32d77b1 on a clean clone, limited to two cores | SIGNOFF PASS, 1068 of 1068 arc items, kit median 13.85%, 997 s to the end of sign-off |
+| `signoff run signoff/sortarc.toml` after `make lib` of commit 1bb3279 | SIGNOFF PASS, 1839 of 1839 arc items, kit median 16.33% (plain, bound 25%), ebufn_8 13.40%, fa_1 furthest at 21.37% |
+| `.ci/run` of commit 1bb3279 on a clean clone, limited to two cores | SIGNOFF PASS, 1122 of 1122 arc items, kit median 13.84%, 1135 s to the end of sign-off |
 
-Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, and the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`.
+Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`, and the three-state checks of ebufn_8 are in `reports/tristate_disable.CORNER.md` and `reports/tristate_cap.CORNER.md`, all from that `make lib`.
 
 ## 6. Tools and packages
 

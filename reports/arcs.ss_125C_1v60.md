@@ -1,8 +1,15 @@
 # Arc states at ss_125C_1v60
 
-Model section ss, 1.6 V, 125 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+Model section ss, 1.6 V, 125 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet. A three-state enable arc takes each output edge from the states whose output moves that way, and its states are listed with that edge and without a rank. Disable delays are listed per slew.
 
 ## sky130_fd_sc_hd__fa_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| COUT | 107.3 |
+| SUM | 107.2 |
 
 ### A to COUT
 
@@ -66,6 +73,12 @@ Slews 10, 223.6 and 5000 ps, load 339.5 fF.
 
 ## sky130_fd_sc_hd__maj3_1
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| X | 107.4 |
+
 ### A to X
 
 Slews 10, 223.6 and 5000 ps, load 331.1 fF.
@@ -95,6 +108,12 @@ Slews 10, 223.6 and 5000 ps, load 331.1 fF.
 
 ## sky130_fd_sc_hd__xnor2_2
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 99.81 |
+
 ### A to Y
 
 Slews 10, 223.6 and 5000 ps, load 267.8 fF.
@@ -114,6 +133,12 @@ Slews 10, 223.6 and 5000 ps, load 267.8 fF.
 | A | positive_unate | 1382.6 / 1451.5 / 1659.6 | 2 (default) | 1309.2 / 1402.2 / 2120.9 | 2 (default) |
 
 ## sky130_fd_sc_hd__a2bb2oi_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 50.12 |
 
 ### A1_N to Y
 
@@ -157,6 +182,12 @@ Slews 10, 223.6 and 5000 ps, load 148.8 fF.
 
 ## sky130_fd_sc_hd__mux2i_1
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 49.02 |
+
 ### A0 to Y
 
 Slews 10, 223.6 and 5000 ps, load 142.7 fF.
@@ -184,7 +215,52 @@ Slews 10, 223.6 and 5000 ps, load 142.7 fF.
 | A0&!A1 | positive_unate | 3095.7 / 3161.2 / 3259.0 | 2 (default) | 1403.8 / 1496.6 / 2197.4 | 2 (default) |
 | !A0&A1 | negative_unate | 3071.1 / 3160.7 / 4968.2 | 1 (default) | 1353.5 / 1426.1 / 2897.9 | 1 (default) |
 
+## sky130_fd_sc_hd__ebufn_8
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Z | 391.5 |
+
+### A to Z
+
+Slews 10, 223.6 and 5000 ps, load 843.4 fF.
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !TE_B | positive_unate | 2392.1 / 2476.2 / 2876.1 | 1 (default) | 1129.2 / 1229.7 / 2337.1 | 1 (default) |
+
+### TE_B to Z, three-state enable
+
+Slews 10, 223.6 and 5000 ps, load 843.4 fF.
+
+| State | Output edge | Delays (ps) |
+|---|---|---|
+| !A | fall (default) | 1118.1 / 1218.3 / 2271.0 |
+| A | rise (default) | 2330.3 / 2416.0 / 4227.5 |
+
+### TE_B to Z, three-state disable
+
+The disable delay does not depend on the load, so each state's delay (ps) is listed once per slew of the kit grid.
+
+| Slew (ps) | !A, rise (default) | A, fall (default) |
+|---|---|---|
+| 10 | 65.9 | 47.5 |
+| 28.17 | 73.6 | 46.8 |
+| 79.37 | 95.0 | 44.6 |
+| 223.6 | 144.8 | 27.8 |
+| 630 | 223.5 | -1.0 |
+| 1775 | 327.7 | -78.3 |
+| 5000 | 397.1 | -295.2 |
+
 ## sky130_fd_sc_hd__inv_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 106.6 |
 
 ### A to Y
 
@@ -195,6 +271,12 @@ Slews 10, 223.6 and 5000 ps, load 409.7 fF.
 | (none) | negative_unate | 4010.4 / 4113.6 / 6434.4 | 1 (default) | 2072.0 / 2161.7 / 4198.4 | 1 (default) |
 
 ## sky130_fd_sc_hd__buf_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| X | 84.17 |
 
 ### A to X
 

@@ -1,10 +1,17 @@
 # Arc states at ss_150C_1v60
 
-Model section ss, 1.6 V, 150 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+Model section ss, 1.6 V, 150 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet. A three-state enable arc takes each output edge from the states whose output moves that way, and its states are listed with that edge and without a rank. Disable delays are listed per slew.
 
 Extrapolated: 150 C lies beyond the temperature range of the device models, so every figure at this corner is extrapolated.
 
 ## sky130_fd_sc_hd__fa_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| COUT | 111 |
+| SUM | 110.9 |
 
 ### A to COUT
 
@@ -68,6 +75,12 @@ Slews 10, 223.6 and 5000 ps, load 339.5 fF.
 
 ## sky130_fd_sc_hd__maj3_1
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| X | 111 |
+
 ### A to X
 
 Slews 10, 223.6 and 5000 ps, load 331.1 fF.
@@ -97,6 +110,12 @@ Slews 10, 223.6 and 5000 ps, load 331.1 fF.
 
 ## sky130_fd_sc_hd__xnor2_2
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 102.9 |
+
 ### A to Y
 
 Slews 10, 223.6 and 5000 ps, load 267.8 fF.
@@ -116,6 +135,12 @@ Slews 10, 223.6 and 5000 ps, load 267.8 fF.
 | A | positive_unate | 1330.4 / 1397.7 / 1636.8 | 2 (default) | 1347.4 / 1434.9 / 2046.1 | 2 (default) |
 
 ## sky130_fd_sc_hd__a2bb2oi_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 51.79 |
 
 ### A1_N to Y
 
@@ -159,6 +184,12 @@ Slews 10, 223.6 and 5000 ps, load 148.8 fF.
 
 ## sky130_fd_sc_hd__mux2i_1
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 50.6 |
+
 ### A0 to Y
 
 Slews 10, 223.6 and 5000 ps, load 142.7 fF.
@@ -186,7 +217,52 @@ Slews 10, 223.6 and 5000 ps, load 142.7 fF.
 | A0&!A1 | positive_unate | 2956.9 / 3021.1 / 3134.7 | 2 (default) | 1445.6 / 1532.8 / 2132.1 | 2 (default) |
 | !A0&A1 | negative_unate | 2931.7 / 3015.8 / 4709.1 | 1 (default) | 1397.0 / 1467.5 / 2896.0 | 1 (default) |
 
+## sky130_fd_sc_hd__ebufn_8
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Z | 404.2 |
+
+### A to Z
+
+Slews 10, 223.6 and 5000 ps, load 843.4 fF.
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !TE_B | positive_unate | 2287.4 / 2369.9 / 2765.0 | 1 (default) | 1156.7 / 1253.6 / 2227.8 | 1 (default) |
+
+### TE_B to Z, three-state enable
+
+Slews 10, 223.6 and 5000 ps, load 843.4 fF.
+
+| State | Output edge | Delays (ps) |
+|---|---|---|
+| !A | fall (default) | 1144.4 / 1240.9 / 2160.6 |
+| A | rise (default) | 2224.8 / 2304.7 / 3993.0 |
+
+### TE_B to Z, three-state disable
+
+The disable delay does not depend on the load, so each state's delay (ps) is listed once per slew of the kit grid.
+
+| Slew (ps) | !A, rise (default) | A, fall (default) |
+|---|---|---|
+| 10 | 67.9 | 47.0 |
+| 28.17 | 75.7 | 46.4 |
+| 79.37 | 96.7 | 46.7 |
+| 223.6 | 145.7 | 35.2 |
+| 630 | 223.6 | 23.6 |
+| 1775 | 326.0 | -5.7 |
+| 5000 | 403.9 | -87.2 |
+
 ## sky130_fd_sc_hd__inv_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 109.8 |
 
 ### A to Y
 
@@ -197,6 +273,12 @@ Slews 10, 223.6 and 5000 ps, load 409.7 fF.
 | (none) | negative_unate | 3845.9 / 3945.3 / 6183.5 | 1 (default) | 2128.7 / 2216.9 / 4222.9 | 1 (default) |
 
 ## sky130_fd_sc_hd__buf_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| X | 87.03 |
 
 ### A to X
 

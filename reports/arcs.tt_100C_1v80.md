@@ -1,8 +1,15 @@
 # Arc states at tt_100C_1v80
 
-Model section tt, 1.8 V, 100 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet.
+Model section tt, 1.8 V, 100 C. Made by `sortarc report` from the records of `make lib`. Each state's delays are read from its own tables at the first, middle and last slew of the kit grid and at its last load. Rank 1 is the slowest state by the mean of the three, and states within 5% or 2 ps share a rank. At every grid point the default arc of each sense and edge takes the tables of the state that is slowest there, and each state that it draws on is marked. States are ranked under the lumped load only, because the pi ranking is not built yet. A three-state enable arc takes each output edge from the states whose output moves that way, and its states are listed with that edge and without a rank. Disable delays are listed per slew.
 
 ## sky130_fd_sc_hd__fa_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| COUT | 152.6 |
+| SUM | 152.4 |
 
 ### A to COUT
 
@@ -66,6 +73,12 @@ Slews 10, 122.5 and 1500 ps, load 163 fF.
 
 ## sky130_fd_sc_hd__maj3_1
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| X | 152.5 |
+
 ### A to X
 
 Slews 10, 122.5 and 1500 ps, load 164.8 fF.
@@ -95,6 +108,12 @@ Slews 10, 122.5 and 1500 ps, load 164.8 fF.
 
 ## sky130_fd_sc_hd__xnor2_2
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 126.4 |
+
 ### A to Y
 
 Slews 10, 122.5 and 1500 ps, load 126.4 fF.
@@ -114,6 +133,12 @@ Slews 10, 122.5 and 1500 ps, load 126.4 fF.
 | A | positive_unate | 478.4 / 509.2 / 570.1 | 2 (default) | 441.9 / 483.5 / 694.9 | 1 (default) |
 
 ## sky130_fd_sc_hd__a2bb2oi_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 72.34 |
 
 ### A1_N to Y
 
@@ -157,6 +182,12 @@ Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 
 ## sky130_fd_sc_hd__mux2i_1
 
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 72.34 |
+
 ### A0 to Y
 
 Slews 10, 122.5 and 1500 ps, load 72.34 fF.
@@ -184,7 +215,52 @@ Slews 10, 122.5 and 1500 ps, load 72.34 fF.
 | A0&!A1 | positive_unate | 1062.2 / 1090.9 / 1104.4 | 2 (default) | 507.2 / 549.2 / 759.6 | 1 (default) |
 | !A0&A1 | negative_unate | 1045.5 / 1085.2 / 1523.9 | 1 (default) | 473.2 / 504.7 / 852.5 | 1 (default) |
 
+## sky130_fd_sc_hd__ebufn_8
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Z | 410.7 |
+
+### A to Z
+
+Slews 10, 122.5 and 1500 ps, load 410.7 fF.
+
+| State | Sense | Rise delays (ps) | Rise rank | Fall delays (ps) | Fall rank |
+|---|---|---|---|---|---|
+| !TE_B | positive_unate | 801.9 / 839.8 / 947.9 | 1 (default) | 426.9 / 472.2 / 808.3 | 1 (default) |
+
+### TE_B to Z, three-state enable
+
+Slews 10, 122.5 and 1500 ps, load 410.7 fF.
+
+| State | Output edge | Delays (ps) |
+|---|---|---|
+| !A | fall (default) | 416.4 / 462.0 / 779.0 |
+| A | rise (default) | 759.5 / 797.0 / 1231.3 |
+
+### TE_B to Z, three-state disable
+
+The disable delay does not depend on the load, so each state's delay (ps) is listed once per slew of the kit grid.
+
+| Slew (ps) | !A, rise (default) | A, fall (default) |
+|---|---|---|
+| 10 | 49.3 | 32.8 |
+| 23.05 | 54.0 | 32.5 |
+| 53.13 | 64.7 | 34.2 |
+| 122.5 | 87.1 | 31.2 |
+| 282.3 | 115.2 | 33.6 |
+| 650.7 | 146.4 | 43.6 |
+| 1500 | 165.7 | 67.3 |
+
 ## sky130_fd_sc_hd__inv_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| Y | 149.6 |
 
 ### A to Y
 
@@ -195,6 +271,12 @@ Slews 10, 122.5 and 1500 ps, load 187.7 fF.
 | (none) | negative_unate | 1281.6 / 1328.1 / 1906.4 | 1 (default) | 679.9 / 720.3 / 1230.0 | 1 (default) |
 
 ## sky130_fd_sc_hd__buf_1
+
+The largest load of each output, at which every transition table stays within the library's default_max_transition, is listed below.
+
+| Output | max_capacitance (fF) |
+|---|---|
+| X | 120.6 |
 
 ### A to X
 

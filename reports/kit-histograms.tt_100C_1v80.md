@@ -6,8 +6,8 @@ The medians of the absolute error are listed below.
 
 | Tables | Entries | Median (%) |
 |---|---|---|
-| all | 34436 | 16.44 |
-| default arcs only | 12636 | 16.15 |
+| all | 35344 | 16.33 |
+| default arcs only | 13544 | 16.01 |
 
 The histogram below counts entries per bin of signed error.
 
@@ -15,14 +15,14 @@ The histogram below counts entries per bin of signed error.
 |---|---|---|---|
 | below -50% | 235 | 27 |  |
 | -50 to -40% | 902 | 129 | # |
-| -40 to -30% | 3728 | 1041 | ##### |
-| -30 to -20% | 8673 | 3367 | ############# |
-| -20 to -10% | 9374 | 3829 | ############## |
-| -10 to -5% | 4122 | 1599 | ###### |
-| -5 to 0% | 3173 | 1123 | ##### |
-| 0 to 5% | 2682 | 901 | #### |
-| 5 to 10% | 1290 | 425 | ## |
-| 10 to 20% | 129 | 67 |  |
+| -40 to -30% | 3791 | 1104 | ##### |
+| -30 to -20% | 8889 | 3583 | ############# |
+| -20 to -10% | 9637 | 4092 | ############## |
+| -10 to -5% | 4281 | 1758 | ###### |
+| -5 to 0% | 3283 | 1233 | ##### |
+| 0 to 5% | 2749 | 968 | #### |
+| 5 to 10% | 1304 | 439 | ## |
+| 10 to 20% | 145 | 83 |  |
 | 20 to 30% | 115 | 115 |  |
 | 30 to 40% | 9 | 9 |  |
 | 40 to 50% | 4 | 4 |  |
@@ -34,8 +34,16 @@ The medians per cell are listed below.
 |---|---|---|---|
 | sky130_fd_sc_hd__a2bb2oi_1 | 7616 | 9.83 | 9.12 |
 | sky130_fd_sc_hd__buf_1 | 400 | 13.20 | 13.20 |
+| sky130_fd_sc_hd__ebufn_8 | 908 | 13.40 | 13.40 |
 | sky130_fd_sc_hd__fa_1 | 11220 | 21.37 | 20.01 |
 | sky130_fd_sc_hd__inv_1 | 624 | 12.06 | 12.06 |
 | sky130_fd_sc_hd__maj3_1 | 4488 | 19.85 | 19.86 |
 | sky130_fd_sc_hd__mux2i_1 | 5512 | 9.23 | 9.33 |
 | sky130_fd_sc_hd__xnor2_2 | 4576 | 19.14 | 19.14 |
+
+The medians per timing type are listed below.
+
+| Timing type | Entries | Median all (%) |
+|---|---|---|
+| combinational | 34876 | 16.33 |
+| three_state_enable | 468 | 16.11 |
