@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 from bisect import bisect_right
+from dataclasses import dataclass
 
 from sortarc import tables
 from sortarc.tables import EDGES, TableError
@@ -33,19 +34,21 @@ def _limit_rows(slews: list[float], matrix: list[list[float]], limit: float, whe
     return rows
 
 
-def table_limit(index_1, index_2, values, limit: float, where: str) -> float:
-    """Largest load at which the transition stays within the limit for every slew up to it.
+def table_point(index_1, index_2, values, limit: float, where: str) -> tuple[float, float]:
+    """Largest load at which the transition stays within the limit for every slew
+    up to it, and the slew row that sets it.
 
     Bilinear interpolation is linear in slew between two rows, so no slew
     between them passes the limit at a smaller load than both rows do. The
-    least over the grid rows and the limit row is therefore exact.
+    least over the grid rows and the limit row is therefore exact. Of equal
+    rows the first, at the lower slew, is kept.
     """
     try:
         slews, loads, matrix = tables.checked_table(index_1, index_2, values)
     except TableError as error:
         raise LoadLimitError(f"{where}: {error}") from None
 
-    least = loads[-1]
+    least, limiting_slew = loads[-1], None
     for slew, row in _limit_rows(slews, matrix, limit, where):
         if row[0] > limit:
             raise LoadLimitError(
@@ -54,9 +57,20 @@ def table_limit(index_1, index_2, values, limit: float, where: str) -> float:
         for j in range(1, len(loads)):
             if row[j] > limit:
                 share = (limit - row[j - 1]) / (row[j] - row[j - 1])
-                least = min(least, loads[j - 1] + share * (loads[j] - loads[j - 1]))
+                load = loads[j - 1] + share * (loads[j] - loads[j - 1])
+                if limiting_slew is None or load < least:
+                    least, limiting_slew = load, slew
                 break
-    return least
+
+    # no row reaches the limit, so the last load holds at the limit slew
+    if limiting_slew is None:
+        limiting_slew = min(limit, slews[-1])
+    return least, limiting_slew
+
+
+def table_limit(index_1, index_2, values, limit: float, where: str) -> float:
+    """Largest load at which the transition stays within the limit for every slew up to it."""
+    return table_point(index_1, index_2, values, limit, where)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -69,8 +83,17 @@ def group_name(group: dict) -> str:
     return f"{name} default {group.get('timing_sense')}"
 
 
-def max_capacitance(groups: list[dict], limit: float, where: str) -> float:
-    """Least table limit over every transition table of the groups of one output."""
+@dataclass
+class LimitPoint:
+    group: dict
+    edge: str
+    slew: float
+    load: float
+
+
+def limiting_point(groups: list[dict], limit: float, where: str) -> LimitPoint:
+    """The group, output edge and slew row at which the least table limit of one
+    output is reached. Of equal limits the first group and edge are kept."""
     least = None
     for group in groups:
         name = f"{where} {group_name(group)}"
@@ -84,10 +107,16 @@ def max_capacitance(groups: list[dict], limit: float, where: str) -> float:
                         and group.get("timing_type") != "three_state_disable":
                     raise LoadLimitError(f"{name}: {delay_key} without {transition_key}")
                 continue
-            value = table_limit(group.get("index_1", []), group.get("index_2", []),
-                                group[transition_key], limit, f"{name} {transition_key}")
-            least = value if least is None else min(least, value)
+            load, slew = table_point(group.get("index_1", []), group.get("index_2", []),
+                                     group[transition_key], limit, f"{name} {transition_key}")
+            if least is None or load < least.load:
+                least = LimitPoint(group, edge, slew, load)
 
     if least is None:
         raise LoadLimitError(f"{where}: no transition table to take max_capacitance from")
     return least
+
+
+def max_capacitance(groups: list[dict], limit: float, where: str) -> float:
+    """Least table limit over every transition table of the groups of one output."""
+    return limiting_point(groups, limit, where).load
