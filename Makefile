@@ -29,7 +29,7 @@ SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 ebufn_8
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
-.PHONY: all venv analyse sample lib samples histograms histograms-sample write-sample write-lib check-function check-kit check-tristate test signoff-sample signoff clean
+.PHONY: all venv analyse sample lib samples histograms histograms-sample write-sample write-lib check-function check-kit check-tristate check-max-capacitance test signoff-sample signoff clean
 
 all: sample
 
@@ -58,11 +58,13 @@ sample: analyse
 	$(call corner_flow,$(SAMPLE_CORNERS),$(SAMPLE_CELLS),make sample)
 	$(MAKE) check-function CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 	$(MAKE) check-tristate CHECK_CORNERS="$(SAMPLE_CORNERS)"
+	$(MAKE) check-max-capacitance CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 
 lib: analyse
 	$(call corner_flow,$(LIB_CORNERS),$(LIB_CELLS),make lib)
 	$(MAKE) check-function CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 	$(MAKE) check-tristate CHECK_CORNERS="$(LIB_CORNERS)"
+	$(MAKE) check-max-capacitance CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 
 # rewrite CORNERS CELLS, from cached records
 rewrite = for corner in $(1); do \
@@ -115,6 +117,15 @@ check-tristate: analyse
 	for corner in $(CHECK_CORNERS); do \
 	    $(PYTHON) -m sortarc.checks.tristate_disable --build $(BUILD) --corner $$corner $(TRISTATE_CELLS) || status=1; \
 	    $(PYTHON) -m sortarc.checks.tristate_cap --build $(BUILD) --corner $$corner $(TRISTATE_CELLS) || status=1; \
+	done; \
+	exit $$status
+
+# Every corner is simulated and reported before the target fails.
+check-max-capacitance: analyse
+	status=0; \
+	for corner in $(CHECK_CORNERS); do \
+	    $(PYTHON) -m sortarc.checks.max_capacitance $(if $(JOBS),-j $(JOBS)) --build $(BUILD) \
+	        --corner $$corner $(CHECK_CELLS) || status=1; \
 	done; \
 	exit $$status
 
