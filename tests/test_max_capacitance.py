@@ -175,3 +175,12 @@ def test_inv_1_simulated_at_its_max_capacitance(tmp_path, analysis):
     assert not result.transition_passed
     assert not result.passed
     assert result.error > 0.5
+
+
+def test_point_at_the_last_grid_load_is_marked():
+    capped = Point("Y", LIMIT, 0.2, limiting_point([group(NEVER, NEVER)], LIMIT, "case_cell Y"))
+    assert capped.at_last_load
+    assert capped.table_transition == pytest.approx(1.4, rel=1e-12)
+    inside = Point("Y", LIMIT, 0.15, limiting_point([group(HALF_WAY, NEVER)], LIMIT, "case"))
+    assert not inside.at_last_load
+    assert inside.table_transition == pytest.approx(1.5, rel=1e-12)

@@ -16,6 +16,7 @@ from sortarc.load_limit import LimitPoint, LoadLimitError
 from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.jobs.enable import EnableJob
 from sortarc.spice.pool import SimulationError, run_jobs
+from sortarc import tables
 from sortarc.tables import EDGES, SENSES
 
 TOOL   = "max-capacitance"
@@ -123,6 +124,18 @@ class Point:
     @property
     def rule_agrees(self) -> bool:
         return abs(self.found.load - self.written) <= RULE_RELATIVE * self.written
+
+    @property
+    def at_last_load(self) -> bool:
+        return tables.same(self.found.load, self.group["index_2"][-1])
+
+    @property
+    def table_transition(self) -> float:
+        """The group's written transition at the limiting slew and the written load."""
+        group, found = self.group, self.found
+        load = min(self.written, group["index_2"][-1])
+        return tables.interpolate(group["index_1"], group["index_2"],
+                                  group[f"{found.edge}_transition"], found.slew, load)
 
 
 def written_points(cell_group, analysis: dict, limit: float) -> list[Point]:
@@ -292,11 +305,14 @@ def check_cell(analysis: dict, corner: kit.Corner, liberty_path, build,
 def result_line(cell: str, result: Result) -> str:
     point, found = result.point, result.point.found
     rule = "" if point.rule_agrees else f" (rule gives {found.load * 1e3:.4f} fF)"
+    if point.at_last_load:
+        rule += " (last grid load)"
     return (f"{TOOL}: {kit.short_name(cell)} {point.output}: "
             f"{load_limit.group_name(point.group)} {found.edge} at slew "
             f"{found.slew * 1e3:.1f} ps, state {tristate.state_text(result.side) or 'none'}: "
             f"max_capacitance {point.written * 1e3:.4f} fF{rule}, transition "
-            f"{result.simulated * 1e3:.1f} ps against {point.limit * 1e3:.1f} ps, error "
+            f"{result.simulated * 1e3:.1f} ps (table {point.table_transition * 1e3:.1f} ps) "
+            f"against {point.limit * 1e3:.1f} ps, error "
             f"{tristate.percent(result.error)} {'pass' if result.passed else 'MISS'}")
 
 
@@ -315,7 +331,9 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
         f"written max_capacitance, for the `when` group's own state or, for a default group, "
         f"for every state of its sense or output edge, taking the largest transition. The "
         f"simulated transition must lie within {TRANSITION_RELATIVE:.0%} of the header's "
-        f"default_max_transition.",
+        f"default_max_transition. The written table's own transition at that point is "
+        f"listed beside it. A max_capacitance marked (last) is the last load of the grid, "
+        f"which no transition table of the output reaches the limit within.",
         "",
     ]
     if checked:
@@ -323,19 +341,22 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
             "The outputs compared are listed below.",
             "",
             "| Cell | Output | Group | Edge | Slew (ps) | State | max_capacitance (fF) "
-            "| Transition (ps) | Limit (ps) | Error | Result |",
-            "|---|---|---|---|---|---|---|---|---|---|---|",
+            "| Transition (ps) | Table (ps) | Limit (ps) | Error | Result |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|",
         ]
         for cell, result in checked:
             point, found = result.point, result.point.found
             written = f"{point.written * 1e3:.4f}"
             if not point.rule_agrees:
                 written += f" (rule {found.load * 1e3:.4f})"
+            if point.at_last_load:
+                written += " (last)"
             lines.append(
                 f"| {kit.short_name(cell)} | {point.output} "
                 f"| {load_limit.group_name(point.group)} | {found.edge} "
                 f"| {found.slew * 1e3:.1f} | {tristate.state_text(result.side) or '-'} "
-                f"| {written} | {result.simulated * 1e3:.1f} | {point.limit * 1e3:.1f} "
+                f"| {written} | {result.simulated * 1e3:.1f} | {point.table_transition * 1e3:.1f} "
+                f"| {point.limit * 1e3:.1f} "
                 f"| {tristate.percent(result.error)} | {'pass' if result.passed else 'miss'} |")
         lines.append("")
     if failures:
