@@ -96,7 +96,7 @@ def record(transition):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_largest_state_transition_in_either_order(order):
-    point = Point("Y", LIMIT, 0.15, LimitPoint(group(HALF_WAY, NEVER), "rise", 1.5, 0.15))
+    point = Point("Y", LIMIT, 0.15, LimitPoint(group(HALF_WAY, NEVER), "rise", 1.5, 0.15, LIMIT))
     runs = [Run(None, {"B": 0}, "fall"), Run(None, {"B": 1}, "fall")]
     records = [record(1.40), record(1.52)]
     if order:
@@ -108,7 +108,7 @@ def test_largest_state_transition_in_either_order(order):
 
 
 def test_rule_must_give_back_the_written_value():
-    found = LimitPoint(group(HALF_WAY, NEVER), "rise", 1.5, 0.15)
+    found = LimitPoint(group(HALF_WAY, NEVER), "rise", 1.5, 0.15, LIMIT)
     assert Point("Y", LIMIT, 0.150001, found).rule_agrees
     assert not Point("Y", LIMIT, 0.1502, found).rule_agrees
     assert not Result(Point("Y", LIMIT, 0.1502, found), {}, 1.5).passed
@@ -184,3 +184,39 @@ def test_point_at_the_last_grid_load_is_marked():
     inside = Point("Y", LIMIT, 0.15, limiting_point([group(HALF_WAY, NEVER)], LIMIT, "case"))
     assert not inside.at_last_load
     assert inside.table_transition == pytest.approx(1.5, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Outputs held at the last grid load
+# ----------------------------------------------------------------------------
+# never reach the limit; the second is largest at the last load in its middle row
+NEVER_LOW = [[0.05, 0.3, 0.6], [0.1, 0.4, 0.7], [0.3, 0.8, 1.1]]
+NEVER_MIDDLE = [[0.05, 0.3, 0.6], [0.1, 0.9, 1.3], [0.3, 0.8, 1.25]]
+NEVER_NEAR = [[0.05, 0.3, 0.6], [0.1, 0.4, 0.7], [0.3, 0.8, 1.45]]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_capped_point_is_the_largest_transition_at_the_last_load(order):
+    groups = [group(NEVER_LOW, NEVER_LOW, when="B"), group(NEVER_LOW, NEVER_MIDDLE, when="!B")]
+    if order:
+        groups.reverse()
+    found = limiting_point(groups, LIMIT, "case_cell Y")
+    assert (found.group["when"], found.edge, found.slew) == ("!B", "fall", 0.5)
+    assert found.load == LOADS[-1]
+    assert found.transition == pytest.approx(1.3, rel=1e-12)
+
+
+def test_capped_output_within_the_limit_and_its_table():
+    capped = Point("Y", LIMIT, 0.2,
+                   limiting_point([group(NEVER_LOW, NEVER_MIDDLE)], LIMIT, "case_cell Y"))
+    assert capped.at_last_load
+    assert Result(capped, {}, 1.3 * 1.049).passed
+    assert Result(capped, {}, 1.3 * 0.951).passed
+    assert not Result(capped, {}, 1.3 * 1.051).passed
+    assert not Result(capped, {}, 1.3 * 0.949).passed
+    assert Result(capped, {}, 1.25).error == pytest.approx(1.25 / 1.3 - 1, rel=1e-12)
+
+    # within 5% of its table but past the limit
+    near = Point("Y", LIMIT, 0.2, limiting_point([group(NEVER_LOW, NEVER_NEAR)], LIMIT, "case"))
+    assert Result(near, {}, 1.49).passed
+    assert not Result(near, {}, 1.501).passed

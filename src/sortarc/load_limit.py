@@ -41,15 +41,22 @@ def table_point(index_1, index_2, values, limit: float, where: str) -> tuple[flo
     Bilinear interpolation is linear in slew between two rows, so no slew
     between them passes the limit at a smaller load than both rows do. The
     least over the grid rows and the limit row is therefore exact. Of equal
-    rows the first, at the lower slew, is kept.
+    rows the first, at the lower slew, is kept. Where no row reaches the limit,
+    the row with the largest transition at the last load is the one returned.
     """
+    return _table_point(index_1, index_2, values, limit, where)[:2]
+
+
+def _table_point(index_1, index_2, values, limit: float, where: str):
+    """As table_point, with the transition of the returned row at the returned load."""
     try:
         slews, loads, matrix = tables.checked_table(index_1, index_2, values)
     except TableError as error:
         raise LoadLimitError(f"{where}: {error}") from None
 
+    rows = _limit_rows(slews, matrix, limit, where)
     least, limiting_slew = loads[-1], None
-    for slew, row in _limit_rows(slews, matrix, limit, where):
+    for slew, row in rows:
         if row[0] > limit:
             raise LoadLimitError(
                 f"{where}: transition {row[0]:.6g} ns at slew {slew:g} ns already passes "
@@ -62,10 +69,15 @@ def table_point(index_1, index_2, values, limit: float, where: str) -> tuple[flo
                     least, limiting_slew = load, slew
                 break
 
-    # no row reaches the limit, so the last load holds at the limit slew
-    if limiting_slew is None:
-        limiting_slew = min(limit, slews[-1])
-    return least, limiting_slew
+    if limiting_slew is not None:
+        return least, limiting_slew, limit
+
+    # no row reaches the limit, so the last load holds, and the row nearest the limit there
+    worst_slew, worst_row = rows[0]
+    for slew, row in rows[1:]:
+        if row[-1] > worst_row[-1]:
+            worst_slew, worst_row = slew, row
+    return least, worst_slew, worst_row[-1]
 
 
 def table_limit(index_1, index_2, values, limit: float, where: str) -> float:
@@ -89,11 +101,13 @@ class LimitPoint:
     edge: str
     slew: float
     load: float
+    transition: float
 
 
 def limiting_point(groups: list[dict], limit: float, where: str) -> LimitPoint:
     """The group, output edge and slew row at which the least table limit of one
-    output is reached. Of equal limits the first group and edge are kept."""
+    output is reached, with the transition there. Of equal limits the one with the
+    larger transition is kept, and of equal transitions the first group and edge."""
     least = None
     for group in groups:
         name = f"{where} {group_name(group)}"
@@ -107,10 +121,15 @@ def limiting_point(groups: list[dict], limit: float, where: str) -> LimitPoint:
                         and group.get("timing_type") != "three_state_disable":
                     raise LoadLimitError(f"{name}: {delay_key} without {transition_key}")
                 continue
-            load, slew = table_point(group.get("index_1", []), group.get("index_2", []),
-                                     group[transition_key], limit, f"{name} {transition_key}")
-            if least is None or load < least.load:
-                least = LimitPoint(group, edge, slew, load)
+            load, slew, transition = _table_point(
+                group.get("index_1", []), group.get("index_2", []), group[transition_key],
+                limit, f"{name} {transition_key}")
+
+            # Tables that never reach the limit tie at their last load, and the one
+            # with the largest transition there is the point worth simulating.
+            if least is None or load < least.load \
+                    or (load == least.load and transition > least.transition):
+                least = LimitPoint(group, edge, slew, load, transition)
 
     if least is None:
         raise LoadLimitError(f"{where}: no transition table to take max_capacitance from")

@@ -261,11 +261,21 @@ class Result:
     simulated: float
 
     @property
+    def target(self) -> float:
+        """The limit, or for an output held at the last grid load its table transition."""
+        return self.point.table_transition if self.point.at_last_load else self.point.limit
+
+    @property
     def error(self) -> float:
-        return (self.simulated - self.point.limit) / self.point.limit
+        return (self.simulated - self.target) / self.target
 
     @property
     def transition_passed(self) -> bool:
+        # At the last grid load no table reaches the limit, so the written value
+        # claims only that the worst transition there stays within it.
+        if self.point.at_last_load:
+            return self.simulated <= self.point.limit \
+                and transition_agrees(self.simulated, self.target)
         return transition_agrees(self.simulated, self.point.limit)
 
     @property
@@ -312,7 +322,7 @@ def result_line(cell: str, result: Result) -> str:
             f"{found.slew * 1e3:.1f} ps, state {tristate.state_text(result.side) or 'none'}: "
             f"max_capacitance {point.written * 1e3:.4f} fF{rule}, transition "
             f"{result.simulated * 1e3:.1f} ps (table {point.table_transition * 1e3:.1f} ps) "
-            f"against {point.limit * 1e3:.1f} ps, error "
+            f"against {result.target * 1e3:.1f} ps, error "
             f"{tristate.percent(result.error)} {'pass' if result.passed else 'MISS'}")
 
 
@@ -333,7 +343,10 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
         f"simulated transition must lie within {TRANSITION_RELATIVE:.0%} of the header's "
         f"default_max_transition. The written table's own transition at that point is "
         f"listed beside it. A max_capacitance marked (last) is the last load of the grid, "
-        f"which no transition table of the output reaches the limit within.",
+        f"which no transition table of the output reaches the limit within. Its point is "
+        f"the table and slew row with the largest transition at that load, and the "
+        f"simulated transition there must stay within the limit and lie within "
+        f"{TRANSITION_RELATIVE:.0%} of the table's, against which its error is given.",
         "",
     ]
     if checked:
