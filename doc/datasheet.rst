@@ -231,6 +231,10 @@ Three-state capacitance        the floating output's capacitance in the
                                records and the Liberty against the AC
                                capacitance integrated over the swing,
                                within 5%
+Output load limit              each output's ``max_capacitance`` at the
+                               point that sets it, simulated by the arc
+                               or enable deck, within 5% of
+                               ``default_max_transition``
 =============================  ==========================================
 
 The two three-state checks run their own deck templates in batch ngspice,
@@ -314,3 +318,39 @@ at 11.04 to 11.05 fF. The A=1 fall read 12.79, 13.18, 13.45 and 13.66 fF
 while the rise stayed at 13.68 to 13.69 fF. The library keeps the charge of
 the 0.3 ns window, because that is what a net driven by another cell sees
 within one transition.
+
+``make check-max-capacitance`` runs in ``make sample`` and ``make lib``
+after the three-state checks. For each output it finds the group, output
+edge and slew row at which the rule of Section 4 reaches the written
+``max_capacitance``, and simulates that point at the written load for the
+``when`` group's own state, or for every state of a default group's sense,
+taking the largest transition. Where no table reaches the limit, the
+written value is the last grid load, and the point is the table and row
+with the largest transition there. Its simulated transition must then stay
+within the limit and lie within 5% of the table's. The figures below were
+made by the check on the build of ``make lib`` of commit 1bb3279, run with
+the code of this section. Every limiting slew is the 1.5 ns limit, on a
+rising output.
+
+=============  =========  ======  ================  ===========  ==========
+Corner         Cell       Output  max_capacitance   Simulated    Reference
+                                  (fF)              (ps)         (ps)
+=============  =========  ======  ================  ===========  ==========
+tt_100C_1v80   fa_1       COUT    152.591           1499.8       1500.0
+tt_100C_1v80   xnor2_2    Y       126.353 (last)    1310.0       1310.0
+tt_100C_1v80   ebufn_8    Z       410.678 (last)    1107.9       1107.9
+tt_100C_1v80   inv_1      Y       149.579           1495.4       1500.0
+ss_125C_1v60   ebufn_8    Z       391.512           1485.2       1500.0
+ss_125C_1v60   inv_1      Y       106.588           1489.9       1500.0
+ss_150C_1v60   ebufn_8    Z       404.241           1484.9       1500.0
+ss_150C_1v60   inv_1      Y       109.761           1489.0       1500.0
+=============  =========  ======  ================  ===========  ==========
+
+The reference is the limit, or for a value marked (last) the table's own
+transition at that point. A point at the last grid load lies on the grid,
+so its simulation repeats a characterised point and shows only that the
+transition there stays within the limit. Every other point lies between
+grid loads, and at the ss corners between grid slews too. The other
+outputs of the library agree within 0.7% at every corner, and no output
+misses.
+

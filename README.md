@@ -29,6 +29,7 @@ make test
 | `make lib` | every supported cell at every corner, merged per corner into `build/lib/sortarc__CORNER.lib` |
 | `make samples` | after `make lib`, overwrites `samples/CORNER/sky130_fd_sc_hd__inv_1.lib` at every corner with the Liberty just built |
 | `make check-tristate` | the written three-state disable times and output capacitance of `TRISTATE_CELLS` (default ebufn_8) at `CHECK_CORNERS`, each against a deck of the check's own in batch ngspice; `make sample` and `make lib` run it after the function checks, and it writes `build/report/tristate_disable.CORNER.md` and `build/report/tristate_cap.CORNER.md` |
+| `make check-max-capacitance` | each output's written `max_capacitance` of `CHECK_CELLS` at `CHECK_CORNERS`, simulated at the point that sets it (`build/report/max_capacitance.CORNER.md`); `make sample` and `make lib` run it after `check-tristate` |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample` | `signoff run` on the whole library or on the sample |
 | `make histograms`, `make histograms-sample` | error histograms against the kit from the last sign-off run |
