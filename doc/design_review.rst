@@ -440,3 +440,23 @@ repair.
        scalar transitions of 0 beside its delays.
      - ``tests/test_liberty.py`` (OpenSTA reads the three-state cell with
        no warning).
+   * - U13
+     - The charge over a ramp at Z reads 4.9 to 7.8% below the AC
+       integral on the edge where a node of the output stack follows Z
+       through a channel near cut-off (ebufn_8, rise at A=0 and fall at
+       A=1), because that node's charge grows with the logarithm of time.
+     - minor
+     - The charge of the transition window is kept, and the eight
+       comparisons past 5% are listed as ``miss:`` rows with their errors.
+       The check fails on an unlisted miss and on a listed row that passes.
+     - ``tests/test_tristate_checks.py`` (listed, unlisted and stale
+       rows), and the window trial in the datasheet, Section 6.
+   * - U14
+     - An output whose tables never reach the transition limit takes the
+       last grid load, and a check against the limit itself could not pass
+       there (xnor2_2 and ebufn_8 at tt_100C_1v80).
+     - minor
+     - Such an output is checked at its largest table transition at that
+       load, which must stay within the limit.
+     - ``tests/test_max_capacitance.py`` (both orders, just past the limit).
+
