@@ -2,8 +2,9 @@
 # Makefile  sortarc flow, sample and checks
 # ============================================================================
 PYTHON   ?= .venv/bin/python
-SORTARC  := $(PYTHON) -m sortarc.cli
 BUILD    := build
+CLI      := $(PYTHON) -m sortarc.cli
+SORTARC  := $(CLI) --build $(BUILD)
 JOBS     ?=
 
 export OMP_NUM_THREADS = 1
@@ -29,7 +30,14 @@ SAMPLE_CELLS   := maj3_1 xnor2_2 a2bb2oi_1 mux2i_1 ebufn_8
 SAMPLE_CORNERS := $(CORNERS)
 ALL_CELLS    := $(shell sed 's/\#.*//' cells.txt)
 
-.PHONY: all venv analyse sample lib samples histograms histograms-sample write-sample write-lib check-function check-kit check-tristate check-max-capacitance test signoff-sample signoff clean
+# Magic-extracted netlists, built in a root of their own so that no plain
+# file is overwritten by an extracted one
+EXTRACTED_BUILD   := $(BUILD)/extracted
+EXTRACTED_CELLS   := xnor2_2 mux2i_1
+EXTRACTED_CORNERS := $(CORNERS)
+PARASITICS        ?= c
+
+.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance test signoff-sample signoff signoff-extracted clean
 
 all: sample
 
@@ -46,12 +54,12 @@ venv: .venv/.installed
 analyse: venv
 	$(SORTARC) analyse --cell-list cells.txt
 
-# corner_flow CORNERS CELLS RUN
+# corner_flow CORNERS CELLS RUN [BUILD LIBRARY]
 corner_flow = for corner in $(1); do \
-	    $(SORTARC) characterise $(if $(JOBS),-j $(JOBS)) --corner $$corner $(2) && \
-	    $(SORTARC) write --corner $$corner $(2) && \
-	    $(SORTARC) merge --corner $$corner $(2) && \
-	    $(SORTARC) report --run "$(3)" --corner $$corner $(2) || exit 1; \
+	    $(CLI) --build $(or $(4),$(BUILD)) characterise $(if $(JOBS),-j $(JOBS)) --corner $$corner $(2) && \
+	    $(CLI) --build $(or $(4),$(BUILD)) write --corner $$corner $(2) && \
+	    $(CLI) --build $(or $(4),$(BUILD)) merge --library $(or $(5),sortarc) --corner $$corner $(2) && \
+	    $(CLI) --build $(or $(4),$(BUILD)) report --run "$(3)" --corner $$corner $(2) || exit 1; \
 	done
 
 sample: analyse
@@ -59,12 +67,34 @@ sample: analyse
 	$(MAKE) check-function CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 	$(MAKE) check-tristate CHECK_CORNERS="$(SAMPLE_CORNERS)"
 	$(MAKE) check-max-capacitance CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) extracted
 
 lib: analyse
 	$(call corner_flow,$(LIB_CORNERS),$(LIB_CELLS),make lib)
 	$(MAKE) check-function CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 	$(MAKE) check-tristate CHECK_CORNERS="$(LIB_CORNERS)"
 	$(MAKE) check-max-capacitance CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
+
+# Extracted pair: Magic's netlists, their analysis held equal to the plain
+# one's, then the corner flow and the own checks in the extracted root
+extract: venv
+	$(CLI) --build $(EXTRACTED_BUILD) extract --parasitics $(PARASITICS) $(EXTRACTED_CELLS)
+
+extracted: extract analyse
+	$(CLI) --build $(EXTRACTED_BUILD) analyse \
+	    --netlist '$(EXTRACTED_BUILD)/netlist/{cell}.spice' $(EXTRACTED_CELLS)
+	$(PYTHON) -m sortarc.checks.same_analysis $(BUILD) $(EXTRACTED_BUILD) $(EXTRACTED_CELLS)
+	$(call corner_flow,$(EXTRACTED_CORNERS),$(EXTRACTED_CELLS),make extracted,$(EXTRACTED_BUILD),sortarc_extracted)
+	for corner in $(EXTRACTED_CORNERS); do \
+	    $(PYTHON) -m sortarc.checks.yosys_truth $(EXTRACTED_BUILD)/lib/sortarc_extracted__$$corner.lib \
+	        $(foreach cell,$(EXTRACTED_CELLS),$(EXTRACTED_BUILD)/analysis/sky130_fd_sc_hd__$(cell).json) || exit 1; \
+	done
+	status=0; \
+	for corner in $(EXTRACTED_CORNERS); do \
+	    $(PYTHON) -m sortarc.checks.max_capacitance $(if $(JOBS),-j $(JOBS)) --build $(EXTRACTED_BUILD) \
+	        --library sortarc_extracted --corner $$corner $(EXTRACTED_CELLS) || status=1; \
+	done; \
+	exit $$status
 
 # rewrite CORNERS CELLS, from cached records
 rewrite = for corner in $(1); do \
@@ -141,6 +171,9 @@ signoff-sample:
 signoff:
 	signoff run signoff/sortarc.toml
 
+signoff-extracted:
+	signoff run signoff/sortarc-extracted.toml
+
 # histograms NAME, from the reference table of the last signoff run of NAME
 histograms = $(SORTARC) histogram $(BUILD)/signoff/$(1)/models/reference.$(REFERENCE).csv \
 	    --run "signoff run signoff/$(1).toml" --out $(BUILD)/report/kit-histograms.$(1).md
@@ -150,6 +183,9 @@ histograms-sample: venv
 
 histograms: venv
 	$(call histograms,sortarc)
+
+histograms-extracted: venv
+	$(call histograms,sortarc-extracted)
 
 clean:
 	rm -rf $(BUILD)

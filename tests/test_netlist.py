@@ -120,3 +120,36 @@ def test_netlist_with_nul_names_file(tmp_path):
     path.write_bytes(b"* header\n\x00\x00")
     with pytest.raises(kit.KitError, match=r"netlist .*nul\.cdl is not a text file \(NUL byte at offset 9\)"):
         cdl.read_subcircuit("inv_1", path)
+
+
+# ----------------------------------------------------------------------------
+# Parasitic cards of an extracted netlist
+# ----------------------------------------------------------------------------
+def test_resistors_join_split_nets_and_capacitors_are_summed():
+    cell = netlist.read_subcircuit("case_rc", CASES / "parasitics.spice")
+    assert {device.name: (device.drain, device.gate, device.source) for device in cell.devices} \
+        == {"X0": ("Y", "A", "VGND"), "X1": ("Y", "A", "VPWR")}
+    assert (cell.capacitors, cell.resistors) == (3, 6)
+    assert cell.capacitance == pytest.approx(2.0e-15, rel=1e-12)
+
+
+def test_an_internal_net_in_two_parts_takes_its_shortest_name():
+    cell = netlist.read_subcircuit("case_internal", CASES / "parasitics.spice")
+    gates = {device.name: device.gate for device in cell.devices}
+    assert gates["X2"] == gates["X3"] == "mid"
+    assert {cell.devices[0].drain, cell.devices[1].drain} == {"mid"}
+
+
+def test_plain_kit_netlist_has_no_parasitics():
+    cell = netlist.read_subcircuit("xnor2_2")
+    assert (cell.capacitors, cell.resistors, cell.capacitance) == (0, 0, 0.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("case_joined", "ports A and Y are joined by resistors"),
+    ("case_garbled_c", r"parasitics\.spice:\d+: cannot parse parasitic card: C0 Y VNB c=1f"),
+    ("case_negative_r", r"parasitics\.spice:\d+: negative value in parasitic card: R0 Y Y.n0 -5"),
+])
+def test_bad_parasitic_cards_fail(name, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read_subcircuit(name, CASES / "parasitics.spice")

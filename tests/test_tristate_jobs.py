@@ -96,7 +96,8 @@ def active_high_analysis() -> dict:
             "arcs": [{"related_pin": "EN", "output": "Z", "timing_type": "three_state_enable",
                       "states": [state(0, "positive_unate"), state(1, "positive_unate")]},
                      {"related_pin": "EN", "output": "Z", "timing_type": "three_state_disable",
-                      "states": [state(0, "negative_unate"), state(1, "negative_unate")]}]}
+                      "states": [state(0, "negative_unate"), state(1, "negative_unate")]}],
+            "netlist": {"path": str(kit.cell_spice()), "source": "spice"}}
 
 
 def test_an_active_high_enable_swaps_both_edges():

@@ -16,18 +16,6 @@ STRESS_PARAMETERS = {
 
 
 # ----------------------------------------------------------------------------
-# Logical lines
-# ----------------------------------------------------------------------------
-def _strip_comment(line: str) -> str:
-    # Only a `$` at the start of a word opens a comment, so a net name that
-    # contains one is kept whole.
-    for index, character in enumerate(line):
-        if character == "$" and (index == 0 or line[index - 1].isspace()):
-            return line[:index].strip()
-    return line.strip()
-
-
-# ----------------------------------------------------------------------------
 # Device cards
 # ----------------------------------------------------------------------------
 def _parse_device(path: Path, number: int, card: str) -> Device:
@@ -46,5 +34,5 @@ def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
     path = Path(path) if path is not None else kit.cell_cdl()
     if not path.is_file():
         raise NetlistError(f"CDL missing: {path}")
-    cards = netlist._logical_lines(path, _strip_comment)
+    cards = netlist._logical_lines(path, netlist.strip_comment)
     return netlist.read_cards(path, name, cards, "m", _parse_device, merge)

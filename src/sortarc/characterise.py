@@ -55,11 +55,29 @@ def pin_cap_sides(analysis: dict, pin: str) -> list[dict]:
     return sides
 
 
+def simulated_netlist(analysis: dict) -> Path:
+    """The SPICE file the analysis read, which the decks include.
+
+    The CDL is never simulated, and a netlist that is gone fails.
+    """
+    cell = analysis.get("cell", "?")
+    entry = analysis.get("netlist")
+    if not isinstance(entry, dict) or not isinstance(entry.get("path"), str):
+        raise CharacteriseError(f"{cell}: the analysis names no netlist; analyse it again")
+    if entry.get("source") != "spice":
+        raise CharacteriseError(f"{cell}: the analysis was read from {entry.get('source')}, "
+                                f"which is never simulated; analyse the SPICE netlist")
+    path = Path(entry["path"])
+    if not path.is_file():
+        raise CharacteriseError(f"{cell}: netlist {path} named by the analysis is missing")
+    return path
+
+
 def _cell_fields(analysis: dict, corner: kit.Corner, header: KitHeader) -> dict:
     return {
         "cell":       analysis["cell"],
         "corner":     corner,
-        "netlist":    kit.cell_spice(),
+        "netlist":    simulated_netlist(analysis),
         "ports":      list(analysis["ports"]),
         "outputs":    list(analysis["outputs"]),
         "thresholds": header.thresholds(),

@@ -83,8 +83,11 @@ def command_analyse(arguments) -> int:
         # analysis of a cell that fails now.
         path = _analysis_path(arguments.build, cell)
         path.unlink(missing_ok=True)
+        netlist = arguments.netlist
+        if netlist is not None:
+            netlist = Path(str(netlist).replace("{cell}", cell))
         try:
-            analysis = analyse(cell, arguments.netlist)
+            analysis = analyse(cell, netlist)
         except kit.KitError as error:
             print(f"analyse: {cell}: error: {error}")
             failed += 1
@@ -102,6 +105,16 @@ def command_analyse(arguments) -> int:
     if failed:
         print(f"sortarc analyse: error: {failed} of {len(cells)} cells failed", file=sys.stderr)
         return 1
+    return 0
+
+
+def command_extract(arguments) -> int:
+    from sortarc.extract import extract_cell
+
+    for cell in _cells(arguments):
+        out = extract_cell(cell, arguments.parasitics, arguments.build / "netlist",
+                           arguments.build / "run" / "extract" / cell, GENERATOR)
+        print(f"extract: {out} (parasitics {arguments.parasitics})")
     return 0
 
 
@@ -175,8 +188,9 @@ def command_merge(arguments) -> int:
 
     corner = kit.corner(arguments.corner)
     paths = [arguments.build / "lib" / corner.name / f"{cell}.lib" for cell in _cells(arguments)]
-    out = arguments.build / "lib" / f"sortarc__{corner.name}.lib"
-    merge_libraries(paths, out, f"sortarc__{corner.name}", _generator(corner))
+    name = f"{arguments.library}__{corner.name}"
+    out = arguments.build / "lib" / f"{name}.lib"
+    merge_libraries(paths, out, name, _generator(corner))
     print(f"merge: {out} ({len(paths)} cells)")
     return 0
 
@@ -332,6 +346,11 @@ CELL_COMMANDS = {
                 "Reads the kit SPICE netlist (or --netlist) and writes "
                 "BUILD/analysis/CELL.json. A cell with contention is written with its "
                 "vectors and fails."),
+    "extract": (command_extract, "extract kit cell layouts with Magic",
+                "Runs Magic in batch with extract/extract.tcl on the kit layout of each "
+                "cell and writes BUILD/netlist/CELL.spice, a flat subcircuit in the kit "
+                "SPICE's port order, with its run folder BUILD/run/extract/CELL. A cell "
+                "with no layout fails with its name."),
     "characterise": (command_characterise, "simulate every state and pin in ngspice",
                      "Reads BUILD/analysis/CELL.json, the kit Liberty that gives the corner "
                      "its header and grids, and the kit models. Writes one record per deck "
@@ -342,11 +361,18 @@ CELL_COMMANDS = {
               "Liberty header and the kit LEF. Writes BUILD/lib/CORNER/CELL.lib and "
               "BUILD/report/defaults.CORNER.json (default choices and max_capacitance)."),
     "merge": (command_merge, "merge the cells of a corner into one library",
-              "Reads BUILD/lib/CORNER/CELL.lib and writes BUILD/lib/sortarc__CORNER.lib."),
+              "Reads BUILD/lib/CORNER/CELL.lib and writes BUILD/lib/LIBRARY__CORNER.lib "
+              "(LIBRARY is sortarc unless --library names another)."),
     "report": (command_report, "write the per-arc state report",
                "Reads BUILD/analysis, BUILD/records and BUILD/report/defaults.CORNER.json, and "
                "writes BUILD/report/arcs.CORNER.md."),
 }
+
+
+def _library_name(text: str) -> str:
+    if not kit.WORD.match(text):
+        raise argparse.ArgumentTypeError(f"library name {text!r} is not a plain name")
+    return text
 
 
 def _corner_help() -> str:
@@ -373,7 +399,13 @@ def main(argv=None) -> int:
         sub.add_argument("cells", nargs="*", help="cell names, with or without the library prefix")
         sub.add_argument("--cell-list", help="file of cell names, one a line")
         if name == "analyse":
-            sub.add_argument("--netlist", type=Path, help="SPICE file in place of the kit's")
+            sub.add_argument("--netlist", type=Path,
+                             help="SPICE file in place of the kit's; {cell} in it is the "
+                                  "full cell name")
+        elif name == "extract":
+            sub.add_argument("--parasitics", choices=("c", "rc"), default="c",
+                             help="capacitance only, or resistance and capacitance "
+                                  "(default c)")
         else:
             sub.add_argument("--corner", help=corner_help)
         if name == "characterise":
@@ -382,6 +414,9 @@ def main(argv=None) -> int:
                                   f"quarters of the cores this process may use)")
         if name == "report":
             sub.add_argument("--run", default="make lib", help="the run named in the report")
+        if name == "merge":
+            sub.add_argument("--library", default="sortarc", type=_library_name,
+                             help="library name, before __CORNER (default sortarc)")
         sub.set_defaults(function=function)
 
     deck = commands.add_parser(

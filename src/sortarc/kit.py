@@ -223,6 +223,18 @@ def kit_liberty(corner_name: str | None = None) -> Path:
     return _existing(library_dir() / "lib" / f"{LIBRARY}__{corner_name}.lib")
 
 
+def cell_layout(cell: str) -> Path:
+    """The kit's Magic layout of a cell; a cell with none fails with its name."""
+    path = library_dir() / "mag" / f"{full_name(cell)}.mag"
+    if not path.is_file():
+        raise KitError(f"{full_name(cell)} has no layout: {path} is missing")
+    return path
+
+
+def magic_rc() -> Path:
+    return _existing(pdk_root() / "libs.tech" / "magic" / f"{pdk_root().name}.magicrc")
+
+
 def model_library() -> Path:
     return _existing(pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice")
 

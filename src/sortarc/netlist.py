@@ -44,6 +44,11 @@ class Subcircuit:
     ports:   tuple[str, ...]
     devices: tuple[Device, ...]
     path:    Path
+    # Parasitic cards of an extracted netlist: the count of each and the sum
+    # of the capacitors, F. Resistors join their nodes into one net.
+    capacitors:  int = 0
+    resistors:   int = 0
+    capacitance: float = 0.0
 
 
 # Scale factors of SPICE value suffixes. Under the kit's `.option scale=1e-6`
@@ -89,6 +94,18 @@ def device_kind(model: str) -> str | None:
 # ----------------------------------------------------------------------------
 # Logical lines
 # ----------------------------------------------------------------------------
+def strip_comment(line: str) -> str:
+    """The line without a trailing `$` comment (Magic writes `$ **FLOATING`).
+
+    Only a `$` at the start of a word opens a comment, so a net name that
+    contains one is kept whole.
+    """
+    for index, character in enumerate(line):
+        if character == "$" and (index == 0 or line[index - 1].isspace()):
+            return line[:index].strip()
+    return line.strip()
+
+
 def _logical_lines(path: Path, clean=str.strip):
     """Yield (line number, text) with continuation lines joined onto their card.
 
@@ -155,6 +172,93 @@ def _parse_device(path: Path, number: int, card: str) -> Device:
 
 
 # ----------------------------------------------------------------------------
+# Parasitic cards
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Passive:
+    name:  str
+    kind:  str      # "c" or "r"
+    nodes: tuple[str, str]
+    value: float    # F or ohm
+
+
+def _parse_passive(path: Path, number: int, card: str) -> Passive:
+    """A capacitor or resistor card of an extracted netlist: NAME N1 N2 VALUE."""
+    tokens = card.split()
+    if len(tokens) != 4 or "=" in card:
+        raise NetlistError(f"{path}:{number}: cannot parse parasitic card: {card}")
+    try:
+        value = _unrounded(tokens[3])
+    except ValueError:
+        raise NetlistError(f"{path}:{number}: cannot parse parasitic card: {card}") from None
+    if not value >= 0:
+        raise NetlistError(f"{path}:{number}: negative value in parasitic card: {card}")
+    return Passive(name=tokens[0], kind=tokens[0][0].lower(), nodes=(tokens[1], tokens[2]),
+                   value=value)
+
+
+def _unrounded(text: str) -> float:
+    # parse_value rounds to 1e-9 for lengths in um, which would round every
+    # capacitance in F to zero
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    suffix = match.group(2)
+    return float(match.group(1)) * (SUFFIXES[suffix.lower()] if suffix else 1.0)
+
+
+def _net_names(ports, devices, resistors) -> dict[str, str]:
+    """Each node joined by resistors, mapped to the one name of its net.
+
+    A net that holds a port takes the port's name; two ports joined by
+    resistors fail. Any other net takes the name its nodes share before
+    the first dot (Magic splits net a_27_47 into a_27_47.n0, a_27_47.t1 and
+    so on), or else its shortest name, the first in sort order among equals.
+    """
+    parent: dict[str, str] = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for resistor in resistors:
+        first, second = (root(node) for node in resistor.nodes)
+        if first != second:
+            parent[max(first, second)] = min(first, second)
+
+    groups: dict[str, list[str]] = {}
+    for node in list(parent):
+        groups.setdefault(root(node), []).append(node)
+    names = {}
+    for members in groups.values():
+        in_ports = [port for port in ports if port in members]
+        if len(in_ports) > 1:
+            raise NetlistError(f"ports {' and '.join(in_ports)} are joined by resistors")
+        bases = {member.split(".", 1)[0] for member in members}
+        if in_ports:
+            name = in_ports[0]
+        elif len(bases) == 1:
+            name = bases.pop()
+        else:
+            name = min(members, key=lambda node: (len(node), node))
+        names.update((member, name) for member in members)
+    return names
+
+
+def _join_nets(devices, names) -> list[Device]:
+    return [Device(names=device.names, kind=device.kind,
+                   drain=names.get(device.drain, device.drain),
+                   gate=names.get(device.gate, device.gate),
+                   source=names.get(device.source, device.source),
+                   body=names.get(device.body, device.body),
+                   model=device.model, width=device.width, length=device.length)
+            for device in devices]
+
+
+# ----------------------------------------------------------------------------
 # Finger merging
 # ----------------------------------------------------------------------------
 def merge_fingers(devices) -> list[Device]:
@@ -185,10 +289,15 @@ def merge_fingers(devices) -> list[Device]:
 # Subcircuit reader
 # ----------------------------------------------------------------------------
 def read_cards(path: Path, name: str, cards, device_letter: str, parse_device,
-               merge: bool = True) -> Subcircuit:
-    """One subcircuit from (line number, card) pairs; shared by the SPICE and CDL readers."""
+               merge: bool = True, parasitics: bool = False) -> Subcircuit:
+    """One subcircuit from (line number, card) pairs; shared by the SPICE and CDL readers.
+
+    With `parasitics`, C and R cards are read too (an extracted netlist):
+    capacitors are counted and summed, and resistors join their nodes.
+    """
     ports = None
     devices = []
+    passives = []
     for number, card in cards:
         words = card.split()
         keyword = words[0].lower()
@@ -205,10 +314,23 @@ def read_cards(path: Path, name: str, cards, device_letter: str, parse_device,
                 raise NetlistError(f"{path}:{number}: {card} does not close {name}")
             if not devices:
                 raise NetlistError(f"{path}: subcircuit {name} has no devices")
+            capacitors = [passive for passive in passives if passive.kind == "c"]
+            resistors = [passive for passive in passives if passive.kind == "r"]
+            if resistors:
+                try:
+                    names = _net_names(ports, devices, resistors)
+                except NetlistError as error:
+                    raise NetlistError(f"{path}: subcircuit {name}: {error}") from None
+                devices = _join_nets(devices, names)
             found = merge_fingers(devices) if merge else devices
-            return Subcircuit(name=name, ports=ports, devices=tuple(found), path=path)
+            return Subcircuit(name=name, ports=ports, devices=tuple(found), path=path,
+                              capacitors=len(capacitors), resistors=len(resistors),
+                              capacitance=sum(capacitor.value for capacitor in capacitors))
         if keyword.startswith(device_letter):
             devices.append(parse_device(path, number, card))
+            continue
+        if parasitics and keyword[0] in "cr":
+            passives.append(_parse_passive(path, number, card))
             continue
         raise NetlistError(f"{path}:{number}: cannot parse card: {card}")
 
@@ -222,4 +344,5 @@ def read_subcircuit(cell: str, path=None, merge: bool = True) -> Subcircuit:
     path = Path(path) if path is not None else kit.cell_spice()
     if not path.is_file():
         raise NetlistError(f"netlist missing: {path}")
-    return read_cards(path, name, _logical_lines(path), "x", _parse_device, merge)
+    return read_cards(path, name, _logical_lines(path, strip_comment), "x", _parse_device,
+                      merge, parasitics=True)

@@ -27,7 +27,7 @@ RAIL_LEVELS = {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0}
 
 ANALYSIS_KEYS = (
     "cell", "ports", "inputs", "outputs", "pg_pins", "stages", "functions",
-    "three_state", "truth", "contention", "arcs", "gate_width_um",
+    "three_state", "truth", "contention", "arcs", "gate_width_um", "netlist",
 )
 
 
@@ -489,6 +489,12 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
         "contention":  contention,
         "arcs":        find_arcs(inputs, outputs, truth, three_state),
         "gate_width_um": gate_widths(subcircuit, inputs),
+        # the file that was read, which characterisation simulates
+        "netlist":     {"path":        str(Path(subcircuit.path).resolve()),
+                        "source":      source,
+                        "capacitors":  subcircuit.capacitors,
+                        "resistors":   subcircuit.resistors,
+                        "capacitance_ff": round(subcircuit.capacitance * 1e15, 6)},
     }
 
 

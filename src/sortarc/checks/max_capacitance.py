@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sortarc import header, kit, load_limit
-from sortarc.characterise import _three_state_edges
+from sortarc.characterise import _three_state_edges, simulated_netlist
 from sortarc.checks import tristate
 from sortarc.checks.tristate import TristateError
 from sortarc.load_limit import LimitPoint, LoadLimitError
@@ -201,7 +201,7 @@ def simulation_runs(analysis: dict, corner: kit.Corner, point: Point) -> list[Ru
     fields = {
         "cell":        analysis["cell"],
         "corner":      corner,
-        "netlist":     kit.cell_spice(),
+        "netlist":     simulated_netlist(analysis),
         "ports":       list(analysis["ports"]),
         "related_pin": group["related_pin"],
         "output":      group["output"],
@@ -382,7 +382,25 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-USAGE = f"usage: python -m {MODULE} --corner CORNER [--build DIR] [-j N] CELL ..."
+USAGE = (f"usage: python -m {MODULE} --corner CORNER [--build DIR] [--library NAME] [-j N] "
+         f"CELL ...")
+
+
+def _library(arguments: list[str]) -> tuple[str, list[str]]:
+    """The merged library's name (BUILD/lib/NAME__CORNER.lib), sortarc by default."""
+    rest, library = [], None
+    arguments = list(arguments)
+    while arguments:
+        word = arguments.pop(0)
+        if word != "--library":
+            rest.append(word)
+            continue
+        if not arguments or library is not None:
+            raise kit.KitError(f"{word} needs exactly one value")
+        library = arguments.pop(0)
+        if not kit.WORD.match(library):
+            raise kit.KitError(f"library name {library!r} is not a plain name")
+    return library or "sortarc", rest
 
 
 def _workers(arguments: list[str]) -> tuple[int | None, list[str]]:
@@ -405,14 +423,15 @@ def _workers(arguments: list[str]) -> tuple[int | None, list[str]]:
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
     try:
-        workers, rest = _workers(arguments)
+        library, rest = _library(arguments)
+        workers, rest = _workers(rest)
         corner, build, cells = tristate.parse_arguments(rest)
     except kit.KitError as error:
         print(f"{TOOL}: {error}")
         print(USAGE)
         return 1
 
-    liberty_path = tristate.liberty_path(build, corner.name)
+    liberty_path = tristate.liberty_path(build, corner.name, library)
     plans, failures = {}, []
     for cell in cells:
         try:

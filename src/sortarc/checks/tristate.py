@@ -180,8 +180,8 @@ def input_sources(levels: dict, vdd: float) -> str:
 # ----------------------------------------------------------------------------
 # Written Liberty
 # ----------------------------------------------------------------------------
-def liberty_path(build, corner_name: str) -> Path:
-    return Path(build) / "lib" / f"sortarc__{corner_name}.lib"
+def liberty_path(build, corner_name: str, library: str = "sortarc") -> Path:
+    return Path(build) / "lib" / f"{library}__{corner_name}.lib"
 
 
 def _parse(text: str, what: str) -> Group:

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sortarc import kit
-from sortarc.characterise import read_records, records_path
+from sortarc.characterise import read_records, records_path, simulated_netlist
 from sortarc.checks import batch, tristate
 from sortarc.checks.tristate import TristateError
 from sortarc.spice import models
@@ -100,8 +100,8 @@ def deck_text(analysis: dict, output: str, state: dict, corner: kit.Corner) -> s
         "cell":           cell,
         "output":         output,
         "models":         "\n".join(models.cell_model_lines(corner.section, cell,
-                                                            kit.cell_spice())),
-        "netlist":        kit.cell_spice().resolve(),
+                                                            simulated_netlist(analysis))),
+        "netlist":        simulated_netlist(analysis).resolve(),
         "temp":           spice_number(corner.temp),
         "vdd":            spice_number(vdd),
         "input_sources":  tristate.input_sources(state, vdd),

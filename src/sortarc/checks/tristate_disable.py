@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sortarc import kit
+from sortarc.characterise import simulated_netlist
 from sortarc.checks import batch, tristate
 from sortarc.checks.tristate import DisableState, TristateError
 from sortarc.header import read_kit_header
@@ -78,8 +79,8 @@ def deck_text(analysis: dict, state: DisableState, corner: kit.Corner,
         "enable_pin":        state.enable_pin,
         "output":            state.output,
         "models":            "\n".join(models.cell_model_lines(corner.section, cell,
-                                                               kit.cell_spice())),
-        "netlist":           kit.cell_spice().resolve(),
+                                                               simulated_netlist(analysis))),
+        "netlist":           simulated_netlist(analysis).resolve(),
         "temp":              spice_number(corner.temp),
         "vdd":               spice_number(vdd),
         "input_sources":     tristate.input_sources(state.side, vdd),
