@@ -235,6 +235,9 @@ Output load limit              each output's ``max_capacitance`` at the
                                point that sets it, simulated by the arc
                                or enable deck, within 5% of
                                ``default_max_transition``
+Same analysis                  the extracted netlist's ports, functions,
+                               truth tables, arcs and side states equal
+                               the plain netlist's (Section 7)
 =============================  ==========================================
 
 The two three-state checks run their own deck templates in batch ngspice,
@@ -354,3 +357,38 @@ grid loads, and at the ss corners between grid slews too. The other
 outputs of the library agree within 0.7% at every corner, and no output
 misses.
 
+7. Extracted netlists
+---------------------
+
+``make extracted`` builds xnor2_2 and mux2i_1 from the kit's Magic layouts,
+in a build root of their own, ``build/extracted/``, so that no plain file
+is ever overwritten. Magic 8.3 runs ``extract/extract.tcl`` in batch with no
+display and the kit's own ``sky130A.magicrc``. The script extracts the
+devices with their diffusion areas and perimeters (``ad``, ``as``, ``pd``,
+``ps``), the capacitance of every net to substrate and the coupling
+capacitance between nets, writes every capacitor (``cthresh 0``), and
+writes one flat subcircuit. With ``PARASITICS=rc`` it also extracts the
+wiring resistance (``extresist``, tolerance 10), which splits each net at
+its device terminals. ``sortarc extract`` then writes the subcircuit head
+in the port order of the kit SPICE, and refuses a netlist whose devices
+differ from the kit SPICE's in count or model, or that holds no capacitor.
+A cell with no layout fails with its name.
+
+The SPICE reader takes the capacitor and resistor cards of such a netlist.
+Capacitors do not enter the switch-level analysis, and resistors join the
+nodes they connect into one net, which takes its port's name or the name
+that its parts share before the first dot. The analysis records the file
+that it read, and the decks of characterisation and of the project's checks
+include that file. ``sortarc.checks.same_analysis`` then holds the extracted
+cell's ports, functions, truth tables, arcs and side states equal to the
+plain cell's, and the build stops on a difference, as it does on the planted
+copy ``tests/cases/netlists/xnor2_2_other_function.spice``. The corner flow,
+the Yosys truth table and the output load limit check follow at every
+corner, and ``sortarc merge --library sortarc_extracted`` writes
+``build/extracted/lib/sortarc_extracted__CORNER.lib`` with the same cell
+names as the plain library. ``signoff/sortarc-extracted.toml`` names the
+extracted files as its ``netlist``, so that ``signoff`` simulates the
+netlist that was characterised, and ``signoff`` applies the extracted
+bound (10%) to a cell whose simulated netlist holds capacitors.
+
+EXTRACTED_FIGURES

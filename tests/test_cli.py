@@ -276,3 +276,46 @@ def test_deck_writes_enable_and_disable_points(tmp_path, capsys):
     assert run(tmp_path, *common, "--type", "enable", "--load", "0.0101671", "--edge", "rise",
                "--out", str(tmp_path / "rising")) == 1
     assert "0 points at slew 0.01, load 0.0101671, input rise" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Netlist named by the analysis
+# ----------------------------------------------------------------------------
+def test_netlist_pattern_names_each_cell_and_is_recorded(tmp_path, capsys):
+    folder = tmp_path / "netlists"
+    folder.mkdir()
+    for cell in ("case_fingers", "case_maj3"):
+        source = CASES / ("fingers.spice" if cell == "case_fingers" else "contention.spice")
+        (folder / f"sky130_fd_sc_hd__{cell}.spice").write_text(source.read_text())
+    assert run(tmp_path, "analyse", "--netlist", str(folder / "{cell}.spice"),
+               "case_fingers", "case_maj3") == 0
+    for cell in ("case_fingers", "case_maj3"):
+        written = switch.read_analysis(analysis_path(tmp_path, f"sky130_fd_sc_hd__{cell}"))
+        assert written["netlist"] == {
+            "path": str((folder / f"sky130_fd_sc_hd__{cell}.spice").resolve()),
+            "source": "spice", "capacitors": 0, "resistors": 0, "capacitance_ff": 0.0}
+        assert characterise.simulated_netlist(written) == \
+            (folder / f"sky130_fd_sc_hd__{cell}.spice").resolve()
+
+
+def test_a_plain_analysis_names_the_kit_spice():
+    assert characterise.simulated_netlist(switch.analyse("inv_1")) == kit.cell_spice().resolve()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda a: a.pop("netlist"), "the analysis names no netlist"),
+    (lambda a: a["netlist"].update(source="cdl"), "was read from cdl, which is never simulated"),
+    (lambda a: a["netlist"].update(path="/nonexistent/cell.spice"),
+     "netlist /nonexistent/cell.spice named by the analysis is missing"),
+])
+def test_a_missing_or_wrong_netlist_fails(change, message):
+    analysis = switch.analyse("inv_1")
+    change(analysis)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.simulated_netlist(analysis)
+
+
+def test_merge_refuses_a_garbled_library_name(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        run(tmp_path, "merge", "--library", "a/b", "inv_1")
+    assert "library name 'a/b' is not a plain name" in capsys.readouterr().err

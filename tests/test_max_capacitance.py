@@ -158,6 +158,27 @@ def test_missing_liberty_fails_the_command(tmp_path, analysis):
     assert "written Liberty missing" in report
 
 
+def test_the_named_library_is_read(tmp_path, analysis):
+    build = write_build(tmp_path, analysis, case_text())
+    # the written library is sortarc__CORNER.lib, so another name finds none
+    assert max_capacitance.main(["--build", str(build), "--library", "sortarc_extracted",
+                                 "--corner", CORNER.name, "inv_1"]) == 1
+    report = tristate.report_path(build, "max_capacitance", CORNER.name).read_text()
+    assert f"sortarc_extracted__{CORNER.name}.lib" in report
+    assert "written Liberty missing" in report
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--library"], "--library needs exactly one value"),
+    (["--library", "a", "--library", "b"], "--library needs exactly one value"),
+    (["--library", "a/b"], "library name 'a/b' is not a plain name"),
+    (["-j", "0"], "-j '0' is not a positive count"),
+])
+def test_garbled_options_fail_the_command(words, message, capsys):
+    assert max_capacitance.main(["--corner", CORNER.name, "inv_1"] + words) == 1
+    assert message in capsys.readouterr().out
+
+
 def test_inv_1_simulated_at_its_max_capacitance(tmp_path, analysis):
     build = write_build(tmp_path, analysis, case_text())
     path = tristate.liberty_path(build, CORNER.name)

@@ -386,38 +386,34 @@ USAGE = (f"usage: python -m {MODULE} --corner CORNER [--build DIR] [--library NA
          f"CELL ...")
 
 
-def _library(arguments: list[str]) -> tuple[str, list[str]]:
-    """The merged library's name (BUILD/lib/NAME__CORNER.lib), sortarc by default."""
-    rest, library = [], None
+def _take(arguments: list[str], names: tuple[str, ...]) -> tuple[str | None, list[str]]:
+    """The one value given after any of `names`, and the other words."""
+    rest, value = [], None
     arguments = list(arguments)
     while arguments:
         word = arguments.pop(0)
-        if word != "--library":
+        if word not in names:
             rest.append(word)
             continue
-        if not arguments or library is not None:
+        if not arguments or value is not None:
             raise kit.KitError(f"{word} needs exactly one value")
-        library = arguments.pop(0)
-        if not kit.WORD.match(library):
-            raise kit.KitError(f"library name {library!r} is not a plain name")
+        value = arguments.pop(0)
+    return value, rest
+
+
+def _library(arguments: list[str]) -> tuple[str, list[str]]:
+    """The merged library's name (BUILD/lib/NAME__CORNER.lib), sortarc by default."""
+    library, rest = _take(arguments, ("--library",))
+    if library is not None and not kit.WORD.match(library):
+        raise kit.KitError(f"library name {library!r} is not a plain name")
     return library or "sortarc", rest
 
 
 def _workers(arguments: list[str]) -> tuple[int | None, list[str]]:
-    rest, workers = [], None
-    arguments = list(arguments)
-    while arguments:
-        word = arguments.pop(0)
-        if word not in ("-j", "--jobs"):
-            rest.append(word)
-            continue
-        if not arguments or workers is not None:
-            raise kit.KitError(f"{word} needs exactly one value")
-        value = arguments.pop(0)
-        if not value.isdigit() or int(value) < 1:
-            raise kit.KitError(f"{word} {value!r} is not a positive count")
-        workers = int(value)
-    return workers, rest
+    value, rest = _take(arguments, ("-j", "--jobs"))
+    if value is not None and (not value.isdigit() or int(value) < 1):
+        raise kit.KitError(f"-j {value!r} is not a positive count")
+    return None if value is None else int(value), rest
 
 
 def main(argv=None) -> int:

@@ -11,11 +11,12 @@ The tools and settings below must be present before the first command. All of th
 | `PDK_ROOT`, `PDK` | the process kit, `$PDK_ROOT/$PDK` (sky130A): cell SPICE, CDL, Verilog, LEF and Liberty, and `libs.tech/combined` models |
 | libngspice (ngspice 45) | found by the loader, or at `/usr/local/lib/libngspice.so`, or named by `SORTARC_LIBNGSPICE` |
 | `ngspice`, `iverilog`, `vvp`, `yosys`, `sta`, `signoff` | on `PATH`, for the tests, the checks and sign-off |
+| `magic` (Magic 8.3) | on `PATH`, with the kit's `libs.ref/sky130_fd_sc_hd/mag` layouts and `libs.tech/magic/sky130A.magicrc`, for the extracted netlists |
 | Python 3.11 as `python3` | the virtual environment, and the corner list that the Makefile reads |
 
 ## 2. Commands
 
-On a fresh machine the first command sets up the virtual environment in `.venv` and runs the main job (the CI sample at every corner), and the second runs the tests.
+On a fresh machine the first command sets up the virtual environment in `.venv` and runs the main job (the CI sample at every corner, then the extracted pair), and the second runs the tests.
 
 ```
 make sample
@@ -27,12 +28,14 @@ make test
 | Target | Action |
 |---|---|
 | `make lib` | every supported cell at every corner, merged per corner into `build/lib/sortarc__CORNER.lib` |
+| `make extract` | Magic's netlists of `EXTRACTED_CELLS` (xnor2_2 and mux2i_1) in `build/extracted/netlist/`, with `PARASITICS=c` (the default, capacitance only) or `rc` (resistance and capacitance) |
+| `make extracted` | `make extract`, the analysis of the extracted netlists held equal to the plain one's, then the corner flow, the Yosys truth table and the output load limit check in `build/extracted/`, merged into `build/extracted/lib/sortarc_extracted__CORNER.lib`; `make sample` runs it last |
 | `make samples` | after `make lib`, overwrites `samples/CORNER/sky130_fd_sc_hd__inv_1.lib` at every corner with the Liberty just built |
 | `make check-tristate` | the written three-state disable times and output capacitance of `TRISTATE_CELLS` (default ebufn_8) at `CHECK_CORNERS`, each against a deck of the check's own in batch ngspice; `make sample` and `make lib` run it after the function checks, and it writes `build/report/tristate_disable.CORNER.md` and `build/report/tristate_cap.CORNER.md` |
 | `make check-max-capacitance` | each output's written `max_capacitance` of `CHECK_CELLS` at `CHECK_CORNERS`, simulated at the point that sets it (`build/report/max_capacitance.CORNER.md`); `make sample` and `make lib` run it after `check-tristate` |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
-| `make signoff`, `make signoff-sample` | `signoff run` on the whole library or on the sample |
-| `make histograms`, `make histograms-sample` | error histograms against the kit from the last sign-off run |
+| `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
+| `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
 
 The command `sortarc` is installed in `.venv/bin`. `.venv/bin/sortarc --help` lists its commands, and `.venv/bin/sortarc COMMAND --help` gives the corners, the default job count and the files that each command reads and writes. Every command takes `--build` (default `build`).
 
@@ -42,25 +45,27 @@ The stages below each write a file that the next one reads.
 
 | Stage | Command | Writes |
 |---|---|---|
+| Extraction (extracted pair only) | `sortarc extract` | `build/extracted/netlist/CELL.spice` |
 | Analysis | `sortarc analyse` | `build/analysis/CELL.json` |
 | Simulation | `sortarc characterise --corner C` | a record per deck in `build/cache/`, `build/records/C/CELL.json` |
 | Liberty | `sortarc write`, `sortarc merge` | `build/lib/C/CELL.lib`, `build/lib/sortarc__C.lib` |
 | Report | `sortarc report` | `build/report/arcs.C.md` |
 
-The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc, three-state enable or three-state disable point as a deck with `.tran` and `.meas` lines for batch ngspice (`--type enable` or `--type disable` picks one of the two three-state arcs of a pin pair). Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
+The extracted pair runs the same stages with `--build build/extracted`, `analyse --netlist 'build/extracted/netlist/{cell}.spice'` and `merge --library sortarc_extracted`, so every file of it lies under `build/extracted/`. The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc, three-state enable or three-state disable point as a deck with `.tran` and `.meas` lines for batch ngspice (`--type enable` or `--type disable` picks one of the two three-state arcs of a pin pair). Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
 
 ## 4. Sign-off
 
-The project needs the machine's `signoff` command. It is configured by `signoff/sortarc.toml` (the whole library) and `signoff/sortarc-sample.toml` (the CI sample), both including the specification's limits in `signoff/sortarc.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, the list of open items.
+The project needs the machine's `signoff` command. It is configured by `signoff/sortarc.toml` (the whole library), `signoff/sortarc-sample.toml` (the CI sample) and `signoff/sortarc-extracted.toml` (the extracted pair, whose `netlist` key names the extracted files, so that `signoff` simulates the netlist that was characterised), all three including the specification's limits in `signoff/sortarc.limits.toml`. CI runs the sample and the extracted configurations whole. A release needs all three to pass after `make lib` and `make extracted`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, the list of open items.
 
 ## 5. Coverage and results
 
-The cells and corners built are listed below. The extracted netlists are not built yet. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row. ebufn_8 carries three-state enable and disable groups and its output capacitance with the driver off, and eight comparisons of that capacitance with the AC integral miss the 5% bound of the three-state check, each listed as a `miss:` row with its error (`doc/datasheet.rst`, Section 6).
+The cells and corners built are listed below. xor3_1 is refused by the analysis, because its pass-transistor stages are not supported yet, and stands on `signoff/pending` as a `miss:` row. ebufn_8 carries three-state enable and disable groups and its output capacitance with the driver off, and eight comparisons of that capacitance with the AC integral miss the 5% bound of the three-state check, each listed as a `miss:` row with its error (`doc/datasheet.rst`, Section 6).
 
 | Set | Cells | Corners |
 |---|---|---|
 | CI sample | maj3_1, xnor2_2, mux2i_1, a2bb2oi_1, ebufn_8 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
 | Library | fa_1, maj3_1, xnor2_2, a2bb2oi_1, mux2i_1, ebufn_8, inv_1, buf_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
+| Extracted (Magic, capacitance only), in CI | xnor2_2, mux2i_1 | tt_100C_1v80, ss_125C_1v60, ss_150C_1v60 |
 
 The figures below come from the runs named in the first column.
 
@@ -78,6 +83,7 @@ Histograms of the error against the kit, with and without the `when` tables, are
 | ngspice 45 (libngspice, through ctypes) | all simulation; batch `ngspice` runs the three-state check decks, and a rendered point deck in the tests |
 | Icarus Verilog | kit Verilog models and the logic that Yosys derives from written Liberty |
 | Yosys | reads the written Liberty |
+| Magic 8.3 | extracts the kit layouts in batch (`extract/extract.tcl`) |
 | OpenSTA (`sta`) | reads the written Liberty in tests |
 | numpy, networkx, liberty-parser | from PyPI, installed by `make venv` |
 | pytest, scipy | from PyPI for the tests (scipy solves the closed-form RC ramp crossing) |
