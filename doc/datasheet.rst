@@ -391,4 +391,43 @@ extracted files as its ``netlist``, so that ``signoff`` simulates the
 netlist that was characterised, and ``signoff`` applies the extracted
 bound (10%) to a cell whose simulated netlist holds capacitors.
 
-EXTRACTED_FIGURES
+Capacitance only was measured against resistance and capacitance on both
+cells at tt_100C_1v80, and the medians of the absolute error against the
+kit's tables are listed below. The capacitance-only figures come from
+``signoff run signoff/sortarc-extracted.toml`` in the ``.ci/run`` of commit
+02d4107, the resistance figures from ``make extracted PARASITICS=rc`` and
+the same ``signoff run`` on that commit, and the plain figures from
+``signoff run signoff/sortarc-sample.toml`` in that ``.ci/run``.
+
+==========  =========  ================  ===============
+Cell        Plain (%)  Capacitance (%)   Resistance and
+                                         capacitance (%)
+==========  =========  ================  ===============
+xnor2_2     19.14      5.90              11.13
+mux2i_1     9.23       5.29              12.23
+both        (13.84,    5.55 (9880        11.68 (9464
+            sample)    entries)          entries)
+==========  =========  ================  ===============
+
+The capacitance-only library is the one built, because it meets the 10%
+bound with room (``signoff``: PASS at 5.55%), while the resistive one misses
+it (FAIL at 11.68%) and took 1052 CPU-seconds to characterise at three
+corners against 610. Its signed median is -2.2%, with 41% of entries above
+the kit's; the plain netlists read 13.8% low, and the resistive ones 11.4%
+high, with 95.5% of entries above. The resistive netlist of xnor2_2 holds
+13.80 fF of capacitors against 7.96 fF (8.10 fF against 5.25 fF on signal
+nets): pin A has 1.127 fF to substrate there against 0.286 fF, and its
+0.21 fF of coupling to internal nets is gone. Where Magic's resistance
+extraction takes that capacitance from was not traced. The histograms of
+the capacitance-only pair are in
+``reports/kit-histograms-extracted.tt_100C_1v80.md``.
+
+At ss_125C_1v60 and ss_150C_1v60 the kit ships no tables, so the extracted
+pair is judged there by ``signoff``'s direct runs alone. There its
+parasitics lower the written ``max_capacitance`` (Section 4) by 2 to 5%. In the same
+``.ci/run``, at ss_125C_1v60 xnor2_2 reaches the 1.5 ns limit at 97.5 fF
+extracted against 99.8 fF plain and mux2i_1 at 46.7 fF against 49.0 fF. At
+tt_100C_1v80 the extracted mux2i_1 reaches it at 70.8 fF, where the plain
+one stays below it up to the last grid load (72.3 fF), and xnor2_2 stays
+below it in both (126.4 fF, with a largest transition there of 1330 ps
+extracted against 1310 ps plain).

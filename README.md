@@ -23,7 +23,7 @@ make sample
 make test
 ```
 
-`make sample` took 919 s of wall time on two cores, in a `.ci/run` of commit 1bb3279 on a clean clone pinned to two cores with `taskset`. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
+`make sample` took 1488 s of wall time on two cores, in a `.ci/run` of commit 02d4107 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 320 s. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
 
 | Target | Action |
 |---|---|
@@ -72,9 +72,10 @@ The figures below come from the runs named in the first column.
 | Run | Result |
 |---|---|
 | `signoff run signoff/sortarc.toml` after `make lib` of commit 1bb3279 | SIGNOFF PASS, 1839 of 1839 arc items, kit median 16.33% (plain, bound 25%), ebufn_8 13.40%, fa_1 furthest at 21.37% |
-| `.ci/run` of commit 1bb3279 on a clean clone, limited to two cores | SIGNOFF PASS, 1122 of 1122 arc items, kit median 13.84%, 1135 s to the end of sign-off |
+| `.ci/run` of commit 02d4107 on a clean clone, limited to two cores | sample: SIGNOFF PASS, 1122 of 1122 arc items, kit median 13.84% (plain); extracted: SIGNOFF PASS, 447 of 447 arc items, kit median 5.55% (extracted, bound 10%), xnor2_2 5.90%, mux2i_1 5.29%; 1734 s to the end of sign-off, 52.4 CPU-minutes in all |
+| `make extracted PARASITICS=rc`, then `signoff run signoff/sortarc-extracted.toml`, on commit 02d4107 | SIGNOFF FAIL on the kit median, 11.68% against the 10% bound, so the built library stays capacitance only (`doc/datasheet.rst`, Section 7) |
 
-Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`, and the three-state checks of ebufn_8 are in `reports/tristate_disable.CORNER.md` and `reports/tristate_cap.CORNER.md`, all from that `make lib`.
+Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`, and the three-state checks of ebufn_8 are in `reports/tristate_disable.CORNER.md` and `reports/tristate_cap.CORNER.md`, all from the `make lib` of commit 1bb3279. The histograms of the extracted pair are in `reports/kit-histograms-extracted.tt_100C_1v80.md`, from the `.ci/run` of commit 02d4107.
 
 ## 6. Tools and packages
 
