@@ -370,7 +370,10 @@ capacitance between nets, writes every capacitor (``cthresh 0``), and
 writes one flat subcircuit. With ``PARASITICS=rc`` it also extracts the
 wiring resistance (``extresist``, tolerance 10), which splits each net at
 its device terminals. ``sortarc extract`` then writes the subcircuit head
-in the port order of the kit SPICE, and refuses a netlist whose devices
+in the port order of the kit SPICE and the capacitor and resistor cards
+sorted by their nodes and renamed in that order, because Magic writes the
+same capacitors in another order from one run to the next and the deck
+cache is keyed by the netlist's text. It refuses a netlist whose devices
 differ from the kit SPICE's in count or model, or that holds no capacitor.
 A cell with no layout fails with its name.
 
@@ -416,9 +419,16 @@ corners against 610. Its signed median is -2.2%, with 41% of entries above
 the kit's; the plain netlists read 13.8% low, and the resistive ones 11.4%
 high, with 95.5% of entries above. The resistive netlist of xnor2_2 holds
 13.80 fF of capacitors against 7.96 fF (8.10 fF against 5.25 fF on signal
-nets): pin A has 1.127 fF to substrate there against 0.286 fF, and its
-0.21 fF of coupling to internal nets is gone. Where Magic's resistance
-extraction takes that capacitance from was not traced. The histograms of
+nets). Read net by net, each pin's capacitance to substrate there equals
+its whole capacitance in the capacitance-only netlist, to substrate and to
+other nets (A 1.127 against 1.125 fF, B 1.473 against 1.473 fF, Y 0.830
+against 0.829 fF), and its couplings to the other pins are written again
+beside it, so those couplings count twice. An internal net keeps only its
+couplings, as capacitance to substrate (a_27_297# 1.614 fF, where the
+capacitance-only netlist has 1.614 fF of coupling and 0.224 fF to
+substrate). These sums were read from the two netlists of
+``sortarc extract`` on that commit; why Magic writes them so was not
+traced. The histograms of
 the capacitance-only pair are in
 ``reports/kit-histograms-extracted.tt_100C_1v80.md``.
 

@@ -84,6 +84,37 @@ def test_rc_extraction_joins_every_split_net(tmp_path):
     assert nets == {net.rstrip("#") for net in plain_nets}
 
 
+def test_two_extractions_give_the_same_text(extracted, tmp_path):
+    again = extract.extract_cell("xnor2_2", "c", tmp_path / "netlist", tmp_path / "run",
+                                 "sortarc test")
+    assert again.read_text() == extracted.read_text()
+
+
+# ----------------------------------------------------------------------------
+# Card order
+# ----------------------------------------------------------------------------
+CARDS = """\
+.subckt cell A Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+{first}
+{second}
+R7 A A.n0 10
+.ends
+"""
+
+
+def test_parasitics_in_either_order_are_written_alike():
+    one = CARDS.format(first="C5 Y A 0.2f", second="C9 A VNB 0.1f $ **FLOATING")
+    other = CARDS.format(first="C1 A VNB 0.1f $ **FLOATING", second="C0 Y A 0.2f")
+    assert extract.sorted_parasitics(one) == extract.sorted_parasitics(other) == (
+        ".subckt cell A Y\n"
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+        "C0 A VNB 0.1f $ **FLOATING\n"
+        "C1 Y A 0.2f\n"
+        "R0 A A.n0 10\n"
+        ".ends\n")
+
+
 # ----------------------------------------------------------------------------
 # Port order
 # ----------------------------------------------------------------------------
