@@ -459,21 +459,10 @@ def main(argv=None) -> int:
             print(result_line(cell, result))
             checked.append((cell, result))
 
-    misses = sum(not result.passed for _, result in checked)
-    command = tristate.command_text(MODULE, arguments)
-    try:
-        tristate.write_report(tristate.report_path(build, "max_capacitance", corner.name),
-                              report(corner, command, liberty_path, checked, failures))
-    except kit.KitError as error:
-        print(f"{TOOL}: {error}")
-        return 1
-
-    summary = f"{TOOL}: {corner.name}: {len(checked)} outputs, {misses} misses"
-    if failures:
-        summary += f", {len(failures)} cells not checked"
-    print(summary)
-    return 1 if misses or failures or not checked else 0
-
+    return tristate.close_run(
+        TOOL, MODULE, arguments, build, "max_capacitance", corner,
+        lambda command: report(corner, command, liberty_path, checked, failures),
+        checked, failures, "outputs")
 
 if __name__ == "__main__":
     sys.exit(main())

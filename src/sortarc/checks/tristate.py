@@ -351,5 +351,30 @@ def write_report(path, text: str) -> None:
     print(text, end="")
 
 
+def close_run(tool: str, module: str, arguments: list[str], build, check: str,
+              corner: kit.Corner, make_report, checked: list, failures: list,
+              unit: str) -> int:
+    """Write and print a check's report, print its summary, and give its status.
+
+    `make_report(command)` gives the report text; `checked` holds (cell,
+    result) pairs whose results have `passed`. A miss, a cell that could
+    not be checked, nothing checked and a report that cannot be written
+    each fail.
+    """
+    command = command_text(module, arguments)
+    try:
+        write_report(report_path(build, check, corner.name), make_report(command))
+    except kit.KitError as error:
+        print(f"{tool}: {error}")
+        return 1
+
+    misses = sum(not result.passed for _, result in checked)
+    summary = f"{tool}: {corner.name}: {len(checked)} {unit}, {misses} misses"
+    if failures:
+        summary += f", {len(failures)} cells not checked"
+    print(summary)
+    return 1 if misses or failures or not checked else 0
+
+
 def percent(value: float) -> str:
     return f"{100 * value:+.1f}%"

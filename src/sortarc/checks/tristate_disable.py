@@ -294,21 +294,10 @@ def main(argv=None) -> int:
             print(result_line(cell, result))
             checked.append((cell, result))
 
-    misses = sum(not result.passed for _, result in checked)
-    command = tristate.command_text(MODULE, arguments)
-    try:
-        tristate.write_report(tristate.report_path(build, "tristate_disable", corner.name),
-                              report(corner, command, liberty_path, checked, failures))
-    except kit.KitError as error:
-        print(f"{TOOL}: {error}")
-        return 1
-
-    summary = f"{TOOL}: {corner.name}: {len(checked)} points, {misses} misses"
-    if failures:
-        summary += f", {len(failures)} cells not checked"
-    print(summary)
-    return 1 if misses or failures or not checked else 0
-
+    return tristate.close_run(
+        TOOL, MODULE, arguments, build, "tristate_disable", corner,
+        lambda command: report(corner, command, liberty_path, checked, failures),
+        checked, failures, "points")
 
 if __name__ == "__main__":
     sys.exit(main())
