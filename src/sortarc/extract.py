@@ -23,7 +23,7 @@ from sortarc import kit, netlist
 SCRIPT = Path(__file__).resolve().parents[2] / "extract" / "extract.tcl"
 PARASITICS = ("c", "rc")
 DONE = "sortarc-extract: done"
-HEAD = re.compile(r"^\.subckt\s+(\S+)((?:\s+\S+)*)\s*$", re.IGNORECASE)
+HEAD = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
 
 class ExtractError(kit.KitError):
@@ -123,9 +123,10 @@ def sorted_parasitics(text: str) -> str:
         ordered = sorted(cards, key=key)
         renamed = [" ".join([f"{letter}{number}"] + lines[index].split()[1:])
                    for number, index in enumerate(ordered)]
-        kept = [line for index, line in enumerate(lines) if index not in set(cards)]
-        at = cards[0] - sum(index < cards[0] for index in cards)
-        lines = kept[:at] + renamed + kept[at:]
+        # the first card has no card before it, so it sits at cards[0] in `kept` too
+        taken = set(cards)
+        kept = [line for index, line in enumerate(lines) if index not in taken]
+        lines = kept[:cards[0]] + renamed + kept[cards[0]:]
     return "\n".join(lines) + "\n"
 
 
