@@ -7,7 +7,7 @@ import math
 import sys
 
 from sortarc import cdl, kit, netlist, switch
-from sortarc.checks.summary import run_checks
+from sortarc.checks.summary import read_options, run_checks
 
 TOOL = "cdl-spice"
 
@@ -120,18 +120,7 @@ def check_cell(cell: str, spice_path=None, cdl_path=None) -> list[str]:
 # Command line
 # ----------------------------------------------------------------------------
 def _parse_arguments(arguments):
-    options = {"--spice": None, "--cdl": None, "--cell-list": None}
-    cells = []
-    while arguments:
-        word = arguments.pop(0)
-        if word in options:
-            if not arguments or options[word] is not None:
-                raise kit.KitError(f"{word} needs exactly one value")
-            options[word] = arguments.pop(0)
-        elif word.startswith("-"):
-            raise kit.KitError(f"unknown option {word}")
-        else:
-            cells.append(word)
+    options, cells = read_options(arguments, ("--spice", "--cdl", "--cell-list"))
     cells = kit.select_cells(cells, options["--cell-list"])
     return cells, options["--spice"], options["--cdl"]
 

@@ -12,6 +12,7 @@ from liberty.types import EscapedString, Group
 
 from sortarc import header, kit, switch
 from sortarc.characterise import CharacteriseError
+from sortarc.checks.summary import read_options
 from sortarc.files import FileError, write_atomic
 from sortarc.spice.decks import DeckError, spice_number
 
@@ -285,21 +286,8 @@ def pin_group(cell_group: Group, pin: str, where: str) -> Group:
 # ----------------------------------------------------------------------------
 def parse_arguments(arguments: list[str], pending: bool = False):
     """Corner, build folder and cells, and the open-item list where `pending` allows it."""
-    options = {"--corner": None, "--build": None}
-    if pending:
-        options["--pending"] = None
-    cells = []
-    arguments = list(arguments)
-    while arguments:
-        word = arguments.pop(0)
-        if word in options:
-            if not arguments or options[word] is not None:
-                raise kit.KitError(f"{word} needs exactly one value")
-            options[word] = arguments.pop(0)
-        elif word.startswith("-"):
-            raise kit.KitError(f"unknown option {word}")
-        else:
-            cells.append(word)
+    options, cells = read_options(arguments, ("--corner", "--build")
+                                  + (("--pending",) if pending else ()))
     if options["--corner"] is None:
         raise kit.KitError("--corner is required")
     chosen = (kit.corner(options["--corner"]), Path(options["--build"] or "build"),
