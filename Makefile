@@ -37,7 +37,7 @@ EXTRACTED_CELLS   := xnor2_2 mux2i_1
 EXTRACTED_CORNERS := $(CORNERS)
 PARASITICS        ?= c
 
-.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction study-bus test signoff-sample signoff signoff-extracted clean
+.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus test signoff-sample signoff signoff-extracted clean
 
 all: sample
 
@@ -68,6 +68,7 @@ sample: analyse
 	$(MAKE) check-tristate CHECK_CORNERS="$(SAMPLE_CORNERS)"
 	$(MAKE) check-max-capacitance CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 	$(MAKE) check-reduction CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) check-pi CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 	$(MAKE) study-bus
 	$(MAKE) extracted
 
@@ -77,6 +78,7 @@ lib: analyse
 	$(MAKE) check-tristate CHECK_CORNERS="$(LIB_CORNERS)"
 	$(MAKE) check-max-capacitance CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 	$(MAKE) check-reduction CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
+	$(MAKE) check-pi CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 
 # Extracted pair: Magic's netlists, their analysis held equal to the plain
 # one's, then the corner flow and the own checks in the extracted root
@@ -168,6 +170,16 @@ check-reduction: analyse
 	status=0; \
 	for corner in $(CHECK_CORNERS); do \
 	    $(PYTHON) -m sortarc.checks.reduction $(if $(JOBS),-j $(JOBS)) --build $(BUILD) \
+	        --corner $$corner $(CHECK_CELLS) || status=1; \
+	done; \
+	exit $$status
+
+# Each output's sign-off pi against its ladder, both written as SPEF and read
+# back, on the slowest state of every arc
+check-pi: analyse
+	status=0; \
+	for corner in $(CHECK_CORNERS); do \
+	    $(PYTHON) -m sortarc.checks.pi_ladder $(if $(JOBS),-j $(JOBS)) --build $(BUILD) \
 	        --corner $$corner $(CHECK_CELLS) || status=1; \
 	done; \
 	exit $$status

@@ -104,3 +104,39 @@ def test_patched_copy_fails_check_kit_on_contention(tmp_path):
     assert "analyse: sky130_fd_sc_hd__xnor2_2: contention on Y at A=1 B=0" in lines
     assert XNOR2_CONTENTION in lines
     assert any(line.startswith("cdl-spice: ") and " cells, " in line for line in lines)
+
+
+# ----------------------------------------------------------------------------
+# C2 folded into C1, judged by make check-pi
+# ----------------------------------------------------------------------------
+C2_PATCH = ROOT / "tests" / "faults" / "c2_folded_into_c1.patch"
+
+PI = """
+from sortarc import loads
+pi = loads.pi_model(loads.signoff_ladder(0.411, 100.0))
+print(pi.c1, pi.r, pi.c2)
+"""
+
+
+def patched_pi(tmp_path: Path, patched: bool) -> list[float]:
+    copy = tmp_path / ("patched" if patched else "clean")
+    shutil.copytree(ROOT / "src", copy / "src")
+    shutil.copy2(ROOT / "corners.toml", copy)
+    if patched:
+        subprocess.run(["patch", "-p1", "-i", str(C2_PATCH)], cwd=copy, check=True,
+                       capture_output=True)
+    result = subprocess.run([sys.executable, "-c", PI], capture_output=True, text=True,
+                            check=True, env={**_environment(), "PYTHONPATH": str(copy / "src")})
+    return [float(word) for word in result.stdout.split()]
+
+
+def test_c2_patch_starts_with_its_purpose():
+    assert C2_PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_c2_patch_leaves_a_lumped_pi(tmp_path):
+    c1, r, c2 = patched_pi(tmp_path, patched=False)
+    assert r > 1000 and c2 > 4 * c1
+    c1, r, c2 = patched_pi(tmp_path, patched=True)
+    assert (r, c2) == (0.0, 0.0)
+    assert abs(c1 - 0.411) < 1e-12

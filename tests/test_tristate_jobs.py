@@ -251,8 +251,8 @@ def test_output_cap_has_no_point_deck():
 # Registry and cache key
 # ----------------------------------------------------------------------------
 def test_every_kind_is_registered_once():
-    assert sorted(REGISTRY) == ["arc", "bus", "output_cap", "pin_cap", "tristate_disable",
-                                "tristate_enable"]
+    assert sorted(REGISTRY) == ["arc", "bus", "ladder", "output_cap", "pin_cap",
+                                "tristate_disable", "tristate_enable"]
     assert job_class("tristate_enable") is EnableJob
     with pytest.raises(DeckError, match="no job of kind 'nokind'"):
         job_class("nokind")

@@ -58,4 +58,5 @@ def job_class(kind: str) -> type[Job]:
 
 
 # job modules, each registering its own class
-from sortarc.spice.jobs import arc, bus, disable, enable, output_cap, pin_cap  # noqa: E402,F401
+from sortarc.spice.jobs import (arc, bus, disable, enable, ladder, output_cap,  # noqa: E402,F401
+                                pin_cap)

@@ -8,7 +8,8 @@ The tools and settings below must be present before the first command. All of th
 
 | Item | Use |
 |---|---|
-| `PDK_ROOT`, `PDK` | the process kit, `$PDK_ROOT/$PDK` (sky130A): cell SPICE, CDL, Verilog, LEF and Liberty, and `libs.tech/combined` models |
+| `PDK_ROOT`, `PDK` | the process kit, `$PDK_ROOT/$PDK` (sky130A): cell SPICE, CDL, Verilog, LEF and Liberty, `libs.tech/combined` models, and the resistor models' temperature terms |
+| `FLOW_HOME` | the OpenROAD flow, whose `platforms/sky130hd/setRC.tcl` gives the wire resistance and capacitance per micrometre |
 | libngspice (ngspice 45) | found by the loader, or at `/usr/local/lib/libngspice.so`, or named by `SORTARC_LIBNGSPICE` |
 | `ngspice`, `iverilog`, `vvp`, `yosys`, `sta`, `signoff` | on `PATH`, for the tests, the checks and sign-off |
 | `magic` (Magic 8.3) | on `PATH`, with the kit's `libs.ref/sky130_fd_sc_hd/mag` layouts and `libs.tech/magic/sky130A.magicrc`, for the extracted netlists |
@@ -34,6 +35,7 @@ make test
 | `make check-tristate` | the written three-state disable times and output capacitance of `TRISTATE_CELLS` (default ebufn_8) at `CHECK_CORNERS`, each against a deck of the check's own in batch ngspice; `make sample` and `make lib` run it after the function checks, and it writes `build/report/tristate_disable.CORNER.md` and `build/report/tristate_cap.CORNER.md` |
 | `make check-max-capacitance` | each output's written `max_capacitance` of `CHECK_CELLS` at `CHECK_CORNERS`, simulated at the point that sets it (`build/report/max_capacitance.CORNER.md`); `make sample` and `make lib` run it after `check-tristate` |
 | `make check-reduction` | every side state of every arc of `CHECK_CELLS` at `CHECK_CORNERS` simulated, and each state that the reduction drops compared at every point of its record with the state whose tables it takes (`build/report/reduction.CORNER.md`); `make sample` and `make lib` run it after `check-max-capacitance` |
+| `make check-pi` | each output of `CHECK_CELLS` at `CHECK_CORNERS` on its sign-off ladder (met1, 20 segments, capacitance equal to its written `max_capacitance`) and on that ladder's pi, both written to `build/sta/CORNER/signoff_loads_CORNER.spef`, read back for the decks and read by OpenSTA; the slowest state of every arc, sense and output edge is simulated on both and on the capacitance lumped, at the first, middle and last grid slew, and the pi's delay and transition must lie within 5% or 2 ps of the ladder's (`build/report/pi_ladder.CORNER.md`); `make sample` and `make lib` run it after `check-reduction` |
 | `make study-bus` | the five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
@@ -52,6 +54,7 @@ The stages below each write a file that the next one reads.
 | Simulation | `sortarc characterise --corner C` | a record per deck in `build/cache/`, `build/records/C/CELL.json` |
 | Liberty | `sortarc write`, `sortarc merge` | `build/lib/C/CELL.lib`, `build/lib/sortarc__C.lib` |
 | Report | `sortarc report` | `build/report/arcs.C.md` |
+| Sign-off loads | `make check-pi` | `build/sta/C/signoff_loads_C.spef` and `.v`, `build/report/pi_ladder.C.md` |
 
 The extracted pair runs the same stages with `--build build/extracted`, `analyse --netlist 'build/extracted/netlist/{cell}.spice'` and `merge --library sortarc_extracted`, so every file of it lies under `build/extracted/`. The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc, three-state enable or three-state disable point as a deck with `.tran` and `.meas` lines for batch ngspice (`--type enable` or `--type disable` picks one of the two three-state arcs of a pin pair). Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
 
@@ -88,7 +91,7 @@ Histograms of the error against the kit, with and without the `when` tables, are
 | Icarus Verilog | kit Verilog models and the logic that Yosys derives from written Liberty |
 | Yosys | reads the written Liberty |
 | Magic 8.3 | extracts the kit layouts in batch (`extract/extract.tcl`) |
-| OpenSTA (`sta`) | reads the written Liberty in tests |
+| OpenSTA (`sta`) | reads the written Liberty with the sign-off load SPEF in `make check-pi`, and a written SPEF in the tests |
 | numpy, networkx, liberty-parser | from PyPI, installed by `make venv` |
 | pytest, scipy | from PyPI for the tests (scipy solves the closed-form RC ramp crossing) |
 
