@@ -284,6 +284,10 @@ Reduction                      every dropped state, simulated, against
                                its class's simulated state at every point
                                of its record, within 5% of its own value
                                or 2 ps, slower or faster
+Pi against ladder              the slowest state of every arc, sense and
+                               output edge on each output's sign-off pi
+                               and ladder, delay and transition at the
+                               driving point within 5% or 2 ps (Section 9)
 =============================  ==========================================
 
 The two three-state checks run their own deck templates in batch ngspice,
@@ -569,3 +573,172 @@ partial self inductance takes its return far away, while the capacitance
 returns to the substrate, so the wire is a slow-wave line. The test that
 compares the flight with the speed of light stands on ``signoff/pending``
 as ``miss:test:bus-time-of-flight``.
+
+9. Loads
+--------
+
+A cell's load is an RC tree. ``sortarc/loads.py`` builds uniform ladders and
+trees with branches and unequal segments, each segment a pi section with
+half its capacitance at either end. Resistance and capacitance per
+micrometre come from the sky130hd layer table of the OpenROAD flow
+(``platforms/sky130hd/setRC.tcl``, in kohm and pF per um). Resistance is
+scaled to the corner temperature by the kit's resistor model of the layer
+(``sky130_fd_pr__res_generic_m1`` for met1, in
+``libs.tech/ngspice/sky130_fd_pr__model__r+c.model.spice``), as
+R(T) = R(Tnom) (1 + tc1 (T - Tnom) + tc2 (T - Tnom)^2). The met1 values are
+listed below.
+
+=====================  ====================  ==============================
+Quantity               Value                 Source
+=====================  ====================  ==============================
+Resistance             0.8929 ohm/um         layer table, at Tnom
+Capacitance            0.172375 fF/um        layer table
+tc1, tc2               3.179e-3, 3.094e-7    kit (``tc1rm1``, ``tc2rm1``)
+Tnom                   30 C                  kit (``tnom`` of the model)
+Factor at 100 C        1.22405
+Factor at 125 C        1.30480
+Factor at 150 C        1.38594
+=====================  ====================  ==============================
+
+The table's resistance equals the kit's typical sheet resistance of met1
+(0.125 ohm/sq) over its 0.14 um minimum width, and a test holds the two
+within 1%, which would catch a slip of the kohm unit.
+
+9.1 Pi reduction
+~~~~~~~~~~~~~~~~
+
+The driving-point admittance of a tree, Y(s) = y1 s + y2 s^2 + y3 s^3, is
+expanded by a path-tracing pass. Downstream sums of C and of C m1 are taken
+from the leaves, and the voltage moments follow from the root as
+m1 = m1(parent) - R sum(C) and m2 = m2(parent) - R sum(C m1). Then
+y1 = sum(C), y2 = sum(C m1) and y3 = sum(C m2), and the pi is
+C2 = y2^2 / y3, R = -y3^2 / y2^3 and C1 = y1 - C2. A C1 whose magnitude is
+below 1e-9 y1 is set to 0, a tree with no resistance gives a plain
+capacitor, and a negative C1 beyond that is an error. The tests hold one
+segment to C1 = 0, R = R0 and C2 = C0 within 1e-9, two unequal segments
+and a branched tree to moments worked by hand, and 20-segment ladders and
+branched trees to a nodal solve. A fine uniform ladder tends to the
+distributed line's pi (C/6, 12R/25, 5C/6), and the 20-segment sign-off
+ladders give C1 = 0.1677 C, R = 0.481 R and C2 = 0.832 C.
+
+9.2 SPEF
+~~~~~~~~
+
+Loads are written as SPEF (IEEE 1481) by ``sortarc/spef.py`` in ns, pF and
+ohm, with the driving cell's output pin as an instance connection and the
+far end as a port. The same module reads a net back into its tree, and the
+decks are built from the tree read back, so OpenSTA and ngspice see one
+file. The reader also takes fF, kohm and ps, and fails with the file and
+line on a coupling capacitor, a name map, an unknown keyword, a bad number,
+a resistor loop, a node that no resistor reaches, a missing ``*END`` and a
+total capacitance that differs from its elements by more than 1e-6.
+
+``make check-pi`` writes the sign-off loads of a corner to
+``build/sta/CORNER/signoff_loads_CORNER.spef`` with a Verilog netlist that
+has one instance per cell and load kind, and OpenSTA reads the written
+library, the netlist and the SPEF. A warning, an error, a partly annotated
+driver or an unannotated driver other than an input port fails the check.
+
+9.3 Sign-off loads
+~~~~~~~~~~~~~~~~~~
+
+The sign-off ladder of an output is a met1 line of 20 segments whose
+capacitance equals that output's written ``max_capacitance`` at the
+corner, so the heaviest load that the library allows. Its pi is the cell's
+sign-off pi load. The ladders and pi loads of the library are listed below,
+from the ``make lib`` of commit 0a1bf81.
+
+==========  ======  =============  ========  ========  ========  ========  ========  ========
+Cell        Output  Corner         C (fF)    Length    Ladder R  C1 (fF)   Pi R      C2 (fF)
+                                             (um)      (ohm)               (ohm)
+==========  ======  =============  ========  ========  ========  ========  ========  ========
+fa_1        COUT    tt_100C_1v80   152.59    885       968       25.59     465       127.00
+fa_1        COUT    ss_125C_1v60   107.33    623       726       18.00     349       89.33
+fa_1        COUT    ss_150C_1v60   110.98    644       797       18.61     383       92.37
+fa_1        SUM     tt_100C_1v80   152.40    884       966       25.56     465       126.84
+fa_1        SUM     ss_125C_1v60   107.22    622       725       17.98     348       89.24
+fa_1        SUM     ss_150C_1v60   110.86    643       796       18.59     383       92.27
+maj3_1      X       tt_100C_1v80   152.51    885       967       25.58     465       126.94
+maj3_1      X       ss_125C_1v60   107.38    623       726       18.01     349       89.37
+maj3_1      X       ss_150C_1v60   111.03    644       797       18.62     383       92.41
+xnor2_2     Y       tt_100C_1v80   126.35    733       801       21.19     385       105.16
+xnor2_2     Y       ss_125C_1v60   99.81     579       675       16.74     324       83.07
+xnor2_2     Y       ss_150C_1v60   102.90    597       739       17.26     355       85.65
+a2bb2oi_1   Y       tt_100C_1v80   72.34     420       459       12.13     221       60.21
+a2bb2oi_1   Y       ss_125C_1v60   50.12     291       339       8.41      163       41.72
+a2bb2oi_1   Y       ss_150C_1v60   51.79     300       372       8.69      179       43.11
+mux2i_1     Y       tt_100C_1v80   72.34     420       459       12.13     221       60.21
+mux2i_1     Y       ss_125C_1v60   49.02     284       331       8.22      159       40.80
+mux2i_1     Y       ss_150C_1v60   50.60     294       363       8.49      175       42.11
+ebufn_8     Z       tt_100C_1v80   410.68    2382      2604      68.87     1252      341.80
+ebufn_8     Z       ss_125C_1v60   391.51    2271      2646      65.66     1272      325.85
+ebufn_8     Z       ss_150C_1v60   404.24    2345      2902      67.79     1396      336.45
+inv_1       Y       tt_100C_1v80   149.58    868       948       25.09     456       124.49
+inv_1       Y       ss_125C_1v60   106.59    618       720       17.88     346       88.71
+inv_1       Y       ss_150C_1v60   109.76    637       788       18.41     379       91.35
+buf_1       X       tt_100C_1v80   120.60    700       765       20.23     368       100.38
+buf_1       X       ss_125C_1v60   84.17     488       569       14.12     274       70.06
+buf_1       X       ss_150C_1v60   87.03     505       625       14.60     300       72.44
+==========  ======  =============  ========  ========  ========  ========  ========  ========
+
+The ladder resistance includes the
+temperature factor, so ebufn_8's line of about 2.3 to 2.4 mm reaches
+2.6 kohm at tt_100C_1v80 and 2.9 kohm at ss_150C_1v60.
+
+9.4 Pi against ladder
+~~~~~~~~~~~~~~~~~~~~~
+
+``python -m sortarc.checks.pi_ladder`` (``make check-pi``, run by
+``make sample`` for the sample and ``make lib`` for every cell) picks, for
+every arc, timing sense and output edge, the simulated state whose lumped
+delay at the ladder's capacitance is largest at the first, middle or last
+slew of the grid, read from its own tables. Each state picked is simulated
+in ``decks/ladder.sp``, which holds three copies of the cell on one input
+source, on the ladder, on its pi and on the capacitance lumped, at the
+first, middle and last slew and both input edges (the enabling edge alone
+for a three-state enable, with every node of every load starting at the
+rail opposite the driven level). Delay and 20 to 80% transition are
+measured at the driving point, and the delay to the ladder's far end is
+reported beside them. The pi's delay and transition must lie within 5% or
+2 ps of the ladder's, whichever is larger, and any point past that fails
+the check. Three-state disable arcs are not run, because their delay is
+measured with the output held at half the supply, where the load has no
+effect. The figures below come from the reports in
+``reports/pi_ladder.CORNER.md``, from the ``make lib`` of commit 0a1bf81.
+
+=============  ======  ===================  ===================  =============
+Corner         States  ebufn_8, pi delay    ebufn_8, pi          Other cells,
+                       error                transition error     worst error
+=============  ======  ===================  ===================  =============
+tt_100C_1v80   41      0.88%                3.47%                0.010%
+ss_125C_1v60   39      2.30%                1.17%                0.004%
+ss_150C_1v60   39      2.34%                1.32%                0.005%
+=============  ======  ===================  ===================  =============
+
+Only ebufn_8 has a line resistance comparable to its drive resistance. The
+others drive their sign-off ladders with transitions far longer than the
+line's own time constant, so the pi and the ladder agree within 0.01%,
+while the lumped capacitance is at most 1 to 8% slow, by cell and corner
+(inv_1 and xnor2_2 the most, at tt_100C_1v80). For ebufn_8 the lumped
+capacitance is up to 123%, 86% and 97% slow at the three corners. Its
+driving-point delay at tt_100C_1v80 and the middle slew (122 ps) is
+compared below.
+
+==============  ===========  ==========  =====================  ============
+Output edge     Ladder (ps)  Pi (ps)     Lumped 410.7 fF (ps)   Far end (ps)
+==============  ===========  ==========  =====================  ============
+Rise (A to Z)   519.4        516.1       839.8                  1095.6
+Fall (A to Z)   241.7        242.8       472.1                  763.1
+==============  ===========  ==========  =====================  ============
+
+The lumped capacitance makes the rise 62% and the fall 95% slower than the
+ladder. ``tests/faults/c2_folded_into_c1.patch`` folds C2 into C1 and drops
+the resistance, so that every pi is its lumped total. It is a ``[[fault]]``
+entry of ``signoff/sortarc.toml`` and ``signoff/sortarc-sample.toml``, run
+as ``make check-pi`` on ebufn_8 at tt_100C_1v80, where the pi's delay is
+117% long on the falling edge at the first slew and the check fails.
+
+The lumped delay of the deck is checked by a second simulation in the
+tests, against the arc deck of inv_1 at the same slew and load within 1%,
+and the delay and transition at the driving point and the far end against
+batch ngspice's own ``.meas`` of the rendered point deck within 1%.

@@ -235,6 +235,17 @@ def test_signoff_ladder_of_a_max_capacitance():
     assert pi.total == pytest.approx(0.411, rel=1e-12)
 
 
+def test_fine_ladder_tends_to_the_distributed_line():
+    # A uniform distributed line has the pi C/6, 12R/25, 5C/6.
+    layer = loads.read_layer("met1")
+    tree = loads.ladder(layer, 1000.0, 400, 30.0)
+    pi = loads.pi_model(tree)
+    total, resistance = tree.total_capacitance, tree.total_resistance
+    assert pi.c1 == pytest.approx(total / 6, rel=1e-3)
+    assert pi.r == pytest.approx(12 * resistance / 25, rel=1e-3)
+    assert pi.c2 == pytest.approx(5 * total / 6, rel=1e-3)
+
+
 def test_pi_tree_gives_the_same_pi():
     pi = Pi(c1=0.011, r=730.0, c2=0.052)
     again = loads.pi_model(pi.tree())

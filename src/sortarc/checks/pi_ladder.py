@@ -454,8 +454,9 @@ def report(corner: kit.Corner, command: str, signoff: dict, checked: list, failu
                   f"resistance is scaled by {loads.resistance_factor(layer, corner.temp):.6f} "
                   f"at {corner.temp:g} C.", ""]
     if spef_path is not None:
-        lines += [f"The loads were written to `{spef_path}`, read back for the decks, and "
-                  "read by OpenSTA with no warning.", ""]
+        lines += [f"The loads were written to `{spef_path}` and read back for the decks. "
+                  "OpenSTA read them with the written library and no warning, and every "
+                  "output driver was annotated.", ""]
 
     if signoff:
         lines += ["The sign-off loads are listed below.", "",
