@@ -703,8 +703,9 @@ reported beside them. The pi's delay and transition must lie within 5% or
 2 ps of the ladder's, whichever is larger, and any point past that fails
 the check. Three-state disable arcs are not run, because their delay is
 measured with the output held at half the supply, where the load has no
-effect. The figures below come from the reports in
-``reports/pi_ladder.CORNER.md``, from the ``make lib`` of commit 0a1bf81.
+effect. The figures below come from the ``make lib`` of commit 0a1bf81,
+and ``reports/pi_ladder.CORNER.md`` holds the same figures from
+``make check-pi`` of commit d576565 on that build.
 
 =============  ======  ===================  ===================  =============
 Corner         States  ebufn_8, pi delay    ebufn_8, pi          Other cells,
