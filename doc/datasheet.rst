@@ -616,8 +616,8 @@ C2 = y2^2 / y3, R = -y3^2 / y2^3 and C1 = y1 - C2. A C1 whose magnitude is
 below 1e-9 y1 is set to 0, a tree with no resistance gives a plain
 capacitor, and a negative C1 beyond that is an error. The tests hold one
 segment to C1 = 0, R = R0 and C2 = C0 within 1e-9, two unequal segments
-and a branched tree to moments worked by hand, and 20-segment ladders and
-branched trees to a nodal solve. A fine uniform ladder tends to the
+and a branched tree to moments written out in closed form, and 20-segment
+ladders and branched trees to a nodal solve. A fine uniform ladder tends to the
 distributed line's pi (C/6, 12R/25, 5C/6), and the 20-segment sign-off
 ladders give C1 = 0.1677 C, R = 0.481 R and C2 = 0.832 C.
 

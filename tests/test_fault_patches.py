@@ -26,13 +26,20 @@ write_cell_library(sys.argv[2], read_kit_header(), corner("tt_100C_1v80"), model
 """
 
 
-def write_copy(tmp_path: Path, patched: bool) -> str:
+def source_copy(tmp_path: Path, patch: Path, patched: bool) -> Path:
+    """The sources and corner table in a folder of their own, with the patch applied
+    when asked."""
     copy = tmp_path / ("patched" if patched else "clean")
     shutil.copytree(ROOT / "src", copy / "src")
     shutil.copy2(ROOT / "corners.toml", copy)
     if patched:
-        subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True,
+        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True,
                        capture_output=True)
+    return copy
+
+
+def write_copy(tmp_path: Path, patched: bool) -> str:
+    copy = source_copy(tmp_path, PATCH, patched)
 
     # test model renamed to the host cell of the fault
     model = json.loads(MODEL.read_text())
@@ -119,12 +126,7 @@ print(pi.c1, pi.r, pi.c2)
 
 
 def patched_pi(tmp_path: Path, patched: bool) -> list[float]:
-    copy = tmp_path / ("patched" if patched else "clean")
-    shutil.copytree(ROOT / "src", copy / "src")
-    shutil.copy2(ROOT / "corners.toml", copy)
-    if patched:
-        subprocess.run(["patch", "-p1", "-i", str(C2_PATCH)], cwd=copy, check=True,
-                       capture_output=True)
+    copy = source_copy(tmp_path, C2_PATCH, patched)
     result = subprocess.run([sys.executable, "-c", PI], capture_output=True, text=True,
                             check=True, env={**_environment(), "PYTHONPATH": str(copy / "src")})
     return [float(word) for word in result.stdout.split()]

@@ -1,20 +1,17 @@
 # ============================================================================
 # test_ladder_job.py  Cell copies on RC trees: decks, records, batch reruns
 # ============================================================================
-import os
-import re
-import subprocess
-
 import pytest
 
 from sortarc import kit
 from sortarc.loads import RCTree
 from sortarc.spice.decks import DeckError
-from sortarc.spice import ngspice
 from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.jobs.ladder import DeckLoad, LadderJob
 from sortarc.spice.pool import run_jobs
 from sortarc.thresholds import Thresholds
+
+from batch_ngspice import batch_measure
 
 LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 CORNER = kit.corner("tt_100C_1v80")
@@ -47,27 +44,6 @@ def inv_job(**changes) -> LadderJob:
                   slews=[0.05], loads=three_loads(0.05, 2000.0), thresholds=LIBERTY)
     fields.update(changes)
     return LadderJob(**fields)
-
-
-MEAS_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-MEASURED = ("delay", "transition", "far_delay", "far_transition")
-
-
-def batch_measure(text: str, folder) -> dict[str, float]:
-    """The deck's .meas results in batch ngspice, with the session's init lines."""
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(ngspice.INIT_LINES) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stderr
-    found = {}
-    for row in run.stdout.splitlines():
-        match = MEAS_LINE.match(row.strip())
-        if match and match.group(1) in MEASURED:
-            found[match.group(1)] = float(match.group(2))
-    assert set(found) == set(MEASURED), run.stdout
-    return found
 
 
 # ----------------------------------------------------------------------------
@@ -178,7 +154,8 @@ def test_inv_1_on_ladder_pi_and_lumped(tmp_path):
 
     # the same point in batch ngspice, at the driving point and the far end
     point = by_key[("ladder", "rise")]
-    measured = batch_measure(job.point_deck(point), tmp_path / "batch")
+    measured = batch_measure(job.point_deck(point), tmp_path / "batch",
+                             ("delay", "transition", "far_delay", "far_transition"))
     assert measured["delay"] == pytest.approx(point["delay"] * 1e-9, rel=0.01)
     assert measured["transition"] == pytest.approx(point["transition"] * 1e-9, rel=0.01)
     assert measured["far_delay"] == pytest.approx(point["far_delay"] * 1e-9, rel=0.01)

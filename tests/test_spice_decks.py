@@ -1,9 +1,6 @@
 # ============================================================================
 # test_spice_decks.py  Deck rendering, windows and kit cell runs
 # ============================================================================
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -17,6 +14,8 @@ from sortarc.spice.measure import MeasureError
 from sortarc.spice.ngspice import Session, SpiceError
 from sortarc.spice.pool import RunStats, run_jobs
 from sortarc.thresholds import Thresholds
+
+from batch_ngspice import batch_measure
 
 CASES = Path(__file__).parent / "cases" / "spice"
 LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
@@ -132,26 +131,6 @@ def test_fast_load_settles_without_doubling():
 # ----------------------------------------------------------------------------
 # Kit cell through the pool
 # ----------------------------------------------------------------------------
-MEAS_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-
-
-def batch_measure(text: str, folder: Path) -> dict[str, float]:
-    """Run a deck in batch ngspice with the session's init lines; its .meas results."""
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(ngspice.INIT_LINES) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stderr
-    found = {}
-    for line in run.stdout.splitlines():
-        match = MEAS_LINE.match(line.strip())
-        if match and match.group(1) in ("delay", "transition"):
-            found[match.group(1)] = float(match.group(2))
-    assert set(found) == {"delay", "transition"}, run.stdout
-    return found
-
-
 def test_inv_1_arc_and_pin_cap(tmp_path):
     cell = kit.full_name("inv_1")
     arc = ArcJob(cell, CORNER, kit.cell_spice(), INV_PORTS, "A", "Y", ["Y"], {},

@@ -1,15 +1,12 @@
 # ============================================================================
 # test_tristate_runs.py  Three-state jobs simulated on ebufn_8 and case cells
 # ============================================================================
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from sortarc import kit, tables
-from sortarc.spice import ngspice
 from sortarc.spice.decks import render, settle_run, spice_number
 from sortarc.spice.jobs.disable import DisableJob
 from sortarc.spice.jobs.enable import EnableJob
@@ -19,6 +16,8 @@ from sortarc.spice.measure import MeasureError
 from sortarc.spice.ngspice import Session
 from sortarc.spice.pool import RunStats, SimulationError, run_jobs
 from sortarc.thresholds import Thresholds
+
+from batch_ngspice import batch_measure
 
 CASES = Path(__file__).parent / "cases" / "spice"
 LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
@@ -45,26 +44,6 @@ def disable_job(side_level: int, load: float) -> DisableJob:
     # ebufn_8 drives Z to the level of A
     return DisableJob(EBUFN, CORNER, kit.cell_spice(), PORTS, "TE_B", "Z", ["Z"],
                       {"A": side_level}, SLEWS, load, LIBERTY, "rise", side_level)
-
-
-MEAS_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-
-
-def batch_measure(text: str, folder: Path, names: set[str]) -> dict[str, float]:
-    """Run a deck in batch ngspice with the session's init lines; its .meas results."""
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text("\n".join(ngspice.INIT_LINES) + "\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stderr
-    found = {}
-    for line in run.stdout.splitlines():
-        match = MEAS_LINE.match(line.strip())
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    assert set(found) == names, run.stdout
-    return found
 
 
 # ----------------------------------------------------------------------------

@@ -101,8 +101,8 @@ def _net(cell: str, output: str, load: str, tree: loads.RCTree) -> spef.Net:
 
 def signoff_load(cell: str, output: str, max_capacitance: float,
                  corner: kit.Corner) -> SignoffLoad:
-    ladder = loads.signoff_ladder(max_capacitance, corner.temp)
     layer = loads.read_layer("met1")
+    ladder = loads.signoff_ladder(max_capacitance, corner.temp, layer)
     model = loads.pi_model(ladder)
     return SignoffLoad(cell=cell, output=output, max_capacitance=max_capacitance,
                        length=max_capacitance / layer.capacitance,
