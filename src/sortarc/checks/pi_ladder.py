@@ -26,12 +26,6 @@ from sortarc.tables import EDGES, TableError
 TOOL   = "pi-ladder"
 MODULE = "sortarc.checks.pi_ladder"
 
-# ----------------------------------------------------------------------------
-# Bounds (ns)
-# ----------------------------------------------------------------------------
-BOUND_RELATIVE = 0.05
-BOUND_NS       = 0.002
-
 TIMED_TYPES = ("combinational", "three_state_enable")
 COMPARED    = ("delay", "transition")
 LOAD_NAMES  = ("ladder", "pi", "lumped")
@@ -44,11 +38,6 @@ CHECK_ERRORS = tristate.CHECK_ERRORS + (loads.LoadError, spef.SpefError, ModelEr
 
 class PiLadderError(tristate.TristateError):
     pass
-
-
-def margin(ladder: float) -> float:
-    """5% of the ladder's value or 2 ps, whichever is larger (ns)."""
-    return max(BOUND_RELATIVE * abs(ladder), BOUND_NS)
 
 
 # ----------------------------------------------------------------------------
@@ -324,7 +313,7 @@ class Row:
 
     def share(self, quantity: str) -> float:
         ladder = self.values["ladder"][quantity]
-        return abs(self.values["pi"][quantity] - ladder) / margin(ladder)
+        return abs(self.values["pi"][quantity] - ladder) / tristate.delay_bound(ladder)
 
 
 @dataclass
@@ -443,8 +432,8 @@ def report(corner: kit.Corner, command: str, signoff: dict, checked: list, failu
              "edge, the state with the largest lumped delay at that capacitance was "
              "simulated on the ladder, on its pi and on the capacitance lumped, at the "
              "first, middle and last slew of the grid. The pi's delay and 20 to 80% "
-             f"transition at the driving point must lie within {100 * BOUND_RELATIVE:g}% or "
-             f"{BOUND_NS * 1e3:g} ps of the ladder's, whichever is larger. The lumped and "
+             f"transition at the driving point must lie within {100 * tristate.DELAY_RELATIVE:g}% or "
+             f"{tristate.DELAY_FLOOR * 1e3:g} ps of the ladder's, whichever is larger. The lumped and "
              "far-end figures are given as measured and are not judged. Three-state disable "
              "arcs are not run, because their delay is measured with the output held at "
              "half the supply and the load has no effect.", ""]

@@ -121,6 +121,37 @@ def common_values(cell: str, corner: Corner, netlist: Path) -> dict:
     }
 
 
+# ----------------------------------------------------------------------------
+# Point decks for batch ngspice
+# ----------------------------------------------------------------------------
+def meas_lines(thresholds, vdd: float, input_node: str, in_edge: str, target: str,
+               out_edge: str, prefix: str = "") -> list[str]:
+    """`.meas` lines of delay, slew time and transition at one node, by the
+    library's thresholds."""
+    in_level = vdd * (thresholds.input_rise if in_edge == "rise" else thresholds.input_fall)
+    out_level = vdd * (thresholds.output_rise if out_edge == "rise" else thresholds.output_fall)
+    if out_edge == "rise":
+        first, second = thresholds.slew_lower_rise * vdd, thresholds.slew_upper_rise * vdd
+    else:
+        first, second = thresholds.slew_upper_fall * vdd, thresholds.slew_lower_fall * vdd
+    return [
+        f".meas tran {prefix}delay trig v({input_node}) val={spice_number(in_level)} "
+        f"{in_edge}=1 targ v({target}) val={spice_number(out_level)} {out_edge}=last",
+        f".meas tran {prefix}slew_time trig v({target}) val={spice_number(first)} "
+        f"{out_edge}=last targ v({target}) val={spice_number(second)} {out_edge}=last",
+        f".meas tran {prefix}transition "
+        f"param='{prefix}slew_time/{spice_number(thresholds.slew_derate)}'",
+    ]
+
+
+def with_analysis(deck: str, analysis: list[str], label: str) -> str:
+    """The rendered deck with analysis lines placed before its `.end`."""
+    lines = deck.splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise DeckError(f"{label}: rendered deck does not end with .end")
+    return "\n".join(lines[:-1] + analysis + [".end"]) + "\n"
+
+
 def default_max_step(step: float, stop: float) -> float:
     return min(step, stop / 50.0)
 

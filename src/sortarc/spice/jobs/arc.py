@@ -12,8 +12,9 @@ from sortarc.kit import Corner
 from sortarc.spice import measure
 from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, WINDOW_BASE,
                                  WINDOW_PER_PF, DeckError, check_pins, check_step,
-                                 common_values, default_max_step, node, port_list, pulse,
-                                 pulse_vector, render, settle_run, side_sources, spice_number)
+                                 common_values, default_max_step, meas_lines, node, port_list,
+                                 pulse, pulse_vector, render, settle_run, side_sources,
+                                 spice_number, with_analysis)
 from sortarc.spice.jobs import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
@@ -103,29 +104,14 @@ class ArcJob(Job):
                             f"rise or fall")
         if in_edge not in self.edges():
             raise DeckError(f"{self.label()}: input edge {in_edge} is not timed by this job")
-        vdd = self.corner.vdd
-        limits = self.thresholds
-        in_level = vdd * (limits.input_rise if in_edge == "rise" else limits.input_fall)
-        out_level = vdd * (limits.output_rise if out_edge == "rise" else limits.output_fall)
-        if out_edge == "rise":
-            first, second = limits.slew_lower_rise * vdd, limits.slew_upper_rise * vdd
-        else:
-            first, second = limits.slew_upper_fall * vdd, limits.slew_lower_fall * vdd
-        pin, out = node(self.related_pin), node(self.output)
         analysis = [
             "",
             "* one point: slew %s ns, load %s pF, input %s" % (slew, load, in_edge),
             f".tran {spice_number(PRINT_STEP * NS)} {spice_number(stop * NS)}",
-            f".meas tran delay trig v({pin}) val={spice_number(in_level)} {in_edge}=1 "
-            f"targ v({out}) val={spice_number(out_level)} {out_edge}=last",
-            f".meas tran slew_time trig v({out}) val={spice_number(first)} {out_edge}=last "
-            f"targ v({out}) val={spice_number(second)} {out_edge}=last",
-            f".meas tran transition param='slew_time/{spice_number(limits.slew_derate)}'",
+            *meas_lines(self.thresholds, self.corner.vdd, node(self.related_pin), in_edge,
+                        node(self.output), out_edge),
         ]
-        lines = self.deck_text(slew, load, in_edge).splitlines()
-        if not lines or lines[-1].strip().lower() != ".end":
-            raise DeckError(f"{self.label()}: rendered deck does not end with .end")
-        return "\n".join(lines[:-1] + analysis + [".end"]) + "\n"
+        return with_analysis(self.deck_text(slew, load, in_edge), analysis, self.label())
 
     def program(self) -> dict:
         slew, load, edge = self.check_point()

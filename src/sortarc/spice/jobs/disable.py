@@ -15,7 +15,7 @@ from sortarc.spice import measure
 from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, MAX_DOUBLINGS, NS, PF, PRINT_STEP,
                                  WINDOW_BASE, DeckError, check_pins, check_step, common_values,
                                  default_max_step, node, port_list, pulse, pulse_vector, render,
-                                 side_sources, spice_number)
+                                 side_sources, spice_number, with_analysis)
 from sortarc.spice.jobs import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
@@ -135,10 +135,7 @@ class DisableJob(Job):
             f".meas tran delay trig v({pin}) val={spice_number(in_level)} {in_edge}=1 "
             f"targ i(vz) val={spice_number(level)} {toward_zero}=last",
         ]
-        lines = self.deck_text(slew).splitlines()
-        if not lines or lines[-1].strip().lower() != ".end":
-            raise DeckError(f"{self.label()}: rendered deck does not end with .end")
-        return "\n".join(lines[:-1] + analysis + [".end"]) + "\n"
+        return with_analysis(self.deck_text(slew), analysis, self.label())
 
     def program(self) -> dict:
         return {

@@ -12,10 +12,11 @@ from typing import ClassVar
 from sortarc import kit
 from sortarc.kit import Corner
 from sortarc.spice import measure
-from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, WINDOW_BASE,
-                                 WINDOW_PER_PF, DeckError, check_pins, check_step,
-                                 common_values, default_max_step, node, pulse, pulse_vector,
-                                 render, settle_run, side_sources, SUPPLY_NODES, spice_number)
+from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, SUPPLY_NODES,
+                                 WINDOW_BASE, WINDOW_PER_PF, DeckError, check_pins, check_step,
+                                 common_values, default_max_step, meas_lines, node, pulse,
+                                 pulse_vector, render, settle_run, side_sources, spice_number,
+                                 with_analysis)
 from sortarc.spice.jobs import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
@@ -246,30 +247,12 @@ class LadderJob(Job):
             raise DeckError(f"{self.label()}: no load named {name!r}")
         load = found[0]
 
-        vdd = self.corner.vdd
-        limits = self.thresholds
-        in_level = vdd * (limits.input_rise if in_edge == "rise" else limits.input_fall)
-        out_level = vdd * (limits.output_rise if out_edge == "rise" else limits.output_fall)
-        if out_edge == "rise":
-            first, second = limits.slew_lower_rise * vdd, limits.slew_upper_rise * vdd
-        else:
-            first, second = limits.slew_upper_fall * vdd, limits.slew_lower_fall * vdd
-        pin = node(self.related_pin)
         analysis = ["", f"* one point: slew {slew} ns, input {in_edge}, load {name}",
                     f".tran {spice_number(PRINT_STEP * NS)} {spice_number(stop * NS)}"]
         for prefix, target in (("", load.output_node), ("far_", load.far_node)):
-            analysis += [
-                f".meas tran {prefix}delay trig v({pin}) val={spice_number(in_level)} "
-                f"{in_edge}=1 targ v({target}) val={spice_number(out_level)} {out_edge}=last",
-                f".meas tran {prefix}slew_time trig v({target}) val={spice_number(first)} "
-                f"{out_edge}=last targ v({target}) val={spice_number(second)} {out_edge}=last",
-                f".meas tran {prefix}transition "
-                f"param='{prefix}slew_time/{spice_number(limits.slew_derate)}'",
-            ]
-        lines = self.deck_text(slew, in_edge).splitlines()
-        if not lines or lines[-1].strip().lower() != ".end":
-            raise DeckError(f"{self.label()}: rendered deck does not end with .end")
-        return "\n".join(lines[:-1] + analysis + [".end"]) + "\n"
+            analysis += meas_lines(self.thresholds, self.corner.vdd, node(self.related_pin),
+                                   in_edge, target, out_edge, prefix)
+        return with_analysis(self.deck_text(slew, in_edge), analysis, self.label())
 
     def program(self) -> dict:
         return {
