@@ -52,10 +52,14 @@ def test_read_back_gives_the_same_elements():
         again = back[net.name]
         assert again.connections == net.connections
         assert again.total_capacitance == pytest.approx(net.total_capacitance, rel=1e-9)
-        expected = spef.to_elements(net, str)
-        found = spef.to_elements(again, str)
-        assert [row[:4] for row in found] == [row[:4] for row in expected]
-        assert [row[4] for row in found] == pytest.approx([row[4] for row in expected], rel=1e-9)
+        names = spef._spef_names(net)
+        assert again.tree.root == names[net.tree.root]
+        assert again.tree.capacitance == pytest.approx(
+            {names[node]: value for node, value in net.tree.capacitance.items()}, rel=1e-9)
+        assert [row[:2] for row in again.tree.resistors] == \
+            [(names[parent], names[child]) for parent, child, _ in net.tree.resistors]
+        assert [row[2] for row in again.tree.resistors] == \
+            pytest.approx([row[2] for row in net.tree.resistors], rel=1e-9)
 
 
 def test_internal_nodes_are_named_after_the_net():
@@ -69,14 +73,6 @@ def test_writing_twice_gives_the_same_text():
     first = written()
     assert first == written()
     assert '*DATE "not recorded"' in first.splitlines()
-
-
-def test_to_elements_names_deck_nodes():
-    elements = spef.to_elements(ladder_net(), lambda node: node.replace(":", "_"))
-    assert elements[0] == ("C", "Cout_1", "u1_Y", "0", pytest.approx(1.72375e-4 * 800 / 12 * 1e-12))
-    resistors = [row for row in elements if row[0] == "R"]
-    assert len(resistors) == 6
-    assert resistors[-1][1:4] == ("Rout_6", "out_5", "out")
 
 
 # ----------------------------------------------------------------------------

@@ -536,22 +536,8 @@ def read_spef(text: str, source: str = "<spef>") -> dict[str, Net]:
 
 
 # ----------------------------------------------------------------------------
-# Deck elements and Verilog
+# Verilog
 # ----------------------------------------------------------------------------
-def to_elements(net: Net, node_name) -> list[tuple[str, str, str, str, float]]:
-    """(kind, SPICE name, node, node, ohm or F) of every element. node_name takes
-    the SPEF name of a node, as write_spef gives it, and ground is 0."""
-    tag = re.sub(r"\W", "_", net.name)
-    names = _spef_names(net)
-    elements = []
-    for k, (node, value) in enumerate(net.tree.capacitance.items(), start=1):
-        elements.append(("C", f"C{tag}_{k}", node_name(names[node]), "0", value * 1e-12))
-    for k, (parent, child, value) in enumerate(net.tree.resistors, start=1):
-        elements.append(("R", f"R{tag}_{k}", node_name(names[parent]),
-                         node_name(names[child]), value))
-    return elements
-
-
 def verilog_top(design: str, instances, ports) -> str:
     """Flat module. instances are (cell, name, {pin: net}), ports (name, "input" or
     "output")."""
