@@ -460,3 +460,145 @@ repair.
        load, which must stay within the limit.
      - ``tests/test_max_capacitance.py`` (both orders, just past the limit).
 
+
+6. Findings from the third run
+------------------------------
+
+The repairs of Section 5 were tried again as a new user would, and each
+held. The same runs found the faults below, seen in a run unless the row
+says that it was read in the code. The test named in the last column fails
+without the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With ``PARASITICS=rc`` the extracted xnor2_2 held 13.80 fF of
+       capacitors against 7.96 fF with capacitance only. Magic's
+       ``extresist`` turns every coupling into substrate capacitance of both
+       nets while ``ext2spice`` keeps the pins' coupling cards, so pin
+       coupling counts twice and internal nets lose their own substrate
+       capacitance (the open Magic issue on ``extresist`` and coupling
+       capacitance).
+     - serious
+     - The capacitor cards of a resistive netlist are rebuilt from the
+       same run's ``.ext`` and ``.res.ext``: each net's substrate
+       capacitance once, spread over its subnodes in Magic's proportions,
+       and each coupling once. Device and resistor cards stay as Magic
+       wrote them.
+     - RCTESTS
+   * - V2
+     - maj3_1 with X7 turned into an NMOS analysed as contention at
+       A=1 B=0 C=0, where a node floats, and as a clean 1 at A=1 B=0 C=1,
+       where the NMOS pull-up fights the A&C pull-down, because the pull-up
+       graph held PMOS cards alone.
+     - serious
+     - SWITCHFIX
+     - SWITCHTESTS
+   * - V3
+     - ``write`` ran during ``characterise`` of the same corner and wrote
+       from stale records with exit 0, since each held a lock of its own.
+     - serious
+     - One lock per build folder and corner, held by ``characterise``,
+       ``write`` and ``report``.
+     - ``tests/test_cli.py`` (each command on a locked corner, and
+       ``write`` while a ``characterise`` runs).
+   * - V4
+     - SIGHUP to the main process left the workers running with no
+       message (exit 129).
+     - serious
+     - SIGHUP is handled as SIGTERM, and the deck processes leave it to
+       the parent.
+     - ``tests/test_spice_cache.py`` (killed run, three signals).
+   * - V5
+     - A full disk during ``characterise`` gave chained tracebacks from
+       every deck process and reported each deck as ``worker lost``; the
+       cause and path appeared only inside a traceback, and zero-byte deck
+       and log files were left.
+     - serious
+     - Deck and log are written to a temporary file and renamed; a deck
+       that fails reports one line with the file and the cause.
+     - ``tests/test_spice_cache.py`` (a file size limit that stops the
+       deck write, and one that stops the record write).
+   * - V6
+     - A state's ``when`` changed by hand from ``B&!C`` to ``B&C`` in
+       maj3_1's analysis file was written to the Liberty with exit 0.
+     - serious
+     - The analysis file carries the SHA-256 of its body, and the writer
+       holds every ``when`` and ``sdf_cond`` to its state's side inputs.
+     - ``tests/test_switch.py``, ``tests/test_model.py``,
+       ``tests/test_yosys_truth.py``.
+   * - V7
+     - ``--build`` after the command name was refused, ``-j 0`` passed
+       when every deck was a cache hit, and a summary line with
+       ``0 failed`` came before a refusal.
+     - minor
+     - ``--build`` is taken before or after the command, the deck count
+       must be positive, and a refusal is printed alone.
+     - ``tests/test_cli.py``, ``tests/test_spice_cache.py``.
+   * - V8
+     - A transmission gate that closes no loop was not refused (read in
+       the code).
+     - minor
+     - PASSFIX
+     - PASSTESTS
+   * - V9
+     - The analysis imported a helper from a check module.
+     - minor
+     - LAYERFIX
+     - LAYERTESTS
+
+7. Findings on the driver model, timed paths and budget
+-------------------------------------------------------
+
+Design review of the sortarc architecture, Section 4, gives five findings
+on the driver model, the timed paths, mapping, CharLib and the budget, each
+fixed in the plan. None of their parts is built yet. The table below gives
+each with the issue or test that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Cover
+   * - T1
+     - An ideal linear driver reads delay 12.1% and slew 18.7% short on
+       ebufn_8's sign-off ladder, and Rd from the slew slope is 28% low.
+     - The issue on the two-Ceff driver model: linear-driver unit tests at
+       both cases (Rd within 2%, the waveform's delay and slew within 1%
+       plus the pi's own error). Open as ``spec:part:two-ceff``.
+   * - T2
+     - The first ``unseen`` ladders exceed twice the last grid load of the
+       small cells, and short li1 ladders put ebufn_8's Ceff1 below its
+       first grid load.
+     - The issue on the two-Ceff driver model (a test holds every ladder
+       file within its cell's ``max_capacitance``) and the issue on OpenSTA
+       with SPEF ladders (the path run fails on a stage slew outside the
+       next cell's axis). Open as ``spec:check:ceff-against-ladder`` and
+       ``spec:check:sta-four-stage-paths``.
+   * - T3
+     - Yosys ``abc -liberty`` could not map the bus-invert encoder with any
+       library CI writes until inv_1, buf_1 and nand2_1 were present.
+     - The mapping check on both written libraries in CI, with those three
+       cells in the sample and the extracted flow. No issue is filed for
+       it yet. Open as ``spec:check:yosys-mapping``.
+   * - T4
+     - The timed paths end on inv_1, which CI did not characterise, so
+       OpenSTA made a black box of it and found no path.
+     - The issue on OpenSTA with SPEF ladders: inv_1 joins the CI sample at
+       every corner, and the timed-path run fails on any warning. Open as
+       ``spec:check:sta-four-stage-paths``.
+   * - T5
+     - ``write_sdf`` at three digits moves a path by more than 1 ps in 23%
+       of paths.
+     - The issue on OpenSTA with SPEF ladders: ``write_sdf -digits 6`` and
+       ``report_checks -digits 6``, and the SDF read back on every path
+       within 0.1 ps. Open as ``spec:check:spef-sdf-read``.

@@ -197,13 +197,95 @@ def no_jobs(monkeypatch, build):
     monkeypatch.setattr(switch, "read_analysis", lambda path: {})
 
 
-def test_characterise_on_a_locked_corner_stops(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("command", ["characterise", "write", "report"])
+def test_a_locked_corner_stops_every_command_on_it(tmp_path, monkeypatch, capsys, command):
     no_jobs(monkeypatch, tmp_path)
-    arguments = ["--build", str(tmp_path), "characterise", "--corner", "tt_100C_1v80", "inv_1"]
-    with build_lock(tmp_path, "characterise.tt_100C_1v80"):
+    arguments = ["--build", str(tmp_path), command, "--corner", "tt_100C_1v80", "inv_1"]
+    with build_lock(tmp_path, "corner.tt_100C_1v80"):
         assert cli.main(arguments) == 1
     error = capsys.readouterr().err
-    assert f"characterise.tt_100C_1v80.lock is held by process {os.getpid()}" in error
+    assert f"corner.tt_100C_1v80.lock is held by process {os.getpid()}" in error
+
+    # another corner is free
+    other = ["--build", str(tmp_path), command, "--corner", "ss_125C_1v60", "inv_1"]
+    with build_lock(tmp_path, "corner.tt_100C_1v80"):
+        cli.main(other)
+    assert "is held by" not in capsys.readouterr().err
+
+
+WRITE_DURING_CHARACTERISE = """
+import sys
+sys.path.insert(0, {tests!r})
+from sortarc import characterise, cli, switch
+from test_spice_cache import RcJob
+
+characterise.cell_jobs = lambda *args: [RcJob(1e-15, pause=120, pid_folder={pids!r})]
+switch.read_analysis = lambda path: {{}}
+sys.exit(cli.main(["--build", {build!r}, "characterise", "-j", "1", "inv_1"]))
+"""
+
+
+def test_write_is_refused_while_characterise_holds_the_corner(tmp_path, monkeypatch, capsys):
+    import signal
+    import subprocess
+    import sys
+    import time
+
+    no_jobs(monkeypatch, tmp_path)
+    pids = tmp_path / "pids"
+    pids.mkdir()
+    script = WRITE_DURING_CHARACTERISE.format(tests=str(Path(__file__).parent), pids=str(pids),
+                                              build=str(tmp_path))
+    running = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.DEVNULL,
+                               stderr=subprocess.DEVNULL)
+    try:
+        deadline = time.monotonic() + 120
+        while not list(pids.iterdir()):
+            assert running.poll() is None and time.monotonic() < deadline
+            time.sleep(0.2)
+        assert cli.main(["--build", str(tmp_path), "write", "inv_1"]) == 1
+        assert f"is held by process {running.pid}" in capsys.readouterr().err
+    finally:
+        running.send_signal(signal.SIGTERM)
+        running.wait(timeout=30)
+
+
+def test_build_may_follow_the_command(tmp_path, capsys):
+    assert cli.main(["analyse", "--build", str(tmp_path / "after"), "inv_1"]) == 0
+    assert analysis_path(tmp_path / "x", "sky130_fd_sc_hd__inv_1").name in \
+        {path.name for path in (tmp_path / "after" / "analysis").iterdir()}
+
+    # after the command it wins over the one before
+    assert cli.main(["--build", str(tmp_path / "before"), "analyse", "--build",
+                     str(tmp_path / "after2"), "inv_1"]) == 0
+    assert (tmp_path / "after2" / "analysis").is_dir()
+    assert not (tmp_path / "before").exists()
+
+
+@pytest.mark.parametrize("count", ["0", "-1", "two"])
+@pytest.mark.parametrize("command", [["characterise", "inv_1"], ["study", "bus"]])
+def test_deck_count_must_be_positive(tmp_path, capsys, command, count):
+    with pytest.raises(SystemExit) as done:
+        cli.main(["--build", str(tmp_path), *command, "-j", count])
+    assert done.value.code == 2
+    assert "deck count" in capsys.readouterr().err
+
+
+def test_a_refusal_is_printed_alone(tmp_path, monkeypatch, capsys):
+    from test_spice_cache import RcJob, records_in
+
+    no_jobs(monkeypatch, tmp_path)
+    monkeypatch.setattr(characterise, "cell_jobs", lambda *args: [RcJob(10e-15)])
+    arguments = ["--build", str(tmp_path), "characterise", "-j", "1", "inv_1"]
+    assert cli.main(arguments) == 0
+    assert "1 jobs: 1 decks" in capsys.readouterr().out
+
+    # an edited record is refused before any deck runs, with no summary line
+    records_in(tmp_path)[0].write_text("not json")
+    assert cli.main(arguments) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.count("\n") == 1 and "sortarc characterise: error:" in output.err
 
 
 @pytest.mark.parametrize("side, message", [

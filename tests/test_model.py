@@ -11,7 +11,7 @@ from sortarc.header import read_kit_header
 from sortarc.kit import corner, grid_liberty
 from sortarc.model import (ModelError, cell_model, disable_groups, enable_groups,
                            output_capacitance, pin_capacitance, pin_pair_groups)
-from sortarc.switch import analyse
+from sortarc.switch import analyse, side_state
 from sortarc.tables import SenseError, TableError, midpoint_grid
 
 BASE = ([0.01, 0.05, 0.25], [0.001, 0.005, 0.025])
@@ -40,6 +40,12 @@ def record(side, rise_scale, fall_scale, sense="positive_unate"):
             "related_pin": "A", "output": "Y", "side": side, "points": points}
 
 
+def conditions(side, when):
+    state = side_state(side)
+    assert state["when"] == when
+    return state
+
+
 def single_classes(count):
     return [{"states": [index], "representative": index, "reduction": None}
             for index in range(count)]
@@ -47,8 +53,7 @@ def single_classes(count):
 
 def arc(states):
     return {"related_pin": "A", "output": "Y", "timing_type": "combinational",
-            "states": [{"side": side, "when": when, "sdf_cond": when, "sense": sense}
-                       for side, when, sense in states],
+            "states": [{**conditions(side, when), "sense": sense} for side, when, sense in states],
             "classes": single_classes(len(states))}
 
 
@@ -114,6 +119,16 @@ def test_single_state_writes_no_when_group():
     states = [({}, None, "negative_unate")]
     groups, _ = pin_pair_groups(arc(states), [record({}, 1.0, 1.0, "negative_unate")], BASE)
     assert len(groups) == 1 and groups[0]["when"] is None
+
+
+@pytest.mark.parametrize("key, value", [("when", "B"), ("sdf_cond", "B == 1'b1"),
+                                        ("when", None)])
+def test_condition_that_contradicts_its_side_fails(key, value):
+    states = arc(TWO_STATES)
+    states["states"][0][key] = value
+    records = [record({"B": 0}, 1.3, 1.0), record({"B": 1}, 1.0, 1.2)]
+    with pytest.raises(ModelError, match=f"state {{'B': 0}} has {key} "):
+        pin_pair_groups(states, records, BASE)
 
 
 def test_sense_against_simulation_fails():
@@ -287,8 +302,7 @@ def enable_record(side, out_edge, scale, related_pin="TE_B", output="Z", base=BA
 
 def three_state_arc(timing_type, states, sense="negative_unate"):
     return {"related_pin": "TE_B", "output": "Z", "timing_type": timing_type,
-            "states": [{"side": side, "when": when, "sdf_cond": when, "sense": sense}
-                       for side, when in states],
+            "states": [{**conditions(side, when), "sense": sense} for side, when in states],
             "classes": single_classes(len(states))}
 
 

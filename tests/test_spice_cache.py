@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from sortarc import kit
+from sortarc.files import FileError
 from sortarc.spice import cache, measure, pool
 from sortarc.spice.cache import Cache, CacheError, deck_key
 from sortarc.spice.decks import render, spice_number
@@ -298,8 +299,61 @@ def test_garbled_record_fails_the_run(tmp_path):
 
 
 def test_worker_count_must_be_positive(tmp_path):
-    with pytest.raises(SimulationError, match="not positive"):
+    with pytest.raises(ValueError, match="worker count 0 is not positive"):
         run_jobs([RcJob(10e-15)], workers=0, build_dir=tmp_path)
+
+    # refused also when every deck is a cache hit
+    run_jobs([RcJob(10e-15)], workers=1, build_dir=tmp_path)
+    with pytest.raises(ValueError, match="worker count 0 is not positive"):
+        run_jobs([RcJob(10e-15)], workers=0, build_dir=tmp_path)
+
+
+FULL_DISK_RUN = """
+import resource
+import signal
+import sys
+sys.path.insert(0, {tests!r})
+from sortarc.spice.pool import run_jobs
+from test_spice_cache import RcJob
+
+# a file size limit stands in for a full disk
+signal.signal(signal.SIGXFSZ, signal.SIG_IGN)
+resource.setrlimit(resource.RLIMIT_FSIZE, ({limit}, {limit}))
+run_jobs([RcJob(10e-15), RcJob(20e-15)], workers=2, build_dir={build!r})
+"""
+
+
+# The deck takes 343 bytes and the record 423
+@pytest.mark.parametrize("limit, failing", [(100, "run"), (400, "cache")])
+def test_a_failing_write_gives_one_line_with_its_path(tmp_path, limit, failing):
+    script = FULL_DISK_RUN.format(tests=str(Path(__file__).parent), build=str(tmp_path),
+                                  limit=limit)
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 1
+    message = run.stderr.split("SimulationError: ")[-1].strip().splitlines()
+    assert message[0] == "2 of 2 jobs failed:"
+    assert len(message) == 3
+    for line in message[1:]:
+        assert f"cannot write {tmp_path / failing}/" in line and "File too large" in line
+        assert "worker lost" not in line
+    assert run.stderr.count("Traceback") == 1
+
+    # nothing that looks complete is left behind
+    assert records_in(tmp_path) == []
+    assert not [path for path in tmp_path.rglob("*")
+                if path.is_file() and path.name != ".lock" and path.stat().st_size == 0]
+    decks = list((tmp_path / "run").rglob("deck-*.sp"))
+    assert all(path.read_text().endswith(".end\n") for path in decks)
+    assert len(decks) == (0 if failing == "run" else 2)
+
+
+def test_a_full_disk_is_named_with_its_path():
+    full = OSError(28, "No space left on device", "/build/cache/ab/abcd.json")
+    assert pool._cause(full) == "cannot write /build/cache/ab/abcd.json: No space left on device"
+    assert pool._cause(FileError("cannot write /build/x: No space left on device")) == \
+        "cannot write /build/x: No space left on device"
+    assert pool._cause(RuntimeError("first:\n  second\n")) == "RuntimeError: first: second"
 
 
 def test_failed_deck_keeps_its_deck_and_log(tmp_path):
@@ -389,7 +443,7 @@ sys.exit(cli.main(["--build", {build!r}, "characterise", "-j", "2", "inv_1"]))
 """
 
 
-@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT])
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT, signal.SIGHUP])
 def test_killed_run_ends_its_workers_and_resumes(tmp_path, number):
     build, pids = tmp_path / "build", tmp_path / "pids"
     pids.mkdir()

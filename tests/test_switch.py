@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from sortarc import switch
+from sortarc.files import seal, write_json
 
 CASES = Path(__file__).parent / "cases" / "netlists"
 
@@ -24,6 +25,11 @@ def _evaluate_function(text, levels):
 @pytest.fixture(scope="module")
 def xnor2_2():
     return switch.analyse("xnor2_2")
+
+
+@pytest.fixture(scope="module")
+def maj3_1():
+    return switch.analyse("maj3_1")
 
 
 # ----------------------------------------------------------------------------
@@ -209,16 +215,35 @@ def test_read_old_contended_analysis_refused(tmp_path):
     # written before contended outputs lost their function
     path = tmp_path / "old.json"
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
-    path.write_text(json.dumps({**analysis, "contention": [],
-                                "functions": {"X": "(A&B) | (A&C) | (B&C)"}}))
+    write_json(path, seal({**analysis, "contention": [],
+                           "functions": {"X": "(A&B) | (A&C) | (B&C)"}}))
     with pytest.raises(switch.AnalysisError, match="contention on X at A=0 B=1 C=0"):
         switch.read_analysis(path)
 
 
 def test_read_analysis_without_function_refused(tmp_path, xnor2_2):
     path = tmp_path / "nofunction.json"
-    path.write_text(json.dumps({**xnor2_2, "functions": {}}))
+    write_json(path, seal({**xnor2_2, "functions": {}}))
     with pytest.raises(switch.AnalysisError, match="no function for Y"):
+        switch.read_analysis(path)
+
+
+def test_edited_analysis_refused(tmp_path, maj3_1):
+    path = tmp_path / "sky130_fd_sc_hd__maj3_1.json"
+    switch.write_analysis(maj3_1, path)
+    assert switch.read_analysis(path) == maj3_1
+
+    # one state's condition changed by hand, its digest left as written
+    text = path.read_text()
+    assert text.count('"when": "B&!C"') == 1
+    path.write_text(text.replace('"when": "B&!C"', '"when": "B&C"'))
+    with pytest.raises(switch.AnalysisError, match=r"maj3_1\.json does not match its SHA-256"):
+        switch.read_analysis(path)
+
+    # a bare body, as files were written before they were sealed
+    path.write_text(json.dumps(maj3_1))
+    with pytest.raises(switch.AnalysisError, match="is not a sealed record; run sortarc "
+                                                   "analyse sky130_fd_sc_hd__maj3_1"):
         switch.read_analysis(path)
 
 
@@ -268,7 +293,7 @@ def test_analysis_round_trip(tmp_path, xnor2_2):
     path = tmp_path / "analysis" / "xnor2_2.json"
     switch.write_analysis(xnor2_2, path)
     assert switch.read_analysis(path) == xnor2_2
-    assert path.read_text() == json.dumps(xnor2_2, sort_keys=True, indent=1) + "\n"
+    assert path.read_text() == json.dumps(seal(xnor2_2), sort_keys=True, indent=1) + "\n"
 
 
 def test_read_missing_analysis_raises(tmp_path):
@@ -286,13 +311,13 @@ def test_read_garbled_analysis_raises(tmp_path):
 def test_read_incomplete_analysis_raises(tmp_path, xnor2_2):
     path = tmp_path / "short.json"
     short = {key: value for key, value in xnor2_2.items() if key != "arcs"}
-    path.write_text(json.dumps(short))
+    write_json(path, seal(short))
     with pytest.raises(switch.AnalysisError, match="lacks arcs"):
         switch.read_analysis(path)
 
 
 def test_read_bad_truth_raises(tmp_path, xnor2_2):
     path = tmp_path / "truth.json"
-    path.write_text(json.dumps({**xnor2_2, "truth": {"Y": "100"}}))
+    write_json(path, seal({**xnor2_2, "truth": {"Y": "100"}}))
     with pytest.raises(switch.AnalysisError, match="bad truth table for Y"):
         switch.read_analysis(path)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from sortarc import switch
 from sortarc.checks import yosys_truth
 from sortarc.checks.yosys_truth import TruthCheckError, check_library, parse_simulation
 
@@ -45,16 +46,33 @@ def test_analysis_expecting_drive_where_liberty_gives_z():
     ]
 
 
-def test_main_exit_codes(capsys):
-    assert yosys_truth.main([str(GOOD), str(AND2), str(EBUF)]) == 0
-    assert yosys_truth.main([str(WRONG), str(AND2)]) == 1
+def analysis_file(folder, case) -> str:
+    """The case as an analysis file, with the parts this check does not read left empty."""
+    body = {"ports": [], "pg_pins": {}, "stages": [], "contention": [], "arcs": [],
+            "gate_width_um": {}, "netlist": {}, "reduction": {}, **analysis(case)}
+    path = folder / case.name
+    switch.write_analysis(body, path)
+    return str(path)
+
+
+def test_main_exit_codes(tmp_path, capsys):
+    and2, ebuf = analysis_file(tmp_path, AND2), analysis_file(tmp_path, EBUF)
+    assert yosys_truth.main([str(GOOD), and2, ebuf]) == 0
+    assert yosys_truth.main([str(WRONG), and2]) == 1
     assert "A=1 B=0" in capsys.readouterr().out
 
 
-def test_cell_missing_from_library_fails(capsys):
+def test_edited_analysis_file_fails(tmp_path, capsys):
+    path = Path(analysis_file(tmp_path, AND2))
+    path.write_text(path.read_text().replace('"0001"', '"0111"'))
+    assert yosys_truth.main([str(GOOD), str(path)]) == 1
+    assert "does not match its SHA-256" in capsys.readouterr().out
+
+
+def test_cell_missing_from_library_fails(tmp_path):
     with pytest.raises(TruthCheckError, match="test_ebuf"):
         check_library(WRONG, [analysis(EBUF)])
-    assert yosys_truth.main([str(WRONG), str(EBUF)]) == 1
+    assert yosys_truth.main([str(WRONG), analysis_file(tmp_path, EBUF)]) == 1
 
 
 def test_garbled_analysis_raises():

@@ -7,6 +7,7 @@ import argparse
 import json
 import signal
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from sortarc import __version__, kit
@@ -17,7 +18,7 @@ DEFAULT_BUILD = Path("build")
 
 
 class Interrupted(BaseException):
-    """SIGINT or SIGTERM; a BaseException, so that no handler of errors swallows it."""
+    """SIGINT, SIGTERM or SIGHUP; a BaseException, so that no handler of errors swallows it."""
 
     def __init__(self, number: int):
         super().__init__(signal.Signals(number).name)
@@ -41,6 +42,11 @@ def _generator(corner: kit.Corner) -> str:
 
 def _analysis_path(build: Path, cell: str) -> Path:
     return build / "analysis" / f"{cell}.json"
+
+
+def _corner_lock(arguments, corner: kit.Corner):
+    """The build folder's lock of one corner, held by characterise, write and report."""
+    return build_lock(arguments.build, f"corner.{corner.name}")
 
 
 def _command(arguments, text: str) -> str:
@@ -129,20 +135,18 @@ def command_characterise(arguments) -> int:
     header = read_kit_header(kit.grid_liberty(corner.name))
     cells = _cells(arguments)
 
-    jobs, owners = [], []
-    for cell in cells:
-        analysis = _read_analysis(arguments, cell)
-        for job in cell_jobs(analysis, corner, header):
-            jobs.append(job)
-            owners.append(cell)
+    with _corner_lock(arguments, corner):
+        jobs, owners = [], []
+        for cell in cells:
+            analysis = _read_analysis(arguments, cell)
+            for job in cell_jobs(analysis, corner, header):
+                jobs.append(job)
+                owners.append(cell)
 
-    stats = RunStats()
-    with build_lock(arguments.build, f"characterise.{corner.name}"):
-        try:
+        stats = RunStats()
+        with _run_summary(f"characterise: {corner.name}: {len(cells)} cells", stats):
             records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build,
                                stats=stats, progress=f"characterise: {corner.name}")
-        finally:
-            print(f"characterise: {corner.name}: {len(cells)} cells: {stats.summary()}")
 
         for cell in cells:
             mine = [record for record, owner in zip(records, owners) if owner == cell]
@@ -159,7 +163,7 @@ def command_write(arguments) -> int:
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
     choices = {}
-    with build_lock(arguments.build, f"write.{corner.name}"):
+    with _corner_lock(arguments, corner):
         for cell in _cells(arguments):
             analysis = _read_analysis(arguments, cell)
             records = _read_records(arguments, corner, cell)
@@ -176,6 +180,19 @@ def command_write(arguments) -> int:
         previous.update(choices)
         write_json(report, previous, indent=1, sort_keys=True)
     return 0
+
+
+@contextmanager
+def _run_summary(label: str, stats):
+    """Print the run's counts once decks were looked up or run; a refusal is printed alone."""
+    from sortarc.spice.pool import SimulationError
+
+    try:
+        yield
+    except (SimulationError, Interrupted):
+        print(f"{label}: {stats.summary()}")
+        raise
+    print(f"{label}: {stats.summary()}")
 
 
 def _read_json(path: Path):
@@ -198,10 +215,15 @@ def command_merge(arguments) -> int:
 
 
 def command_report(arguments) -> int:
+    corner = kit.corner(arguments.corner)
+    with _corner_lock(arguments, corner):
+        return _report(arguments, corner)
+
+
+def _report(arguments, corner: kit.Corner) -> int:
     from sortarc.header import kit_grid
     from sortarc.report import corner_report
 
-    corner = kit.corner(arguments.corner)
     defaults_path = arguments.build / "report" / f"defaults.{corner.name}.json"
     if not defaults_path.is_file():
         raise kit.KitError(f"{defaults_path} is missing; run sortarc write first")
@@ -343,11 +365,9 @@ def command_study(arguments) -> int:
 
     stats = RunStats()
     with build_lock(arguments.build, "study.bus"):
-        try:
+        with _run_summary("study bus", stats):
             records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build,
                                stats=stats, progress="study bus")
-        finally:
-            print(f"study bus: {stats.summary()}")
         results = bus.study_results(values, runs, records)
         verdict, good = bus.judge(results["criteria"], listed)
         results = {"generator": GENERATOR, "run": arguments.run, **results,
@@ -409,6 +429,16 @@ CELL_COMMANDS = {
 }
 
 
+def _deck_count(text: str) -> int:
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"deck count {text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"deck count {count} is not positive")
+    return count
+
+
 def _library_name(text: str) -> str:
     if not kit.WORD.match(text):
         raise argparse.ArgumentTypeError(f"library name {text!r} is not a plain name")
@@ -429,13 +459,18 @@ def main(argv=None) -> int:
 
     parser = argparse.ArgumentParser(
         prog="sortarc", description="Timing-arc characteriser for sky130_fd_sc_hd cells.")
+    # --build may stand before or after the command; after it, it wins
+    build = argparse.ArgumentParser(add_help=False)
+    build.add_argument("--build", type=Path, default=argparse.SUPPRESS,
+                       help=f"build folder, BUILD below (default {DEFAULT_BUILD})")
     parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
                         help=f"build folder, BUILD below (default {DEFAULT_BUILD})")
     commands = parser.add_subparsers(dest="command", required=True)
     corner_help = _corner_help()
 
     for name, (function, summary, description) in CELL_COMMANDS.items():
-        sub = commands.add_parser(name, help=summary, description=description)
+        sub = commands.add_parser(name, help=summary, description=description,
+                                  parents=[build])
         sub.add_argument("cells", nargs="*", help="cell names, with or without the library prefix")
         sub.add_argument("--cell-list", help="file of cell names, one a line")
         if name == "analyse":
@@ -449,7 +484,7 @@ def main(argv=None) -> int:
         else:
             sub.add_argument("--corner", help=corner_help)
         if name == "characterise":
-            sub.add_argument("-j", "--jobs", type=int, default=None,
+            sub.add_argument("-j", "--jobs", type=_deck_count, default=None,
                              help=f"decks run at once (default {default_workers()}, three "
                                   f"quarters of the cores this process may use)")
         if name == "report":
@@ -460,7 +495,8 @@ def main(argv=None) -> int:
         sub.set_defaults(function=function)
 
     deck = commands.add_parser(
-        "deck", help="write the deck of one recorded arc point for batch ngspice",
+        "deck", parents=[build],
+        help="write the deck of one recorded arc point for batch ngspice",
         description="Reads BUILD/analysis/CELL.json and BUILD/records/CORNER/CELL.json, and "
                     "writes OUT/deck.sp with .tran and .meas lines and OUT/.spiceinit with "
                     "the session's init lines. The slew and load must be grid points of "
@@ -481,7 +517,8 @@ def main(argv=None) -> int:
     deck.set_defaults(function=command_deck)
 
     histogram = commands.add_parser(
-        "histogram", help="histograms of the error against the kit's tables",
+        "histogram", parents=[build],
+        help="histograms of the error against the kit's tables",
         description="Reads the reference table that signoff run writes and writes the "
                     "histogram report named by --out.")
     histogram.add_argument("csv", help="the reference table that signoff writes")
@@ -491,28 +528,29 @@ def main(argv=None) -> int:
     histogram.set_defaults(function=command_histogram)
 
     study = commands.add_parser(
-        "study", help="run a study of the reference documents",
+        "study", parents=[build], help="run a study of the reference documents",
         description="bus: the five-wire RC and RLC switching-pattern study. Reads the kit's "
                     "met5 values and the miss:study:bus-rc-rlc rows of --pending, and writes "
                     "a record per deck under BUILD/cache, BUILD/study/bus.json (every delay) "
                     "and BUILD/report/bus.md. A missed criterion without its row, or a row "
                     "whose criterion passes, fails the command.")
     study.add_argument("name", choices=("bus",))
-    study.add_argument("-j", "--jobs", type=int, default=None,
+    study.add_argument("-j", "--jobs", type=_deck_count, default=None,
                        help=f"decks run at once (default {default_workers()})")
     study.add_argument("--run", default="make study-bus", help="the run named in the report")
     study.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                        help="the open-item list (default signoff/pending)")
     study.set_defaults(function=command_study)
 
-    corners = commands.add_parser("corners", help="names of the corners of corners.toml",
+    corners = commands.add_parser("corners", parents=[build],
+                                  help="names of the corners of corners.toml",
                                   description="Reads corners.toml and prints its corner names.")
     corners.add_argument("--reference", action="store_true", help="the reference corner alone")
     corners.set_defaults(function=command_corners)
 
     arguments = parser.parse_args(argv)
     handlers = {number: signal.signal(number, _interrupt)
-                for number in (signal.SIGINT, signal.SIGTERM)}
+                for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)}
     try:
         return arguments.function(arguments)
     except Interrupted as stop:

@@ -5,7 +5,7 @@ from __future__ import annotations
 
 import math
 
-from sortarc import kit, load_limit, reduction, tables
+from sortarc import kit, load_limit, reduction, switch, tables
 from sortarc.characterise import CharacteriseError, pin_cap_sides
 from sortarc.header import cell_area, kit_grid, read_kit_header
 from sortarc.tables import EDGES, SENSES
@@ -110,8 +110,20 @@ def output_capacitance(analysis: dict, records: list[dict], output: str) -> dict
 # ----------------------------------------------------------------------------
 # Timing groups of one pin pair
 # ----------------------------------------------------------------------------
-def _group(arc: dict, sense: str, grid: tuple, source: dict, when=None, sdf_cond=None) -> dict:
-    """A timing group holding the tables of the edges in `source`."""
+def _conditions(arc: dict, state: dict) -> tuple[str, str]:
+    """The state's `when` and `sdf_cond`, which must say exactly its side inputs."""
+    expected = switch.side_state(state["side"])
+    for key in ("when", "sdf_cond"):
+        if state.get(key) != expected[key]:
+            raise ModelError(f"{_arc_name(arc)}: state {state.get('side')} has {key} "
+                             f"{state.get(key)!r}, but its side inputs give "
+                             f"{expected[key]!r}")
+    return expected["when"], expected["sdf_cond"]
+
+
+def _group(arc: dict, sense: str, grid: tuple, source: dict, state=None) -> dict:
+    """A timing group holding the tables of the edges in `source`, under `state` if given."""
+    when, sdf_cond = _conditions(arc, state) if state is not None else (None, None)
     slews, loads = grid
     group = {
         "output": arc["output"],
@@ -169,8 +181,7 @@ def pin_pair_groups(arc: dict, records: list[dict], base_grid: tuple) -> tuple[l
     # conditional groups
     if len(states) > 1:
         for state, table in zip(states, measured):
-            groups.append(_group(arc, state["sense"], grid, table,
-                                 when=state["when"], sdf_cond=state["sdf_cond"]))
+            groups.append(_group(arc, state["sense"], grid, table, state=state))
     return groups, choice
 
 
@@ -262,8 +273,7 @@ def _edge_groups(arc: dict, sense: str, grid: tuple, by_edge: dict) -> tuple[lis
         if len(by_edge[edge]) < 2:
             continue
         for state, table in by_edge[edge]:
-            groups.append(_group(arc, sense, grid, {edge: table},
-                                 when=state["when"], sdf_cond=state["sdf_cond"]))
+            groups.append(_group(arc, sense, grid, {edge: table}, state=state))
     return groups, choice
 
 

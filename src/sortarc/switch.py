@@ -11,7 +11,7 @@ import networkx as nx
 
 from sortarc import cdl, kit, netlist, reduction
 from sortarc.checks.summary import vector_text
-from sortarc.files import write_json
+from sortarc.files import FileError, seal, unseal, write_json
 
 POWER  = "VPWR"
 GROUND = "VGND"
@@ -537,7 +537,7 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
 # Analysis files
 # ----------------------------------------------------------------------------
 def write_analysis(analysis: dict, path) -> None:
-    write_json(path, analysis, sort_keys=True, indent=1)
+    write_json(path, seal(analysis), sort_keys=True, indent=1)
 
 
 def contention_lines(analysis: dict) -> list[str]:
@@ -561,9 +561,14 @@ def read_analysis(path, contention_allowed: bool = False) -> dict:
     if not path.is_file():
         raise AnalysisError(f"analysis missing: {path}")
     try:
-        analysis = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        sealed = json.loads(kit.read_text(path, "analysis"))
+    except json.JSONDecodeError as error:
         raise AnalysisError(f"analysis {path} is not valid JSON: {error}") from None
+    try:
+        analysis = unseal(sealed, f"analysis {path}",
+                          f"run sortarc analyse {path.stem} to write it again")
+    except FileError as error:
+        raise AnalysisError(str(error)) from None
     if not isinstance(analysis, dict):
         raise AnalysisError(f"analysis {path} is not a JSON object")
     missing = [key for key in ANALYSIS_KEYS if key not in analysis]

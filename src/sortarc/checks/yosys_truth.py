@@ -3,7 +3,6 @@
 # ============================================================================
 from __future__ import annotations
 
-import json
 import re
 import shutil
 import subprocess
@@ -11,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from sortarc import kit
+from sortarc import kit, switch
 from sortarc.checks.summary import vector_text
 
 TOOLS = ("yosys", "iverilog", "vvp")
@@ -168,10 +167,7 @@ def check_library(lib_path, analyses: list[dict]) -> list[str]:
 
 
 def _read_analysis(name: str) -> dict:
-    try:
-        return json.loads(kit.read_text(name, "analysis"))
-    except json.JSONDecodeError as error:
-        raise TruthCheckError(f"analysis {name} is not valid JSON: {error}") from None
+    return switch.read_analysis(name, contention_allowed=True)
 
 
 def main(argv=None) -> int:

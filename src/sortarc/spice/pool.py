@@ -16,7 +16,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from sortarc.spice import default_workers
-from sortarc.spice.cache import Cache, deck_key, job_module
+from sortarc.files import FileError, write_atomic
+from sortarc.spice.cache import Cache, CacheError, deck_key, job_module
 from sortarc.spice.ngspice import INIT_LINES, Session, library_path, version
 
 # A libngspice instance that has run one deck runs the next one markedly
@@ -120,23 +121,27 @@ def _claim_run_folder(build_dir: Path):
 
 def _deck_main(connection, build_dir: str, key: str, job) -> None:
     """Run one deck, store its record in the cache and report to the parent."""
-    # The parent ends its workers itself, so a Ctrl-C in the terminal is left to it
+    # The parent ends its workers itself, so a Ctrl-C or a hang-up of the
+    # terminal is left to it
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGHUP, signal.SIG_IGN)
     os.environ["OMP_NUM_THREADS"] = "1"
     build_dir = Path(build_dir)
-    folder, lock = _claim_run_folder(build_dir)
-    os.chdir(folder)
-
-    deck = folder / f"deck-{key[:16]}.sp"
-    log = folder / f"deck-{key[:16]}.log"
     started = time.process_time()
-    message = {"deck": str(deck), "log": str(log)}
-    log.unlink(missing_ok=True)
+    message = {}
     session = None
+    lock = None
     try:
+        folder, lock = _claim_run_folder(build_dir)
+        os.chdir(folder)
+        deck = folder / f"deck-{key[:16]}.sp"
+        log = folder / f"deck-{key[:16]}.log"
+        log.unlink(missing_ok=True)
         text = job.deck_text()
-        deck.write_text(text)
+        write_atomic(deck, text)
+        message["deck"] = str(deck)
         connection.send(dict(message))
+
         session = Session()
         session.load(text.splitlines())
         record = job.run(session)
@@ -148,9 +153,13 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
         deck.unlink()
         message["error"] = None
     except Exception as exc:
-        message["error"] = f"{type(exc).__name__}: {exc}"
-        lines = session.log if session is not None else []
-        log.write_text("\n".join(lines) + "\n")
+        message["error"] = _cause(exc)
+        if session is not None:
+            try:
+                write_atomic(log, "\n".join(session.log) + "\n")
+                message["log"] = str(log)
+            except FileError as failure:
+                message["error"] += f"; the log was not kept ({failure})"
     finally:
         if session is not None:
             session.close()
@@ -159,7 +168,18 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
     message["cpu"] = time.process_time() - started
     connection.send(message)
     connection.close()
-    lock.close()
+    if lock is not None:
+        lock.close()
+
+
+def _cause(exc: Exception) -> str:
+    """One line for a failed deck; a file error names its path and cause alone."""
+    if isinstance(exc, (FileError, CacheError)):
+        return str(exc)
+    if isinstance(exc, OSError) and exc.filename:
+        return f"cannot write {exc.filename}: {exc.strerror}"
+    lines = [line.strip() for line in f"{type(exc).__name__}: {exc}".splitlines()]
+    return " ".join(line for line in lines if line)
 
 
 def _print_version() -> None:
@@ -272,6 +292,8 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
     the run is interrupted. With `progress`, a line under that label reports
     the decks done while they run.
     """
+    if workers is not None and workers < 1:
+        raise ValueError(f"worker count {workers} is not positive")
     clock = time.monotonic()
     stats = stats if stats is not None else RunStats()
     build_dir = Path(build_dir).resolve()
@@ -289,8 +311,6 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
         stats.cache_hits = len(jobs) - len(missing)
         if not missing:
             return records
-        if workers is not None and workers < 1:
-            raise SimulationError(f"worker count {workers} is not positive")
 
         # simulation
         count = min(workers or default_workers(), len(missing))

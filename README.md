@@ -41,7 +41,7 @@ make test
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
 | `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
 
-The command `sortarc` is installed in `.venv/bin`. `.venv/bin/sortarc --help` lists its commands, and `.venv/bin/sortarc COMMAND --help` gives the corners, the default job count and the files that each command reads and writes. Every command takes `--build` (default `build`).
+The command `sortarc` is installed in `.venv/bin` by `make venv`, which `make sample` runs first, so a user who calls `sortarc` before any build runs `make venv` once. `.venv/bin/sortarc --help` lists its commands, and `.venv/bin/sortarc COMMAND --help` gives the corners, the default job count and the files that each command reads and writes. Every command takes `--build` (default `build`), before or after the command's name. `-j` must be a positive count.
 
 ## 3. Flow
 
@@ -56,7 +56,7 @@ The stages below each write a file that the next one reads.
 | Report | `sortarc report` | `build/report/arcs.C.md` |
 | Sign-off loads | `make check-pi` | `build/sta/C/signoff_loads_C.spef` and `.v`, `build/report/pi_ladder.C.md` |
 
-The extracted pair runs the same stages with `--build build/extracted`, `analyse --netlist 'build/extracted/netlist/{cell}.spice'` and `merge --library sortarc_extracted`, so every file of it lies under `build/extracted/`. The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C or `kill` ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. `sortarc deck` writes any recorded arc, three-state enable or three-state disable point as a deck with `.tran` and `.meas` lines for batch ngspice (`--type enable` or `--type disable` picks one of the two three-state arcs of a pin pair). Only one `characterise` or `write` runs on a build folder and corner at a time, and a second one stops with a message.
+The extracted pair runs the same stages with `--build build/extracted`, `analyse --netlist 'build/extracted/netlist/{cell}.spice'` and `merge --library sortarc_extracted`, so every file of it lies under `build/extracted/`. The corners are listed in `corners.toml`, which may be extended. Each deck runs in a process of its own, which stores its record in the cache as soon as the deck ends. A run stopped by Ctrl-C, `kill` or a hang-up ends its decks and prints one line, and a rerun starts only the decks that have no record. A deck that fails keeps its text and its ngspice log in `build/run/worker-N/`, and the error names both. A file that cannot be written (a full disk, for example) fails its deck with one line naming the file and the cause, and leaves no partial file behind. `sortarc deck` writes any recorded arc, three-state enable or three-state disable point as a deck with `.tran` and `.meas` lines for batch ngspice (`--type enable` or `--type disable` picks one of the two three-state arcs of a pin pair). One lock per build folder and corner is held by `characterise`, `write` and `report`, so a second of them on the same corner stops with a message naming the holder. The analysis file carries the SHA-256 of its body, and an edited one is refused, as an edited record is. `write` also refuses a `when` or `sdf_cond` that does not say its state's side inputs.
 
 ## 4. Sign-off
 
