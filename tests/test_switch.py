@@ -2,6 +2,8 @@
 # test_switch.py  Switch-level analysis tests
 # ============================================================================
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -269,6 +271,13 @@ def test_analysis_round_trip(tmp_path, xnor2_2):
     switch.write_analysis(xnor2_2, path)
     assert switch.read_analysis(path) == xnor2_2
     assert path.read_text() == json.dumps(xnor2_2, sort_keys=True, indent=1) + "\n"
+
+
+def test_analysis_imports_no_check():
+    command = ("import sys, sortarc.switch; "
+               "print(sorted(name for name in sys.modules if name.startswith('sortarc.checks')))")
+    run = subprocess.run([sys.executable, "-c", command], capture_output=True, text=True, check=True)
+    assert run.stdout.strip() == "[]"
 
 
 def test_read_missing_analysis_raises(tmp_path):

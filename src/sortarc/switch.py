@@ -10,8 +10,8 @@ from pathlib import Path
 import networkx as nx
 
 from sortarc import cdl, kit, netlist, reduction
-from sortarc.checks.summary import vector_text
 from sortarc.files import write_json
+from sortarc.vectors import vector_text
 
 POWER  = "VPWR"
 GROUND = "VGND"

@@ -1,14 +1,9 @@
 # ============================================================================
-# summary.py  Shared tally and vector text for checks
+# summary.py  Shared options and tally for checks
 # ============================================================================
 from __future__ import annotations
 
 from sortarc import kit
-
-
-def vector_text(inputs, vector: int) -> str:
-    """Input values of vector index `vector`, where input i is bit i."""
-    return " ".join(f"{pin}={(vector >> index) & 1}" for index, pin in enumerate(inputs))
 
 
 def read_options(arguments: list[str], names) -> tuple[dict, list[str]]:

@@ -12,7 +12,7 @@ import tempfile
 from pathlib import Path
 
 from sortarc import kit
-from sortarc.checks.summary import vector_text
+from sortarc.vectors import vector_text
 
 TOOLS = ("yosys", "iverilog", "vvp")
 LEVELS = "01ZX"
