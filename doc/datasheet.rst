@@ -11,11 +11,15 @@ sortarc datasheet
 sortarc reads a sky130_fd_sc_hd cell from the kit's SPICE netlist and
 derives the function of each output from its pull-up and pull-down graphs.
 Devices are grouped into channel-connected stages, each graph is reduced by
-series and parallel rules, and every primary-input vector is evaluated
-stage by stage in dependency order. An output that floats at some vectors is
-three-state, and an output driven both ways is contention, which fails the
-analysis and is reported with its vector. Stages that drive their own gates,
-as pass-transistor and feedback structures do, are refused.
+series and parallel rules, and every primary-input vector is evaluated stage
+by stage in dependency order. Each graph holds every device of the stage
+that does not touch the opposite rail, and each device conducts by its own
+kind (an NMOS at gate 1, a PMOS at gate 0), so a device of the wrong kind in
+a pull-up or pull-down shows as the float or contention that it causes. An
+output that floats at some vectors is three-state, and an output driven both
+ways is contention, which fails the analysis and is reported with its
+vector. Stages that drive their own gates, as pass-transistor and feedback
+structures do, are refused.
 
 For each input and output, the side states that sensitise the pair are
 those assignments of the other inputs at which the output follows the pin.

@@ -192,17 +192,30 @@ def test_contended_output_has_no_function():
     assert clean["functions"] == {"X": "(A&B) | (A&C) | (B&C)"}
 
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
-    assert analysis["truth"] == {"X": "00X10111"}
-    assert analysis["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}}]
+    assert analysis["truth"] == {"X": "00XX0111"}
+    assert analysis["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}},
+                                      {"output": "X", "vector": {"A": 1, "B": 1, "C": 0}}]
     assert analysis["functions"] == {}
-    assert switch.contention_lines(analysis) == ["contention on X at A=0 B=1 C=0"]
+    assert switch.contention_lines(analysis) == ["contention on X at A=0 B=1 C=0",
+                                                 "contention on X at A=1 B=1 C=0"]
+
+
+def test_wrong_kind_device_conducts_by_its_own_kind():
+    # X7 is an NMOS in the !B&!C pull-up branch, so at A=1 B=0 C=1 the branch
+    # conducts against the A&C pull-down
+    analysis = switch.analyse("maj3_1", CASES / "maj3_1_wrong_kind.spice")
+    assert analysis["truth"] == {"X": "0X010X11"}
+    assert analysis["truth"]["X"][0b101] == "X"
+    assert {"output": "X", "vector": {"A": 1, "B": 0, "C": 1}} in analysis["contention"]
+    assert analysis["functions"] == {}
 
 
 def test_read_contended_analysis_names_vector(tmp_path):
     path = tmp_path / "contended.json"
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
     switch.write_analysis(analysis, path)
-    with pytest.raises(switch.AnalysisError, match=r"contended\.json: contention on X at A=0 B=1 C=0$"):
+    with pytest.raises(switch.AnalysisError, match=r"contended\.json: contention on X at A=0 B=1 C=0; "
+                       r"contention on X at A=1 B=1 C=0$"):
         switch.read_analysis(path)
     assert switch.read_analysis(path, contention_allowed=True) == analysis
 

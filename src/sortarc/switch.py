@@ -109,13 +109,19 @@ def render(expression, nested: bool = False) -> str:
 # Series-parallel reduction
 # ----------------------------------------------------------------------------
 def network_graph(devices, kind: str, blocked: str) -> nx.MultiGraph:
+    """Channels of every device off the `blocked` rail, each conducting by its own kind.
+
+    A device of the other kind is kept, so that an NMOS in a pull-up is seen
+    conducting at gate 1 rather than dropped. Devices of `kind` are added
+    first, because the literal order of a reduced expression follows the
+    order in which nodes were added, and the other kind's devices, pruned
+    as dangling in a complementary stage, must not reorder it.
+    """
     graph = nx.MultiGraph()
-    level = 0 if kind == "pmos" else 1
-    for device in devices:
-        if device.kind != kind or blocked in device.channel:
+    for device in sorted(devices, key=lambda device: device.kind != kind):
+        if blocked in device.channel or device.drain == device.source:
             continue
-        if device.drain == device.source:
-            continue
+        level = 0 if device.kind == "pmos" else 1
         graph.add_edge(device.drain, device.source, expression=literal(device.gate, level))
     return graph
 

@@ -20,8 +20,8 @@ X12 X mn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X13 X mn VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .ends
 
-* X8 built as an NMOS, so the !A&!C branch never conducts, mn floats at
-* A=0 B=1 C=0 and the output is X there
+* X8 built as an NMOS, so the !A&!C branch conducts as A&!C: mn floats at
+* A=0 B=1 C=0 and is fought over at A=1 B=1 C=0, and the output is X at both
 .subckt sky130_fd_sc_hd__case_maj3_contention A B C VGND VNB VPB VPWR X
 X0 mn A d1 VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 X1 d1 B VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
