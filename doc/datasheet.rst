@@ -19,7 +19,10 @@ a pull-up or pull-down shows as the float or contention that it causes. An
 output that floats at some vectors is three-state, and an output driven both
 ways is contention, which fails the analysis and is reported with its
 vector. Stages that drive their own gates, as pass-transistor and feedback
-structures do, are refused.
+structures do, are refused. So is a stage that a pin drives through device
+channels instead of the rails, such as a transmission gate from an input
+pin. Such a stage has no device on VPWR or VGND, or holds a pin that reaches
+them only through another output or gate net of the stage.
 
 For each input and output, the side states that sensitise the pair are
 those assignments of the other inputs at which the output follows the pin.

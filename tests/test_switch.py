@@ -183,6 +183,27 @@ def test_xor3_1_pass_transistor_stages_refused():
         switch.analyse("xor3_1")
 
 
+def test_pass_gate_to_output_refused():
+    with pytest.raises(switch.AnalysisError, match=r"case_pass_output: structure not supported "
+                       r"\(pass-transistor stage\), no channel path from A, Y to VPWR or "
+                       r"VGND through X2, X3$"):
+        switch.analyse("case_pass_output", CASES / "pass_gate.spice")
+
+
+def test_pass_gate_to_stage_node_refused():
+    with pytest.raises(switch.AnalysisError, match=r"case_pass_node: structure not supported "
+                       r"\(pass-transistor stage\), no channel path from A, N to VPWR or "
+                       r"VGND through X2, X3$"):
+        switch.analyse("case_pass_node", CASES / "pass_gate.spice")
+
+
+def test_pass_gate_onto_driven_node_refused():
+    with pytest.raises(switch.AnalysisError, match=r"case_pass_driven: structure not supported "
+                       r"\(pass-transistor stage\), A reaches VPWR or VGND only through Y, "
+                       r"from the channels of X2, X3$"):
+        switch.analyse("case_pass_driven", CASES / "pass_gate.spice")
+
+
 # ----------------------------------------------------------------------------
 # Contention
 # ----------------------------------------------------------------------------

@@ -212,6 +212,39 @@ def classify_ports(subcircuit):
     return inputs, outputs
 
 
+def _device_names(devices) -> str:
+    return ", ".join(name for device in devices for name in device.names)
+
+
+def refuse_pass_stage(cell, component, devices, outputs, gate_nets) -> None:
+    """Refuse a stage that is driven through channels from a pin, not from the rails.
+
+    The pull-up and pull-down graphs run from the rails, so a stage with no
+    device on VPWR or VGND, or a pin that reaches them only through another
+    output or gate net of its stage (a transmission gate from an input pin
+    onto a driven node), would read as floating instead of passing the pin.
+    """
+    if not any(device.channel & {POWER, GROUND} for device in devices):
+        raise AnalysisError(f"{cell}: structure not supported (pass-transistor stage), no channel "
+                            f"path from {', '.join(sorted(component))} to {POWER} or {GROUND} "
+                            f"through {_device_names(devices)}")
+
+    channels = nx.MultiGraph()
+    for device in devices:
+        channels.add_edge(device.drain, device.source)
+    stage_nets = (set(outputs) | gate_nets) & component
+    for pin in sorted(component & set(outputs)):
+        others = stage_nets - {pin}
+        own = channels.subgraph(set(channels) - others)
+        if any(rail in own and nx.has_path(own, pin, rail) for rail in (POWER, GROUND)):
+            continue
+        through = sorted(nx.node_boundary(channels, nx.node_connected_component(own, pin), others))
+        on_pin = [device for device in devices if pin in device.channel]
+        raise AnalysisError(f"{cell}: structure not supported (pass-transistor stage), {pin} "
+                            f"reaches {POWER} or {GROUND} only through {', '.join(through)}, "
+                            f"from the channels of {_device_names(on_pin)}")
+
+
 def find_stages(subcircuit, inputs, outputs):
     rails = set(PG_PINS)
     gate_nets = {device.gate for device in subcircuit.devices}
@@ -225,10 +258,12 @@ def find_stages(subcircuit, inputs, outputs):
 
     stages = []
     for component in nx.connected_components(connection):
+        devices = [device for device in subcircuit.devices if device.channel & component]
+        refuse_pass_stage(subcircuit.name, component, devices, outputs, gate_nets)
+
         stage_outputs = sorted(net for net in component if net in outputs or net in gate_nets)
         if not stage_outputs:
             continue
-        devices = [device for device in subcircuit.devices if device.channel & component]
         gates = {device.gate for device in devices}
         ordered_gates = [net for net in inputs if net in gates]
         ordered_gates += sorted(gates - set(inputs))
