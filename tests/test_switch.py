@@ -2,6 +2,8 @@
 # test_switch.py  Switch-level analysis tests
 # ============================================================================
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -187,6 +189,27 @@ def test_xor3_1_pass_transistor_stages_refused():
         switch.analyse("xor3_1")
 
 
+def test_pass_gate_to_output_refused():
+    with pytest.raises(switch.AnalysisError, match=r"case_pass_output: structure not supported "
+                       r"\(pass-transistor stage\), no channel path from A, Y to VPWR or "
+                       r"VGND through X2, X3$"):
+        switch.analyse("case_pass_output", CASES / "pass_gate.spice")
+
+
+def test_pass_gate_to_stage_node_refused():
+    with pytest.raises(switch.AnalysisError, match=r"case_pass_node: structure not supported "
+                       r"\(pass-transistor stage\), no channel path from A, N to VPWR or "
+                       r"VGND through X2, X3$"):
+        switch.analyse("case_pass_node", CASES / "pass_gate.spice")
+
+
+def test_pass_gate_onto_driven_node_refused():
+    with pytest.raises(switch.AnalysisError, match=r"case_pass_driven: structure not supported "
+                       r"\(pass-transistor stage\), A reaches VPWR or VGND only through Y, "
+                       r"from the channels of X2, X3$"):
+        switch.analyse("case_pass_driven", CASES / "pass_gate.spice")
+
+
 # ----------------------------------------------------------------------------
 # Contention
 # ----------------------------------------------------------------------------
@@ -196,17 +219,30 @@ def test_contended_output_has_no_function():
     assert clean["functions"] == {"X": "(A&B) | (A&C) | (B&C)"}
 
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
-    assert analysis["truth"] == {"X": "00X10111"}
-    assert analysis["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}}]
+    assert analysis["truth"] == {"X": "00XX0111"}
+    assert analysis["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}},
+                                      {"output": "X", "vector": {"A": 1, "B": 1, "C": 0}}]
     assert analysis["functions"] == {}
-    assert switch.contention_lines(analysis) == ["contention on X at A=0 B=1 C=0"]
+    assert switch.contention_lines(analysis) == ["contention on X at A=0 B=1 C=0",
+                                                 "contention on X at A=1 B=1 C=0"]
+
+
+def test_wrong_kind_device_conducts_by_its_own_kind():
+    # X7 is an NMOS in the !B&!C pull-up branch, so at A=1 B=0 C=1 the branch
+    # conducts against the A&C pull-down
+    analysis = switch.analyse("maj3_1", CASES / "maj3_1_wrong_kind.spice")
+    assert analysis["truth"] == {"X": "0X010X11"}
+    assert analysis["truth"]["X"][0b101] == "X"
+    assert {"output": "X", "vector": {"A": 1, "B": 0, "C": 1}} in analysis["contention"]
+    assert analysis["functions"] == {}
 
 
 def test_read_contended_analysis_names_vector(tmp_path):
     path = tmp_path / "contended.json"
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
     switch.write_analysis(analysis, path)
-    with pytest.raises(switch.AnalysisError, match=r"contended\.json: contention on X at A=0 B=1 C=0$"):
+    with pytest.raises(switch.AnalysisError, match=r"contended\.json: contention on X at A=0 B=1 C=0; "
+                       r"contention on X at A=1 B=1 C=0$"):
         switch.read_analysis(path)
     assert switch.read_analysis(path, contention_allowed=True) == analysis
 
@@ -294,6 +330,13 @@ def test_analysis_round_trip(tmp_path, xnor2_2):
     switch.write_analysis(xnor2_2, path)
     assert switch.read_analysis(path) == xnor2_2
     assert path.read_text() == json.dumps(seal(xnor2_2), sort_keys=True, indent=1) + "\n"
+
+
+def test_analysis_imports_no_check():
+    command = ("import sys, sortarc.switch; "
+               "print(sorted(name for name in sys.modules if name.startswith('sortarc.checks')))")
+    run = subprocess.run([sys.executable, "-c", command], capture_output=True, text=True, check=True)
+    assert run.stdout.strip() == "[]"
 
 
 def test_read_missing_analysis_raises(tmp_path):
