@@ -499,8 +499,13 @@ without the repair.
        where the NMOS pull-up fights the A&C pull-down, because the pull-up
        graph held PMOS cards alone.
      - serious
-     - SWITCHFIX
-     - SWITCHTESTS
+     - Each graph holds every device of the stage that does not touch the
+       opposite rail, and each device conducts by its own kind (an NMOS at
+       gate 1, a PMOS at gate 0).
+     - ``tests/test_switch.py`` on
+       ``tests/cases/netlists/maj3_1_wrong_kind.spice`` (X at
+       A=1 B=0 C=1), and the analyses of every cell of ``cells.txt``
+       unchanged.
    * - V3
      - ``write`` ran during ``characterise`` of the same corner and wrote
        from stale records with exit 0, since each held a lock of its own.
@@ -546,13 +551,18 @@ without the repair.
      - A transmission gate that closes no loop was not refused (read in
        the code).
      - minor
-     - PASSFIX
-     - PASSTESTS
+     - A stage is refused with its devices named when none of them touches
+       a rail, or when a pin reaches the rails only through another output
+       or gate net of the stage.
+     - ``tests/test_switch.py`` on ``tests/cases/netlists/pass_gate.spice``
+       (a transmission gate into an output, into a stage node, and onto an
+       output that a three-state inverter also drives).
    * - V9
      - The analysis imported a helper from a check module.
      - minor
-     - LAYERFIX
-     - LAYERTESTS
+     - ``vector_text`` moved to ``sortarc.vectors``, below both.
+     - ``tests/test_switch.py`` (the analysis loads no check module) and
+       ``tests/test_vectors.py``.
 
 7. Findings on the driver model, timed paths and budget
 -------------------------------------------------------
