@@ -9,6 +9,8 @@ diffusion areas and perimeters, capacitance to substrate and coupling
 capacitance, and with `rc` the wiring resistance too. The subcircuit head
 is then written in the port order of the kit SPICE, so that a deck that
 instantiates the plain cell instantiates the extracted one the same way.
+With `rc` the capacitor cards are rebuilt from the run's `.ext` and
+`.res.ext` files, because Magic's resistive netlist counts couplings twice.
 """
 from __future__ import annotations
 
@@ -16,6 +18,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from sortarc import kit, netlist
@@ -98,6 +101,274 @@ def reorder_ports(text: str, cell: str, ports: tuple[str, ...], where: str) -> s
 
 
 # ----------------------------------------------------------------------------
+# Capacitors of a resistive netlist
+# ----------------------------------------------------------------------------
+# Magic's extresist writes each pin's whole capacitance to substrate while
+# writing its couplings to the other pins again, and an internal net keeps
+# its couplings as capacitance to substrate but loses its own. The cards are
+# therefore rebuilt from the records of the same run.
+WORD = re.compile(r'"[^"]*"|\S+')
+EXT_HEADER = {"timestamp", "version", "tech", "style", "resistclasses", "parameters",
+              "port", "device"}
+
+
+@dataclass
+class Net:
+    name:        str
+    line:        int
+    capacitance: float                  # to substrate, aF
+    killed:      bool = False
+    # subnodes of the resistive netlist and Magic's value of each, aF
+    subnodes:    dict[str, float] = field(default_factory=dict)
+
+    def nodes(self) -> dict[str, float]:
+        return self.subnodes or {self.name: 0.0}
+
+    def main_node(self) -> str:
+        """The node that carries the net's couplings.
+
+        A net that extresist renamed throughout (an internal net) has no
+        node of its own name, so it takes its subnode of largest value,
+        where most of its wiring lies.
+        """
+        nodes = self.nodes()
+        if self.name in nodes:
+            return self.name
+        return min(nodes, key=lambda node: (-nodes[node], node))
+
+
+def _records(path: Path, what: str):
+    """(line number, keyword, words) of each record; a quoted word keeps its quotes."""
+    if not path.is_file():
+        raise ExtractError(f"{what} {path} is missing")
+    for number, line in enumerate(kit.read_text(path, what).splitlines(), start=1):
+        words = WORD.findall(line)
+        if words:
+            yield number, words[0], words[1:]
+
+
+def _name(path: Path, number: int, word: str) -> str:
+    if len(word) < 3 or word[0] != '"' or word[-1] != '"':
+        raise ExtractError(f"{path}:{number}: not a quoted name: {word}")
+    return word[1:-1]
+
+
+def _number(path: Path, number: int, text: str, signed: bool = False) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise ExtractError(f"{path}:{number}: not a number: {text}") from None
+    if not (signed or value >= 0) or value != value:
+        raise ExtractError(f"{path}:{number}: negative or undefined value: {text}")
+    return value
+
+
+def _capacitance_scale(path: Path, number: int, words: list[str]) -> float:
+    # scale RSCALE CSCALE LSCALE; a capacitance times CSCALE is in aF
+    if len(words) != 3:
+        raise ExtractError(f"{path}:{number}: cannot parse scale record")
+    return _number(path, number, words[1])
+
+
+def read_ext(path: Path) -> tuple[dict[str, Net], str, list[tuple[str, str, float]]]:
+    """The nets of a flat .ext file, its substrate net and its couplings (aF)."""
+    nets: dict[str, Net] = {}
+    substrate = None
+    couplings = []
+    scale = None
+    for number, keyword, words in _records(path, "Magic extraction"):
+        if keyword == "scale":
+            scale = _capacitance_scale(path, number, words)
+
+        elif keyword in ("node", "substrate"):
+            # NAME R C X Y TYPE, then an area and a perimeter for each resist class
+            if scale is None:
+                raise ExtractError(f"{path}:{number}: {keyword} record before the scale record")
+            if len(words) < 6 or len(words) % 2:
+                raise ExtractError(f"{path}:{number}: cannot parse {keyword} record")
+            name = _name(path, number, words[0])
+            _number(path, number, words[1])
+            capacitance = _number(path, number, words[2]) * scale
+            for word in words[3:5]:
+                _number(path, number, word, signed=True)
+            for word in words[6:]:
+                _number(path, number, word)
+            if name in nets:
+                raise ExtractError(f"{path}:{number}: net {name} is named twice")
+            if keyword == "substrate":
+                if substrate is not None:
+                    raise ExtractError(f"{path}:{number}: a second substrate record")
+                if capacitance:
+                    raise ExtractError(f"{path}:{number}: the substrate has a capacitance "
+                                       f"to itself")
+                substrate = name
+            nets[name] = Net(name, number, capacitance)
+
+        elif keyword == "cap":
+            if len(words) != 3:
+                raise ExtractError(f"{path}:{number}: cannot parse cap record")
+            pair = [_name(path, number, word) for word in words[:2]]
+            for name in pair:
+                if name not in nets:
+                    raise ExtractError(f"{path}:{number}: cap record names {name}, which no "
+                                       f"node record before it names")
+            couplings.append((*pair, _number(path, number, words[2]) * scale))
+
+        elif keyword not in EXT_HEADER:
+            raise ExtractError(f"{path}:{number}: unknown record {keyword}")
+
+    if substrate is None:
+        raise ExtractError(f"{path}: no substrate record")
+    return nets, substrate, couplings
+
+
+def _net_of(nets: dict[str, Net], subnode: str) -> Net | None:
+    # extresist names the subnodes of net A as A, A.t0, A.n1, ..., and those
+    # of a_27_297# as a_27_297.t0, ...
+    if subnode in nets:
+        return nets[subnode]
+    base = subnode.split(".", 1)[0]
+    return nets.get(base) or nets.get(base + "#")
+
+
+def read_res_ext(path: Path, nets: dict[str, Net]) -> None:
+    """The subnodes of a .res.ext file, each added to its net of `nets`."""
+    scale = None
+    terminals = []
+    for number, keyword, words in _records(path, "Magic resistance extraction"):
+        if keyword == "scale":
+            scale = _capacitance_scale(path, number, words)
+
+        elif keyword == "killnode":
+            if len(words) != 1 or _name(path, number, words[0]) not in nets:
+                raise ExtractError(f"{path}:{number}: killnode names no net of the .ext")
+            nets[words[0][1:-1]].killed = True
+
+        elif keyword == "rnode":
+            # NAME R C X Y 0
+            if scale is None:
+                raise ExtractError(f"{path}:{number}: rnode record before the scale record")
+            if len(words) != 6:
+                raise ExtractError(f"{path}:{number}: cannot parse rnode record")
+            name = _name(path, number, words[0])
+            _number(path, number, words[1])
+            for word in words[3:]:
+                _number(path, number, word, signed=True)
+            net = _net_of(nets, name)
+            if net is None:
+                raise ExtractError(f"{path}:{number}: subnode {name} is of no net of the .ext")
+            # a pin labelled twice has two records of one subnode
+            value = _number(path, number, words[2]) * scale
+            net.subnodes[name] = net.subnodes.get(name, 0.0) + value
+
+        elif keyword == "resist":
+            if len(words) != 3:
+                raise ExtractError(f"{path}:{number}: cannot parse resist record")
+            pair = [_name(path, number, word) for word in words[:2]]
+            _number(path, number, words[2])
+            net = _net_of(nets, pair[0])
+            if net is None or _net_of(nets, pair[1]) is not net or \
+                    not all(name in net.subnodes for name in pair):
+                raise ExtractError(f"{path}:{number}: resist record joins no two subnodes "
+                                   f"of one net")
+
+        elif keyword == "device":
+            terminals += [(number, word[1:-1]) for word in words if word.startswith('"')]
+
+        else:
+            raise ExtractError(f"{path}:{number}: unknown record {keyword}")
+
+    for net in nets.values():
+        if net.killed and not net.subnodes:
+            raise ExtractError(f"{path}: net {net.name} is killed but has no subnode")
+    known = {node for net in nets.values() for node in net.nodes()}
+    for number, name in terminals:
+        if name not in known:
+            raise ExtractError(f"{path}:{number}: device terminal {name} is of no net")
+
+
+def _femtofarads(value: float) -> str:
+    # aF to fF, to 0.001 aF
+    text = f"{value / 1000:.6f}".rstrip("0").rstrip(".")
+    return f"{text}f"
+
+
+def rebuild_capacitors(spice: Path, ext: Path, res_ext: Path) -> str:
+    """Magic's resistive netlist `spice` with its capacitor cards rebuilt.
+
+    Each net's capacitance to substrate is taken from its node record in
+    `ext` and spread over its subnodes in proportion to their values in
+    `res_ext`, and each cap record becomes one card between the main nodes
+    of its two nets. Device and resistor cards are kept as Magic wrote them.
+    """
+    nets, substrate, couplings = read_ext(ext)
+    read_res_ext(res_ext, nets)
+    known = {node for net in nets.values() for node in net.nodes()}
+
+    # cards of the Magic netlist
+    if not spice.is_file():
+        raise ExtractError(f"Magic netlist {spice} is missing")
+    kept, placed, insert_at = [], set(), None
+    for number, line in enumerate(kit.read_text(spice, "Magic netlist").splitlines(), start=1):
+        words = netlist.strip_comment(line).split()
+        keyword = words[0].lower() if words else ""
+        if not words or keyword.startswith("*") or keyword == ".ends":
+            kept.append(line)
+            continue
+        if keyword == ".subckt":
+            nodes = words[2:]
+        elif keyword[0] == "x":
+            nodes = [word for word in words if "=" not in word][1:-1]
+        elif keyword[0] in "cr" and len(words) == 4 and netlist.NUMBER.match(words[3]):
+            nodes = words[1:3]
+        else:
+            raise ExtractError(f"{spice}:{number}: cannot parse card: {line.strip()}")
+        for node in nodes:
+            if node not in known:
+                raise ExtractError(f"{spice}:{number}: node {node} is named by no record "
+                                   f"of {ext} or {res_ext}")
+        if keyword[0] == "c":
+            insert_at = len(kept) if insert_at is None else insert_at
+            continue
+        placed.update(nodes)
+        kept.append(line)
+
+    for net in nets.values():
+        missing = sorted(set(net.nodes()) - placed)
+        if missing:
+            raise ExtractError(f"{ext}:{net.line}: net {net.name} has no place in {spice} "
+                               f"(no card names {', '.join(missing)})")
+
+    # substrate
+    cards = []
+    ground = nets[substrate].main_node()
+    for net in nets.values():
+        if net.capacitance == 0:
+            continue
+        nodes = net.nodes()
+        total = sum(nodes.values())
+        if len(nodes) > 1 and total == 0:
+            raise ExtractError(f"{res_ext}: the subnodes of {net.name} have no values to "
+                               f"spread its capacitance over")
+        for node, value in nodes.items():
+            share = net.capacitance * value / total if len(nodes) > 1 else net.capacitance
+            if share > 0:
+                cards.append((node, ground, share))
+
+    # couplings
+    for first, second, value in couplings:
+        if value > 0:
+            cards.append((nets[first].main_node(), nets[second].main_node(), value))
+
+    written = [f"C{index} {one} {other} {_femtofarads(value)}"
+               for index, (one, other, value) in enumerate(cards)]
+    if insert_at is None:
+        insert_at = next(index for index, line in enumerate(kept)
+                         if line.strip().lower().startswith(".ends"))
+    return "\n".join(kept[:insert_at] + written + kept[insert_at:]) + "\n"
+
+
+# ----------------------------------------------------------------------------
 # Card order
 # ----------------------------------------------------------------------------
 def sorted_parasitics(text: str) -> str:
@@ -152,11 +423,17 @@ def extract_cell(cell: str, parasitics: str, out_folder, run_folder, generator: 
 
     cell = kit.full_name(cell)
     raw = run_magic(cell, parasitics, Path(run_folder))
-    text = reorder_ports(kit.read_text(raw, "Magic netlist"), cell, kit_ports(cell), str(raw))
+    if parasitics == "rc":
+        text = rebuild_capacitors(raw, raw.parent / f"{cell}.ext", raw.parent / f"{cell}.res.ext")
+    else:
+        text = kit.read_text(raw, "Magic netlist")
+    text = reorder_ports(text, cell, kit_ports(cell), str(raw))
     text = sorted_parasitics(text)
     header = (f"* {cell}: generated by {generator} (sortarc extract) with Magic {magic_version()},\n"
               f"* extract/extract.tcl and the kit's magicrc, parasitics {parasitics}, from\n"
               f"* the kit layout {kit.cell_layout(cell)}\n")
+    if parasitics == "rc":
+        header += "* capacitors rebuilt from the run's .ext and .res.ext (sortarc extract)\n"
     out = Path(out_folder) / f"{cell}.spice"
     write_atomic(out, header + text)
 
