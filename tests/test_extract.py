@@ -1,6 +1,8 @@
 # ============================================================================
 # test_extract.py  Magic extraction of kit layouts
 # ============================================================================
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +15,7 @@ from sortarc.spice import models
 from sortarc.spice.decks import spice_number
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "extract"
 CORNER = kit.corner("tt_100C_1v80")
 XNOR2 = kit.full_name("xnor2_2")
 
@@ -84,6 +87,41 @@ def test_rc_extraction_joins_every_split_net(tmp_path):
     assert nets == {net.rstrip("#") for net in plain_nets}
 
 
+def net_capacitance(cell: str, path: Path) -> dict[str, float]:
+    """Each net's capacitors in F, a coupling counted for both its nets.
+
+    Subnodes joined by resistors are read as their net, and the # that
+    Magic drops from a split internal net is dropped from every name.
+    """
+    ports = netlist.read_subcircuit(cell, path).ports
+    passives = [netlist._parse_passive(path, number, card)
+                for number, card in netlist._logical_lines(path, netlist.strip_comment)
+                if card[0] in "CR"]
+    resistors = [passive for passive in passives if passive.kind == "r"]
+    names = netlist._net_names(ports, [], resistors) if resistors else {}
+    totals: dict[str, float] = {}
+    for capacitor in passives:
+        if capacitor.kind == "c":
+            for node in capacitor.nodes:
+                net = names.get(node, node).rstrip("#")
+                totals[net] = totals.get(net, 0.0) + capacitor.value
+    return totals
+
+
+@pytest.mark.parametrize("cell", ["xnor2_2", "mux2i_1"])
+def test_rc_nets_hold_the_capacitance_of_the_c_netlist(cell, tmp_path):
+    paths = {parasitics: extract.extract_cell(cell, parasitics, tmp_path / parasitics / "netlist",
+                                              tmp_path / parasitics / "run", "sortarc test")
+             for parasitics in ("c", "rc")}
+    full = kit.full_name(cell)
+    only_c = net_capacitance(full, paths["c"])
+    with_r = net_capacitance(full, paths["rc"])
+    assert sorted(with_r) == sorted(only_c)
+    misses = {net: (with_r[net] * 1e15, only_c[net] * 1e15) for net in only_c
+              if abs(with_r[net] - only_c[net]) > 0.01 * only_c[net]}
+    assert not misses, f"nets off by more than 1% (rc fF, c fF): {misses}"
+
+
 def test_two_extractions_give_the_same_text(extracted, tmp_path):
     again = extract.extract_cell("xnor2_2", "c", tmp_path / "netlist", tmp_path / "run",
                                  "sortarc test")
@@ -113,6 +151,94 @@ def test_parasitics_in_either_order_are_written_alike():
         "C1 Y A 0.2f\n"
         "R0 A A.n0 10\n"
         ".ends\n")
+
+
+# ----------------------------------------------------------------------------
+# Capacitors of a resistive netlist
+# ----------------------------------------------------------------------------
+def capacitor_cards(text: str) -> list[str]:
+    return [line for line in extract.sorted_parasitics(text).splitlines() if line[:1] == "C"]
+
+
+def rebuilt(folder: Path, name: str) -> str:
+    return extract.rebuild_capacitors(folder / f"{name}.spice", folder / f"{name}.ext",
+                                      folder / f"{name}.res.ext")
+
+
+def test_a_coupling_between_two_pins_is_written_once():
+    # each pin's own capacitance spread as its subnodes' 30:10 and 20:20
+    assert capacitor_cards(rebuilt(CASES, "pair")) == [
+        "C0 A VNB 0.05f",
+        "C1 A Y 0.05f",
+        "C2 A.t0 VNB 0.15f",
+        "C3 VGND VNB 0.1f",
+        "C4 Y VNB 0.15f",
+        "C5 Y.t0 VNB 0.15f",
+    ]
+
+
+def test_device_and_resistor_cards_are_kept():
+    text = rebuilt(CASES, "pair")
+    magic = (CASES / "pair.spice").read_text()
+    assert [line for line in text.splitlines() if line[:1] != "C"] == \
+        [line for line in magic.splitlines() if line[:1] != "C"]
+
+
+@pytest.mark.parametrize("first, second, larger", [
+    ("10", "30", "a_5_5.n0"),
+    ("30", "10", "a_5_5.t0"),
+])
+def test_a_renamed_net_couples_at_its_largest_subnode(first, second, larger, tmp_path):
+    # a_5_5# holds 40 aF to substrate, spread as its subnodes' values
+    for suffix in ("spice", "ext"):
+        shutil.copy(CASES / f"inner.{suffix}", tmp_path)
+    text = (CASES / "inner.res.ext").read_text()
+    text = text.replace('"a_5_5.t0" 0 10', f'"a_5_5.t0" 0 {first}')
+    text = text.replace('"a_5_5.n0" 0 30', f'"a_5_5.n0" 0 {second}')
+    (tmp_path / "inner.res.ext").write_text(text)
+    cards = capacitor_cards(rebuilt(tmp_path, "inner"))
+    assert [card.split()[1:] for card in cards if "VNB" not in card] == \
+        [["A", larger, "0.02f"]]
+    assert sorted(card.split()[1:] for card in cards if "a_5_5" in card and "VNB" in card) == \
+        [["a_5_5.n0", "VNB", f"0.0{second[0]}f"], ["a_5_5.t0", "VNB", f"0.0{first[0]}f"]]
+
+
+def broken_pair(tmp_path: Path, suffix: str, old: str, new: str) -> Path:
+    for name in ("spice", "ext", "res.ext"):
+        shutil.copy(CASES / f"pair.{name}", tmp_path)
+    path = tmp_path / f"pair.{suffix}"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("suffix, old, new, message", [
+    ("ext", 'node "A" 300 200', 'node "A" 300 2x0', "pair.ext:13: "),
+    ("ext", 'cap "A" "Y" 50', 'cap "A" "Y"', "pair.ext:16: "),
+    ("ext", 'cap "A" "Y" 50', 'equiv "A" "Y"', "pair.ext:16: "),
+    ("ext", 'cap "A" "Y" 50', 'cap "A" "Z" 50', "pair.ext:16: "),
+    ("ext", 'substrate "VNB"', 'node "VNB"', "pair.ext: "),
+    ("res.ext", 'rnode "Y" 0 20', 'rnode "Y" 0 twenty', "pair.res.ext:6: "),
+    ("res.ext", 'resist "A" "A.t0" 50', 'resist "A" "Y.t0" 50', "pair.res.ext:4: "),
+    ("res.ext", 'rnode "A" 0 10', 'rnode "B" 0 10', "pair.res.ext:3: "),
+    ("res.ext", "scale 1000 1 500000", "scale 1000 1", "pair.res.ext:1: "),
+    ("spice", "C4 A.t0 VNB", "C4 A.t1 VNB", "pair.spice:9: "),
+    ("ext", 'cap "A" "Y" 50', 'node "a_9_9#" 10 5 9 9 li 0 0\ncap "A" "Y" 50', "pair.ext:16: "),
+    ("spice", "R1 Y Y.t0 40", "R1 Y Y.t0", "pair.spice:12: "),
+])
+def test_a_garbled_or_unexplained_record_fails_with_its_line(suffix, old, new, message, tmp_path):
+    broken_pair(tmp_path, suffix, old, new)
+    with pytest.raises(extract.ExtractError, match=re.escape(message)):
+        rebuilt(tmp_path, "pair")
+
+
+@pytest.mark.parametrize("suffix", ["spice", "ext", "res.ext"])
+def test_a_missing_file_fails_with_its_path(suffix, tmp_path):
+    path = broken_pair(tmp_path, suffix, "", "")
+    path.unlink()
+    with pytest.raises(extract.ExtractError, match=re.escape(f"{path} is missing")):
+        rebuilt(tmp_path, "pair")
 
 
 # ----------------------------------------------------------------------------
