@@ -128,6 +128,15 @@ def test_two_extractions_give_the_same_text(extracted, tmp_path):
     assert again.read_text() == extracted.read_text()
 
 
+def test_rc_extractions_give_the_same_text(tmp_path):
+    # Magic's subnode values change in their last digit from one run to
+    # another in about one run of four when its addresses are randomised
+    texts = {extract.extract_cell("xnor2_2", "rc", tmp_path / f"netlist{run}",
+                                  tmp_path / f"run{run}", "sortarc test").read_text()
+             for run in range(4)}
+    assert len(texts) == 1
+
+
 # ----------------------------------------------------------------------------
 # Card order
 # ----------------------------------------------------------------------------

@@ -15,6 +15,7 @@ With `rc` the capacitor cards are rebuilt from the run's `.ext` and
 from __future__ import annotations
 
 import os
+import platform
 import re
 import shutil
 import subprocess
@@ -55,6 +56,13 @@ def run_magic(cell: str, parasitics: str, folder: Path) -> Path:
     environment = dict(os.environ, SORTARC_CELL=cell, SORTARC_PARASITICS=parasitics,
                        SORTARC_OUT=str(out.resolve()), HOME=str(folder.resolve()))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magic_rc()), str(SCRIPT)]
+    if parasitics == "rc":
+        # extresist's subnode values change in their last printed digit with
+        # the addresses that Magic's memory gets, so Magic runs with address
+        # randomisation off to write the same netlist every run.
+        if shutil.which("setarch") is None:
+            raise ExtractError("setarch not found on PATH")
+        command = ["setarch", platform.machine(), "-R"] + command
     run = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
                          text=True, env=environment)
     log = folder / "magic.log"
