@@ -468,53 +468,105 @@ extracted files as its ``netlist``, so that ``signoff`` simulates the
 netlist that was characterised, and ``signoff`` applies the extracted
 bound (10%) to a cell whose simulated netlist holds capacitors.
 
-Capacitance only was measured against resistance and capacitance on both
-cells at tt_100C_1v80, and the medians of the absolute error against the
-kit's tables are listed below. The capacitance-only figures come from
-``signoff run signoff/sortarc-extracted.toml`` in the ``.ci/run`` of commit
-02d4107, the resistance figures from ``make extracted PARASITICS=rc`` and
-the same ``signoff run`` on that commit, and the plain figures from
-``signoff run signoff/sortarc-sample.toml`` in that ``.ci/run``.
+With ``PARASITICS=rc`` the capacitor cards of Magic's netlist are not used.
+Its ``extresist`` writes each pin's whole capacitance to substrate and writes
+the pin's couplings to the other pins again beside it, so those couplings
+count twice, while an internal net keeps its couplings as capacitance to
+substrate and loses its own. This is the open Magic issue "``extresist``
+converts coupling capacitance to substrate capacitance and can double-count
+preserved coupling caps", and neither ``extract no coupling`` nor
+``extract no resistance`` before ``extresist`` avoids it. ``sortarc
+extract`` therefore rebuilds the capacitor cards from the ``.ext`` and
+``.res.ext`` files of the same run, as the architecture document lays down
+in Section 2. Each net's capacitance to substrate is read once from its
+``node`` record and spread over its subnodes in proportion to the values of
+their ``rnode`` records, and each ``cap`` record is written once, between
+the main nodes of its two nets. A pin's main node is the subnode that
+carries the pin's name, where Magic writes pin couplings itself. An
+internal net has no such node, so its couplings are placed on its subnode
+of largest value. Device and resistor cards are kept as Magic wrote them.
+A record that cannot be read, a missing file, a netlist node that no record
+names and a net with no node in the netlist each stop the extraction with
+the file and line. In this mode Magic runs with address randomisation off
+(``setarch -R``), because the ``rnode`` values otherwise change in their
+last printed digit in about one run of four, and the deck cache is keyed by
+the netlist's text. Twenty runs of ``extract/extract.tcl`` on xnor2_2 wrote
+three different ``.res.ext`` files, five runs differing from the most
+common one, and twenty runs with randomisation off wrote one.
 
-==========  =========  ================  ===============
-Cell        Plain (%)  Capacitance (%)   Resistance and
-                                         capacitance (%)
-==========  =========  ================  ===============
-xnor2_2     19.14      5.90              11.13
-mux2i_1     9.23       5.29              12.23
-both        (13.84,    5.55 (9880        11.68 (9464
-            sample)    entries)          entries)
-==========  =========  ================  ===============
+The capacitor sums of the three netlists are listed below. They were read
+from the netlists of ``make extracted`` on commit e3374c4 (capacitance only
+and rebuilt) and of ``sortarc extract`` on commit 147fae8 (as Magic wrote
+it), with each coupling counted once.
 
-The capacitance-only library is the one built, because it meets the 10%
-bound with room (``signoff``: PASS at 5.55%), while the resistive one misses
-it (FAIL at 11.68%) and took 1052 CPU-seconds to characterise at three
-corners against 610. Its signed median is -2.2%, with 41% of entries above
-the kit's; the plain netlists read 13.8% low, and the resistive ones 11.4%
-high, with 95.5% of entries above. The resistive netlist of xnor2_2 holds
-13.80 fF of capacitors against 7.96 fF (8.10 fF against 5.25 fF on signal
-nets). Read net by net, each pin's capacitance to substrate there equals
-its whole capacitance in the capacitance-only netlist, to substrate and to
-other nets (A 1.127 against 1.125 fF, B 1.473 against 1.473 fF, Y 0.830
-against 0.829 fF), and its couplings to the other pins are written again
-beside it, so those couplings count twice. An internal net keeps only its
-couplings, as capacitance to substrate (a_27_297# 1.614 fF, where the
-capacitance-only netlist has 1.614 fF of coupling and 0.224 fF to
-substrate). These sums were read from the two netlists of
-``sortarc extract`` on that commit; why Magic writes them so was not
-traced. The histograms of
-the capacitance-only pair are in
+==========  ================  ================  ===============
+Cell        Capacitance only  Resistive, as     Resistive,
+            (fF)              Magic wrote (fF)  rebuilt (fF)
+==========  ================  ================  ===============
+xnor2_2     7.960             13.800            7.975
+mux2i_1     5.068             8.444             5.077
+==========  ================  ================  ===============
+
+Read net by net, with a coupling counted for both of its nets and the
+subnodes joined into their net by the resistors, Magic's resistive netlist
+put the pins 17 to 56% above the capacitance-only netlist, VNB, which takes
+every capacitance to substrate, 240 to 269% above it, and all internal
+nets but one up to 12.2% below it (a_27_297# of xnor2_2 and a_283_205# of
+mux2i_1). In the rebuilt netlists every net lies within 0.43% of the
+capacitance-only netlist, except a_204_297# of mux2i_1 at 35.4 aF against
+34.7 aF (+2.3%). That net has two couplings below 1 aF (0.36 and 0.43 aF),
+which Magic writes as 0 in the capacitance-only netlist, so the test of
+``tests/test_extract.py`` that holds every net within 1% fails on it.
+
+Both modes were built and signed off on commit e3374c4, each with
+``make extracted PARASITICS=c JOBS=4`` or ``make extracted PARASITICS=rc
+JOBS=4`` under ``taskset -c 4-7``, followed by ``signoff run
+signoff/sortarc-extracted.toml`` and ``make histograms-extracted``. The
+results at each corner are listed below. The kit medians are the medians of
+the absolute error against the kit's tables from ``signoff``'s reference
+check, and the cell medians come from the histograms of the same run. The
+arc items are ``signoff``'s direct ngspice runs, and ``max_capacitance`` is
+the written limit of Y from the output load limit check of the same
+``make extracted`` (Section 4). At ss_125C_1v60 and ss_150C_1v60 the kit
+ships no tables, so the pair is judged there by the direct runs alone.
+
+=============  ==========  ==========  =======  =======  =========  ===============
+Corner         Parasitics  Kit median  xnor2_2  mux2i_1  Arc items  max_capacitance
+                           (%)         (%)      (%)      passed     xnor2_2, mux2i_1
+                                                                    (fF)
+=============  ==========  ==========  =======  =======  =========  ===============
+tt_100C_1v80   c           5.55        5.90     5.29     149 / 149  126.4 (last
+                                                                    load), 70.8
+tt_100C_1v80   rc          10.26       9.52     10.90    149 / 149  113.2, 64.0
+ss_125C_1v60   c           n/a         n/a      n/a      149 / 149  97.5, 46.7
+ss_125C_1v60   rc          n/a         n/a      n/a      149 / 149  80.0, 43.7
+ss_150C_1v60   c           n/a         n/a      n/a      149 / 149  100.6, 48.3
+ss_150C_1v60   rc          n/a         n/a      n/a      149 / 149  82.4, 45.1
+=============  ==========  ==========  =======  =======  =========  ===============
+
+``signoff`` passes the capacitance-only pair (SIGNOFF PASS, 5.55% against
+the 10% bound on 9880 entries) and fails the resistive pair on the kit
+median alone (SIGNOFF FAIL, 10.26% on 9464 entries), whose other checks pass
+at every corner. Before the rebuild the resistive pair gave 11.68% (xnor2_2
+11.13%, mux2i_1 12.23%) on commit 02d4107. Read from ``signoff``'s reference
+table of the same runs, the resistive tables are slow against the kit, with
+a signed median of +9.85% and 94.9% of entries above the kit's, where the
+capacitance-only tables have -2.22% and 41.3%. The resistance also lowers
+the written ``max_capacitance`` by 6 to 18% against capacitance only. ``make
+extracted`` took 688 CPU-seconds with resistance and 510 CPU-seconds with
+capacitance only (user and system time of ``/usr/bin/time -v``), and 738 and
+467 CPU-seconds in a first pair of builds on commit cf2b3b2, which gave the
+same figures. For comparison, the plain netlists gave 19.14% (xnor2_2) and
+9.23% (mux2i_1) in the ``.ci/run`` of commit 02d4107, where the
+capacitance-only pair reached the 1.5 ns limit at ss_125C_1v60 at 97.5 fF
+and 46.7 fF against 99.8 fF and 49.0 fF plain.
+
+The library is built with capacitance only, because the architecture keeps
+capacitance only as the library's mode and the resistive mode as a study
+whose figures are given as measured. With the rebuilt capacitors the
+resistive pair still misses the 10% bound, at 10.26%. The histograms of the
+capacitance-only pair are in
 ``reports/kit-histograms-extracted.tt_100C_1v80.md``.
-
-At ss_125C_1v60 and ss_150C_1v60 the kit ships no tables, so the extracted
-pair is judged there by ``signoff``'s direct runs alone. There its
-parasitics lower the written ``max_capacitance`` (Section 4) by 2 to 5%. In the same
-``.ci/run``, at ss_125C_1v60 xnor2_2 reaches the 1.5 ns limit at 97.5 fF
-extracted against 99.8 fF plain and mux2i_1 at 46.7 fF against 49.0 fF. At
-tt_100C_1v80 the extracted mux2i_1 reaches it at 70.8 fF, where the plain
-one stays below it up to the last grid load (72.3 fF), and xnor2_2 stays
-below it in both (126.4 fF, with a largest transition there of 1330 ps
-extracted against 1310 ps plain).
 
 8. Bus study
 ------------
