@@ -484,7 +484,7 @@ converts coupling capacitance to substrate capacitance and can double-count
 preserved coupling caps", and neither ``extract no coupling`` nor
 ``extract no resistance`` before ``extresist`` avoids it. ``sortarc
 extract`` therefore rebuilds the capacitor cards from the ``.ext`` and
-``.res.ext`` files of the same run, as the architecture document lays down
+``.res.ext`` files of the same run, as the sortarc architecture lays down
 in Section 2. Each net's capacitance to substrate is read once from its
 ``node`` record and spread over its subnodes in proportion to the values of
 their ``rnode`` records, and each ``cap`` record is written once, between
@@ -523,7 +523,9 @@ mux2i_1). In the rebuilt netlists every net lies within 0.43% of the
 capacitance-only netlist, except a_204_297# of mux2i_1 at 35.4 aF against
 34.7 aF (+2.3%). That net has two couplings below 1 aF (0.36 and 0.43 aF),
 which Magic writes as 0 in the capacitance-only netlist, so the test of
-``tests/test_extract.py`` that holds every net within 1% fails on it.
+``tests/test_extract.py`` that holds every net within 1% misses on it. The
+miss stands on ``signoff/pending`` as the row
+``miss:test:rc-net-capacitance:mux2i_1``.
 
 Both modes were built and signed off on commit e3374c4, each with
 ``make extracted PARASITICS=c JOBS=4`` or ``make extracted PARASITICS=rc
@@ -568,11 +570,12 @@ same figures. For comparison, the plain netlists gave 19.14% (xnor2_2) and
 capacitance-only pair reached the 1.5 ns limit at ss_125C_1v60 at 97.5 fF
 and 46.7 fF against 99.8 fF and 49.0 fF plain.
 
-The library is built with capacitance only, because the architecture keeps
-capacitance only as the library's mode and the resistive mode as a study
-whose figures are given as measured. With the rebuilt capacitors the
-resistive pair still misses the 10% bound, at 10.26%. The histograms of the
-capacitance-only pair are in
+The library is built with capacitance only. That mode meets the 10% bound
+with room (5.55%), while the resistive pair, with its capacitors rebuilt,
+still misses it (10.26%) and reads slow against the kit in 94.9% of its
+entries. The architecture keeps capacitance only as the library's mode, and
+the resistive mode is a study whose figures are given as measured. The
+histograms of the capacitance-only pair are in
 ``reports/kit-histograms-extracted.tt_100C_1v80.md``.
 
 8. Bus study

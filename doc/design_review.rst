@@ -492,7 +492,12 @@ without the repair.
        capacitance once, spread over its subnodes in Magic's proportions,
        and each coupling once. Device and resistor cards stay as Magic
        wrote them.
-     - RCTESTS
+     - ``tests/test_extract.py``: one pin coupling written once, an internal
+       net's coupling on its largest subnode in both orders, garbled
+       records and missing files, four resistive extractions giving one
+       text, and every net of the resistive xnor2_2 and mux2i_1 within 1%
+       of capacitance only (mux2i_1 a_204_297# misses at +2.3% and stands
+       on ``signoff/pending``).
    * - V2
      - maj3_1 with X7 turned into an NMOS analysed as contention at
        A=1 B=0 C=0, where a node floats, and as a clean 1 at A=1 B=0 C=1,

@@ -83,7 +83,7 @@ The figures below come from the runs named in the first column.
 | `make check-reduction` in the `make lib` of commit 53e8774 | 8 side states of a2bb2oi_1 simulated of its 12 (B1 and B2 to Y, three states each joined by their stage inputs), no other cell reduced; the four dropped states lie within 33% of the 5% or 2 ps bound of their class's tables at every point and corner (`doc/datasheet.rst`, Section 6) |
 | `.ci/run` of commit 02d4107 on a clean clone, limited to two cores | sample: SIGNOFF PASS, 1122 of 1122 arc items, kit median 13.84% (plain); extracted: SIGNOFF PASS, 447 of 447 arc items, kit median 5.55% (extracted, bound 10%), xnor2_2 5.90%, mux2i_1 5.29%; 1734 s to the end of sign-off, 52.4 CPU-minutes in all |
 | `make extracted PARASITICS=c JOBS=4`, then `signoff run signoff/sortarc-extracted.toml`, on commit e3374c4 | SIGNOFF PASS, 447 of 447 arc items, kit median 5.55% (extracted, bound 10%), xnor2_2 5.90%, mux2i_1 5.29%; 510 CPU-seconds for `make extracted` |
-| `make extracted PARASITICS=rc JOBS=4`, then `signoff run signoff/sortarc-extracted.toml`, on commit e3374c4, with the capacitor cards rebuilt from Magic's `.ext` and `.res.ext` | SIGNOFF FAIL on the kit median alone, 10.26% against the 10% bound, xnor2_2 9.52%, mux2i_1 10.90% (11.68% before the rebuild, on commit 02d4107); 447 of 447 arc items; 688 CPU-seconds for `make extracted`. The library is built with capacitance only, because the architecture keeps capacitance only as the library's mode and the resistive mode as a study whose figures are given as measured (`doc/datasheet.rst`, Section 7) |
+| `make extracted PARASITICS=rc JOBS=4`, then `signoff run signoff/sortarc-extracted.toml`, on commit e3374c4, with the capacitor cards rebuilt from Magic's `.ext` and `.res.ext` | SIGNOFF FAIL on the kit median alone, 10.26% against the 10% bound, xnor2_2 9.52%, mux2i_1 10.90% (11.68% before the rebuild, on commit 02d4107); 447 of 447 arc items; 688 CPU-seconds for `make extracted`. The library is built with capacitance only, which meets the 10% bound with room, while the resistive pair still misses it with its capacitors rebuilt; the architecture keeps capacitance only as the library's mode and the resistive mode as a study whose figures are given as measured (`doc/datasheet.rst`, Section 7) |
 
 Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`, the three-state checks of ebufn_8 are in `reports/tristate_disable.CORNER.md` and `reports/tristate_cap.CORNER.md`, and the reduction check is in `reports/reduction.CORNER.md`, all from the `make lib` of commit 53e8774. The pi-against-ladder check is in `reports/pi_ladder.CORNER.md`, from `make check-pi` of commit d576565 on the `make lib` of commit 0a1bf81. The histograms of the extracted pair are in `reports/kit-histograms-extracted.tt_100C_1v80.md`, from the `.ci/run` of commit 02d4107. The five-wire bus study is in `reports/bus.md`, from `make study-bus` of commit 0f4b38b. Its worst RC class has both neighbours of the centre wire switching against the centre, as the reference found, but under RLC the same class stays worst (62.97 ps against 27.41 ps with every wire rising), so the reference's RLC finding stands on `signoff/pending` as a listed miss.
 
