@@ -537,7 +537,7 @@ without the repair.
      - ``tests/test_spice_cache.py`` (a file size limit that stops the
        deck write, and one that stops the record write).
    * - V6
-     - A state's ``when`` changed by hand from ``B&!C`` to ``B&C`` in
+     - A state's ``when`` edited from ``B&!C`` to ``B&C`` in
        maj3_1's analysis file was written to the Liberty with exit 0.
      - serious
      - The analysis file carries the SHA-256 of its body, and the writer
@@ -563,7 +563,7 @@ without the repair.
        (a transmission gate into an output, into a stage node, and onto an
        output that a three-state inverter also drives).
    * - V9
-     - The analysis imported a helper from a check module.
+     - The analysis imported ``vector_text`` from a check module.
      - minor
      - ``vector_text`` moved to ``sortarc.vectors``, below both.
      - ``tests/test_switch.py`` (the analysis loads no check module) and

@@ -269,7 +269,7 @@ def test_edited_analysis_refused(tmp_path, maj3_1):
     switch.write_analysis(maj3_1, path)
     assert switch.read_analysis(path) == maj3_1
 
-    # one state's condition changed by hand, its digest left as written
+    # one state's condition edited, its digest left as written
     text = path.read_text()
     assert text.count('"when": "B&!C"') == 1
     path.write_text(text.replace('"when": "B&!C"', '"when": "B&C"'))
