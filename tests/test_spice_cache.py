@@ -350,7 +350,9 @@ def test_a_failing_write_gives_one_line_with_its_path(tmp_path, limit, failing):
 
 def test_a_full_disk_is_named_with_its_path():
     full = OSError(28, "No space left on device", "/build/cache/ab/abcd.json")
-    assert pool._cause(full) == "cannot write /build/cache/ab/abcd.json: No space left on device"
+    assert pool._cause(full) == "/build/cache/ab/abcd.json: No space left on device"
+    missing = FileNotFoundError(2, "No such file or directory", "/kit/cell.spice")
+    assert pool._cause(missing) == "/kit/cell.spice: No such file or directory"
     assert pool._cause(FileError("cannot write /build/x: No space left on device")) == \
         "cannot write /build/x: No space left on device"
     assert pool._cause(RuntimeError("first:\n  second\n")) == "RuntimeError: first: second"

@@ -177,7 +177,7 @@ def _cause(exc: Exception) -> str:
     if isinstance(exc, (FileError, CacheError)):
         return str(exc)
     if isinstance(exc, OSError) and exc.filename:
-        return f"cannot write {exc.filename}: {exc.strerror}"
+        return f"{exc.filename}: {exc.strerror}"
     lines = [line.strip() for line in f"{type(exc).__name__}: {exc}".splitlines()]
     return " ".join(line for line in lines if line)
 
