@@ -9,7 +9,7 @@ import pytest
 
 from sortarc import bus
 from sortarc.bus import BusError, Conductor, Layer, Line
-from sortarc.checks.tristate import listed_misses
+from sortarc.pending import listed_misses
 from sortarc.spice import measure
 from sortarc.spice.decks import render, spice_number
 from sortarc.spice.jobs.bus import BusJob, ladder_cards

@@ -4,8 +4,8 @@
 import pytest
 
 from sortarc import kit
-from sortarc.checks import tristate
-from sortarc.checks.summary import read_options
+from sortarc.checks import harness
+from sortarc.checks.harness import read_options
 
 
 def test_options_and_other_words_are_split():
@@ -27,9 +27,9 @@ def test_garbled_options_fail(arguments, message):
 def test_pending_is_an_option_only_where_allowed():
     corner = kit.reference_corner().name
     with pytest.raises(kit.KitError, match="unknown option --pending"):
-        tristate.parse_arguments(["--corner", corner, "--pending", "p", "ebufn_8"])
-    *_, pending = tristate.parse_arguments(["--corner", corner, "--pending", "p", "ebufn_8"],
-                                           pending=True)
-    assert str(pending) == "p"
+        harness.parse_arguments(["--corner", corner, "--pending", "p", "ebufn_8"])
+    options = harness.parse_arguments(["--corner", corner, "--pending", "p", "ebufn_8"],
+                                      pending=True)
+    assert str(options.pending) == "p"
     with pytest.raises(kit.KitError, match="--corner is required"):
-        tristate.parse_arguments(["ebufn_8"])
+        harness.parse_arguments(["ebufn_8"])

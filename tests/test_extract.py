@@ -11,7 +11,7 @@ import pytest
 
 from sortarc import extract, kit, netlist
 from sortarc.checks import batch
-from sortarc.checks.tristate import listed_misses
+from sortarc.pending import listed_misses
 from sortarc.spice import models
 from sortarc.spice.decks import spice_number
 

@@ -7,9 +7,9 @@ from pathlib import Path
 import pytest
 
 from sortarc import kit, switch
-from sortarc.checks import max_capacitance, tristate
+from sortarc.checks import harness, max_capacitance, written_liberty
 from sortarc.checks.max_capacitance import Point, Result, Run
-from sortarc.checks.tristate import TristateError
+from sortarc.checks.written_liberty import LibertyReadError
 from sortarc.load_limit import LimitPoint, limiting_point
 
 CASES = Path(__file__).parent / "cases" / "max_capacitance"
@@ -126,7 +126,7 @@ def write_build(folder: Path, analysis: dict, text: str | None) -> Path:
     build = folder / "build"
     switch.write_analysis(analysis, build / "analysis" / f"{CELL}.json")
     if text is not None:
-        path = tristate.liberty_path(build, CORNER.name)
+        path = written_liberty.liberty_path(build, CORNER.name)
         path.parent.mkdir(parents=True)
         path.write_text(text)
     return build
@@ -140,21 +140,21 @@ def case_text() -> str:
 
 def test_missing_max_capacitance_fails(tmp_path, analysis):
     build = write_build(tmp_path, analysis, case_text().replace(WRITTEN, ""))
-    with pytest.raises(TristateError, match="0 'max_capacitance' attributes"):
-        max_capacitance.plan_cell(analysis, CORNER, tristate.liberty_path(build, CORNER.name))
+    with pytest.raises(LibertyReadError, match="0 'max_capacitance' attributes"):
+        max_capacitance.plan_cell(analysis, CORNER, written_liberty.liberty_path(build, CORNER.name))
 
 
 def test_missing_header_limit_fails(tmp_path, analysis):
     text = case_text().replace("default_max_transition : 1.5;", "")
     build = write_build(tmp_path, analysis, text)
-    with pytest.raises(TristateError, match="0 'default_max_transition' attributes"):
-        max_capacitance.plan_cell(analysis, CORNER, tristate.liberty_path(build, CORNER.name))
+    with pytest.raises(LibertyReadError, match="0 'default_max_transition' attributes"):
+        max_capacitance.plan_cell(analysis, CORNER, written_liberty.liberty_path(build, CORNER.name))
 
 
 def test_missing_liberty_fails_the_command(tmp_path, analysis):
     build = write_build(tmp_path, analysis, None)
     assert max_capacitance.main(["--build", str(build), "--corner", CORNER.name, "inv_1"]) == 1
-    report = tristate.report_path(build, "max_capacitance", CORNER.name).read_text()
+    report = harness.report_path(build, "max_capacitance", CORNER.name).read_text()
     assert "written Liberty missing" in report
 
 
@@ -163,7 +163,7 @@ def test_the_named_library_is_read(tmp_path, analysis):
     # the written library is sortarc__CORNER.lib, so another name finds none
     assert max_capacitance.main(["--build", str(build), "--library", "sortarc_extracted",
                                  "--corner", CORNER.name, "inv_1"]) == 1
-    report = tristate.report_path(build, "max_capacitance", CORNER.name).read_text()
+    report = harness.report_path(build, "max_capacitance", CORNER.name).read_text()
     assert f"sortarc_extracted__{CORNER.name}.lib" in report
     assert "written Liberty missing" in report
 
@@ -172,7 +172,8 @@ def test_the_named_library_is_read(tmp_path, analysis):
     (["--library"], "--library needs exactly one value"),
     (["--library", "a", "--library", "b"], "--library needs exactly one value"),
     (["--library", "a/b"], "library name 'a/b' is not a plain name"),
-    (["-j", "0"], "-j '0' is not a positive count"),
+    (["-j", "0"], "deck count 0 is not positive"),
+    (["-j", "two"], "deck count 'two' is not a whole number"),
 ])
 def test_garbled_options_fail_the_command(words, message, capsys):
     assert max_capacitance.main(["--corner", CORNER.name, "inv_1"] + words) == 1
@@ -181,7 +182,7 @@ def test_garbled_options_fail_the_command(words, message, capsys):
 
 def test_inv_1_simulated_at_its_max_capacitance(tmp_path, analysis):
     build = write_build(tmp_path, analysis, case_text())
-    path = tristate.liberty_path(build, CORNER.name)
+    path = written_liberty.liberty_path(build, CORNER.name)
     result, = max_capacitance.check_cell(analysis, CORNER, path, build)
     found = result.point.found
     assert (result.point.output, found.edge, found.slew) == ("Y", "rise", 1.5)
@@ -192,7 +193,7 @@ def test_inv_1_simulated_at_its_max_capacitance(tmp_path, analysis):
     doubled = write_build(tmp_path / "doubled", analysis,
                           case_text().replace(WRITTEN, "max_capacitance : 0.219522;"))
     result, = max_capacitance.check_cell(analysis, CORNER,
-                                         tristate.liberty_path(doubled, CORNER.name), doubled)
+                                         written_liberty.liberty_path(doubled, CORNER.name), doubled)
     assert not result.transition_passed
     assert not result.passed
     assert result.error > 0.5

@@ -9,7 +9,7 @@ from sortarc import kit, loads, spef
 from sortarc.checks import pi_ladder as check
 from sortarc.checks.pi_ladder import (PiLadderError, Result, Row, record_rows,
                                       slowest_states, unannotated_drivers)
-from sortarc.checks.tristate import delay_bound as margin
+from sortarc.checks.harness import delay_bound as margin
 from sortarc.thresholds import Thresholds
 
 SAMPLE = Path(__file__).parents[1] / "samples" / "tt_100C_1v80" / "sky130_fd_sc_hd__inv_1.lib"

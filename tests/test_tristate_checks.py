@@ -9,9 +9,11 @@ import pytest
 
 from sortarc import header, kit, liberty, switch
 from sortarc.characterise import read_records, records_path, write_records
-from sortarc.checks import batch, tristate, tristate_cap, tristate_disable
+from sortarc.checks import batch, harness, tristate, tristate_cap, tristate_disable, written_liberty
 from sortarc.checks.batch import BatchError
 from sortarc.checks.tristate import TristateError
+from sortarc.checks.written_liberty import LibertyReadError
+from sortarc.pending import PendingError, listed_misses
 from sortarc.spice.decks import spice_number
 
 CASES = Path(__file__).parent / "cases" / "tristate"
@@ -45,7 +47,7 @@ def write_build(folder: Path, analysis: dict, cell_model: dict | None) -> Path:
     switch.write_analysis(analysis, build / "analysis" / f"{CELL}.json")
     if cell_model is not None:
         kit_header = header.read_kit_header(kit.grid_liberty(CORNER.name))
-        liberty.write_cell_library(tristate.liberty_path(build, CORNER.name), kit_header,
+        liberty.write_cell_library(written_liberty.liberty_path(build, CORNER.name), kit_header,
                                    CORNER, cell_model, "test_tristate_checks")
     return build
 
@@ -54,26 +56,26 @@ def write_build(folder: Path, analysis: dict, cell_model: dict | None) -> Path:
 # Bounds
 # ----------------------------------------------------------------------------
 def test_delay_bound_five_percent():
-    assert tristate.delay_agrees(0.1049, 0.100)
-    assert tristate.delay_agrees(0.0951, 0.100)
-    assert not tristate.delay_agrees(0.1051, 0.100)
-    assert not tristate.delay_agrees(0.0949, 0.100)
+    assert harness.delay_agrees(0.1049, 0.100)
+    assert harness.delay_agrees(0.0951, 0.100)
+    assert not harness.delay_agrees(0.1051, 0.100)
+    assert not harness.delay_agrees(0.0949, 0.100)
 
 
 def test_delay_bound_two_picosecond_floor():
     # 5% of 20 ps is 1 ps, so the 2 ps floor applies
-    assert tristate.delay_agrees(0.0219, 0.020)
-    assert tristate.delay_agrees(0.0181, 0.020)
-    assert not tristate.delay_agrees(0.0221, 0.020)
-    assert not tristate.delay_agrees(0.0179, 0.020)
-    assert not tristate.delay_agrees(float("nan"), 0.020)
+    assert harness.delay_agrees(0.0219, 0.020)
+    assert harness.delay_agrees(0.0181, 0.020)
+    assert not harness.delay_agrees(0.0221, 0.020)
+    assert not harness.delay_agrees(0.0179, 0.020)
+    assert not harness.delay_agrees(float("nan"), 0.020)
 
 
 def test_capacitance_bound_five_percent():
-    assert tristate.capacitance_agrees(0.01049, 0.010)
-    assert tristate.capacitance_agrees(0.00951, 0.010)
-    assert not tristate.capacitance_agrees(0.01051, 0.010)
-    assert not tristate.capacitance_agrees(0.00949, 0.010)
+    assert harness.capacitance_agrees(0.01049, 0.010)
+    assert harness.capacitance_agrees(0.00951, 0.010)
+    assert not harness.capacitance_agrees(0.01051, 0.010)
+    assert not harness.capacitance_agrees(0.00949, 0.010)
 
 
 # ----------------------------------------------------------------------------
@@ -178,14 +180,14 @@ def test_disable_deck_own_result_passes(tmp_path, analysis, deck_results, capsys
     output = capsys.readouterr().out
     assert status == 0, output
     assert output.count(" pass\n") == 4
-    report = tristate.report_path(build, "tristate_disable", CORNER.name).read_text()
+    report = harness.report_path(build, "tristate_disable", CORNER.name).read_text()
     assert report.startswith("# Three-state disable check at tt_100C_1v80")
     assert "--corner tt_100C_1v80 ebufn_8`" in report
 
 
 def run_disable(tmp_path, analysis, cell_model):
     build = write_build(tmp_path, analysis, cell_model)
-    return tristate_disable.check_cell(analysis, CORNER, tristate.liberty_path(build, CORNER.name),
+    return tristate_disable.check_cell(analysis, CORNER, written_liberty.liberty_path(build, CORNER.name),
                                        tmp_path / "run")
 
 
@@ -210,10 +212,10 @@ def test_missing_liberty_fails(tmp_path, analysis, capsys):
 
 def test_liberty_in_other_units_fails(tmp_path, analysis):
     build = write_build(tmp_path, analysis, model({"cell_rise": 0.1, "cell_fall": 0.03}))
-    path = tristate.liberty_path(build, CORNER.name)
+    path = written_liberty.liberty_path(build, CORNER.name)
     path.write_text(path.read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
-    with pytest.raises(TristateError, match="units '1ps'"):
-        tristate.read_cell(path, CELL)
+    with pytest.raises(LibertyReadError, match="units '1ps'"):
+        written_liberty.read_cell(path, CELL)
 
 def test_missing_disable_group_fails(tmp_path, analysis, deck_results, cached_decks):
     cell_model = model(deck_delays(deck_results))
@@ -233,7 +235,7 @@ def test_missing_cell_or_state_fails(tmp_path, analysis, deck_results, cached_de
                                      message):
     cell_model = model(deck_delays(deck_results))
     change(cell_model)
-    with pytest.raises(TristateError, match=message):
+    with pytest.raises(harness.CheckError, match=message):
         run_disable(tmp_path, analysis, cell_model)
 
 
@@ -324,7 +326,7 @@ def test_liberty_takes_the_largest_state_in_either_order(tmp_path, analysis, cur
     largest = max(curve.integral() for curve in curves)
     build = write_build(tmp_path, analysis, model({"cell_rise": 0.1, "cell_fall": 0.03},
                                                   (largest, largest, largest)))
-    cell_group = tristate.read_cell(tristate.liberty_path(build, CORNER.name), CELL)
+    cell_group = written_liberty.read_cell(written_liberty.liberty_path(build, CORNER.name), CELL)
     for order in (curves, curves[::-1]):
         comparisons = tristate_cap.liberty_comparisons(cell_group, order)
         assert [item.name for item in comparisons] == list(tristate_cap.LIBERTY_KEYS)
@@ -335,7 +337,7 @@ def test_doubled_liberty_capacitance_fails(tmp_path, analysis, curves):
     largest = max(curve.integral() for curve in curves)
     build = write_build(tmp_path, analysis, model({"cell_rise": 0.1, "cell_fall": 0.03},
                                                   (largest, 2 * largest, largest)))
-    cell_group = tristate.read_cell(tristate.liberty_path(build, CORNER.name), CELL)
+    cell_group = written_liberty.read_cell(written_liberty.liberty_path(build, CORNER.name), CELL)
     comparisons = tristate_cap.liberty_comparisons(cell_group, curves)
     assert [item.passed for item in comparisons] == [False, True, True]
 
@@ -414,10 +416,10 @@ def test_listed_item_that_passes_fails(tmp_path, analysis, curves, capsys):
 def test_garbled_miss_rows_fail(tmp_path, rows, match):
     path = tmp_path / "pending"
     path.write_text(rows.format(item=LOW_FALL))
-    with pytest.raises(tristate.TristateError, match=match):
-        tristate.listed_misses(path, "three-state-capacitance")
+    with pytest.raises(PendingError, match=match):
+        listed_misses(path, "three-state-capacitance")
 
 
 def test_missing_miss_list_fails(tmp_path):
-    with pytest.raises(tristate.TristateError, match="open-item list missing"):
-        tristate.listed_misses(tmp_path / "none", "three-state-capacitance")
+    with pytest.raises(PendingError, match="open-item list missing"):
+        listed_misses(tmp_path / "none", "three-state-capacitance")

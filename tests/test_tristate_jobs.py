@@ -11,7 +11,8 @@ from sortarc.characterise import (CharacteriseError, arc_jobs, cell_jobs, disabl
 from sortarc.header import kit_grid, read_kit_header
 from sortarc.spice import cache
 from sortarc.spice.decks import DeckError
-from sortarc.spice.jobs import REGISTRY, job_class
+from sortarc.spice.jobs import arc, bus, ladder  # noqa: F401  (each registers its kind)
+from sortarc.spice.jobs.base import REGISTRY, job_class
 from sortarc.spice.jobs.disable import DisableJob
 from sortarc.spice.jobs.enable import EnableJob
 from sortarc.spice.jobs.output_cap import OutputCapJob

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from sortarc import kit
+from sortarc.pending import sort_misses
 
 # ----------------------------------------------------------------------------
 # Constants (um, F, H, ohm, ns)
@@ -425,15 +426,6 @@ def study_runs() -> list[StudyRun]:
     return runs
 
 
-def study_jobs(values: BusValues, runs: list[StudyRun]) -> list:
-    from sortarc.spice.jobs.bus import BusJob
-
-    return [BusJob(run.model, values.line, values.source_resistance, list(run.patterns),
-                   resistance_factor=run.resistance_factor,
-                   capacitance_factor=run.capacitance_factor, rise=run.rise)
-            for run in runs]
-
-
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
@@ -543,8 +535,6 @@ def study_results(values: BusValues, runs: list[StudyRun], records: list[dict]) 
 def judge(criteria: dict, listed: dict[str, str]) -> tuple[list[str], bool]:
     """Lines on each criterion and row, and whether the study stands: a miss needs
     its row, and a row needs its miss."""
-    from sortarc.checks.tristate import sort_misses
-
     misses = [item for item in CRITERIA if not criteria[item]["passed"]]
     _, unlisted, stale = sort_misses(misses, listed)
     lines = []

@@ -355,12 +355,13 @@ def command_histogram(arguments) -> int:
 
 def command_study(arguments) -> int:
     from sortarc import bus
-    from sortarc.checks.tristate import listed_misses
+    from sortarc.pending import listed_misses
+    from sortarc.spice.jobs.bus import study_jobs
     from sortarc.spice.pool import RunStats, run_jobs
 
     values = bus.bus_values(bus.read_layer())
     runs = bus.study_runs()
-    jobs = bus.study_jobs(values, runs)
+    jobs = study_jobs(values, runs)
     listed = listed_misses(arguments.pending, bus.STUDY, kind="study")
 
     stats = RunStats()
@@ -430,13 +431,12 @@ CELL_COMMANDS = {
 
 
 def _deck_count(text: str) -> int:
+    from sortarc.spice import deck_count
+
     try:
-        count = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"deck count {text!r} is not a whole number") from None
-    if count < 1:
-        raise argparse.ArgumentTypeError(f"deck count {count} is not positive")
-    return count
+        return deck_count(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def _library_name(text: str) -> str:

@@ -7,7 +7,7 @@ import math
 import sys
 
 from sortarc import cdl, kit, netlist, switch
-from sortarc.checks.summary import read_options, run_checks
+from sortarc.checks.harness import read_options, run_checks
 
 TOOL = "cdl-spice"
 

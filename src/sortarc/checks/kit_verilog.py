@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from sortarc import kit, switch
-from sortarc.checks.summary import run_checks
+from sortarc.checks.harness import run_checks
 from sortarc.vectors import vector_text
 
 TOOL = "kit-verilog"

@@ -10,12 +10,11 @@ from pathlib import Path
 
 from sortarc import header, kit, load_limit
 from sortarc.characterise import _three_state_edges, simulated_netlist
-from sortarc.checks import tristate
-from sortarc.checks.tristate import TristateError
+from sortarc.checks import harness, written_liberty
 from sortarc.load_limit import LimitPoint, LoadLimitError
 from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.jobs.enable import EnableJob
-from sortarc.spice.pool import SimulationError, run_jobs
+from sortarc.spice.pool import run_jobs
 from sortarc import tables
 from sortarc.tables import EDGES, SENSES
 
@@ -34,11 +33,11 @@ RULE_RELATIVE = 1e-5
 TIMED_TYPES = ("combinational", "three_state_enable")
 
 
-class MaxCapacitanceError(TristateError):
+class MaxCapacitanceError(harness.CheckError):
     pass
 
 
-CHECK_ERRORS = tristate.CHECK_ERRORS + (LoadLimitError, SimulationError)
+CHECK_ERRORS = harness.CHECK_ERRORS + (LoadLimitError,)
 
 
 def transition_agrees(simulated: float, limit: float) -> bool:
@@ -55,10 +54,10 @@ def header_limit(path) -> float:
         raise MaxCapacitanceError(f"written Liberty missing: {path}")
     text = kit.read_text(path, "written Liberty")
     try:
-        library = tristate._parse(header.header_text(text), f"header of {path}")
+        library = written_liberty.parse_group(header.header_text(text), f"header of {path}")
     except header.HeaderError as error:
         raise MaxCapacitanceError(f"{path}: {error}") from None
-    limit = tristate.number(library, "default_max_transition", f"header of {path}")
+    limit = written_liberty.number(library, "default_max_transition", f"header of {path}")
     if not limit > 0:
         raise MaxCapacitanceError(f"{path}: default_max_transition {limit:g} is not positive")
     return limit
@@ -67,7 +66,7 @@ def header_limit(path) -> float:
 def _text(group, name: str, where: str, required: bool = True) -> str | None:
     if not group.get_attributes(name) and not required:
         return None
-    return str(tristate.attribute(group, name, where)).strip('"')
+    return str(written_liberty.attribute(group, name, where)).strip('"')
 
 
 def timing_groups(pin_group, output: str, where: str) -> list[dict]:
@@ -96,7 +95,7 @@ def timing_groups(pin_group, output: str, where: str) -> list[dict]:
             for name in (f"cell_{edge}", f"{edge}_transition"):
                 if not timing.get_groups(name):
                     continue
-                slews, loads, values = tristate.table(timing, name, label)
+                slews, loads, values = written_liberty.table(timing, name, label)
                 if axes is None:
                     axes = (slews, loads)
                 elif axes != (slews, loads):
@@ -143,8 +142,8 @@ def written_points(cell_group, analysis: dict, limit: float) -> list[Point]:
     points = []
     for output in analysis["outputs"]:
         where = f"{kit.short_name(cell)} {output}"
-        pin = tristate.pin_group(cell_group, output, where)
-        written = tristate.number(pin, "max_capacitance", f"{where} pin")
+        pin = written_liberty.pin_group(cell_group, output, where)
+        written = written_liberty.number(pin, "max_capacitance", f"{where} pin")
         if not written > 0:
             raise MaxCapacitanceError(f"{where}: max_capacitance {written:g} is not positive")
         found = load_limit.limiting_point(timing_groups(pin, output, where), limit, where)
@@ -285,7 +284,7 @@ class Result:
 
 def plan_cell(analysis: dict, corner: kit.Corner, liberty_path) -> list[tuple[Point, list[Run]]]:
     limit = header_limit(liberty_path)
-    cell_group = tristate.read_cell(liberty_path, analysis["cell"])
+    cell_group = written_liberty.read_cell(liberty_path, analysis["cell"])
     return [(point, simulation_runs(analysis, corner, point))
             for point in written_points(cell_group, analysis, limit)]
 
@@ -319,11 +318,11 @@ def result_line(cell: str, result: Result) -> str:
         rule += " (last grid load)"
     return (f"{TOOL}: {kit.short_name(cell)} {point.output}: "
             f"{load_limit.group_name(point.group)} {found.edge} at slew "
-            f"{found.slew * 1e3:.1f} ps, state {tristate.state_text(result.side) or 'none'}: "
+            f"{found.slew * 1e3:.1f} ps, state {harness.state_text(result.side) or 'none'}: "
             f"max_capacitance {point.written * 1e3:.4f} fF{rule}, transition "
             f"{result.simulated * 1e3:.1f} ps (table {point.table_transition * 1e3:.1f} ps) "
             f"against {result.target * 1e3:.1f} ps, error "
-            f"{tristate.percent(result.error)} {'pass' if result.passed else 'MISS'}")
+            f"{harness.percent(result.error)} {'pass' if result.passed else 'MISS'}")
 
 
 # ----------------------------------------------------------------------------
@@ -367,12 +366,12 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
             lines.append(
                 f"| {kit.short_name(cell)} | {point.output} "
                 f"| {load_limit.group_name(point.group)} | {found.edge} "
-                f"| {found.slew * 1e3:.1f} | {tristate.state_text(result.side) or '-'} "
+                f"| {found.slew * 1e3:.1f} | {harness.state_text(result.side) or '-'} "
                 f"| {written} | {result.simulated * 1e3:.1f} | {point.table_transition * 1e3:.1f} "
                 f"| {point.limit * 1e3:.1f} "
-                f"| {tristate.percent(result.error)} | {'pass' if result.passed else 'miss'} |")
+                f"| {harness.percent(result.error)} | {'pass' if result.passed else 'miss'} |")
         lines.append("")
-    lines += tristate.failure_lines(failures)
+    lines += harness.failure_lines(failures)
     return "\n".join(lines)
 
 
@@ -383,61 +382,28 @@ USAGE = (f"usage: python -m {MODULE} --corner CORNER [--build DIR] [--library NA
          f"CELL ...")
 
 
-def _take(arguments: list[str], names: tuple[str, ...]) -> tuple[str | None, list[str]]:
-    """The one value given after any of `names`, and the other words."""
-    rest, value = [], None
-    arguments = list(arguments)
-    while arguments:
-        word = arguments.pop(0)
-        if word not in names:
-            rest.append(word)
-            continue
-        if not arguments or value is not None:
-            raise kit.KitError(f"{word} needs exactly one value")
-        value = arguments.pop(0)
-    return value, rest
-
-
-def _library(arguments: list[str]) -> tuple[str, list[str]]:
-    """The merged library's name (BUILD/lib/NAME__CORNER.lib), sortarc by default."""
-    library, rest = _take(arguments, ("--library",))
-    if library is not None and not kit.WORD.match(library):
-        raise kit.KitError(f"library name {library!r} is not a plain name")
-    return library or "sortarc", rest
-
-
-def _workers(arguments: list[str]) -> tuple[int | None, list[str]]:
-    value, rest = _take(arguments, ("-j", "--jobs"))
-    if value is not None and (not value.isdigit() or int(value) < 1):
-        raise kit.KitError(f"-j {value!r} is not a positive count")
-    return None if value is None else int(value), rest
-
-
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
-    try:
-        library, rest = _library(arguments)
-        workers, rest = _workers(rest)
-        corner, build, cells = tristate.parse_arguments(rest)
-    except kit.KitError as error:
-        print(f"{TOOL}: {error}")
-        print(USAGE)
+    options = harness.open_run(TOOL, USAGE, arguments, "max_capacitance", library=True,
+                               workers=True)
+    if options is None:
         return 1
+    corner, build, cells, workers = options.corner, options.build, options.cells, options.workers
 
-    liberty_path = tristate.liberty_path(build, corner.name, library)
+    liberty_path = written_liberty.liberty_path(build, corner.name, options.library)
     plans, failures = {}, []
     for cell in cells:
         try:
-            analysis = tristate.read_analysis(build, cell)
+            analysis = harness.read_analysis(build, cell)
             plans[cell] = plan_cell(analysis, corner, liberty_path)
         except CHECK_ERRORS as error:
             print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {error}")
             failures.append((cell, str(error)))
 
-    checked = tristate.judge_cells(TOOL, corner, plans, plan_jobs, evaluate, result_line,
+    checked = harness.judge_cells(TOOL, corner, plans, plan_jobs, evaluate, result_line,
                                    workers, build, CHECK_ERRORS, failures)
 
-    return tristate.close_run(
+    return harness.close_run(
         TOOL, MODULE, arguments, build, "max_capacitance", corner,
         lambda command: report(corner, command, liberty_path, checked, failures),
         checked, failures, "outputs")

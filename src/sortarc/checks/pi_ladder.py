@@ -14,13 +14,11 @@ from pathlib import Path
 from sortarc import header, kit, loads, reduction, spef, tables
 from sortarc.characterise import (_cell_fields, _three_state_edges, read_records,
                                   records_path)
-from sortarc.checks import tristate
-from sortarc.checks.max_capacitance import _library, _workers
+from sortarc.checks import harness, tristate, written_liberty
 from sortarc.files import FileError, write_atomic
 from sortarc.header import kit_grid
 from sortarc.model import RECORD_KINDS, ModelError, arc_record
 from sortarc.spice.jobs.ladder import DeckLoad, LadderJob
-from sortarc.spice.pool import SimulationError
 from sortarc.tables import EDGES, TableError
 
 TOOL   = "pi-ladder"
@@ -32,11 +30,11 @@ LOAD_NAMES  = ("ladder", "pi", "lumped")
 STA_TIMEOUT = 300
 ANNOTATION  = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
 
-CHECK_ERRORS = tristate.CHECK_ERRORS + (loads.LoadError, spef.SpefError, ModelError,
-                                        TableError, reduction.ReductionError, SimulationError)
+CHECK_ERRORS = harness.CHECK_ERRORS + (loads.LoadError, spef.SpefError, ModelError,
+                                        TableError, reduction.ReductionError)
 
 
-class PiLadderError(tristate.TristateError):
+class PiLadderError(harness.CheckError):
     pass
 
 
@@ -101,12 +99,12 @@ def signoff_load(cell: str, output: str, max_capacitance: float,
 
 def written_limits(liberty_path, analysis: dict) -> dict[str, float]:
     """max_capacitance of every output of the cell in the written library (pF)."""
-    cell_group = tristate.read_cell(liberty_path, analysis["cell"])
+    cell_group = written_liberty.read_cell(liberty_path, analysis["cell"])
     limits = {}
     for output in analysis["outputs"]:
         where = f"{kit.short_name(analysis['cell'])} {output} in {liberty_path}"
-        pin = tristate.pin_group(cell_group, output, where)
-        value = tristate.number(pin, "max_capacitance", where)
+        pin = written_liberty.pin_group(cell_group, output, where)
+        value = written_liberty.number(pin, "max_capacitance", where)
         if not value > 0:
             raise PiLadderError(f"{where}: max_capacitance {value!r} pF is not positive")
         limits[output] = value
@@ -313,7 +311,7 @@ class Row:
 
     def share(self, quantity: str) -> float:
         ladder = self.values["ladder"][quantity]
-        return abs(self.values["pi"][quantity] - ladder) / tristate.delay_bound(ladder)
+        return abs(self.values["pi"][quantity] - ladder) / harness.delay_bound(ladder)
 
 
 @dataclass
@@ -391,7 +389,7 @@ def evaluate(planned: list[Planned], records: list[dict]) -> list[Result]:
     for entry, record in zip(planned, records):
         chosen = entry.chosen
         where = (f"{kit.short_name(entry.job.cell)} {chosen.name} "
-                 f"{tristate.state_text(chosen.state['side'])}")
+                 f"{harness.state_text(chosen.state['side'])}")
         results.append(Result(arc=chosen.name, side=dict(chosen.state["side"]),
                               edges=list(chosen.edges),
                               rows=record_rows(record, entry.job, where)))
@@ -411,12 +409,12 @@ def _percent(value: float) -> str:
 
 def miss_line(cell: str, corner: kit.Corner, result: Result) -> str:
     return (f"{TOOL}: miss: {kit.short_name(cell)} {result.arc} "
-            f"{tristate.state_text(result.side)} at {corner.name}")
+            f"{harness.state_text(result.side)} at {corner.name}")
 
 
 def result_line(cell: str, result: Result) -> str:
     row, quantity, share = result.worst()
-    return (f"{TOOL}: {kit.short_name(cell)} {result.arc} {tristate.state_text(result.side)}: "
+    return (f"{TOOL}: {kit.short_name(cell)} {result.arc} {harness.state_text(result.side)}: "
             f"worst {quantity} {_percent(row.error(quantity))} at slew "
             f"{row.slew * 1e3:g} ps {row.in_edge} to {row.out_edge}, "
             f"{100 * share:.0f}% of the bound, {'pass' if result.passed else 'miss'}")
@@ -432,8 +430,8 @@ def report(corner: kit.Corner, command: str, signoff: dict, checked: list, failu
              "edge, the state with the largest lumped delay at that capacitance was "
              "simulated on the ladder, on its pi and on the capacitance lumped, at the "
              "first, middle and last slew of the grid. The pi's delay and 20 to 80% "
-             f"transition at the driving point must lie within {100 * tristate.DELAY_RELATIVE:g}% or "
-             f"{tristate.DELAY_FLOOR * 1e3:g} ps of the ladder's, whichever is larger. The lumped and "
+             f"transition at the driving point must lie within {100 * harness.DELAY_RELATIVE:g}% or "
+             f"{harness.DELAY_FLOOR * 1e3:g} ps of the ladder's, whichever is larger. The lumped and "
              "far-end figures are given as measured and are not judged. Three-state disable "
              "arcs are not run, because their delay is measured with the output held at "
              "half the supply and the load has no effect.", ""]
@@ -471,7 +469,7 @@ def report(corner: kit.Corner, command: str, signoff: dict, checked: list, failu
                 passed = max(row.share(quantity) for quantity in COMPARED) <= 1.0
                 lines.append(
                     f"| {kit.short_name(cell)} | {result.arc} "
-                    f"| {tristate.state_text(result.side)} | {', '.join(result.edges)} "
+                    f"| {harness.state_text(result.side)} | {', '.join(result.edges)} "
                     f"| {row.slew * 1e3:g} | {row.in_edge} to {row.out_edge} "
                     f"| {_ps(ladder['delay'])} | {_percent(row.error('delay'))} "
                     f"| {_ps(ladder['transition'])} "
@@ -481,7 +479,7 @@ def report(corner: kit.Corner, command: str, signoff: dict, checked: list, failu
         lines.append("")
     else:
         lines += ["No state was simulated, which fails the check.", ""]
-    lines += tristate.failure_lines(failures)
+    lines += harness.failure_lines(failures)
     return "\n".join(lines)
 
 
@@ -513,22 +511,22 @@ def write_loads(build: Path, corner: kit.Corner, analyses: dict, signoff: dict,
 
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
+    options = harness.open_run(TOOL, USAGE, arguments, "pi_ladder", library=True, workers=True)
+    if options is None:
+        return 1
+    corner, build, cells, workers = options.corner, options.build, options.cells, options.workers
     try:
-        library, rest = _library(arguments)
-        workers, rest = _workers(rest)
-        corner, build, cells = tristate.parse_arguments(rest)
         kit_header = header.read_kit_header(kit.grid_liberty(corner.name))
     except (kit.KitError, header.HeaderError) as error:
         print(f"{TOOL}: {error}")
-        print(USAGE)
         return 1
 
-    liberty_path = tristate.liberty_path(build, corner.name, library)
+    liberty_path = written_liberty.liberty_path(build, corner.name, options.library)
     failures = []
     analyses, records, signoff = {}, {}, {}
     for cell in cells:
         try:
-            analysis = tristate.read_analysis(build, cell)
+            analysis = harness.read_analysis(build, cell)
             limits = written_limits(liberty_path, analysis)
             records[analysis["cell"]] = read_records(
                 records_path(build, corner.name, analysis["cell"]))
@@ -560,14 +558,14 @@ def main(argv=None) -> int:
         print(f"{TOOL}: the loads of {corner.name} cannot be written or read: {error}")
         failures += [(cell, str(error)) for cell in analyses if cell not in plans]
 
-    checked = tristate.judge_cells(
+    checked = harness.judge_cells(
         TOOL, corner, plans, lambda plan: [entry.job for entry in plan], evaluate,
         result_line, workers, build, CHECK_ERRORS, failures)
     for cell, result in checked:
         if not result.passed:
             print(miss_line(cell, corner, result))
 
-    return tristate.close_run(
+    return harness.close_run(
         TOOL, MODULE, arguments, build, "pi_ladder", corner,
         lambda command: report(corner, command, signoff, checked, failures, spef_path, layer),
         checked, failures, "states")

@@ -9,10 +9,8 @@ from dataclasses import dataclass
 
 from sortarc import header, kit, reduction
 from sortarc.characterise import arc_jobs, disable_jobs, enable_jobs
-from sortarc.checks import tristate
-from sortarc.checks.max_capacitance import _workers
+from sortarc.checks import harness, tristate
 from sortarc.model import RECORD_KINDS
-from sortarc.spice.pool import SimulationError
 
 TOOL   = "reduction"
 MODULE = "sortarc.checks.reduction"
@@ -25,10 +23,10 @@ BOUND_NS       = 0.002
 POINT_KEYS = ("slew", "load", "in_edge", "out_edge")
 COMPARED   = ("delay", "transition")
 
-CHECK_ERRORS = tristate.CHECK_ERRORS + (reduction.ReductionError, SimulationError)
+CHECK_ERRORS = harness.CHECK_ERRORS + (reduction.ReductionError,)
 
 
-class ReductionCheckError(tristate.TristateError):
+class ReductionCheckError(harness.CheckError):
     pass
 
 
@@ -152,9 +150,9 @@ def evaluate(analysis: dict, jobs: list, records: list[dict], dropped: list) -> 
             key = (kind, arc["related_pin"], arc["output"], tuple(sorted(side.items())))
             if key not in by_key:
                 raise ReductionCheckError(f"{analysis['cell']} {name}: no record for side "
-                                          f"{tristate.state_text(side)}")
+                                          f"{harness.state_text(side)}")
             found.append(by_key[key])
-        where = f"{analysis['cell']} {name} {tristate.state_text(state['side'])}"
+        where = f"{analysis['cell']} {name} {harness.state_text(state['side'])}"
         count, quantity, point, own, taken, share = compare_records(found[0], found[1], where)
         results.append(Comparison(arc=name, side=dict(state["side"]), source=dict(source["side"]),
                                   reduction=how, points=count, worst_quantity=quantity,
@@ -185,7 +183,7 @@ def point_text(point: dict) -> str:
 
 def result_line(cell: str, result: Comparison) -> str:
     return (f"{TOOL}: {kit.short_name(cell)} {result.arc} "
-            f"{tristate.state_text(result.side)} from {tristate.state_text(result.source)} "
+            f"{harness.state_text(result.side)} from {harness.state_text(result.source)} "
             f"({result.reduction}): {result.worst_quantity} {result.own * 1e3:.2f} ps own, "
             f"{result.taken * 1e3:.2f} ps taken, {100 * result.share:.0f}% of the bound, "
             f"{'pass' if result.passed else 'miss'}")
@@ -213,15 +211,15 @@ def report(corner: kit.Corner, command: str, counts: dict, checked: list, failur
         for cell, result in checked:
             point = point_text(result.worst_point)
             lines.append(
-                f"| {kit.short_name(cell)} | {result.arc} | {tristate.state_text(result.side)} "
-                f"| {tristate.state_text(result.source)} | {result.reduction} | {result.points} "
+                f"| {kit.short_name(cell)} | {result.arc} | {harness.state_text(result.side)} "
+                f"| {harness.state_text(result.source)} | {result.reduction} | {result.points} "
                 f"| {result.worst_quantity} | {point} | {result.own * 1e3:.2f} "
                 f"| {result.taken * 1e3:.2f} | {100 * result.share:.0f}% "
                 f"| {'pass' if result.passed else 'miss'} |")
         lines.append("")
     else:
         lines += ["No state was dropped, so nothing was compared, which fails the check.", ""]
-    lines += tristate.failure_lines(failures)
+    lines += harness.failure_lines(failures)
     return "\n".join(lines)
 
 
@@ -233,31 +231,32 @@ USAGE = f"usage: python -m {MODULE} --corner CORNER [--build DIR] [-j N] CELL ..
 
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
+    options = harness.open_run(TOOL, USAGE, arguments, "reduction", workers=True)
+    if options is None:
+        return 1
+    corner, build, cells, workers = options.corner, options.build, options.cells, options.workers
     try:
-        workers, rest = _workers(arguments)
-        corner, build, cells = tristate.parse_arguments(rest)
         kit_header = header.read_kit_header(kit.grid_liberty(corner.name))
     except (kit.KitError, header.HeaderError) as error:
         print(f"{TOOL}: {error}")
-        print(USAGE)
         return 1
 
     plans, counts, failures = {}, {}, []
     for cell in cells:
         try:
-            analysis = tristate.read_analysis(build, cell)
+            analysis = harness.read_analysis(build, cell)
             counts[analysis["cell"]] = state_counts(analysis)
             plans[analysis["cell"]] = (analysis, *cell_plan(analysis, corner, kit_header))
         except CHECK_ERRORS as error:
             print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {error}")
             failures.append((cell, str(error)))
 
-    checked = tristate.judge_cells(
+    checked = harness.judge_cells(
         TOOL, corner, plans, lambda plan: plan[1],
         lambda plan, records: evaluate(plan[0], plan[1], records, plan[2]),
         result_line, workers, build, CHECK_ERRORS, failures)
 
-    return tristate.close_run(
+    return harness.close_run(
         TOOL, MODULE, arguments, build, "reduction", corner,
         lambda command: report(corner, command, counts, checked, failures),
         checked, failures, "dropped states")

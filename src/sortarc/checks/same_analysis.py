@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from sortarc import kit, switch
-from sortarc.checks.summary import run_checks
+from sortarc.checks.harness import run_checks
 
 TOOL = "same-analysis"
 

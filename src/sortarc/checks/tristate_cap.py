@@ -9,7 +9,8 @@ from pathlib import Path
 
 from sortarc import kit
 from sortarc.characterise import read_records, records_path, simulated_netlist
-from sortarc.checks import batch, tristate
+from sortarc import pending
+from sortarc.checks import batch, harness, tristate, written_liberty
 from sortarc.checks.tristate import TristateError
 from sortarc.spice import models
 from sortarc.spice.decks import render, spice_number
@@ -60,7 +61,7 @@ class Comparison:
 
     @property
     def passed(self) -> bool:
-        return tristate.capacitance_agrees(self.written, self.measured)
+        return harness.capacitance_agrees(self.written, self.measured)
 
 
 @dataclass
@@ -142,7 +143,7 @@ def record_comparisons(records: list[dict], curves: list[Curve]) -> list[Compari
     """Each state's charge capacitances in the records against its AC integral."""
     comparisons = []
     for curve in curves:
-        label = tristate.state_text(curve.state)
+        label = harness.state_text(curve.state)
         found = [record for record in records
                  if record.get("kind") == "output_cap" and record.get("pin") == curve.output
                  and record.get("side") == curve.state]
@@ -163,14 +164,14 @@ def liberty_comparisons(cell_group, curves: list[Curve]) -> list[Comparison]:
     """Each output's written capacitances against its largest AC integral."""
     comparisons = []
     for output in dict.fromkeys(curve.output for curve in curves):
-        where = f"{tristate.group_name(cell_group)} pin {output}"
-        pin = tristate.pin_group(cell_group, output, where)
+        where = f"{written_liberty.group_name(cell_group)} pin {output}"
+        pin = written_liberty.pin_group(cell_group, output, where)
         largest = max((curve for curve in curves if curve.output == output),
                       key=lambda curve: curve.integral())
-        label = tristate.state_text(largest.state)
+        label = harness.state_text(largest.state)
         for key in LIBERTY_KEYS:
             comparisons.append(Comparison("Liberty", output, label, key,
-                                          tristate.number(pin, key, where), largest.integral()))
+                                          written_liberty.number(pin, key, where), largest.integral()))
     return comparisons
 
 
@@ -186,12 +187,12 @@ def check_cell(analysis: dict, corner: kit.Corner, records_file, liberty_path,
 
     try:
         result.comparisons += record_comparisons(read_records(records_file), result.curves)
-    except tristate.CHECK_ERRORS as error:
+    except harness.CHECK_ERRORS as error:
         result.problems.append(f"records: {error}")
     try:
-        cell_group = tristate.read_cell(liberty_path, analysis["cell"])
+        cell_group = written_liberty.read_cell(liberty_path, analysis["cell"])
         result.comparisons += liberty_comparisons(cell_group, result.curves)
-    except tristate.CHECK_ERRORS as error:
+    except harness.CHECK_ERRORS as error:
         result.problems.append(f"Liberty: {error}")
     return result
 
@@ -204,7 +205,7 @@ def comparison_line(cell: str, comparison: Comparison) -> str:
     return (f"{TOOL}: {kit.short_name(cell)} {comparison.output} {comparison.source} "
             f"{comparison.name} against AC at {comparison.state}: written "
             f"{_femto(comparison.written)} fF, AC {_femto(comparison.measured)} fF, "
-            f"error {tristate.percent(tristate.relative_error(comparison.written, comparison.measured))} "
+            f"error {harness.percent(harness.relative_error(comparison.written, comparison.measured))} "
             f"{'pass' if comparison.passed else 'MISS'}")
 
 
@@ -224,7 +225,7 @@ def report(corner: kit.Corner, command: str, records_files: list, liberty_path,
         f"{BIAS_POINTS} points from 0 to {corner.vdd:g} V and takes the capacitance as the "
         f"imaginary part of its small-signal current over 2 pi f, at {middle / 1e6:g} MHz. "
         f"The trapezoid integral over the swing, divided by the swing, is compared within "
-        f"{tristate.CAP_RELATIVE:.0%} with the rise and fall charge capacitance of the same "
+        f"{harness.CAP_RELATIVE:.0%} with the rise and fall charge capacitance of the same "
         f"state in the records, and the largest integral of an output with its written "
         f"`rise_capacitance`, `fall_capacitance` and `capacitance`.",
         "",
@@ -241,10 +242,10 @@ def report(corner: kit.Corner, command: str, records_files: list, liberty_path,
         ]
         for cell, curve in curves:
             lines.append(
-                f"| {kit.short_name(cell)} | {curve.output} | {tristate.state_text(curve.state)} "
+                f"| {kit.short_name(cell)} | {curve.output} | {harness.state_text(curve.state)} "
                 f"| {_femto(curve.integral())} | {_femto(curve.integral(low))} "
                 f"| {_femto(curve.integral(high))} | {_femto(curve.half_supply)} "
-                f"| {tristate.percent(tristate.relative_error(curve.half_supply, curve.integral()))} |")
+                f"| {harness.percent(harness.relative_error(curve.half_supply, curve.integral()))} |")
         lines.append("")
 
     comparisons = [(result.cell, item) for result in results for item in result.comparisons]
@@ -260,7 +261,7 @@ def report(corner: kit.Corner, command: str, records_files: list, liberty_path,
             lines.append(
                 f"| {kit.short_name(cell)} | {item.output} | {item.source} | {item.name} "
                 f"| {item.state} | {_femto(item.written)} | {_femto(item.measured)} "
-                f"| {tristate.percent(tristate.relative_error(item.written, item.measured))} "
+                f"| {harness.percent(harness.relative_error(item.written, item.measured))} "
                 f"| {'pass' if item.passed else 'miss'} |")
         lines.append("")
 
@@ -283,23 +284,21 @@ CHECK = "three-state-capacitance"
 
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
-    try:
-        corner, build, cells, pending = tristate.parse_arguments(arguments, pending=True)
-    except kit.KitError as error:
-        print(f"{TOOL}: {error}")
-        print(USAGE)
+    options = harness.open_run(TOOL, USAGE, arguments, "tristate_cap", pending=True)
+    if options is None:
         return 1
+    corner, build, cells, open_items = options.corner, options.build, options.cells, options.pending
 
-    liberty_path = tristate.liberty_path(build, corner.name)
+    liberty_path = written_liberty.liberty_path(build, corner.name)
     results, failures, records_files = [], [], []
     for cell in cells:
         records_file = records_path(build, corner.name, cell)
         records_files.append(records_file)
         try:
-            analysis = tristate.read_analysis(build, cell)
+            analysis = harness.read_analysis(build, cell)
             run_folder = build / "check" / "tristate_cap" / corner.name / cell
             result = check_cell(analysis, corner, records_file, liberty_path, run_folder)
-        except tristate.CHECK_ERRORS as error:
+        except harness.CHECK_ERRORS as error:
             print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {error}")
             failures.append((cell, str(error)))
             continue
@@ -309,32 +308,32 @@ def main(argv=None) -> int:
             print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {problem}")
         results.append(result)
 
-    command = tristate.command_text(MODULE, arguments)
+    command = harness.command_text(MODULE, arguments)
     try:
-        tristate.write_report(tristate.report_path(build, "tristate_cap", corner.name),
+        harness.write_report(harness.report_path(build, "tristate_cap", corner.name),
                               report(corner, command, records_files, liberty_path, results,
                                      failures))
-    except tristate.CHECK_ERRORS as error:
+    except harness.CHECK_ERRORS as error:
         print(f"{TOOL}: {error}")
         return 1
 
     compared = [(result.cell, item) for result in results for item in result.comparisons]
     misses = {miss_key(cell, item, corner): item for cell, item in compared if not item.passed}
     try:
-        listed = {key for key in tristate.listed_misses(pending, CHECK)
+        listed = {key for key in pending.listed_misses(open_items, CHECK)
                   if key.endswith(f"/{corner.name}")
                   and key.split("/")[0] in {kit.short_name(cell) for cell in cells}}
-    except tristate.CHECK_ERRORS as error:
+    except harness.CHECK_ERRORS as error:
         print(f"{TOOL}: {error}")
         return 1
 
-    shown, unlisted, stale = tristate.sort_misses(misses, listed)
+    shown, unlisted, stale = pending.sort_misses(misses, listed)
     for key in shown:
-        print(f"{TOOL}: {key} misses and is listed in {pending}")
+        print(f"{TOOL}: {key} misses and is listed in {open_items}")
     for key in unlisted:
-        print(f"{TOOL}: {key} misses and is not listed in {pending}")
+        print(f"{TOOL}: {key} misses and is not listed in {open_items}")
     for key in stale:
-        print(f"{TOOL}: {key} is listed in {pending} but does not miss; remove its row")
+        print(f"{TOOL}: {key} is listed in {open_items} but does not miss; remove its row")
 
     unchecked = len(failures) + sum(len(result.problems) for result in results)
     summary = (f"{TOOL}: {corner.name}: {len(compared)} comparisons, {len(misses)} misses, "

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from sortarc import kit
 from sortarc.characterise import simulated_netlist
-from sortarc.checks import batch, tristate
+from sortarc.checks import batch, harness, tristate, written_liberty
 from sortarc.checks.tristate import DisableState, TristateError
 from sortarc.header import read_kit_header
 from sortarc.spice import models
@@ -58,7 +58,7 @@ class Result:
 
     @property
     def passed(self) -> bool:
-        return tristate.delay_agrees(self.point.written, self.deck["delay"])
+        return harness.delay_agrees(self.point.written, self.deck["delay"])
 
 
 # ----------------------------------------------------------------------------
@@ -142,7 +142,7 @@ def measure(analysis: dict, state: DisableState, corner: kit.Corner, thresholds:
 # ----------------------------------------------------------------------------
 def _flat_middle(timing, kind: str, where: str) -> tuple[float, float]:
     """Middle slew of a table flat along its load axis, and its value there."""
-    slews, _, values = tristate.table(timing, kind, where)
+    slews, _, values = written_liberty.table(timing, kind, where)
     for slew, row in zip(slews, values):
         if any(value != row[0] for value in row):
             raise TristateError(f"{where}: {kind} is not flat along the load axis at slew "
@@ -155,8 +155,8 @@ def written_points(cell_group, states: list[DisableState]) -> list[Point]:
     """One point per state from the default disable group, and one from each
     `when` group for the state that it names."""
     first = states[0]
-    where = f"{tristate.group_name(cell_group)} pin {first.output}"
-    pin = tristate.pin_group(cell_group, first.output, where)
+    where = f"{written_liberty.group_name(cell_group)} pin {first.output}"
+    pin = written_liberty.pin_group(cell_group, first.output, where)
 
     groups = []
     for timing in pin.get_groups("timing"):
@@ -178,7 +178,7 @@ def written_points(cell_group, states: list[DisableState]) -> list[Point]:
     for timing in groups:
         if not timing.get_attributes("when"):
             continue
-        when = str(tristate.attribute(timing, "when", where))
+        when = str(written_liberty.attribute(timing, "when", where))
         owners = [state for state in states if state.when == when]
         if len(owners) != 1:
             raise TristateError(f"{where}: three_state_disable when {when!r} names no "
@@ -195,7 +195,7 @@ def written_points(cell_group, states: list[DisableState]) -> list[Point]:
 def check_cell(analysis: dict, corner: kit.Corner, liberty_path, run_folder) -> list[Result]:
     outputs = tristate.three_state_outputs(analysis)
     thresholds = read_kit_header(kit.grid_liberty(corner.name)).thresholds()
-    cell_group = tristate.read_cell(liberty_path, analysis["cell"])
+    cell_group = written_liberty.read_cell(liberty_path, analysis["cell"])
 
     results = []
     measured = {}
@@ -218,7 +218,7 @@ def result_line(cell: str, result: Result) -> str:
     return (f"{TOOL}: {kit.short_name(cell)} {state.enable_pin}->{state.output} {state.table} "
             f"at {state.label} ({point.group}) slew {point.slew * 1e3:.1f} ps: written "
             f"{point.written * 1e3:.2f} ps, deck {deck['delay'] * 1e3:.2f} ps, error "
-            f"{tristate.percent(tristate.relative_error(point.written, deck['delay']))} "
+            f"{harness.percent(harness.relative_error(point.written, deck['delay']))} "
             f"({result.error * 1e3:+.2f} ps) {'pass' if result.passed else 'MISS'}")
 
 
@@ -236,7 +236,7 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
         f"at half the supply, and ngspice's own measurements time the enable pin at its input "
         f"threshold and the last crossing of the output current through "
         f"{RELEASE_FRACTION:.0%} of its initial value, with a {STEP * 1e3:g} ps step. A point "
-        f"passes within {tristate.DELAY_RELATIVE:.0%} or {tristate.DELAY_FLOOR * 1e3:g} ps, "
+        f"passes within {harness.DELAY_RELATIVE:.0%} or {harness.DELAY_FLOOR * 1e3:g} ps, "
         f"whichever is larger.",
         "",
     ]
@@ -254,10 +254,10 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
                 f"| {kit.short_name(cell)} | {state.enable_pin} to {state.output} "
                 f"| {state.table} | {state.label} | {point.group} | {point.slew * 1e3:.1f} "
                 f"| {point.written * 1e3:.2f} | {result.deck['delay'] * 1e3:.2f} "
-                f"| {tristate.percent(tristate.relative_error(point.written, result.deck['delay']))}"
+                f"| {harness.percent(harness.relative_error(point.written, result.deck['delay']))}"
                 f" ({result.error * 1e3:+.2f} ps) | {'pass' if result.passed else 'miss'} |")
         lines.append("")
-    lines += tristate.failure_lines(failures)
+    lines += harness.failure_lines(failures)
     return "\n".join(lines)
 
 
@@ -269,21 +269,19 @@ USAGE = f"usage: python -m {MODULE} --corner CORNER [--build DIR] CELL ..."
 
 def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
-    try:
-        corner, build, cells = tristate.parse_arguments(arguments)
-    except kit.KitError as error:
-        print(f"{TOOL}: {error}")
-        print(USAGE)
+    options = harness.open_run(TOOL, USAGE, arguments, "tristate_disable")
+    if options is None:
         return 1
+    corner, build, cells = options.corner, options.build, options.cells
 
-    liberty_path = tristate.liberty_path(build, corner.name)
+    liberty_path = written_liberty.liberty_path(build, corner.name)
     checked, failures = [], []
     for cell in cells:
         try:
-            analysis = tristate.read_analysis(build, cell)
+            analysis = harness.read_analysis(build, cell)
             run_folder = build / "check" / "tristate_disable" / corner.name / cell
             results = check_cell(analysis, corner, liberty_path, run_folder)
-        except tristate.CHECK_ERRORS as error:
+        except harness.CHECK_ERRORS as error:
             print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {error}")
             failures.append((cell, str(error)))
             continue
@@ -291,7 +289,7 @@ def main(argv=None) -> int:
             print(result_line(cell, result))
             checked.append((cell, result))
 
-    return tristate.close_run(
+    return harness.close_run(
         TOOL, MODULE, arguments, build, "tristate_disable", corner,
         lambda command: report(corner, command, liberty_path, checked, failures),
         checked, failures, "points")

@@ -12,7 +12,7 @@ from sortarc import bus
 from sortarc.bus import FALL_EDGE, QUIET, RISE_EDGE, BusError, Line
 from sortarc.spice import measure
 from sortarc.spice.decks import NS, DeckError, render, spice_number
-from sortarc.spice.jobs import Job, register
+from sortarc.spice.jobs.base import Job, register
 from sortarc.spice.measure import MeasureError
 
 # ----------------------------------------------------------------------------
@@ -271,3 +271,10 @@ class BusJob(Job):
             "step_check":         {"pattern": first["pattern"], "delay": first["delay"],
                                    "delay_half_step": fine["delay"]},
         }
+
+
+def study_jobs(values: bus.BusValues, runs: list[bus.StudyRun]) -> list[BusJob]:
+    return [BusJob(run.model, values.line, values.source_resistance, list(run.patterns),
+                   resistance_factor=run.resistance_factor,
+                   capacitance_factor=run.capacitance_factor, rise=run.rise)
+            for run in runs]

@@ -16,7 +16,7 @@ from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, MAX_DOUBLINGS, NS, PF,
                                  WINDOW_BASE, DeckError, check_pins, check_step, common_values,
                                  default_max_step, node, port_list, pulse, pulse_vector, render,
                                  side_sources, spice_number, with_analysis)
-from sortarc.spice.jobs import Job, register
+from sortarc.spice.jobs.base import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
 

@@ -8,7 +8,7 @@ from typing import ClassVar
 
 from sortarc.spice import measure
 from sortarc.spice.decks import DeckError, spice_number
-from sortarc.spice.jobs import register
+from sortarc.spice.jobs.base import register
 from sortarc.spice.jobs.arc import ArcJob
 
 

@@ -17,7 +17,7 @@ from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, SU
                                  common_values, default_max_step, meas_lines, node, pulse,
                                  pulse_vector, render, settle_run, side_sources, spice_number,
                                  with_analysis)
-from sortarc.spice.jobs import Job, register
+from sortarc.spice.jobs.base import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
 

@@ -13,7 +13,7 @@ from sortarc.spice import measure
 from sortarc.spice.decks import (INPUT_DELAY, NS, PF, PRINT_STEP, WINDOW_BASE, DeckError,
                                  check_pins, common_values, node, port_list, pulse,
                                  pulse_vector, render, settle_run, side_sources)
-from sortarc.spice.jobs import Job, register
+from sortarc.spice.jobs.base import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
 
