@@ -242,3 +242,29 @@ def test_capped_output_within_the_limit_and_its_table():
     near = Point("Y", LIMIT, 0.2, limiting_point([group(NEVER_LOW, NEVER_NEAR)], LIMIT, "case"))
     assert Result(near, {}, 1.49).passed
     assert not Result(near, {}, 1.501).passed
+
+
+# ----------------------------------------------------------------------------
+# Records edited in the cache
+# ----------------------------------------------------------------------------
+def test_edited_cache_record_fails_in_one_line(tmp_path, analysis, capsys):
+    build = write_build(tmp_path, analysis, case_text())
+    arguments = ["--build", str(build), "--corner", CORNER.name, "inv_1"]
+    report = harness.report_path(build, "max_capacitance", CORNER.name)
+    assert max_capacitance.main(arguments) == 0
+    assert "| pass |" in report.read_text()
+
+    records = sorted((build / "cache").rglob("*.json"))
+    assert records, f"no cache record under {build / 'cache'}"
+    edited = records[0]
+    edited.write_text(edited.read_text().replace('"delay"', '"delay_edited"', 1)
+                      .replace("e-", "e+", 1))
+    capsys.readouterr()
+    assert max_capacitance.main(arguments) == 1
+    out = capsys.readouterr().out
+    lines = [line for line in out.splitlines()
+             if line.startswith("max-capacitance:") and "does not match its SHA-256" in line]
+    assert len(lines) == 1 and str(edited) in lines[0], out
+    assert "Traceback" not in out
+    assert "| pass |" not in report.read_text()
+    assert "could not be checked" in report.read_text()
