@@ -445,29 +445,36 @@ sys.exit(cli.main(["--build", {build!r}, "characterise", "-j", "2", "inv_1"]))
 """
 
 
-@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT, signal.SIGHUP])
-def test_killed_run_ends_its_workers_and_resumes(tmp_path, number):
+@pytest.mark.parametrize("number, group", [(signal.SIGTERM, False), (signal.SIGINT, False),
+                                           (signal.SIGHUP, False), (signal.SIGINT, True)])
+def test_killed_run_ends_its_workers_and_resumes(tmp_path, number, group):
     build, pids = tmp_path / "build", tmp_path / "pids"
     pids.mkdir()
     script = INTERRUPTED_RUN.format(tests=str(Path(__file__).parent), pids=str(pids),
                                     build=str(build))
     run = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE,
-                           stderr=subprocess.PIPE, text=True)
+                           stderr=subprocess.PIPE, text=True, start_new_session=group)
 
     # both slow decks running, the quick ones stored
     deadline = time.monotonic() + 120
     while len(list(pids.iterdir())) < 2 or len(records_in(build)) < 2:
         assert run.poll() is None and time.monotonic() < deadline
         time.sleep(0.2)
-    run.send_signal(number)
+    if group:
+        os.killpg(run.pid, number)
+    else:
+        run.send_signal(number)
     stdout, stderr = run.communicate(timeout=30)
 
+    name = signal.Signals(number).name
     assert run.returncode == 128 + number
     assert "Traceback" not in stderr
     assert stderr.strip().splitlines() == [
-        f"sortarc characterise: stopped by {signal.Signals(number).name}; finished decks "
+        f"sortarc characterise: stopped by {name}; finished decks "
         f"stay in the cache and a rerun resumes from them"]
-    assert "2 decks" in stdout and "0.0 s wall" not in stdout
+    summary = stdout.strip().splitlines()[-1]
+    assert summary.endswith(f": stopped by {name} after 2 decks run and 0 found in the "
+                            f"cache, of 6 jobs"), stdout
     for pid in (int(path.stem) for path in pids.iterdir()):
         assert not Path(f"/proc/{pid}").exists(), f"worker {pid} outlived its run"
 

@@ -189,8 +189,12 @@ def _run_summary(label: str, stats):
 
     try:
         yield
-    except (SimulationError, Interrupted):
+    except SimulationError:
         print(f"{label}: {stats.summary()}")
+        raise
+    except Interrupted as stop:
+        print(f"{label}: stopped by {stop} after {stats.decks} decks run and "
+              f"{stats.cache_hits} found in the cache, of {stats.jobs} jobs")
         raise
     print(f"{label}: {stats.summary()}")
 
@@ -555,7 +559,7 @@ def main(argv=None) -> int:
         return arguments.function(arguments)
     except Interrupted as stop:
         kept = "; finished decks stay in the cache and a rerun resumes from them" \
-            if arguments.command == "characterise" else ""
+            if arguments.command in ("characterise", "study") else ""
         print(f"sortarc {arguments.command}: stopped by {stop}{kept}", file=sys.stderr)
         return 128 + stop.number
     except Exception as error:  # noqa: BLE001  every failure ends the command
