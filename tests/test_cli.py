@@ -30,13 +30,16 @@ def analysis_path(tmp_path, cell):
 def test_analyse_writes_contended_cell_and_fails(tmp_path, capsys):
     assert run(tmp_path, "analyse", "--netlist", str(CONTENTION), "case_maj3", CONTENDED) == 1
     captured = capsys.readouterr()
-    assert f"analyse: {CONTENDED}: contention on X at A=0 B=1 C=0" in captured.out.splitlines()
-    assert f"analyse: {CONTENDED}: contention on X at A=1 B=1 C=0" in captured.out.splitlines()
+    assert f"analyse: {CONTENDED}: mn floats at A=0 B=1 C=0 and leaves X unknown" \
+        in captured.out.splitlines()
+    assert f"analyse: {CONTENDED}: contention on mn at A=1 B=1 C=0 leaves X unknown" \
+        in captured.out.splitlines()
     assert "1 of 2 cells failed" in captured.err
 
     written = switch.read_analysis(analysis_path(tmp_path, CONTENDED), contention_allowed=True)
-    assert written["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}},
-                                     {"output": "X", "vector": {"A": 1, "B": 1, "C": 0}}]
+    assert written["contention"] == [
+        {"output": "X", "vector": {"A": 0, "B": 1, "C": 0}, "node": "mn", "cause": "floating"},
+        {"output": "X", "vector": {"A": 1, "B": 1, "C": 0}, "node": "mn", "cause": "contention"}]
     assert written["functions"] == {}
     assert switch.read_analysis(analysis_path(tmp_path, "sky130_fd_sc_hd__case_maj3"))
 
@@ -51,7 +54,8 @@ def test_later_commands_refuse_contention(tmp_path, capsys, command):
 
     assert run(tmp_path, command, CONTENDED) == 1
     assert capsys.readouterr().err.strip().endswith(
-        f"{CONTENDED}.json: contention on X at A=0 B=1 C=0; contention on X at A=1 B=1 C=0")
+        f"{CONTENDED}.json: mn floats at A=0 B=1 C=0 and leaves X unknown; "
+        "contention on mn at A=1 B=1 C=0 leaves X unknown")
 
 
 def test_failed_analysis_removes_stale_file(tmp_path, capsys):

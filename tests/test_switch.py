@@ -172,7 +172,9 @@ def test_fingers_analysis_widths():
 def test_contention_recorded_with_vector():
     analysis = switch.analyse("case_contention", CASES / "errors.spice")
     assert analysis["truth"] == {"Y": "1ZX0"}
-    assert analysis["contention"] == [{"output": "Y", "vector": {"A": 0, "B": 1}}]
+    assert analysis["contention"] == [{"output": "Y", "vector": {"A": 0, "B": 1},
+                                       "node": "Y", "cause": "contention"}]
+    assert switch.contention_lines(analysis) == ["contention on Y at A=0 B=1"]
     assert analysis["three_state"] == {}
     assert analysis["arcs"] == []
 
@@ -220,11 +222,13 @@ def test_contended_output_has_no_function():
 
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
     assert analysis["truth"] == {"X": "00XX0111"}
-    assert analysis["contention"] == [{"output": "X", "vector": {"A": 0, "B": 1, "C": 0}},
-                                      {"output": "X", "vector": {"A": 1, "B": 1, "C": 0}}]
+    assert analysis["contention"] == [
+        {"output": "X", "vector": {"A": 0, "B": 1, "C": 0}, "node": "mn", "cause": "floating"},
+        {"output": "X", "vector": {"A": 1, "B": 1, "C": 0}, "node": "mn", "cause": "contention"}]
     assert analysis["functions"] == {}
-    assert switch.contention_lines(analysis) == ["contention on X at A=0 B=1 C=0",
-                                                 "contention on X at A=1 B=1 C=0"]
+    assert switch.contention_lines(analysis) == [
+        "mn floats at A=0 B=1 C=0 and leaves X unknown",
+        "contention on mn at A=1 B=1 C=0 leaves X unknown"]
 
 
 def test_wrong_kind_device_conducts_by_its_own_kind():
@@ -233,16 +237,40 @@ def test_wrong_kind_device_conducts_by_its_own_kind():
     analysis = switch.analyse("maj3_1", CASES / "maj3_1_wrong_kind.spice")
     assert analysis["truth"] == {"X": "0X010X11"}
     assert analysis["truth"]["X"][0b101] == "X"
-    assert {"output": "X", "vector": {"A": 1, "B": 0, "C": 1}} in analysis["contention"]
+    assert {"output": "X", "vector": {"A": 1, "B": 0, "C": 1},
+            "node": "a_27_47#", "cause": "contention"} in analysis["contention"]
     assert analysis["functions"] == {}
+
+
+def test_wrong_kind_float_told_from_fight():
+    # a_27_47# has no path to either rail at A=1 B=0 C=0, and at A=1 B=0 C=1
+    # the B and X7 pull-up fights the A&C pull-down
+    analysis = switch.analyse("maj3_1", CASES / "maj3_1_wrong_kind.spice")
+    assert analysis["contention"] == [
+        {"output": "X", "vector": {"A": 1, "B": 0, "C": 0},
+         "node": "a_27_47#", "cause": "floating"},
+        {"output": "X", "vector": {"A": 1, "B": 0, "C": 1},
+         "node": "a_27_47#", "cause": "contention"}]
+    assert switch.contention_lines(analysis) == [
+        "a_27_47# floats at A=1 B=0 C=0 and leaves X unknown",
+        "contention on a_27_47# at A=1 B=0 C=1 leaves X unknown"]
+
+
+def test_fight_that_no_output_shows_is_contention():
+    analysis = switch.analyse("case_inner_fight", CASES / "inner_fight.spice")
+    assert analysis["truth"] == {"Y": "0010"}
+    assert analysis["functions"] == {"Y": "!A&B"}
+    assert analysis["contention"] == [{"output": None, "vector": {"A": 1, "B": 0},
+                                       "node": "N", "cause": "contention"}]
+    assert switch.contention_lines(analysis) == ["contention on N at A=1 B=0"]
 
 
 def test_read_contended_analysis_names_vector(tmp_path):
     path = tmp_path / "contended.json"
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
     switch.write_analysis(analysis, path)
-    with pytest.raises(switch.AnalysisError, match=r"contended\.json: contention on X at A=0 B=1 C=0; "
-                       r"contention on X at A=1 B=1 C=0$"):
+    with pytest.raises(switch.AnalysisError, match=r"contended\.json: mn floats at A=0 B=1 C=0 "
+                       r"and leaves X unknown; contention on mn at A=1 B=1 C=0 leaves X unknown$"):
         switch.read_analysis(path)
     assert switch.read_analysis(path, contention_allowed=True) == analysis
 
@@ -253,8 +281,24 @@ def test_read_old_contended_analysis_refused(tmp_path):
     analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
     write_json(path, seal({**analysis, "contention": [],
                            "functions": {"X": "(A&B) | (A&C) | (B&C)"}}))
-    with pytest.raises(switch.AnalysisError, match="contention on X at A=0 B=1 C=0"):
+    with pytest.raises(switch.AnalysisError, match="X unknown at A=0 B=1 C=0, no cause recorded"):
         switch.read_analysis(path)
+
+
+@pytest.mark.parametrize("entry", [
+    {"output": "X", "vector": {"A": 0, "B": 1, "C": 0}},
+    {"output": "X", "vector": {"A": 0, "B": 1}, "node": "mn", "cause": "floating"},
+    {"output": "X", "vector": {"A": 0, "B": 1, "C": 0}, "node": "mn", "cause": "shorted"},
+    {"output": "X", "vector": {"A": 1, "B": 1, "C": 1}, "node": "mn", "cause": "contention"},
+    {"output": None, "vector": {"A": 0, "B": 1, "C": 0}, "node": "mn", "cause": "floating"},
+    "contention on X",
+])
+def test_read_bad_contention_entry_refused(tmp_path, entry):
+    path = tmp_path / "entry.json"
+    analysis = switch.analyse("case_maj3_contention", CASES / "contention.spice")
+    write_json(path, seal({**analysis, "contention": [entry]}))
+    with pytest.raises(switch.AnalysisError, match="bad contention entry"):
+        switch.read_analysis(path, contention_allowed=True)
 
 
 def test_read_analysis_without_function_refused(tmp_path, xnor2_2):

@@ -329,6 +329,70 @@ def simulate(networks, inputs, vector: int) -> dict:
 
 
 # ----------------------------------------------------------------------------
+# Unknown levels
+# ----------------------------------------------------------------------------
+CAUSES = ("contention", "floating")
+
+
+def _vector_levels(inputs, vector: int) -> dict:
+    return {pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
+
+
+def unknown_gates(expression, values) -> set[str]:
+    """Gate nets off a clean level that leave `expression` unknown."""
+    if evaluate(expression, values) is not None:
+        return set()
+    if expression[0] == "lit":
+        return {expression[1]}
+    return set().union(*(unknown_gates(part, values) for part in expression[1]))
+
+
+def unknown_sources(drivers, values, net) -> set[tuple[str, str]]:
+    """The nodes behind an X on `net`, each with its cause, fought over or floating."""
+    network = drivers[net]
+    pull_up = evaluate(network["pull_up"], values)
+    pull_down = evaluate(network["pull_down"], values)
+    if pull_up == 1 and pull_down == 1:
+        return {(net, "contention")}
+
+    sources = set()
+    gates = unknown_gates(network["pull_up"], values) | unknown_gates(network["pull_down"], values)
+    for gate in gates:
+        if values[gate] == "Z":
+            sources.add((gate, "floating"))
+        else:
+            sources |= unknown_sources(drivers, values, gate)
+    return sources
+
+
+def find_contention(networks, inputs, outputs, results) -> list[dict]:
+    """Each X on an output with the node it comes from, then each fight no output shows."""
+    drivers = {network["output"]: network for network in networks}
+    contention, reached = [], set()
+    for output in outputs:
+        for vector, values in enumerate(results):
+            if values[output] != "X":
+                continue
+            for node, cause in sorted(unknown_sources(drivers, values, output)):
+                reached.add((node, vector))
+                contention.append({"output": output, "vector": _vector_levels(inputs, vector),
+                                   "node": node, "cause": cause})
+
+    # A fight draws current from VPWR to VGND even where a later stage masks it
+    for vector, values in enumerate(results):
+        for network in networks:
+            node = network["output"]
+            if node in outputs or (node, vector) in reached:
+                continue
+            pull_up = evaluate(network["pull_up"], values)
+            pull_down = evaluate(network["pull_down"], values)
+            if pull_up == 1 and pull_down == 1:
+                contention.append({"output": None, "vector": _vector_levels(inputs, vector),
+                                   "node": node, "cause": "contention"})
+    return contention
+
+
+# ----------------------------------------------------------------------------
 # Two-level minimisation
 # ----------------------------------------------------------------------------
 # A cube is a tuple with one entry per input: 0, 1 or None for absent.
@@ -522,13 +586,7 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
     vectors = range(1 << len(inputs))
     results = [simulate(networks, inputs, vector) for vector in vectors]
     truth = {output: "".join(str(values[output]) for values in results) for output in outputs}
-
-    contention = []
-    for output in outputs:
-        for vector in vectors:
-            if truth[output][vector] == "X":
-                levels = {pin: (vector >> index) & 1 for index, pin in enumerate(inputs)}
-                contention.append({"output": output, "vector": levels})
+    contention = find_contention(networks, inputs, outputs, results)
 
     # A contended output gets no function, because any sum of products
     # written beside an X would read as the cell's logic.
@@ -581,22 +639,61 @@ def write_analysis(analysis: dict, path) -> None:
     write_json(path, seal(analysis), sort_keys=True, indent=1)
 
 
+def _source_line(entry: dict, vector: str) -> str:
+    node, output = entry["node"], entry["output"]
+    if entry["cause"] == "floating":
+        return f"{node} floats at {vector} and leaves {output} unknown"
+    if output in (node, None):
+        return f"contention on {node} at {vector}"
+    return f"contention on {node} at {vector} leaves {output} unknown"
+
+
 def contention_lines(analysis: dict) -> list[str]:
-    """Each output and vector at which the truth table holds X."""
+    """A line for each X of the truth tables and each hidden fight, naming its node."""
+    inputs = analysis["inputs"]
+    recorded = {}
+    for entry in analysis["contention"]:
+        recorded.setdefault((entry["output"], _levels(inputs, entry["vector"])), []).append(entry)
+
     lines = []
     for output in analysis["outputs"]:
         for vector, level in enumerate(analysis["truth"][output]):
-            if level == "X":
-                lines.append(f"contention on {output} at {vector_text(analysis['inputs'], vector)}")
+            if level != "X":
+                continue
+            text = vector_text(inputs, vector)
+            entries = recorded.get((output, vector), [])
+            lines += [_source_line(entry, text) for entry in entries]
+            if not entries:
+                lines.append(f"{output} unknown at {text}, no cause recorded")
+
+    # Fights that no output shows
+    for (output, vector), entries in recorded.items():
+        if output is None:
+            lines += [_source_line(entry, vector_text(inputs, vector)) for entry in entries]
     return lines
+
+
+def _contention_entry_valid(analysis: dict, entry) -> bool:
+    if not isinstance(entry, dict) or set(entry) != {"output", "vector", "node", "cause"}:
+        return False
+    vector = entry["vector"]
+    if not isinstance(vector, dict) or set(vector) != set(analysis["inputs"]) \
+            or any(level not in (0, 1) for level in vector.values()):
+        return False
+    if not isinstance(entry["node"], str) or entry["cause"] not in CAUSES:
+        return False
+    if entry["output"] is None:
+        return entry["cause"] == "contention"
+    return entry["output"] in analysis["outputs"] \
+        and analysis["truth"][entry["output"]][_levels(analysis["inputs"], vector)] == "X"
 
 
 def read_analysis(path, contention_allowed: bool = False) -> dict:
     """An analysis file; one with contention fails unless `contention_allowed`.
 
-    Contention is taken from the truth tables rather than the contention
-    list, so that a file written before contended outputs lost their
-    function is refused as well.
+    Every X of the truth tables is reported, whether the contention list
+    explains it or not, so that a file written before contended outputs lost
+    their function is refused as well.
     """
     path = Path(path)
     if not path.is_file():
@@ -620,6 +717,11 @@ def read_analysis(path, contention_allowed: bool = False) -> dict:
         if not isinstance(table, str) or len(table) != 1 << len(analysis["inputs"]) \
                 or set(table) - set("01ZX"):
             raise AnalysisError(f"analysis {path} has a bad truth table for {output}")
+    if not isinstance(analysis["contention"], list):
+        raise AnalysisError(f"analysis {path} has a bad contention list")
+    for entry in analysis["contention"]:
+        if not _contention_entry_valid(analysis, entry):
+            raise AnalysisError(f"analysis {path} has a bad contention entry: {entry!r}")
 
     if contention_allowed:
         return analysis
