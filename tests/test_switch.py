@@ -338,6 +338,26 @@ def test_nokit_raises():
 
 
 # ----------------------------------------------------------------------------
+# Rails and levels
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell, change, rail", [
+    ("case_pull_down_only", "rise", "VPWR"),
+    ("case_pull_up_only", "fall", "VGND"),
+    ("case_pull_up_blocked", "rise", "VPWR"),
+])
+def test_output_held_off_one_rail_refused(cell, change, rail):
+    with pytest.raises(switch.AnalysisError, match=rf"{cell}: output Y can never {change}, no "
+                       rf"input vector turns on a channel path between it and {rail}$"):
+        switch.analyse(cell, CASES / "one_rail.spice")
+
+
+def test_output_rising_at_one_vector_kept():
+    analysis = switch.analyse("case_ebuf_te", CASES / "enable_high.spice")
+    assert analysis["truth"]["Z"].count("1") == 1
+    assert analysis["three_state"] == {"Z": "!TE"}
+
+
+# ----------------------------------------------------------------------------
 # Minimisation
 # ----------------------------------------------------------------------------
 def test_minimise_cyclic_cover_takes_least():

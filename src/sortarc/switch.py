@@ -329,7 +329,7 @@ def simulate(networks, inputs, vector: int) -> dict:
 
 
 # ----------------------------------------------------------------------------
-# Unknown levels
+# Unknown levels and rail checks
 # ----------------------------------------------------------------------------
 CAUSES = ("contention", "floating")
 
@@ -390,6 +390,18 @@ def find_contention(networks, inputs, outputs, results) -> list[dict]:
                 contention.append({"output": None, "vector": _vector_levels(inputs, vector),
                                    "node": node, "cause": "contention"})
     return contention
+
+
+def refuse_one_rail_output(cell, networks, outputs, results) -> None:
+    """Refuse an output that no input vector connects to VPWR, or none to VGND."""
+    for network in networks:
+        output = network["output"]
+        if output not in outputs:
+            continue
+        for key, rail, change in (("pull_up", POWER, "rise"), ("pull_down", GROUND, "fall")):
+            if all(evaluate(network[key], values) == 0 for values in results):
+                raise AnalysisError(f"{cell}: output {output} can never {change}, no input "
+                                    f"vector turns on a channel path between it and {rail}")
 
 
 # ----------------------------------------------------------------------------
@@ -585,6 +597,7 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
 
     vectors = range(1 << len(inputs))
     results = [simulate(networks, inputs, vector) for vector in vectors]
+    refuse_one_rail_output(subcircuit.name, networks, outputs, results)
     truth = {output: "".join(str(values[output]) for values in results) for output in outputs}
     contention = find_contention(networks, inputs, outputs, results)
 
