@@ -357,6 +357,22 @@ def test_output_rising_at_one_vector_kept():
     assert analysis["three_state"] == {"Z": "!TE"}
 
 
+@pytest.mark.parametrize("cell, pulled, device, vector", [
+    ("case_nmos_pull_up", "up to VPWR", "NMOS X2", "A=1"),
+    ("case_pmos_pull_down", "down to VGND", "PMOS X3", "A=0"),
+])
+def test_level_through_wrong_kind_refused(cell, pulled, device, vector):
+    with pytest.raises(switch.AnalysisError, match=rf"{cell}: structure not supported \(degraded "
+                       rf"level\), Y is pulled {pulled} only through {device} at {vector}$"):
+        switch.analyse(cell, CASES / "wrong_level.spice")
+
+
+def test_wrong_kind_beside_own_kind_kept():
+    analysis = switch.analyse("case_nmos_beside_pmos", CASES / "wrong_level.spice")
+    assert analysis["functions"] == {"Y": "A"}
+    assert analysis["contention"] == []
+
+
 # ----------------------------------------------------------------------------
 # Minimisation
 # ----------------------------------------------------------------------------

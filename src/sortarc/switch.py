@@ -392,6 +392,52 @@ def find_contention(networks, inputs, outputs, results) -> list[dict]:
     return contention
 
 
+def _conducting(devices, values, blocked: str) -> nx.MultiGraph:
+    graph = nx.MultiGraph()
+    for device in devices:
+        if values.get(device.gate) == (0 if device.kind == "pmos" else 1) \
+                and blocked not in device.channel:
+            graph.add_edge(device.drain, device.source, device=device)
+    return graph
+
+
+def _connects(graph, rail: str, node: str) -> bool:
+    return rail in graph and node in graph and nx.has_path(graph, rail, node)
+
+
+def refuse_degraded_level(cell, stages, inputs, results) -> None:
+    """Refuse a node that reaches a rail only through a device of the other kind.
+
+    An NMOS passes VPWR only up to VDD - Vtn and a PMOS passes VGND only down
+    to |Vtp|. The analysis has no level between the rails to carry that, so
+    such a cell is refused rather than marked.
+    """
+    for vector, values in enumerate(results):
+        for stage in stages:
+            for node in stage["outputs"]:
+                if values[node] == 1:
+                    rail, kind, other, blocked = POWER, "pmos", "NMOS", GROUND
+                elif values[node] == 0:
+                    rail, kind, other, blocked = GROUND, "nmos", "PMOS", POWER
+                else:
+                    continue
+
+                conducting = _conducting(stage["devices"], values, blocked)
+                own = _conducting([device for device in stage["devices"] if device.kind == kind],
+                                  values, blocked)
+                if not _connects(conducting, rail, node) or _connects(own, rail, node):
+                    continue
+                wrong = {conducting.edges[edge]["device"]
+                         for path in nx.all_simple_edge_paths(conducting, rail, node)
+                         for edge in path if conducting.edges[edge]["device"].kind != kind}
+                direction = "up to" if rail == POWER else "down to"
+                raise AnalysisError(
+                    f"{cell}: structure not supported (degraded level), {node} is pulled "
+                    f"{direction} {rail} only through {other} "
+                    f"{_device_names(sorted(wrong, key=lambda device: device.names))} "
+                    f"at {vector_text(inputs, vector)}")
+
+
 def refuse_one_rail_output(cell, networks, outputs, results) -> None:
     """Refuse an output that no input vector connects to VPWR, or none to VGND."""
     for network in networks:
@@ -597,6 +643,7 @@ def analyse(cell: str, netlist_path=None, source: str = "spice") -> dict:
 
     vectors = range(1 << len(inputs))
     results = [simulate(networks, inputs, vector) for vector in vectors]
+    refuse_degraded_level(subcircuit.name, stages, inputs, results)
     refuse_one_rail_output(subcircuit.name, networks, outputs, results)
     truth = {output: "".join(str(values[output]) for values in results) for output in outputs}
     contention = find_contention(networks, inputs, outputs, results)
