@@ -135,7 +135,8 @@ def test_series_pmos_fault_prints_contention(tmp_path):
     subprocess.run([sys.executable, "-c", script, str(output), str(tmp_path)],
                    env=environment, check=True, capture_output=True, text=True)
     analysis = switch.read_analysis(output, contention_allowed=True)
-    assert {"output": "Y", "vector": {"A": 1, "B": 0}} in analysis["contention"]
+    assert {"output": "Y", "vector": {"A": 1, "B": 0},
+            "node": "Y", "cause": "contention"} in analysis["contention"]
 
     check = subprocess.run([sys.executable, "-m", "sortarc.checks.kit_verilog", str(output)],
                            env=environment, capture_output=True, text=True)
