@@ -262,11 +262,42 @@ def test_build_may_follow_the_command(tmp_path, capsys):
     assert analysis_path(tmp_path / "x", "sky130_fd_sc_hd__inv_1").name in \
         {path.name for path in (tmp_path / "after" / "analysis").iterdir()}
 
-    # after the command it wins over the one before
-    assert cli.main(["--build", str(tmp_path / "before"), "analyse", "--build",
-                     str(tmp_path / "after2"), "inv_1"]) == 0
-    assert (tmp_path / "after2" / "analysis").is_dir()
-    assert not (tmp_path / "before").exists()
+    # the same folder on both sides is one folder
+    assert cli.main(["--build", str(tmp_path / "after"), "analyse", "--build",
+                     str(tmp_path / "after"), "inv_1"]) == 0
+
+
+def test_two_build_folders_are_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--build", str(tmp_path / "before"), "analyse", "--build",
+                  str(tmp_path / "after"), "inv_1"])
+    assert stop.value.code == 2
+    assert (f"--build {tmp_path / 'before'} before the command and --build "
+            f"{tmp_path / 'after'} after it name two folders") in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("command, message", [
+    ("write", "analysis missing: {typo}/analysis/sky130_fd_sc_hd__inv_1.json; run sortarc "
+              "--build {typo} analyse sky130_fd_sc_hd__inv_1 first"),
+    ("characterise", "analysis missing: {typo}/analysis/sky130_fd_sc_hd__inv_1.json"),
+    ("report", "build folder {typo} does not exist"),
+])
+def test_mistyped_build_folder_leaves_nothing(tmp_path, capsys, command, message):
+    typo = tmp_path / "biuld"
+    assert cli.main(["--build", str(typo), command, "inv_1"]) == 1
+    assert message.format(typo=typo) in capsys.readouterr().err
+    assert not typo.exists()
+
+
+def test_pending_list_that_is_not_utf8_is_named(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_bytes("miss:study:bus-rc-rlc:rlc-worst  caf\xe9 au lait\n".encode("latin-1"))
+    assert cli.main(["--build", str(tmp_path / "b"), "study", "bus", "--pending",
+                     str(pending)]) == 1
+    error = capsys.readouterr().err
+    assert f"open-item list {pending} is not a text file (byte 0xe9" in error
+    assert "Traceback" not in error
 
 
 @pytest.mark.parametrize("count", ["0", "-1", "two"])

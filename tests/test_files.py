@@ -102,3 +102,10 @@ def test_second_holder_stops_with_a_message(tmp_path):
 def test_written_file_takes_the_usual_mode(tmp_path):
     path = write_atomic(tmp_path / "cell.lib", "text")
     assert path.stat().st_mode & 0o777 == files.FILE_MODE
+
+
+def test_lock_in_a_missing_build_folder_makes_nothing(tmp_path):
+    with pytest.raises(FileError, match=f"build folder {tmp_path / 'none'} does not exist"):
+        with build_lock(tmp_path / "none", "corner.tt_100C_1v80"):
+            pass
+    assert list(tmp_path.iterdir()) == []

@@ -327,6 +327,26 @@ def test_edited_analysis_refused(tmp_path, maj3_1):
         switch.read_analysis(path)
 
 
+@pytest.mark.parametrize("folder, netlist, command", [
+    ("build", None, "sortarc analyse sky130_fd_sc_hd__maj3_1"),
+    ("other", None, "sortarc --build {root}/other analyse sky130_fd_sc_hd__maj3_1"),
+    ("other", "x/maj3_1.spice",
+     "sortarc --build {root}/other analyse --netlist x/maj3_1.spice sky130_fd_sc_hd__maj3_1"),
+])
+def test_edited_analysis_names_the_command_that_writes_it(tmp_path, monkeypatch, maj3_1,
+                                                          folder, netlist, command):
+    monkeypatch.chdir(tmp_path)
+    root = Path(folder) if folder == "build" else tmp_path / folder
+    path = root / "analysis" / "sky130_fd_sc_hd__maj3_1.json"
+    body = maj3_1 if netlist is None else {**maj3_1, "netlist": {**maj3_1["netlist"],
+                                                                  "path": netlist}}
+    switch.write_analysis(body, path)
+    path.write_text(path.read_text().replace('"when": "B&!C"', '"when": "B&C"'))
+    with pytest.raises(switch.AnalysisError) as refused:
+        switch.read_analysis(path)
+    assert f"run {command.format(root=tmp_path)} to write it again" in str(refused.value)
+
+
 def test_garbled_netlist_raises():
     with pytest.raises(switch.netlist.NetlistError, match=r"errors\.spice:7: cannot parse device card"):
         switch.analyse("case_garbled", CASES / "errors.spice")

@@ -135,10 +135,10 @@ def command_characterise(arguments) -> int:
     header = read_kit_header(kit.grid_liberty(corner.name))
     cells = _cells(arguments)
 
+    analyses = {cell: _read_analysis(arguments, cell) for cell in cells}
     with _corner_lock(arguments, corner):
         jobs, owners = [], []
-        for cell in cells:
-            analysis = _read_analysis(arguments, cell)
+        for cell, analysis in analyses.items():
             for job in cell_jobs(analysis, corner, header):
                 jobs.append(job)
                 owners.append(cell)
@@ -163,9 +163,9 @@ def command_write(arguments) -> int:
     corner = kit.corner(arguments.corner)
     header = read_kit_header(kit.grid_liberty(corner.name))
     choices = {}
+    analyses = {cell: _read_analysis(arguments, cell) for cell in _cells(arguments)}
     with _corner_lock(arguments, corner):
-        for cell in _cells(arguments):
-            analysis = _read_analysis(arguments, cell)
+        for cell, analysis in analyses.items():
             records = _read_records(arguments, corner, cell)
             model, chosen = cell_model(analysis, records, corner)
             path = arguments.build / "lib" / corner.name / f"{cell}.lib"
@@ -230,7 +230,8 @@ def _report(arguments, corner: kit.Corner) -> int:
 
     defaults_path = arguments.build / "report" / f"defaults.{corner.name}.json"
     if not defaults_path.is_file():
-        raise kit.KitError(f"{defaults_path} is missing; run sortarc write first")
+        raise kit.KitError(f"{defaults_path} is missing; run "
+                           f"{_command(arguments, f'write --corner {corner.name}')} first")
     defaults = _read_json(defaults_path)
 
     cells = []
@@ -369,6 +370,8 @@ def command_study(arguments) -> int:
     listed = listed_misses(arguments.pending, bus.STUDY, kind="study")
 
     stats = RunStats()
+    # The study may start a build folder of its own
+    arguments.build.mkdir(parents=True, exist_ok=True)
     with build_lock(arguments.build, "study.bus"):
         with _run_summary("study bus", stats):
             records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build,
@@ -463,11 +466,11 @@ def main(argv=None) -> int:
 
     parser = argparse.ArgumentParser(
         prog="sortarc", description="Timing-arc characteriser for sky130_fd_sc_hd cells.")
-    # --build may stand before or after the command; after it, it wins
+    # --build may stand before or after the command, but not twice with two folders
     build = argparse.ArgumentParser(add_help=False)
-    build.add_argument("--build", type=Path, default=argparse.SUPPRESS,
+    build.add_argument("--build", type=Path, dest="build_after", default=argparse.SUPPRESS,
                        help=f"build folder, BUILD below (default {DEFAULT_BUILD})")
-    parser.add_argument("--build", type=Path, default=DEFAULT_BUILD,
+    parser.add_argument("--build", type=Path, default=None,
                         help=f"build folder, BUILD below (default {DEFAULT_BUILD})")
     commands = parser.add_subparsers(dest="command", required=True)
     corner_help = _corner_help()
@@ -553,6 +556,11 @@ def main(argv=None) -> int:
     corners.set_defaults(function=command_corners)
 
     arguments = parser.parse_args(argv)
+    after = vars(arguments).pop("build_after", None)
+    if arguments.build is not None and after is not None and arguments.build != after:
+        parser.error(f"--build {arguments.build} before the command and --build {after} "
+                     f"after it name two folders")
+    arguments.build = after or arguments.build or DEFAULT_BUILD
     handlers = {number: signal.signal(number, _interrupt)
                 for number in (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)}
     try:

@@ -85,9 +85,19 @@ def unseal(entry, where: str, clear: str):
 # ----------------------------------------------------------------------------
 @contextmanager
 def build_lock(build, name: str):
-    """Hold build/locks/NAME.lock for the block, or stop at once if another run holds it."""
-    path = Path(build) / "locks" / f"{name}.lock"
-    path.parent.mkdir(parents=True, exist_ok=True)
+    """Hold build/locks/NAME.lock for the block, or stop at once if another run holds it.
+
+    The build folder must exist already, so that a mistyped --build fails
+    without leaving a folder behind.
+    """
+    build = Path(build)
+    if not build.is_dir():
+        raise FileError(f"build folder {build} does not exist")
+    path = build / "locks" / f"{name}.lock"
+    try:
+        path.parent.mkdir(exist_ok=True)
+    except OSError as error:
+        raise FileError(f"cannot make {path.parent}: {error.strerror}") from None
     with open(path, "a+") as handle:
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)

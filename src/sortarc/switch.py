@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import shlex
 from pathlib import Path
 
 import networkx as nx
@@ -748,6 +749,28 @@ def _contention_entry_valid(analysis: dict, entry) -> bool:
         and analysis["truth"][entry["output"]][_levels(analysis["inputs"], vector)] == "X"
 
 
+def _rerun_command(path: Path, sealed) -> str:
+    """The analyse command that writes `path` again, with its build folder and,
+    where the file names one other than the kit's, its netlist."""
+    words = ["sortarc"]
+    if path.parent.name == "analysis" and path.parent.parent != Path("build"):
+        words += ["--build", str(path.parent.parent)]
+    words.append("analyse")
+
+    # The body failed its seal, so its netlist is taken as a hint only
+    body = sealed.get("body") if isinstance(sealed, dict) else None
+    netlist = body.get("netlist") if isinstance(body, dict) else None
+    recorded = netlist.get("path") if isinstance(netlist, dict) else None
+    if isinstance(recorded, str):
+        try:
+            kit_netlist = kit.cell_spice()
+        except kit.KitError:
+            kit_netlist = None
+        if kit_netlist is None or Path(recorded) != kit_netlist:
+            words += ["--netlist", recorded]
+    return shlex.join(words + [path.stem])
+
+
 def read_analysis(path, contention_allowed: bool = False) -> dict:
     """An analysis file; one with contention fails unless `contention_allowed`.
 
@@ -764,7 +787,7 @@ def read_analysis(path, contention_allowed: bool = False) -> dict:
         raise AnalysisError(f"analysis {path} is not valid JSON: {error}") from None
     try:
         analysis = unseal(sealed, f"analysis {path}",
-                          f"run sortarc analyse {path.stem} to write it again")
+                          f"run {_rerun_command(path, sealed)} to write it again")
     except FileError as error:
         raise AnalysisError(str(error)) from None
     if not isinstance(analysis, dict):
