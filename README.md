@@ -33,16 +33,16 @@ make test
 | `make extract` | Magic's netlists of `EXTRACTED_CELLS` (xnor2_2 and mux2i_1) in `build/extracted/netlist/`, with `PARASITICS=c` (the default, capacitance only) or `rc` (resistance and capacitance) |
 | `make extracted` | `make extract`, the analysis of the extracted netlists held equal to the plain one's, then the corner flow, the Yosys truth table and the output load limit check in `build/extracted/`, merged into `build/extracted/lib/sortarc_extracted__CORNER.lib`; `make sample` runs it last |
 | `make samples` | after `make lib`, overwrites `samples/CORNER/sky130_fd_sc_hd__inv_1.lib` at every corner with the Liberty just built |
-| `make check-tristate` | the written three-state disable times and output capacitance of `TRISTATE_CELLS` (default ebufn_8) at `CHECK_CORNERS`, each against a deck of the check's own in batch ngspice; `make sample` and `make lib` run it after the function checks, and it writes `build/report/tristate_disable.CORNER.md` and `build/report/tristate_cap.CORNER.md` |
-| `make check-max-capacitance` | each output's written `max_capacitance` of `CHECK_CELLS` at `CHECK_CORNERS`, simulated at the point that sets it (`build/report/max_capacitance.CORNER.md`); `make sample` and `make lib` run it after `check-tristate` |
-| `make check-reduction` | every side state of every arc of `CHECK_CELLS` at `CHECK_CORNERS` simulated, and each state that the reduction drops compared at every point of its record with the state whose tables it takes (`build/report/reduction.CORNER.md`); `make sample` and `make lib` run it after `check-max-capacitance` |
-| `make check-pi` | each output of `CHECK_CELLS` at `CHECK_CORNERS` on its sign-off ladder (met1, 20 segments, capacitance equal to its written `max_capacitance`) and on that ladder's pi, both written to `build/sta/CORNER/signoff_loads_CORNER.spef`, read back for the decks and read by OpenSTA; the slowest state of every arc, sense and output edge is simulated on both and on the capacitance lumped, at the first, middle and last grid slew, and the pi's delay and transition must lie within 5% or 2 ps of the ladder's (`build/report/pi_ladder.CORNER.md`); `make sample` and `make lib` run it after `check-reduction` |
+| `make check-tristate` | the written three-state disable times and output capacitance of `TRISTATE_CELLS` (default ebufn_8) at `CHECK_CORNERS`, read from the merged library `build/lib/sortarc__CORNER.lib` and the records of `make sample` or `make lib`, which the target does not build, each against a deck of the check's own in batch ngspice; `make sample` and `make lib` run it after the function checks, and it writes `build/report/tristate_disable.CORNER.md` and `build/report/tristate_cap.CORNER.md` |
+| `make check-max-capacitance` | each output's written `max_capacitance` of `CHECK_CELLS` at `CHECK_CORNERS`, read from the merged library (after `sortarc merge`, which the target does not run), simulated at the point that sets it (`build/report/max_capacitance.CORNER.md`); `make sample` and `make lib` run it after `check-tristate` |
+| `make check-reduction` | every side state of every arc of `CHECK_CELLS` at `CHECK_CORNERS` simulated from the analysis alone, and each state that the reduction drops compared at every point of its record with the state whose tables it takes (`build/report/reduction.CORNER.md`); `make sample` and `make lib` run it after `check-max-capacitance` |
+| `make check-pi` | each output of `CHECK_CELLS` at `CHECK_CORNERS` on its sign-off ladder (met1, 20 segments, capacitance equal to its written `max_capacitance`, read from the merged library `build/lib/sortarc__CORNER.lib` with the records, so `make sample` or `make lib` must have built and merged them, which the target does not do) and on that ladder's pi, both written to `build/sta/CORNER/signoff_loads_CORNER.spef`, read back for the decks and read by OpenSTA; the slowest state of every arc, sense and output edge is simulated on both and on the capacitance lumped, at the first, middle and last grid slew, and the pi's delay and transition must lie within 5% or 2 ps of the ladder's (`build/report/pi_ladder.CORNER.md`); `make sample` and `make lib` run it after `check-reduction` |
 | `make study-bus` | the five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
 | `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
 
-The command `sortarc` is installed in `.venv/bin` by `make venv`, which `make sample` runs first, so a user who calls `sortarc` before any build runs `make venv` once. `.venv/bin/sortarc --help` lists its commands, and `.venv/bin/sortarc COMMAND --help` gives the corners, the default job count and the files that each command reads and writes. Every command takes `--build` (default `build`), before or after the command's name. `-j` must be a positive count.
+The command `sortarc` is installed in `.venv/bin` by `make venv`, which `make sample` runs first, so a user who calls `sortarc` before any build runs `make venv` once. `.venv/bin/sortarc --help` lists its commands, and `.venv/bin/sortarc COMMAND --help` gives the corners, the default job count and the files that each command reads and writes. Every command takes `--build` (default `build`), before or after the command's name, and refuses two that name different folders. `characterise`, `write`, `report` and `study` need an existing build folder except `study`, which makes its own. `-j` must be a positive count.
 
 ## 3. Flow
 
