@@ -17,8 +17,14 @@ that does not touch the opposite rail, and each device conducts by its own
 kind (an NMOS at gate 1, a PMOS at gate 0), so a device of the wrong kind in
 a pull-up or pull-down shows as the float or contention that it causes. An
 output that floats at some vectors is three-state, and an output driven both
-ways is contention, which fails the analysis and is reported with its
-vector. Stages that drive their own gates, as pass-transistor and feedback
+ways is contention, which fails the analysis. Each unknown output level is
+reported with its vector and the node behind it, either a node that floats
+into a later stage's gate or a node where both networks conduct. A fight on
+an inner node fails the analysis even where no output shows it, because it
+draws current between the rails. An output that no vector connects to VPWR,
+or none to VGND, is refused. So is a node that reaches a rail only through a
+device of the other kind, because an NMOS passes VPWR only up to VDD - Vtn
+and the analysis has no level between the rails to carry that. Stages that drive their own gates, as pass-transistor and feedback
 structures do, are refused. So is a stage that a pin drives through device
 channels instead of the rails, such as a transmission gate from an input
 pin. Such a stage has no device on VPWR or VGND, or holds a pin that reaches

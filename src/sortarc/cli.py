@@ -412,8 +412,8 @@ def command_corners(arguments) -> int:
 CELL_COMMANDS = {
     "analyse": (command_analyse, "derive functions, arcs and side states from the netlist",
                 "Reads the kit SPICE netlist (or --netlist) and writes "
-                "BUILD/analysis/CELL.json. A cell with contention is written with its "
-                "vectors and fails."),
+                "BUILD/analysis/CELL.json. A cell with contention or a floating node is "
+                "written with its vectors and nodes, and fails."),
     "extract": (command_extract, "extract kit cell layouts with Magic",
                 "Runs Magic in batch with extract/extract.tcl on the kit layout of each "
                 "cell and writes BUILD/netlist/CELL.spice, a flat subcircuit in the kit "
