@@ -270,6 +270,63 @@ def test_c1_just_past_the_floor(monkeypatch):
 
 
 # ----------------------------------------------------------------------------
+# Pi models at the ends of the float range
+# ----------------------------------------------------------------------------
+def scaled_ladder(ohm, picofarad):
+    """A 20 segment met1 line with these totals."""
+    tree = loads.ladder(MET1, 2384.0, 20, 100.0)
+    share = picofarad / tree.total_capacitance
+    return RCTree(tree.root, {node: value * share for node, value in tree.capacitance.items()},
+                  [(parent, child, ohm / 20) for parent, child, _ in tree.resistors])
+
+
+@pytest.mark.parametrize("ohm, picofarad, message", [
+    (1e300, 0.411, r"^third admittance moment inf is beyond the float range "
+                   r"\(total resistance 1e\+300 ohm, capacitance 0.411 pF\)"),
+    (2600.0, 1e300, r"^second admittance moment -inf is beyond the float range "
+                    r"\(total resistance 2600 ohm, capacitance 1e\+300 pF\)"),
+])
+def test_pi_beyond_the_float_range_fails(ohm, picofarad, message):
+    with pytest.raises(LoadError, match=message):
+        loads.pi_model(scaled_ladder(ohm, picofarad))
+
+
+def test_capacitance_sum_beyond_the_float_range_fails():
+    tree = RCTree("d", {"d": 1e308, "p": 1e308}, [("d", "p", 1.0)])
+    with pytest.raises(LoadError, match=r"^admittance moments overflow the float range "
+                                        r"\(total resistance 1 ohm, capacitance inf pF\)"):
+        loads.pi_model(tree)
+
+
+def test_pi_beyond_the_float_range_from_finite_moments_fails(monkeypatch):
+    # R = y3^2 / -y2^3 is 1e630 ohm
+    monkeypatch.setattr(loads, "moments", lambda tree: (1.0, -1e-10, 1e300))
+    with pytest.raises(LoadError, match=r"^pi model of y1 1, y2 -1e-10 and y3 1e\+300 is "
+                                        r"beyond the float range"):
+        loads.pi_model(RCTree("d", {"d": 1.0}, []))
+
+
+def test_vanishing_resistance_gives_the_lumped_capacitance():
+    tree = scaled_ladder(1e-200, 0.411)
+    pi = loads.pi_model(tree)
+    assert pi.c1 + pi.c2 == pytest.approx(tree.total_capacitance, rel=1e-12)
+    assert pi == loads.pi_model(RCTree("d", {"d": tree.total_capacitance}, []))
+    assert (pi.r, pi.c2) == (0.0, 0.0)
+
+
+def test_vanishing_resistance_just_past_the_float_range():
+    # One segment of R into 1 pF has y3 = R^2, so R = sqrt(NORMAL_FLOOR) is the limit.
+    limit = math.sqrt(loads.NORMAL_FLOOR)
+
+    kept = loads.pi_model(RCTree("d", {"d": 0.0, "p": 1.0}, [("d", "p", 1.01 * limit)]))
+    assert (kept.c1, kept.r, kept.c2) == (0.0, pytest.approx(1.01 * limit, rel=1e-9),
+                                          pytest.approx(1.0, rel=1e-9))
+
+    gone = loads.pi_model(RCTree("d", {"d": 0.0, "p": 1.0}, [("d", "p", 0.99 * limit)]))
+    assert gone == Pi(c1=1.0, r=0.0, c2=0.0)
+
+
+# ----------------------------------------------------------------------------
 # Builders
 # ----------------------------------------------------------------------------
 def test_ladder_by_hand():

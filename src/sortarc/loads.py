@@ -6,6 +6,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import sys
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
@@ -369,22 +370,59 @@ class Pi:
 # C1 below this share of the total is rounding, as in a single series R and C
 C1_FLOOR = 1e-9
 
+# Moments below the smallest normal float have lost their digits
+NORMAL_FLOOR = sys.float_info.min
+
+ORDINALS = ("first", "second", "third")
+
+
+def _extent(tree: RCTree) -> str:
+    # plain sums, which give inf rather than raise where fsum would
+    resistance = sum(value for _, _, value in tree.resistors)
+    capacitance = sum(tree.capacitance.values())
+    return f"total resistance {resistance:.6g} ohm, capacitance {capacitance:.6g} pF"
+
 
 def pi_model(tree: RCTree) -> Pi:
     """Pi whose admittance matches the tree's first three moments."""
-    y1, y2, y3 = moments(tree)
+    try:
+        values = moments(tree)
+    except (OverflowError, ValueError):
+        raise LoadError(f"admittance moments overflow the float range ({_extent(tree)}), "
+                        f"so the tree has no pi model") from None
+    for ordinal, value in zip(ORDINALS, values):
+        if not math.isfinite(value):
+            raise LoadError(f"{ordinal} admittance moment {value!r} is beyond the float "
+                            f"range ({_extent(tree)}), so the tree has no pi model")
+    y1, y2, y3 = values
 
     # no resistance
     if y2 == 0:
         return Pi(c1=y1, r=0.0, c2=0.0)
-    if not y3 > 0:
-        raise LoadError(f"third admittance moment {y3:.6g} is not positive, "
+    if y3 < 0:
+        raise LoadError(f"third admittance moment {y3:.6g} is negative, "
                         f"so the tree has no pi model")
 
+    # vanishing resistance
+    # y2 scales with R and y3 with its square. Below the normal float range their
+    # digits are lost, and a resistance that small is nil against any driver, so
+    # the lumped capacitance is given.
+    if abs(y2) < NORMAL_FLOOR or y3 < NORMAL_FLOOR:
+        return Pi(c1=y1, r=0.0, c2=0.0)
+
     # moment match
-    c2 = y2 ** 2 / y3
-    r  = -y3 ** 2 / y2 ** 3
+    # Taken through the time constant y3 / y2, so that no square of a moment
+    # leaves the float range on its own.
+    beyond = LoadError(f"pi model of y1 {y1:.6g}, y2 {y2:.6g} and y3 {y3:.6g} is beyond "
+                       f"the float range ({_extent(tree)})")
+    time = y3 / y2
+    if time == 0 or not math.isfinite(time):
+        raise beyond
+    c2 = y2 / time
+    r  = -(time / y2) * time
     c1 = y1 - c2
+    if not all(math.isfinite(value) for value in (c1, r, c2)):
+        raise beyond
     if abs(c1) < C1_FLOOR * y1:
         c1 = 0.0
     if c1 < 0:
