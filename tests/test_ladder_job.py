@@ -68,6 +68,47 @@ def test_zero_resistance_joins_its_nodes():
     assert load.far_node == "pi_out"
 
 
+def joined_to_the_root(load: DeckLoad) -> set[str]:
+    reached, grown = {load.root}, True
+    while grown:
+        grown = False
+        for first, second, _ in load.resistors:
+            if (first in reached) != (second in reached):
+                reached |= {first, second}
+                grown = True
+    return reached
+
+
+# d -0- a -0- b -100- c -0- e -200- f, with the zero resistors in either order
+CHAIN = [("d", "a", 0.0), ("a", "b", 0.0), ("b", "c", 100.0), ("c", "e", 0.0),
+         ("e", "f", 200.0)]
+CHAIN_CAPACITANCE = {"d": 0.001, "a": 0.002, "b": 0.004, "c": 0.008, "e": 0.016, "f": 0.032}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0], [1, 0, 3, 2, 4]])
+def test_zero_resistor_chains_join_in_any_order(order):
+    tree = RCTree(root="d", capacitance=CHAIN_CAPACITANCE,
+                  resistors=[CHAIN[index] for index in order])
+    load = DeckLoad.from_tree("ladder", tree)
+    assert load.capacitors == (("d", pytest.approx(0.007)), ("c", pytest.approx(0.024)),
+                               ("f", pytest.approx(0.032)))
+    assert load.resistors == (("d", "c", 100.0), ("c", "f", 200.0))
+    assert load.far == "f"
+    assert joined_to_the_root(load) == {"d", "c", "f"}
+
+
+@pytest.mark.parametrize("first", ["a", "p"])
+def test_zero_resistor_keeps_the_far_end_name(first):
+    # a and p have one Elmore delay, so the far end is whichever is listed first.
+    capacitance = {"d": 0.0, first: 0.01, {"a": "p", "p": "a"}[first]: 0.02}
+    tree = RCTree(root="d", capacitance=capacitance, resistors=[("a", "p", 0.0),
+                                                                 ("d", "a", 100.0)])
+    load = DeckLoad.from_tree("pi", tree)
+    assert load.far == first
+    assert load.capacitors == (("d", 0.0), (first, pytest.approx(0.03)))
+    assert load.resistors == (("d", first, 100.0),)
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"name": "Pi"}, "lower-case word"),
     ({"far": "nowhere"}, "far node"),

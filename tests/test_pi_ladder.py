@@ -176,6 +176,39 @@ def test_signoff_load_of_ebufn_8():
         assert read[net.name].tree.resistors == net.tree.resistors
 
 
+def first_resistor_zeroed(text, net, last):
+    """The net's first resistor set to 0 ohm, in its place or moved to the end of
+    its *RES."""
+    lines = text.splitlines()
+    start = lines.index(f"*D_NET {net.name} {net.total_capacitance!r}")
+    first = lines.index("*RES", start) + 1
+    end = lines.index("*END", first)
+    zero = " ".join(lines[first].split()[:3] + ["0.0"])
+    rest = lines[first + 1:end]
+    resistors = rest + [zero] if last else [zero] + rest
+    return "\n".join(lines[:first] + resistors + lines[end:])
+
+
+def test_zero_first_resistor_listed_last_keeps_the_load_joined():
+    load = check.signoff_load(kit.full_name("ebufn_8"), "Z", 0.411, CORNER)
+    text = spef.write_spef("case", [load.ladder, load.pi])
+    decks = {}
+    for last in (False, True):
+        read = spef.read_spef(first_resistor_zeroed(text, load.ladder, last), "case.spef")
+        decks[last] = check.deck_loads(load, read)[0]
+    assert decks[True] == decks[False]
+
+    deck = decks[True]
+    assert (deck.root, deck.far) == ("u_ebufn_8_ladder:Z", "ebufn_8_Z_ladder")
+    assert len(deck.capacitors) == 20 and len(deck.resistors) == 19
+    reached = {deck.root}
+    for parent, child, _ in deck.resistors:
+        assert parent in reached
+        reached.add(child)
+    assert {name for name, _ in deck.capacitors} == reached
+    assert deck.total_capacitance == pytest.approx(0.411, rel=1e-12)
+
+
 def test_a_pi_without_resistance_keeps_its_port():
     tree = loads.Pi(c1=0.4, r=0.0, c2=0.0).tree()
     net = check._net(kit.full_name("ebufn_8"), "Z", "pi", tree)

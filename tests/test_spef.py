@@ -197,6 +197,61 @@ def test_port_missing_from_ports_fails():
 
 
 # ----------------------------------------------------------------------------
+# Zero resistors
+# ----------------------------------------------------------------------------
+def zeroed(text, *starts):
+    """The text with the resistors on lines starting so set to 0 ohm."""
+    lines = text.splitlines()
+    for start in starts:
+        [index] = [k for k, line in enumerate(lines) if line.startswith(start)]
+        lines[index] = " ".join(lines[index].split()[:3] + ["0.0"])
+    return "\n".join(lines)
+
+
+def moved_last(text, start):
+    """The text with the resistor on the line starting so moved to the end of its
+    *RES, and the line number it takes."""
+    lines = text.splitlines()
+    [index] = [k for k, line in enumerate(lines) if line.startswith(start)]
+    end = lines.index("*END", index)
+    lines.insert(end - 1, lines.pop(index))
+    return "\n".join(lines), end
+
+
+def test_zero_resistor_from_the_driver_to_a_pin_is_read():
+    tree = RCTree("u1:Y", {"u1:Y": 0.004, "out": 0.0}, [("u1:Y", "out", 0.0)])
+    net = Net("out", [Connection("I", "u1:Y", "O", INV), Connection("P", "out", "O")], tree)
+    assert spef.read_spef(spef.write_spef("top", [net]))["out"].tree == tree
+
+
+def test_zero_resistor_joining_two_driven_pins_fails():
+    # u5:B hangs from u4:A
+    text, number = edited("4 n7:2 u5:B ", "4 u4:A u5:B 0.0 // ")
+    with pytest.raises(SpefError, match=rf"^a.spef:{number}: net n7: zero resistor u4:A to "
+                                        r"u5:B joins the driven pins u4:A and u5:B into one node"):
+        spef.read_spef(text, "a.spef")
+
+
+@pytest.mark.parametrize("last", ["4 n7:2 u5:B", "2 n7:1 u4:A"])
+def test_zero_resistor_chain_joining_two_driven_pins_fails_in_either_order(last):
+    text = zeroed(written(), "2 n7:1 u4:A", "3 n7:1 n7:2", "4 n7:2 u5:B")
+    text, number = moved_last(text, last)
+    first, second = last.split()[1:]
+    with pytest.raises(SpefError, match=rf"^a.spef:{number}: net n7: zero resistor {first} to "
+                                        rf"{second} joins the driven pins u4:A and u5:B"):
+        spef.read_spef(text, "a.spef")
+
+
+def test_zero_resistor_loop_fails():
+    text = zeroed(written(), "3 n7:1 n7:2")
+    last = next(line for line in text.splitlines() if line.startswith("4 n7:2 u5:B"))
+    text, number = edited(last, last + "\n5 n7:2 n7:1 0.0", text)
+    with pytest.raises(SpefError, match=rf"^<spef>:{number + 1}: net n7: resistor n7:2 to n7:1 "
+                                        r"closes a loop"):
+        spef.read_spef(text)
+
+
+# ----------------------------------------------------------------------------
 # Net checks
 # ----------------------------------------------------------------------------
 def test_root_must_be_the_driver():

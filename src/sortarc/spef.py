@@ -486,6 +486,7 @@ class _Reader:
 
         # tree and total
         resistors = self.orient(root, capacitance)
+        self.check_zero_resistors(capacitance)
         try:
             tree = RCTree(root, capacitance, resistors)
             self.nets[net.name] = Net(net.name, net.connections, tree, net.total)
@@ -529,6 +530,28 @@ class _Reader:
             child = second if parent_of[index] == first else first
             oriented.append((parent_of[index], child, value))
         return oriented
+
+    def check_zero_resistors(self, capacitance: dict[str, float]):
+        """A deck joins the two nodes of a zero resistor into one, which can keep
+        only one name, so no chain of zero resistors may join two driven pins."""
+        net = self.net
+        driven = {connection.name for connection in net.connections if not connection.drives}
+        group = {node: node for node in capacitance}
+        members = {node: [node] for node in capacitance}
+        pins = {node: {node} & driven for node in capacitance}
+        for first, second, value, line in net.resistors:
+            if value != 0:
+                continue
+            kept, merged = group[first], group[second]
+            both = pins[kept] | pins[merged]
+            if len(both) > 1:
+                self.fail(f"net {net.name}: zero resistor {first} to {second} joins the "
+                          f"driven pins {' and '.join(sorted(both))} into one node", line)
+            for node in members[merged]:
+                group[node] = kept
+            members[kept] += members.pop(merged)
+            pins[kept] = both
+            del pins[merged]
 
 
 def read_spef(text: str, source: str = "<spef>") -> dict[str, Net]:

@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import math
 import re
+from collections import deque
 from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import ClassVar
@@ -65,22 +66,40 @@ class DeckLoad:
         """From an RC tree with `root`, `capacitance`, `resistors` and `far_end()`.
 
         Zero resistors join their two nodes, because ngspice refuses a
-        resistor of zero ohm.
+        resistor of zero ohm. A joined node keeps the root's name if it holds
+        the root, else the far end's if it holds that, else the name of its
+        node nearest the root.
         """
-        joined = {tree.root: tree.root}
-        resistors = []
+        below: dict[str, list[tuple[str, float]]] = {}
         for parent, child, value in tree.resistors:
-            if value == 0:
-                joined[child] = joined.get(parent, parent)
-            else:
-                joined.setdefault(child, child)
-                resistors.append((joined.get(parent, parent), child, float(value)))
+            below.setdefault(parent, []).append((child, value))
+
+        # Walk from the root so that a zero resistor listed after the ones
+        # below it still joins them to its parent.
+        top = {tree.root: tree.root}
+        walked = []
+        queue = deque([tree.root])
+        while queue:
+            parent = queue.popleft()
+            for child, value in below.get(parent, []):
+                top[child] = top[parent] if value == 0 else child
+                walked.append((parent, child, float(value)))
+                queue.append(child)
+
+        # names of joined nodes
+        far = tree.far_end()
+        kept = {group: group for group in top.values()}
+        if top[far] != tree.root:
+            kept[top[far]] = far
+        joined = {node: kept[group] for node, group in top.items()}
+
+        resistors = [(joined[parent], joined[child], value)
+                     for parent, child, value in walked if value != 0]
         capacitance = {}
         for node_name, value in tree.capacitance.items():
-            target = joined.get(node_name, node_name)
+            target = joined[node_name]
             capacitance[target] = capacitance.get(target, 0.0) + float(value)
-        far = tree.far_end()
-        return cls(name=name, root=tree.root, far=joined.get(far, far),
+        return cls(name=name, root=tree.root, far=joined[far],
                    capacitors=tuple(capacitance.items()), resistors=tuple(resistors))
 
     @property
