@@ -217,6 +217,25 @@ def test_a_pi_without_resistance_keeps_its_port():
     assert net.tree.nodes == ["u_ebufn_8_pi:Z", "ebufn_8_Z_pi"]
 
 
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"),
+     r"net ebufn_8_Z_ladder has a total capacitance of 0.000411 pF read back and 0.411 pF"),
+    (lambda text: text[:text.index("*D_NET ebufn_8_Z_pi")],
+     r"net ebufn_8_Z_pi was written but not read back"),
+])
+def test_spef_read_back_unlike_the_loads_fails_naming_the_file(tmp_path, monkeypatch, edit,
+                                                                 message):
+    cell = kit.full_name("ebufn_8")
+    signoff = {(cell, "Z"): check.signoff_load(cell, "Z", 0.411, CORNER)}
+    write = spef.write_spef
+    monkeypatch.setattr(spef, "write_spef", lambda design, nets: edit(write(design, nets)))
+    monkeypatch.setattr(check, "sta_read", lambda *arguments: [])
+    path = tmp_path / "sta" / CORNER.name / f"signoff_loads_{CORNER.name}.spef"
+    with pytest.raises(spef.SpefError, match=f"^{path}: {message}"):
+        check.write_loads(tmp_path, CORNER, {cell: {"inputs": ["A", "TE_B"]}}, signoff,
+                          tmp_path / "none.lib")
+
+
 def test_written_limit_is_read_and_a_missing_one_fails(tmp_path):
     analysis = {"cell": kit.full_name("inv_1"), "outputs": ["Y"]}
     limits = check.written_limits(SAMPLE, analysis)

@@ -76,6 +76,60 @@ def test_writing_twice_gives_the_same_text():
 
 
 # ----------------------------------------------------------------------------
+# Read back against the nets written
+# ----------------------------------------------------------------------------
+def check_text(text):
+    spef.check_read_back([ladder_net(), branched_net()], spef.read_spef(text, "a.spef"),
+                         "a.spef")
+
+
+def test_read_back_of_the_written_text_passes():
+    check_text(written())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF", "*C_UNIT 1 FF",
+     r"net out has a total capacitance of 0.0001379 pF read back and 0.1379 pF written"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM",
+     r"net out has a total resistance of 874360.582 ohm read back and 874.360582 ohm written"),
+    ("6 out:5 out ", "6 out:5 out:6 145.72676359653332\n7 out:6 out 0.0 // ",
+     r"net out has 8 nodes read back and 7 written"),
+])
+def test_read_back_unlike_the_nets_written_fails_naming_the_file(old, new, message):
+    text, _ = edited(old, new)
+    with pytest.raises(SpefError, match="^a.spef: " + message):
+        check_text(text)
+
+
+def test_dropped_net_fails_naming_the_file():
+    text = written()
+    with pytest.raises(SpefError, match="^a.spef: net n7 was written but not read back"):
+        check_text(text[:text.index("*D_NET n7")])
+
+
+def test_net_not_written_fails_naming_the_file():
+    back = spef.read_spef(written(), "a.spef")
+    with pytest.raises(SpefError, match="^a.spef: net n7 was read back but not written"):
+        spef.check_read_back([ladder_net()], back, "a.spef")
+
+
+@pytest.mark.parametrize("share, passed", [(0.5e-9, True), (2e-9, False)])
+def test_read_back_capacitance_just_past_the_tolerance(share, passed):
+    # the driver's capacitor, with the net's total moved alike
+    net = ladder_net()
+    value = net.tree.capacitance["u1:Y"]
+    changed = value + share * net.tree.total_capacitance
+    total = net.tree.total_capacitance - value + changed
+    text = written().replace(f"1 u1:Y {value!r}", f"1 u1:Y {changed!r}").replace(
+        f"*D_NET out {net.total_capacitance!r}", f"*D_NET out {total!r}")
+    if passed:
+        check_text(text)
+    else:
+        with pytest.raises(SpefError, match="^a.spef: net out has a total capacitance"):
+            check_text(text)
+
+
+# ----------------------------------------------------------------------------
 # Other units
 # ----------------------------------------------------------------------------
 def test_other_units_read_as_pf_and_ohm():

@@ -559,6 +559,37 @@ def read_spef(text: str, source: str = "<spef>") -> dict[str, Net]:
 
 
 # ----------------------------------------------------------------------------
+# Read back
+# ----------------------------------------------------------------------------
+# Values are written with all their digits, so only rounding may part them
+READ_BACK_TOLERANCE = 1e-9
+
+
+def check_read_back(written: list[Net], read_back: dict[str, Net], source: str):
+    """Fail unless the file gave back the nets written, each tree with the node
+    count, total resistance and total capacitance it was written with."""
+    names = [net.name for net in written]
+    missing = [name for name in names if name not in read_back]
+    if missing:
+        raise SpefError(f"{source}: net {', '.join(missing)} was written but not read back")
+    extra = [name for name in read_back if name not in names]
+    if extra:
+        raise SpefError(f"{source}: net {', '.join(extra)} was read back but not written")
+
+    for net in written:
+        tree, back = net.tree, read_back[net.name].tree
+        if len(back.nodes) != len(tree.nodes):
+            raise SpefError(f"{source}: net {net.name} has {len(back.nodes)} nodes read back "
+                            f"and {len(tree.nodes)} written")
+        for what, unit, wrote, read in (
+                ("resistance",  "ohm", tree.total_resistance,  back.total_resistance),
+                ("capacitance", "pF",  tree.total_capacitance, back.total_capacitance)):
+            if abs(read - wrote) > READ_BACK_TOLERANCE * max(abs(read), abs(wrote)):
+                raise SpefError(f"{source}: net {net.name} has a total {what} of {read:.9g} "
+                                f"{unit} read back and {wrote:.9g} {unit} written")
+
+
+# ----------------------------------------------------------------------------
 # Verilog
 # ----------------------------------------------------------------------------
 def verilog_top(design: str, instances, ports) -> str:

@@ -506,6 +506,7 @@ def write_loads(build: Path, corner: kit.Corner, analyses: dict, signoff: dict,
     except FileError as error:
         raise PiLadderError(str(error)) from None
     read_back = spef.read_spef(spef_path.read_text(), str(spef_path))
+    spef.check_read_back(nets, read_back, str(spef_path))
     inputs = sorted({pin for analysis in analyses.values() for pin in analysis["inputs"]})
     sta_read(liberty_path, verilog_path, spef_path, design, inputs, folder)
     return spef_path, read_back
