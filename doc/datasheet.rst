@@ -676,7 +676,12 @@ m1 = m1(parent) - R sum(C) and m2 = m2(parent) - R sum(C m1). Then
 y1 = sum(C), y2 = sum(C m1) and y3 = sum(C m2), and the pi is
 C2 = y2^2 / y3, R = -y3^2 / y2^3 and C1 = y1 - C2. A C1 whose magnitude is
 below 1e-9 y1 is set to 0, a tree with no resistance gives a plain
-capacitor, and a negative C1 beyond that is an error. The tests hold one
+capacitor, and a negative C1 beyond that is an error. C2 and R are taken
+through the time constant y3 / y2, so that no square of a moment leaves the
+float range on its own. A moment or a pi value beyond the float range is an
+error. A tree whose y2 or y3 falls below the smallest normal float
+(2.2e-308) also gives a plain capacitor, because its resistance is then nil
+against any driver. The tests hold one
 segment to C1 = 0, R = R0 and C2 = C0 within 1e-9, two unequal segments
 and a branched tree to moments written out in closed form, and 20-segment
 ladders and branched trees to a nodal solve. A fine uniform ladder tends to the
@@ -693,13 +698,20 @@ decks are built from the tree read back, so OpenSTA and ngspice see one
 file. The reader also takes fF, kohm and ps, and fails with the file and
 line on a coupling capacitor, a name map, an unknown keyword, a bad number,
 a resistor loop, a node that no resistor reaches, a missing ``*END`` and a
-total capacitance that differs from its elements by more than 1e-6.
+total capacitance that differs from its elements by more than 1e-6. A deck
+joins the two nodes of a zero resistor into one, whatever the order of the
+resistors, and keeps the name of the driver pin or of the far end. The
+reader therefore also fails on a zero resistor, or a chain of them, that
+joins two driven pins.
 
 ``make check-pi`` writes the sign-off loads of a corner to
 ``build/sta/CORNER/signoff_loads_CORNER.spef`` with a Verilog netlist that
 has one instance per cell and load kind, and OpenSTA reads the written
 library, the netlist and the SPEF. A warning, an error, a partly annotated
 driver or an unannotated driver other than an input port fails the check.
+Every net read back must match the net written in node count and, within
+1e-9, in total resistance and capacitance, and a net missing or different
+fails the check with the file named.
 
 9.3 Sign-off loads
 ~~~~~~~~~~~~~~~~~~
