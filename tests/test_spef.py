@@ -76,6 +76,60 @@ def test_writing_twice_gives_the_same_text():
 
 
 # ----------------------------------------------------------------------------
+# Read back against the nets written
+# ----------------------------------------------------------------------------
+def check_text(text):
+    spef.check_read_back([ladder_net(), branched_net()], spef.read_spef(text, "a.spef"),
+                         "a.spef")
+
+
+def test_read_back_of_the_written_text_passes():
+    check_text(written())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF", "*C_UNIT 1 FF",
+     r"net out has a total capacitance of 0.0001379 pF read back and 0.1379 pF written"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM",
+     r"net out has a total resistance of 874360.582 ohm read back and 874.360582 ohm written"),
+    ("6 out:5 out ", "6 out:5 out:6 145.72676359653332\n7 out:6 out 0.0 // ",
+     r"net out has 8 nodes read back and 7 written"),
+])
+def test_read_back_unlike_the_nets_written_fails_naming_the_file(old, new, message):
+    text, _ = edited(old, new)
+    with pytest.raises(SpefError, match="^a.spef: " + message):
+        check_text(text)
+
+
+def test_dropped_net_fails_naming_the_file():
+    text = written()
+    with pytest.raises(SpefError, match="^a.spef: net n7 was written but not read back"):
+        check_text(text[:text.index("*D_NET n7")])
+
+
+def test_net_not_written_fails_naming_the_file():
+    back = spef.read_spef(written(), "a.spef")
+    with pytest.raises(SpefError, match="^a.spef: net n7 was read back but not written"):
+        spef.check_read_back([ladder_net()], back, "a.spef")
+
+
+@pytest.mark.parametrize("share, passed", [(0.5e-9, True), (2e-9, False)])
+def test_read_back_capacitance_just_past_the_tolerance(share, passed):
+    # the driver's capacitor, with the net's total moved alike
+    net = ladder_net()
+    value = net.tree.capacitance["u1:Y"]
+    changed = value + share * net.tree.total_capacitance
+    total = net.tree.total_capacitance - value + changed
+    text = written().replace(f"1 u1:Y {value!r}", f"1 u1:Y {changed!r}").replace(
+        f"*D_NET out {net.total_capacitance!r}", f"*D_NET out {total!r}")
+    if passed:
+        check_text(text)
+    else:
+        with pytest.raises(SpefError, match="^a.spef: net out has a total capacitance"):
+            check_text(text)
+
+
+# ----------------------------------------------------------------------------
 # Other units
 # ----------------------------------------------------------------------------
 def test_other_units_read_as_pf_and_ohm():
@@ -193,6 +247,61 @@ def test_two_drivers_fail():
 def test_port_missing_from_ports_fails():
     text, number = edited("\nout O\n", "\n")
     with pytest.raises(SpefError, match=r"port out is not listed under \*PORTS"):
+        spef.read_spef(text)
+
+
+# ----------------------------------------------------------------------------
+# Zero resistors
+# ----------------------------------------------------------------------------
+def zeroed(text, *starts):
+    """The text with the resistors on lines starting so set to 0 ohm."""
+    lines = text.splitlines()
+    for start in starts:
+        [index] = [k for k, line in enumerate(lines) if line.startswith(start)]
+        lines[index] = " ".join(lines[index].split()[:3] + ["0.0"])
+    return "\n".join(lines)
+
+
+def moved_last(text, start):
+    """The text with the resistor on the line starting so moved to the end of its
+    *RES, and the line number it takes."""
+    lines = text.splitlines()
+    [index] = [k for k, line in enumerate(lines) if line.startswith(start)]
+    end = lines.index("*END", index)
+    lines.insert(end - 1, lines.pop(index))
+    return "\n".join(lines), end
+
+
+def test_zero_resistor_from_the_driver_to_a_pin_is_read():
+    tree = RCTree("u1:Y", {"u1:Y": 0.004, "out": 0.0}, [("u1:Y", "out", 0.0)])
+    net = Net("out", [Connection("I", "u1:Y", "O", INV), Connection("P", "out", "O")], tree)
+    assert spef.read_spef(spef.write_spef("top", [net]))["out"].tree == tree
+
+
+def test_zero_resistor_joining_two_driven_pins_fails():
+    # u5:B hangs from u4:A
+    text, number = edited("4 n7:2 u5:B ", "4 u4:A u5:B 0.0 // ")
+    with pytest.raises(SpefError, match=rf"^a.spef:{number}: net n7: zero resistor u4:A to "
+                                        r"u5:B joins the driven pins u4:A and u5:B into one node"):
+        spef.read_spef(text, "a.spef")
+
+
+@pytest.mark.parametrize("last", ["4 n7:2 u5:B", "2 n7:1 u4:A"])
+def test_zero_resistor_chain_joining_two_driven_pins_fails_in_either_order(last):
+    text = zeroed(written(), "2 n7:1 u4:A", "3 n7:1 n7:2", "4 n7:2 u5:B")
+    text, number = moved_last(text, last)
+    first, second = last.split()[1:]
+    with pytest.raises(SpefError, match=rf"^a.spef:{number}: net n7: zero resistor {first} to "
+                                        rf"{second} joins the driven pins u4:A and u5:B"):
+        spef.read_spef(text, "a.spef")
+
+
+def test_zero_resistor_loop_fails():
+    text = zeroed(written(), "3 n7:1 n7:2")
+    last = next(line for line in text.splitlines() if line.startswith("4 n7:2 u5:B"))
+    text, number = edited(last, last + "\n5 n7:2 n7:1 0.0", text)
+    with pytest.raises(SpefError, match=rf"^<spef>:{number + 1}: net n7: resistor n7:2 to n7:1 "
+                                        r"closes a loop"):
         spef.read_spef(text)
 
 

@@ -486,6 +486,7 @@ class _Reader:
 
         # tree and total
         resistors = self.orient(root, capacitance)
+        self.check_zero_resistors(capacitance)
         try:
             tree = RCTree(root, capacitance, resistors)
             self.nets[net.name] = Net(net.name, net.connections, tree, net.total)
@@ -530,9 +531,62 @@ class _Reader:
             oriented.append((parent_of[index], child, value))
         return oriented
 
+    def check_zero_resistors(self, capacitance: dict[str, float]):
+        """A deck joins the two nodes of a zero resistor into one, which can keep
+        only one name, so no chain of zero resistors may join two driven pins."""
+        net = self.net
+        driven = {connection.name for connection in net.connections if not connection.drives}
+        group = {node: node for node in capacitance}
+        members = {node: [node] for node in capacitance}
+        pins = {node: {node} & driven for node in capacitance}
+        for first, second, value, line in net.resistors:
+            if value != 0:
+                continue
+            kept, merged = group[first], group[second]
+            both = pins[kept] | pins[merged]
+            if len(both) > 1:
+                self.fail(f"net {net.name}: zero resistor {first} to {second} joins the "
+                          f"driven pins {' and '.join(sorted(both))} into one node", line)
+            for node in members[merged]:
+                group[node] = kept
+            members[kept] += members.pop(merged)
+            pins[kept] = both
+            del pins[merged]
+
 
 def read_spef(text: str, source: str = "<spef>") -> dict[str, Net]:
     return _Reader(source).read(text)
+
+
+# ----------------------------------------------------------------------------
+# Read back
+# ----------------------------------------------------------------------------
+# Values are written with all their digits, so only rounding may part them
+READ_BACK_TOLERANCE = 1e-9
+
+
+def check_read_back(written: list[Net], read_back: dict[str, Net], source: str):
+    """Fail unless the file gave back the nets written, each tree with the node
+    count, total resistance and total capacitance it was written with."""
+    names = [net.name for net in written]
+    missing = [name for name in names if name not in read_back]
+    if missing:
+        raise SpefError(f"{source}: net {', '.join(missing)} was written but not read back")
+    extra = [name for name in read_back if name not in names]
+    if extra:
+        raise SpefError(f"{source}: net {', '.join(extra)} was read back but not written")
+
+    for net in written:
+        tree, back = net.tree, read_back[net.name].tree
+        if len(back.nodes) != len(tree.nodes):
+            raise SpefError(f"{source}: net {net.name} has {len(back.nodes)} nodes read back "
+                            f"and {len(tree.nodes)} written")
+        for what, unit, wrote, read in (
+                ("resistance",  "ohm", tree.total_resistance,  back.total_resistance),
+                ("capacitance", "pF",  tree.total_capacitance, back.total_capacitance)):
+            if abs(read - wrote) > READ_BACK_TOLERANCE * max(abs(read), abs(wrote)):
+                raise SpefError(f"{source}: net {net.name} has a total {what} of {read:.9g} "
+                                f"{unit} read back and {wrote:.9g} {unit} written")
 
 
 # ----------------------------------------------------------------------------
