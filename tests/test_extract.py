@@ -317,3 +317,46 @@ def test_make_extract_of_a_cell_with_no_layout_fails_with_its_name(tmp_path):
 def test_unknown_parasitics_fail(tmp_path):
     with pytest.raises(extract.ExtractError, match="parasitics 'lc' is not one of c, rc"):
         extract.run_magic(XNOR2, "lc", tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Continuation lines
+# ----------------------------------------------------------------------------
+PAIR_PORTS = ("A", "Y", "VGND", "VNB")
+
+
+def read_pair(path: Path) -> tuple:
+    cell = netlist.read_cards(path, "pair", netlist._logical_lines(path, netlist.strip_comment),
+                              "x", netlist._parse_device, parasitics=True)
+    return cell.ports, cell.devices, cell.capacitors, cell.resistors, cell.capacitance
+
+
+@pytest.mark.parametrize("parasitics", ["c", "rc"])
+def test_a_netlist_over_continuation_lines_is_written_as_on_one_line(parasitics, tmp_path):
+    # pair.continued.spice is pair.spice with its head, device, a capacitor
+    # and a resistor broken over + lines
+    texts, cells = {}, {}
+    for name in ("pair", "pair.continued"):
+        folder = tmp_path / name
+        folder.mkdir()
+        for suffix in ("ext", "res.ext"):
+            shutil.copy(CASES / f"pair.{suffix}", folder)
+        shutil.copy(CASES / f"{name}.spice", folder / "pair.spice")
+        texts[name] = extract.netlist_text(folder / "pair.spice", "pair", parasitics, PAIR_PORTS)
+        written = folder / "written.spice"
+        written.write_text(texts[name])
+        cells[name] = read_pair(written)
+    assert cells["pair.continued"] == cells["pair"]
+    assert len(cells["pair"][1]) == 1 and cells["pair"][2:4] == (6, 2)
+    assert texts["pair.continued"] == texts["pair"]
+
+
+def test_a_dollar_comment_before_a_continuation_is_cut():
+    text = "* head\nC0 A Y $ **FLOATING\n\n* note\n+ 0.05f\nR0 A B 5\n"
+    assert extract.logical_lines(text, "case") == [
+        (1, "* head"), (2, "C0 A Y 0.05f"), (3, ""), (4, "* note"), (6, "R0 A B 5")]
+
+
+def test_a_continuation_with_no_card_fails_with_its_line():
+    with pytest.raises(extract.ExtractError, match=re.escape("case:2: continuation with no card")):
+        extract.logical_lines("* head\n+ A Y\n.ends\n", "case")

@@ -76,6 +76,36 @@ def run_magic(cell: str, parasitics: str, folder: Path) -> Path:
 
 
 # ----------------------------------------------------------------------------
+# Cards
+# ----------------------------------------------------------------------------
+def logical_lines(text: str, where) -> list[tuple[int, str]]:
+    """(line number, line) of a netlist's text, each + line joined onto its card.
+
+    Comment and blank lines are kept where they stand. A `$` comment ending
+    a line that a + line continues is cut, because it would hide the rest
+    of the card once joined.
+    """
+    lines: list[tuple[int, str]] = []
+    last = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            if last is None:
+                raise ExtractError(f"{where}:{number}: continuation with no card: {stripped}")
+            first, card = lines[last]
+            lines[last] = (first, f"{netlist.strip_comment(card)} {stripped[1:].strip()}")
+            continue
+        if stripped and not stripped.startswith("*"):
+            last = len(lines)
+        lines.append((number, line))
+    return lines
+
+
+def joined(text: str, where) -> str:
+    return "\n".join(line for _, line in logical_lines(text, where)) + "\n"
+
+
+# ----------------------------------------------------------------------------
 # Port order
 # ----------------------------------------------------------------------------
 def kit_ports(cell: str, plain_path=None) -> tuple[str, ...]:
@@ -87,24 +117,19 @@ def reorder_ports(text: str, cell: str, ports: tuple[str, ...], where: str) -> s
 
     The extracted head must name the same ports as the kit's, in any order.
     """
-    lines = text.splitlines()
+    lines = [line for _, line in logical_lines(text, where)]
     heads = [index for index, line in enumerate(lines)
              if (match := HEAD.match(line.strip())) and match.group(1) == cell]
     if len(heads) != 1:
         raise ExtractError(f"{where} has {len(heads)} .subckt {cell} lines, expected 1")
     index = heads[0]
-    # a head that goes on over + lines is joined first
-    end = index + 1
-    while end < len(lines) and lines[end].lstrip().startswith("+"):
-        end += 1
-    words = " ".join([lines[index]] + [line.lstrip()[1:] for line in lines[index + 1:end]]).split()
-    found = tuple(words[2:])
+    found = tuple(lines[index].split()[2:])
     if sorted(found) != sorted(ports) or len(set(found)) != len(found):
         missing = sorted(set(ports) - set(found))
         extra = sorted(set(found) - set(ports))
         raise ExtractError(f"{where}: ports of {cell} differ from the kit SPICE's "
                            f"(missing {', '.join(missing) or '-'}, extra {', '.join(extra) or '-'})")
-    lines[index:end] = [" ".join([".subckt", cell, *ports])]
+    lines[index] = " ".join([".subckt", cell, *ports])
     return "\n".join(lines) + "\n"
 
 
@@ -317,7 +342,7 @@ def rebuild_capacitors(spice: Path, ext: Path, res_ext: Path) -> str:
     if not spice.is_file():
         raise ExtractError(f"Magic netlist {spice} is missing")
     kept, placed, insert_at = [], set(), None
-    for number, line in enumerate(kit.read_text(spice, "Magic netlist").splitlines(), start=1):
+    for number, line in logical_lines(kit.read_text(spice, "Magic netlist"), spice):
         words = netlist.strip_comment(line).split()
         keyword = words[0].lower() if words else ""
         if not words or keyword.startswith("*") or keyword == ".ends":
@@ -421,6 +446,21 @@ def magic_version() -> str:
     return version[0]
 
 
+def netlist_text(raw: Path, cell: str, parasitics: str, ports: tuple[str, ...]) -> str:
+    """The text written for Magic's netlist `raw`.
+
+    Continuation lines are joined, the head names `ports` in their order and
+    the parasitic cards are sorted. With `rc` the capacitor cards are first
+    rebuilt from the .ext and .res.ext files beside `raw`.
+    """
+    if parasitics == "rc":
+        text = rebuild_capacitors(raw, raw.parent / f"{cell}.ext", raw.parent / f"{cell}.res.ext")
+    else:
+        text = joined(kit.read_text(raw, "Magic netlist"), raw)
+    text = reorder_ports(text, cell, ports, str(raw))
+    return sorted_parasitics(text)
+
+
 def extract_cell(cell: str, parasitics: str, out_folder, run_folder, generator: str) -> Path:
     """Extract `cell` and write OUT_FOLDER/CELL.spice; its path.
 
@@ -431,12 +471,7 @@ def extract_cell(cell: str, parasitics: str, out_folder, run_folder, generator: 
 
     cell = kit.full_name(cell)
     raw = run_magic(cell, parasitics, Path(run_folder))
-    if parasitics == "rc":
-        text = rebuild_capacitors(raw, raw.parent / f"{cell}.ext", raw.parent / f"{cell}.res.ext")
-    else:
-        text = kit.read_text(raw, "Magic netlist")
-    text = reorder_ports(text, cell, kit_ports(cell), str(raw))
-    text = sorted_parasitics(text)
+    text = netlist_text(raw, cell, parasitics, kit_ports(cell))
     header = (f"* {cell}: generated by {generator} (sortarc extract) with Magic {magic_version()},\n"
               f"* extract/extract.tcl and the kit's magicrc, parasitics {parasitics}, from\n"
               f"* the kit layout {kit.cell_layout(cell)}\n")
