@@ -101,10 +101,6 @@ def logical_lines(text: str, where) -> list[tuple[int, str]]:
     return lines
 
 
-def joined(text: str, where) -> str:
-    return "\n".join(line for _, line in logical_lines(text, where)) + "\n"
-
-
 # ----------------------------------------------------------------------------
 # Port order
 # ----------------------------------------------------------------------------
@@ -116,6 +112,7 @@ def reorder_ports(text: str, cell: str, ports: tuple[str, ...], where: str) -> s
     """`text` with the head of subcircuit `cell` naming `ports` in their order.
 
     The extracted head must name the same ports as the kit's, in any order.
+    Continuation lines come back joined onto their cards.
     """
     lines = [line for _, line in logical_lines(text, where)]
     heads = [index for index, line in enumerate(lines)
@@ -456,7 +453,7 @@ def netlist_text(raw: Path, cell: str, parasitics: str, ports: tuple[str, ...]) 
     if parasitics == "rc":
         text = rebuild_capacitors(raw, raw.parent / f"{cell}.ext", raw.parent / f"{cell}.res.ext")
     else:
-        text = joined(kit.read_text(raw, "Magic netlist"), raw)
+        text = kit.read_text(raw, "Magic netlist")
     text = reorder_ports(text, cell, ports, str(raw))
     return sorted_parasitics(text)
 
