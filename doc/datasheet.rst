@@ -562,7 +562,17 @@ ss_150C_1v60   rc          n/a         n/a      n/a      149 / 149  82.4, 45.1
 ``signoff`` passes the capacitance-only pair (SIGNOFF PASS, 5.55% against
 the 10% bound on 9880 entries) and fails the resistive pair on the kit
 median alone (SIGNOFF FAIL, 10.26% on 9464 entries), whose other checks pass
-at every corner. Before the rebuild the resistive pair gave 11.68% (xnor2_2
+at every corner. The 416 entries between the two counts are one slew row
+(0.2024 ns, the midpoint between 0.1225 and 0.2823 ns) of xnor2_2 A to Y and
+mux2i_1 S to Y, in four timing groups of four tables at 13 loads each. The
+capacitance-only tables keep that row because linear interpolation misses
+their simulated fall delay there by 2.27% at 0.5 fF, past the 2% rule, and
+the resistive tables drop it because they miss by 1.83% and 1.96%. No entry
+drops out for another reason, and on the 9464 entries that both share the
+capacitance-only median is 5.545%. These figures come from ``make extracted
+PARASITICS=c`` and ``PARASITICS=rc`` on commit 02bd03b with ``signoff run
+signoff/sortarc-extracted.toml``, matched entry by entry in ``signoff``'s
+reference tables of tt_100C_1v80. Before the rebuild the resistive pair gave 11.68% (xnor2_2
 11.13%, mux2i_1 12.23%) on commit 02d4107. Read from ``signoff``'s reference
 table of the same runs, the resistive tables are slow against the kit, with
 a signed median of +9.85% and 94.9% of entries above the kit's, where the
