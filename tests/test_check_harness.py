@@ -7,7 +7,7 @@ import pytest
 
 from sortarc import kit, switch
 from sortarc.checks import (harness, max_capacitance, pi_ladder, reduction, tristate_cap,
-                            tristate_disable)
+                            tristate_disable, written_liberty)
 from sortarc.spice.cache import CacheError
 
 CORNER = kit.corner("tt_100C_1v80")
@@ -105,3 +105,29 @@ def test_a_report_that_cannot_be_removed_stops_the_check(tmp_path, capsys):
     (report / "inside").write_text("")
     assert reduction.main(["--corner", CORNER.name, "--build", str(tmp_path), "inv_1"]) == 1
     assert "cannot remove the earlier report" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Written tables
+# ----------------------------------------------------------------------------
+TIMING = """library (case) { cell (c) { pin (Y) { timing () {
+    cell_rise (t) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01");
+                    values ("0.02, 0.03", "%s"); }
+} } } }"""
+
+
+def timing_group(second_row: str):
+    library = written_liberty.parse_group(TIMING % second_row, "case")
+    return library.get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0]
+
+
+def test_written_table_is_read():
+    assert written_liberty.table(timing_group("0.04, 0.05"), "cell_rise", "c Y") == (
+        [0.01, 0.1], [0.001, 0.01], [[0.02, 0.03], [0.04, 0.05]])
+
+
+@pytest.mark.parametrize("row, match", [("0.04, x", "c Y: cell_rise values' holds a non-number"),
+                                        ("0.04", "cell_rise values are not 2x2")])
+def test_garbled_written_table_fails(row, match):
+    with pytest.raises(written_liberty.LibertyReadError, match=match):
+        written_liberty.table(timing_group(row), "cell_rise", "c Y")

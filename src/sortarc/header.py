@@ -238,10 +238,10 @@ def _number_list(group: Group, name: str) -> list[float]:
     value = _only(group, name)
     if not isinstance(value, list) or len(value) != 1:
         raise HeaderError(f"'{name}' is not one quoted list")
-    return _split_numbers(value[0], name)
+    return split_numbers(value[0], name)
 
 
-def _split_numbers(item, name: str) -> list[float]:
+def split_numbers(item, name: str) -> list[float]:
     text = item.value if isinstance(item, EscapedString) else str(item)
     try:
         return [float(part) for part in text.split(",")]
@@ -253,7 +253,7 @@ def _matrix(group: Group, name: str) -> list[list[float]]:
     value = _only(group, name)
     if not isinstance(value, list) or not value:
         raise HeaderError(f"'{name}' is not a list of rows")
-    return [_split_numbers(row, name) for row in value]
+    return [split_numbers(row, name) for row in value]
 
 
 def _one_group(group: Group, kind: str, argument: str | None = None) -> Group:

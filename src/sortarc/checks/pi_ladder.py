@@ -14,7 +14,7 @@ from pathlib import Path
 from sortarc import header, kit, loads, reduction, spef, tables
 from sortarc.characterise import (_cell_fields, _three_state_edges, read_records,
                                   records_path)
-from sortarc.checks import harness, tristate, written_liberty
+from sortarc.checks import harness, written_liberty
 from sortarc.files import FileError, write_atomic
 from sortarc.header import kit_grid
 from sortarc.model import RECORD_KINDS, ModelError, arc_record

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 from sortarc import header, kit, reduction
 from sortarc.characterise import arc_jobs, disable_jobs, enable_jobs
-from sortarc.checks import harness, tristate
+from sortarc.checks import harness
 from sortarc.model import RECORD_KINDS
 
 TOOL   = "reduction"

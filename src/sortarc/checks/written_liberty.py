@@ -46,11 +46,10 @@ def number(group: Group, name: str, where: str) -> float:
 
 
 def _numbers(item, what: str) -> list[float]:
-    text = item.value if isinstance(item, EscapedString) else str(item)
     try:
-        return [float(part) for part in text.split(",")]
-    except ValueError:
-        raise LibertyReadError(f"{what} holds a non-number: {text!r}") from None
+        return header.split_numbers(item, what)
+    except header.HeaderError as error:
+        raise LibertyReadError(str(error)) from None
 
 
 def table(timing: Group, kind: str, where: str) -> tuple[list[float], list[float], list[list[float]]]:
