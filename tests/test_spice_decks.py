@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from sortarc import kit
-from sortarc.spice import decks, ngspice
+from sortarc.spice import decks, measure, ngspice
 from sortarc.spice.decks import DeckError, render, settle_run, spice_number
 from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.jobs.pin_cap import PinCapJob
@@ -126,6 +126,116 @@ def test_fast_load_settles_without_doubling():
     with rc_session(10e-15) as session:
         run = settle_run(session, 1.0, "in", ["out"], 1.8, "rc fast")
     assert run["doublings"] == 0 and run["tstop"] == 1.0
+
+
+# ----------------------------------------------------------------------------
+# Early stop
+# ----------------------------------------------------------------------------
+THRESHOLDS_50 = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
+
+# Output rises at 0.3 V of the input, falls at 0.9 V and rises again at 1.5 V,
+# all within a 2 ns ramp
+RECROSS_IN_RAMP = {"input_delay": "50p", "ramp": "2n", "first": "0.3", "second_node": "in",
+                   "second": "0.9", "third_node": "in", "third": "1.5",
+                   "late_resistance": "1", "later_resistance": "1"}
+
+# Output rises within a 100 ps ramp, then falls and rises again on copies of
+# the input delayed by 300 ps and 600 ps time constants
+RECROSS_AFTER_RAMP = {"input_delay": "50p", "ramp": "100p", "first": "0.9",
+                      "second_node": "late", "second": "0.9", "third_node": "later",
+                      "third": "0.9", "late_resistance": "300", "later_resistance": "600"}
+
+
+def rise_delay(run: dict) -> float:
+    return measure.delay(run["time"], run["input"], run["outputs"]["out"], 1.8, "rise", "rise",
+                         THRESHOLDS_50)
+
+
+def whole_and_early(session, stop: float, quiet_after: float) -> tuple[dict, dict]:
+    whole = settle_run(session, stop, "in", ["out"], 1.8, "whole", quiet_after=quiet_after)
+    early = settle_run(session, stop, "in", ["out"], 1.8, "early", quiet_after=quiet_after,
+                       finals=whole["finals"])
+    return whole, early
+
+
+def test_early_stop_keeps_the_whole_window_record():
+    with rc_session(10e-15) as session:
+        whole, early = whole_and_early(session, 1.0, 0.15)
+    assert whole["finals"] == {"out": 1}
+    assert whole["stopped"] == pytest.approx(1.0)
+    # 1% of the rail is 4.6 time constants of 100 ps past the ramp
+    assert 0.55 < early["stopped"] < 0.65 and early["tstop"] == 1.0
+    assert early["outputs"]["out"][-1] >= 1.8 * 0.99
+    assert rise_delay(early) == rise_delay(whole)
+    count = len(early["time"])
+    assert list(early["time"]) == list(whole["time"][:count])
+
+
+def test_early_stop_waits_for_the_end_of_the_ramp():
+    with rc_session(10e-15) as session:
+        early = settle_run(session, 1.0, "in", ["out"], 1.8, "early", finals={"out": 1},
+                           quiet_after=0.7)
+    assert 0.7 < early["stopped"] < 0.75
+
+
+def test_early_stop_still_fails_after_four_doublings():
+    with rc_session(1e-12) as session:
+        with pytest.raises(MeasureError, match="does not settle .* after 4 doublings"):
+            settle_run(session, 1.0, "in", ["out"], 1.8, "rc slow", finals={"out": 1},
+                       quiet_after=0.15)
+        assert session.transients == 5
+
+
+def test_early_stop_refuses_a_final_rail_the_output_starts_at():
+    with rc_session(10e-15) as session:
+        with pytest.raises(MeasureError, match="an earlier run of this edge ended at"):
+            settle_run(session, 1.0, "in", ["out"], 1.8, "rc", finals={"out": 0})
+
+
+def test_early_stop_needs_a_rail_for_each_output():
+    with rc_session(10e-15) as session:
+        with pytest.raises(MeasureError, match="do not name each output"):
+            settle_run(session, 1.0, "in", ["out"], 1.8, "rc", finals={"in": 1})
+        with pytest.raises(MeasureError, match="do not name each output"):
+            settle_run(session, 1.0, "in", ["out"], 1.8, "rc", finals={"out": 2})
+
+
+def test_consecutive_early_stops_each_run_a_whole_transient():
+    # A breakpoint met on a last time point would stop the next run at once
+    with rc_session(10e-15) as session:
+        runs = [settle_run(session, 1.0, "in", ["out"], 1.8, "rc", finals={"out": 1},
+                           quiet_after=0.15) for _ in range(3)]
+    assert [len(run["time"]) for run in runs] == [len(runs[0]["time"])] * 3
+
+
+def test_stop_condition_lies_inside_the_settling_band():
+    text = decks.stop_condition({"y": 1, "x": 0}, 1.8, 0.2, 1.0)
+    parts = text.split(" when ")
+    assert parts[0].startswith("v(x) >= -0.0179999") and parts[1].startswith("v(x) <= 0.0179999")
+    assert parts[2].startswith("v(y) >= 1.7820000") and parts[3].startswith("v(y) <= 1.8179999")
+    assert parts[4:] == ["time > 2e-10", "time < 1e-09"]
+    for part in parts[:4]:
+        level = float(part.split()[-1])
+        assert measure.rail(level, 1.8) is not None
+
+
+def test_recross_within_the_ramp_is_measured_at_its_last_crossing():
+    with Session() as session:
+        session.load(render("recross", RECROSS_IN_RAMP, CASES).splitlines())
+        whole, early = whole_and_early(session, 2.5, 2.05)
+    assert len(measure.crossings(early["time"], early["outputs"]["out"], 0.9, "rise")) == 2
+    assert early["stopped"] < whole["stopped"]
+    assert rise_delay(early) == rise_delay(whole)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: an output that leaves its band after "
+                   "the input ramp has ended is stopped before it crosses again")
+def test_recross_after_the_ramp_is_measured_at_its_last_crossing():
+    with Session() as session:
+        session.load(render("recross", RECROSS_AFTER_RAMP, CASES).splitlines())
+        whole, early = whole_and_early(session, 1.0, 0.15)
+    assert rise_delay(whole) == pytest.approx(0.425, abs=0.005)
+    assert rise_delay(early) == rise_delay(whole)
 
 
 # ----------------------------------------------------------------------------

@@ -27,7 +27,7 @@ PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
 SLEWS = [0.01, 1.5]
 LOADS = [0.0101671, 0.410678]
 
-POINT_KEYS = {"slew", "load", "in_edge", "out_edge", "delay", "transition", "tstop",
+POINT_KEYS = {"slew", "load", "in_edge", "out_edge", "delay", "transition", "tstop", "stopped",
               "doublings"}
 DISABLE_POINT_KEYS = {"slew", "in_edge", "out_edge", "delay", "current_initial",
                       "current_final", "tstop", "doublings"}

@@ -169,23 +169,40 @@ def check_step(delay: float, delay_half_step: float) -> None:
 # ----------------------------------------------------------------------------
 def settle_run(session, stop: float, input_pin: str, outputs: list[str], vdd: float,
                label: str, must_switch: bool = True, step: float = PRINT_STEP,
-               max_step: float | None = None, start_level: int | None = None) -> dict:
+               max_step: float | None = None, start_level: int | None = None,
+               finals: dict[str, int] | None = None, quiet_after: float = 0.0) -> dict:
     """Run `tran`, doubling TSTOP until every output rests within 1% of VDD of a rail.
 
     With `must_switch` the rail must be the one opposite the output's starting level.
     With `start_level` every output must start at that rail (0 or 1), as an
-    initial condition in the deck sets it. Waveform times are returned in ns.
+    initial condition in the deck sets it. Once the final rail of each output is
+    known, from `start_level` or from `finals` (what an earlier run of the same
+    edge returned), a breakpoint ends the transient as soon as every output lies
+    within 1% of VDD of its final rail after `quiet_after`, the end of the input
+    ramp. Waveform times are returned in ns.
     """
     if start_level not in (None, 0, 1):
         raise MeasureError(f"{label}: start level must be 0 or 1, not {start_level!r}")
+    if must_switch and finals is None and start_level is not None:
+        finals = {name: 1 - start_level for name in outputs}
+    if finals is not None and (set(finals) != set(outputs)
+                               or any(rail not in (0, 1) for rail in finals.values())):
+        raise MeasureError(f"{label}: final rails {finals} do not name each output once "
+                           f"with 0 or 1")
+    early = must_switch and finals is not None
+
     for doublings in range(MAX_DOUBLINGS + 1):
         if doublings:
             stop *= 2
+        session.clear_stops()
+        if early:
+            session.stop_when(stop_condition(finals, vdd, quiet_after, stop - step / 2))
         session.tran(step * NS, stop * NS, None if max_step is None else max_step * NS)
         time = session.vector("time") / NS
         waves = {name: session.vector(f"v({node(name)})") for name in outputs}
 
         done = True
+        ended = {}
         for name, values in waves.items():
             start = measure.rail(values[0], vdd)
             if start is None:
@@ -195,16 +212,44 @@ def settle_run(session, stop: float, input_pin: str, outputs: list[str], vdd: fl
                 raise MeasureError(f"{label}: output {name} starts at {values[0]:.4g} V, "
                                    f"not at the {vdd * start_level:.4g} V rail that its "
                                    f"initial condition sets")
+            if early and start == finals[name]:
+                raise MeasureError(f"{label}: output {name} starts at {values[0]:.4g} V, "
+                                   f"the rail that an earlier run of this edge ended at")
             target = ("fall" if start else "rise") if must_switch else None
             done = done and measure.settled(values, vdd, target)
+            ended[name] = measure.rail(values[-1], vdd)
         if done:
+            session.clear_stops()
             return {"time": time, "input": session.vector(f"v({node(input_pin)})"),
-                    "outputs": waves, "tstop": stop, "doublings": doublings}
+                    "outputs": waves, "tstop": stop, "doublings": doublings,
+                    "stopped": float(time[-1]), "finals": ended}
 
-    finals = ", ".join(f"{name} {values[0]:.4g} V to {values[-1]:.4g} V"
+    session.clear_stops()
+    swings = ", ".join(f"{name} {values[0]:.4g} V to {values[-1]:.4g} V"
                        for name, values in waves.items())
     stuck = must_switch and all(measure.rail(values[-1], vdd) == measure.rail(values[0], vdd)
                                 for values in waves.values())
     problem = "output does not switch" if stuck else "output does not settle within 1% of its rail"
     raise MeasureError(f"{label}: {problem} after {MAX_DOUBLINGS} doublings "
-                       f"(TSTOP {stop:.4g} ns, {finals})")
+                       f"(TSTOP {stop:.4g} ns, {swings})")
+
+
+def stop_condition(finals: dict[str, int], vdd: float, after: float, before: float) -> str:
+    """ngspice breakpoint: every output within 1% of VDD of its final rail,
+    between `after` and `before` (ns).
+
+    A condition met at the last time point leaves a pause request behind that
+    stops the next transient at its first point, so `before` must lie short of
+    TSTOP.
+    """
+    # A hair inside the band that `measure.rail` accepts, so that a sample on
+    # its edge stops no transient that the settling check then refuses
+    band = measure.SETTLE_FRACTION * vdd * (1 - 1e-6)
+    parts = []
+    for name, rail in sorted(finals.items()):
+        level = vdd * rail
+        parts.append(f"v({node(name)}) >= {spice_number(level - band)}")
+        parts.append(f"v({node(name)}) <= {spice_number(level + band)}")
+    parts.append(f"time > {spice_number(after * NS)}")
+    parts.append(f"time < {spice_number(before * NS)}")
+    return " when ".join(parts)

@@ -262,19 +262,49 @@ class Session:
         self.loaded = False
 
     # ----- analyses
-    def tran(self, step: float, stop: float, max_step: float | None = None) -> None:
+    def tran(self, step: float, stop: float, max_step: float | None = None) -> bool:
+        """Run `tran` from the operating point; False when a breakpoint paused it."""
         text = f"tran {step:.6g} {stop:.6g}"
         if max_step is not None:
             text += f" 0 {max_step:.6g}"
         self.command("destroy all", check=False)
+        finished = self._analysis(text)
+        self.transients += 1
+        if "tran" not in (self.current_plot() or ""):
+            raise SpiceError(f"'{text}' produced no transient plot:\n" + "\n".join(self.log[-20:]))
+        return finished
+
+    def resume(self) -> bool:
+        """Continue a paused transient; False when a breakpoint paused it again."""
+        return self._analysis("resume")
+
+    def _analysis(self, text: str) -> bool:
         started = time.process_time()
         try:
             output = self.command(text)
         finally:
             self.transient_seconds += time.process_time() - started
-        self.transients += 1
-        if "tran" not in (self.current_plot() or ""):
-            raise SpiceError(f"'{text}' produced no transient plot:\n" + "\n".join(output))
+        return not any(line.startswith("stderr") and "simulation interrupted" in line
+                       for line in output)
+
+    def stop_when(self, condition: str) -> None:
+        """A breakpoint that pauses the transient once `condition` holds."""
+        self.command(f"stop when {condition}")
+
+    def clear_stops(self) -> None:
+        self.command("delete all")
+
+    def counters(self) -> dict[str, int]:
+        """Newton iterations and time points of every analysis run on this deck."""
+        found = {}
+        for name, key in (("iterations", "totiter"), ("time_points", "tranpoints"),
+                          ("rejected_points", "rejected")):
+            lines = self.command(f"rusage {key}")
+            values = [line.rsplit("=", 1)[-1].strip() for line in lines if "=" in line]
+            if len(values) != 1 or not values[0].isdigit():
+                raise SpiceError(f"'rusage {key}' printed no count:\n" + "\n".join(lines))
+            found[name] = int(values[0])
+        return found
 
     def alter(self, target: str, value: str) -> None:
         self.command(f"alter {target} = {value}")

@@ -39,6 +39,9 @@ class RunStats:
     jobs: int = 0
     decks: int = 0
     transients: int = 0
+    iterations: int = 0
+    time_points: int = 0
+    counted_transients: int = 0
     cache_hits: int = 0
     points: int = 0
     cpu_seconds: float = 0.0
@@ -50,8 +53,15 @@ class RunStats:
     def summary(self) -> str:
         # Bus records hold patterns, not grid points, so they give no rate
         per_point = f"{self.cpu_seconds / self.points:.3f} per point; " if self.points else ""
-        return (f"{self.jobs} jobs: {self.decks} decks, {self.transients} transients, "
-                f"{self.cache_hits} cache hits, {self.cpu_seconds:.1f} CPU-s "
+        # Counters come from the decks that finished, and are divided by their
+        # own transients
+        per_transient = ""
+        if self.counted_transients:
+            per_transient = (f" ({self.iterations / self.counted_transients:.0f} Newton "
+                             f"iterations and {self.time_points / self.counted_transients:.0f} "
+                             f"time points each)")
+        return (f"{self.jobs} jobs: {self.decks} decks, {self.transients} transients"
+                f"{per_transient}, {self.cache_hits} cache hits, {self.cpu_seconds:.1f} CPU-s "
                 f"({per_point}parse {self.parse_seconds:.1f}, transients "
                 f"{self.transient_seconds:.1f}), {self.wall_seconds:.1f} s wall, "
                 f"{len(self.failures)} failed")
@@ -145,10 +155,12 @@ def _deck_main(connection, build_dir: str, key: str, job) -> None:
         session = Session()
         session.load(text.splitlines())
         record = job.run(session)
+        counters = session.counters()
+        message.update(counters)
         record["run"] = {"cpu_s": time.process_time() - started,
                          "parse_cpu_s": session.parse_seconds,
                          "transient_cpu_s": session.transient_seconds,
-                         "transients": session.transients}
+                         "transients": session.transients, **counters}
         Cache(build_dir / "cache").store(key, record)
         deck.unlink()
         message["error"] = None
@@ -319,6 +331,10 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
             for index, message in finished:
                 stats.decks += 1
                 stats.transients += message["transients"]
+                if "iterations" in message:
+                    stats.iterations += message["iterations"]
+                    stats.time_points += message["time_points"]
+                    stats.counted_transients += message["transients"]
                 stats.cpu_seconds += message["cpu"]
                 stats.parse_seconds += message["parse_seconds"]
                 stats.transient_seconds += message["transient_seconds"]

@@ -132,7 +132,7 @@ class ArcJob(Job):
         return INPUT_DELAY + ramp + WINDOW_BASE + WINDOW_PER_PF * load
 
     def _point(self, session, slew: float, load: float, edge: str, stop: float | None = None,
-               **step) -> dict:
+               finals: dict | None = None, **step) -> dict:
         vdd = self.corner.vdd
         label = f"{self.label()} slew {slew} ns load {load} pF input {edge}"
         ramp = self.thresholds.ramp_time(slew, edge)
@@ -141,7 +141,8 @@ class ArcJob(Job):
 
         stop = stop or self.estimate(slew, load, edge)
         run = settle_run(session, stop, self.related_pin, [self.output], vdd, label,
-                         start_level=self.start_level(), **step)
+                         start_level=self.start_level(), finals=finals,
+                         quiet_after=INPUT_DELAY + ramp, **step)
         output = run["outputs"][self.output]
         try:
             out_edge = measure.output_edge(output, vdd)
@@ -152,20 +153,26 @@ class ArcJob(Job):
             raise MeasureError(f"{label}: {exc}") from None
         return {"slew": slew, "load": load, "in_edge": edge, "out_edge": out_edge,
                 "delay": delay, "transition": transition, "tstop": run["tstop"],
-                "doublings": run["doublings"]}
+                "doublings": run["doublings"], "stopped": run["stopped"],
+                "finals": run["finals"]}
 
     def run(self, session) -> dict:
         # A window that had to double stays stretched for the later points of
         # that edge, because at a slow corner nearly every point would
         # otherwise run twice.
+        # The first point of each edge runs its whole window, and the rails
+        # it ends at let the later points of that edge stop early.
         stretch = {edge: 1.0 for edge in self.edges()}
+        finals = {}
         points = []
         for slew in self.slews:
             for load in self.loads:
                 for edge in self.edges():
                     stop = self.estimate(slew, load, edge) * stretch[edge]
-                    point = self._point(session, slew, load, edge, stop=stop)
+                    point = self._point(session, slew, load, edge, stop=stop,
+                                        finals=finals.get(edge))
                     stretch[edge] *= 2 ** point["doublings"]
+                    finals[edge] = point.pop("finals")
                     points.append(point)
 
         # step check
@@ -173,8 +180,8 @@ class ArcJob(Job):
         base = next(point for point in points
                     if (point["slew"], point["load"], point["in_edge"]) == (slew, load, edge))
         half = default_max_step(PRINT_STEP, base["tstop"]) / 2
-        fine = self._point(session, slew, load, edge, stop=base["tstop"], step=CHECK_STEP,
-                           max_step=half)
+        fine = self._point(session, slew, load, edge, stop=base["tstop"],
+                           finals=finals[edge], step=CHECK_STEP, max_step=half)
         try:
             check_step(base["delay"], fine["delay"])
         except MeasureError as exc:

@@ -297,14 +297,17 @@ class LadderJob(Job):
         return (INPUT_DELAY + ramp + WINDOW_BASE + WINDOW_PER_PF * heaviest.total_capacitance
                 + WINDOW_PER_RC * rc)
 
-    def _point(self, session, slew: float, edge: str, stop: float, **step) -> list[dict]:
+    def _point(self, session, slew: float, edge: str, stop: float, finals: dict | None = None,
+               **step) -> tuple[list[dict], dict]:
         vdd = self.corner.vdd
         label = f"{self.label()} slew {slew} ns input {edge}"
-        session.alter("@vin[pulse]", pulse_vector(edge, vdd, self.thresholds.ramp_time(slew, edge)))
+        ramp = self.thresholds.ramp_time(slew, edge)
+        session.alter("@vin[pulse]", pulse_vector(edge, vdd, ramp))
 
         watched = [name for load in self.loads for name in (load.output_node, load.far_node)]
         run = settle_run(session, stop, self.related_pin, watched, vdd, label,
-                         start_level=self.start_level(), **step)
+                         start_level=self.start_level(), finals=finals,
+                         quiet_after=INPUT_DELAY + ramp, **step)
         points = []
         for load in self.loads:
             waves = run["outputs"]
@@ -321,21 +324,27 @@ class LadderJob(Job):
                 raise MeasureError(f"{label} load {load.name}: {exc}") from None
             points.append({"load": load.name, "slew": slew, "in_edge": edge,
                            "out_edge": out_edge, **values, "tstop": run["tstop"],
-                           "doublings": run["doublings"]})
-        return points
+                           "doublings": run["doublings"], "stopped": run["stopped"]})
+        return points, run["finals"]
 
     def run(self, session) -> dict:
+        # The first slew of each edge runs its whole window, and the rails it
+        # ends at let the later slews of that edge stop early.
+        finals = {}
         points = []
         for slew in self.slews:
             for edge in self.edges():
-                points += self._point(session, slew, edge, self.estimate(slew, edge))
+                found, finals[edge] = self._point(session, slew, edge,
+                                                  self.estimate(slew, edge), finals.get(edge))
+                points += found
 
         # step check
         slew, edge = self.check_point()
         base = [point for point in points if (point["slew"], point["in_edge"]) == (slew, edge)]
         stop = base[0]["tstop"]
         half = default_max_step(PRINT_STEP, stop) / 2
-        fine = self._point(session, slew, edge, stop, step=CHECK_STEP, max_step=half)
+        fine, _ = self._point(session, slew, edge, stop, finals[edge], step=CHECK_STEP,
+                              max_step=half)
         for coarse, finer in zip(base, fine):
             try:
                 check_step(coarse["delay"], finer["delay"])
