@@ -37,7 +37,7 @@ EXTRACTED_CELLS   := xnor2_2 mux2i_1
 EXTRACTED_CORNERS := $(CORNERS)
 PARASITICS        ?= c
 
-.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus test signoff-sample signoff signoff-extracted clean
+.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus study-bus-base test signoff-sample signoff signoff-extracted clean
 
 all: sample
 
@@ -69,7 +69,7 @@ sample: analyse
 	$(MAKE) check-max-capacitance CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 	$(MAKE) check-reduction CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
 	$(MAKE) check-pi CHECK_CORNERS="$(SAMPLE_CORNERS)" CHECK_CELLS="$(SAMPLE_CELLS)"
-	$(MAKE) study-bus
+	$(MAKE) study-bus-base
 	$(MAKE) extracted
 
 lib: analyse
@@ -79,6 +79,7 @@ lib: analyse
 	$(MAKE) check-max-capacitance CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 	$(MAKE) check-reduction CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
 	$(MAKE) check-pi CHECK_CORNERS="$(LIB_CORNERS)" CHECK_CELLS="$(LIB_CELLS)"
+	$(MAKE) study-bus
 
 # Extracted pair: Magic's netlists, their analysis held equal to the plain
 # one's, then the corner flow and the own checks in the extracted root
@@ -187,8 +188,13 @@ check-pi: analyse
 # ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
+# The whole bus study runs in make lib. CI runs its base scope alone, the ten
+# representatives at the base point, to keep within the CI budget.
 study-bus: venv
-	$(SORTARC) study bus $(if $(JOBS),-j $(JOBS)) --run "make study-bus"
+	$(SORTARC) study bus --scope whole $(if $(JOBS),-j $(JOBS)) --run "make study-bus"
+
+study-bus-base: venv
+	$(SORTARC) study bus --scope base $(if $(JOBS),-j $(JOBS)) --run "make study-bus-base"
 
 test: venv
 	.venv/bin/pytest -q

@@ -269,8 +269,9 @@ def test_listed_misses_must_match_the_criteria():
 
 def test_study_runs():
     runs = bus.study_runs()
-    assert len(runs) == 24
-    assert sorted(len(run.patterns) for run in runs if run.group == "full") == [32, 32]
+    assert len(runs) == 26
+    assert [(run.group, run.model, len(run.patterns)) for run in runs[:4]] == [
+        ("reduced", "rc", 10), ("reduced", "rlc", 10), ("rest", "rc", 22), ("rest", "rlc", 22)]
     assert all(len(run.patterns) == 65 for run in runs if run.group == "quiet")
     sweeps = [run for run in runs if run.group in ("capacitance", "rise")]
     assert len(sweeps) == 16 and all(run.model == "rlc" and len(run.patterns) == 11

@@ -399,8 +399,16 @@ def reduced_holds(full: Worst, reduced: Worst) -> bool:
 MODELS = ("rc", "rlc")
 REFERENCE_PATTERN = "00r00"
 SWEEPS = ("capacitance", "rise")
-CRITERIA = ("rc-worst", "rlc-worst", "reduced-rc", "reduced-rlc")
+SCOPES = ("base", "whole")
+BASE_CRITERIA = ("base-rc-worst", "base-rlc-worst")
+WHOLE_CRITERIA = ("rc-worst", "rlc-worst", "reduced-rc", "reduced-rlc")
+CRITERIA = BASE_CRITERIA + WHOLE_CRITERIA
+JUDGED = {"base": BASE_CRITERIA, "whole": CRITERIA}
 STUDY = "bus-rc-rlc"
+
+# Make targets named in the reports
+BASE_TARGET  = "make sample"
+WHOLE_TARGET = "make lib"
 
 
 @dataclass(frozen=True)
@@ -413,10 +421,28 @@ class StudyRun:
     rise: float = RISE
 
 
-def study_runs() -> list[StudyRun]:
+def check_scope(scope) -> str:
+    if scope not in SCOPES:
+        raise BusError(f"study scope {scope!r} is not one of {', '.join(SCOPES)}")
+    return scope
+
+
+def study_runs(scope: str = "whole") -> list[StudyRun]:
+    check_scope(scope)
     full = tuple(full_patterns())
-    sweep = tuple(representatives(full_patterns())) + (REFERENCE_PATTERN,)
-    runs = [StudyRun("full", model, full) for model in MODELS]
+    reduced = tuple(representatives(full_patterns()))
+
+    # The 32 patterns of the base point run as two decks, the ten
+    # representatives and the other 22, so that the base scope's decks are
+    # the whole scope's own and either scope finds the other's records in
+    # the cache.
+    runs = [StudyRun("reduced", model, reduced) for model in MODELS]
+    if scope == "base":
+        return runs
+
+    rest = tuple(pattern for pattern in full if pattern not in reduced)
+    sweep = reduced + (REFERENCE_PATTERN,)
+    runs += [StudyRun("rest", model, rest) for model in MODELS]
     runs += [StudyRun("quiet", model, tuple(quiet_patterns())) for model in MODELS]
     runs += [StudyRun("resistance", model, full, resistance_factor=factor)
              for factor in RESISTANCE_FACTORS for model in MODELS]
@@ -465,34 +491,71 @@ def _run_entry(run: StudyRun, record: dict) -> dict:
     }
 
 
-def study_results(values: BusValues, runs: list[StudyRun], records: list[dict]) -> dict:
-    """Every delay of the study, the worst classes and the criteria."""
+RULES = {
+    "rc":  "both neighbours of the centre wire switch against it",
+    "rlc": "every wire switches in one direction",
+}
+CRITERION_RULES = {
+    "base-rc-worst":  f"among the ten representatives, {RULES['rc']}",
+    "base-rlc-worst": f"among the ten representatives, {RULES['rlc']}",
+    "rc-worst":       RULES["rc"],
+    "rlc-worst":      RULES["rlc"],
+    "reduced-rc":     "the worst of the ten representatives is the worst class or ties with it",
+    "reduced-rlc":    "the worst of the ten representatives is the worst class or ties with it",
+}
+
+
+def _holds(model: str, worst: Worst) -> bool:
+    if model == "rc":
+        return all(neighbours_against(name) for name in worst.tied)
+    return all(all_one_way(name) for name in worst.tied)
+
+
+def _base_delays(entries: list[dict], group: str, model: str) -> dict[str, float]:
+    found = [entry for entry in entries if entry["group"] == group and entry["model"] == model]
+    if len(found) != 1:
+        raise BusError(f"study has {len(found)} {group} runs of {model}, not one")
+    return {pattern: item["delay"] for pattern, item in found[0]["patterns"].items()}
+
+
+def study_results(values: BusValues, runs: list[StudyRun], records: list[dict],
+                  scope: str = "whole") -> dict:
+    """Every delay of the study, the worst classes and the criteria of its scope."""
+    check_scope(scope)
     if len(records) != len(runs):
         raise BusError(f"{len(records)} records for {len(runs)} runs")
     entries = [_run_entry(run, record) for run, record in zip(runs, records)]
 
     criteria = {}
     for model in MODELS:
-        [entry] = [item for item in entries if item["group"] == "full" and item["model"] == model]
-        delays = {pattern: item["delay"] for pattern, item in entry["patterns"].items()}
+        delays = _base_delays(entries, "reduced", model)
+        if sorted(delays) != representatives(full_patterns()):
+            raise BusError(f"the reduced {model} run holds {', '.join(sorted(delays))}, not "
+                           f"the ten representatives")
+        reduced = worst_class(delays)
+        criteria[f"base-{model}-worst"] = {
+            "passed": _holds(model, reduced),
+            "rule": CRITERION_RULES[f"base-{model}-worst"],
+            "reduced": _worst_entry(reduced)}
+        if scope == "base":
+            continue
+
+        delays = delays | _base_delays(entries, "rest", model)
+        if sorted(delays) != sorted(full_patterns()):
+            raise BusError(f"the reduced and rest {model} runs hold {len(delays)} patterns, "
+                           f"not the 32")
         full = worst_class(delays)
-        reduced = worst_class({pattern: delays[pattern]
-                               for pattern in representatives(list(delays))})
-        if model == "rc":
-            passed = all(neighbours_against(name) for name in full.tied)
-            rule = "both neighbours of the centre wire switch against it"
-        else:
-            passed = all(all_one_way(name) for name in full.tied)
-            rule = "every wire switches in one direction"
-        criteria[f"{model}-worst"] = {"passed": passed, "rule": rule,
+        criteria[f"{model}-worst"] = {"passed": _holds(model, full),
+                                      "rule": CRITERION_RULES[f"{model}-worst"],
                                       "full": _worst_entry(full)}
         criteria[f"reduced-{model}"] = {
             "passed": reduced_holds(full, reduced),
-            "rule": "the worst of the ten representatives is the worst class or ties with it",
+            "rule": CRITERION_RULES[f"reduced-{model}"],
             "full": _worst_entry(full), "reduced": _worst_entry(reduced)}
 
     line = values.line
     return {
+        "scope": scope,
         "layer": {
             "sheet_resistance_kit":      values.layer.sheet_resistance,
             "kit_thickness_um":          values.layer.kit_thickness,
@@ -532,14 +595,26 @@ def study_results(values: BusValues, runs: list[StudyRun], records: list[dict]) 
 # ----------------------------------------------------------------------------
 # Listed misses
 # ----------------------------------------------------------------------------
-def judge(criteria: dict, listed: dict[str, str]) -> tuple[list[str], bool]:
+def judge(criteria: dict, listed: dict[str, str], scope: str = "whole") \
+        -> tuple[list[str], bool]:
     """Lines on each criterion and row, and whether the study stands: a miss needs
-    its row, and a row needs its miss."""
-    misses = [item for item in CRITERIA if not criteria[item]["passed"]]
-    _, unlisted, stale = sort_misses(misses, listed)
+    its row, and a row needs its miss. The base scope leaves the rows of the
+    whole scope's criteria alone, because it has not run what they judge."""
+    judged = JUDGED[check_scope(scope)]
+    absent = [item for item in judged if item not in criteria]
+    if absent:
+        raise BusError(f"the {scope} scope's results hold no criterion {', '.join(absent)}")
+    misses = [item for item in judged if not criteria[item]["passed"]]
+    rows = {item: reason for item, reason in listed.items()
+            if item in judged or item not in CRITERIA}
+    _, unlisted, stale = sort_misses(misses, rows)
     lines = []
     for item in CRITERIA:
-        if item in stale:
+        if item not in judged:
+            row = f" and its row ({listed[item]})" if item in listed else ""
+            lines.append(f"{item}: not judged in the base scope, {WHOLE_TARGET} judges "
+                         f"it{row}")
+        elif item in stale:
             lines.append(f"{item}: passes but is listed as a miss; remove its row")
         elif item in unlisted:
             lines.append(f"{item}: miss, not listed")
@@ -601,6 +676,17 @@ def _sweep_rows(entries: list[dict], key: str, label) -> list[list[str]]:
 
 
 def report_text(results: dict, run: str, verdict: list[str], pending: str) -> str:
+    scope = check_scope(results.get("scope"))
+    lines = _head(results, run, scope)
+    if scope == "base":
+        lines += _base_sections(results, verdict, pending)
+    else:
+        lines += _whole_sections(results, verdict, pending)
+    return "\n".join(lines)
+
+
+def _head(results: dict, run: str, scope: str) -> list[str]:
+    """Title, scope and Sections 1 to 3, the same in both scopes."""
     wires = results["wires"]
     layer = results["layer"]
     names = wires["conductors"]
@@ -616,7 +702,7 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
     spacing = wires["pitch_um"] - wires["width_um"]
 
     lines = [
-        "# Five-wire bus study",
+        "# Five-wire bus study" + (", base scope" if scope == "base" else ""),
         "",
         f"The study repeats the RC and RLC switching-pattern search of {REFERENCE}, on five "
         f"met5 wires with the kit's own layer values. Made by `{run}`. Every delay is that of "
@@ -624,6 +710,7 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
         "end in the direction of its edge, because the RLC far end can ring back through "
         "50%. Two delays within 0.5% of the greater are a tie.",
         "",
+        *_scope_text(scope),
         "## 1. Wires",
         "",
         "Five signal wires w1 to w5 (left to right) lie between a power wire p on the left "
@@ -726,9 +813,65 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
         "",
     ]
 
+    return lines
+
+
+def _scope_text(scope: str) -> list[str]:
+    if scope == "whole":
+        return [
+            f"This is the whole study, which `{WHOLE_TARGET}` runs. CI runs its base scope "
+            f"alone through `{BASE_TARGET}`, the ten representatives under both models at "
+            "the base point, from decks that are also the first two of this study.",
+            "",
+        ]
+    return [
+        f"This report is of the base scope, which `{BASE_TARGET}` runs in CI: the ten "
+        "representatives under both models at the base point alone. The other 22 of the "
+        "32 patterns, the quiet-neighbour patterns, the runs at half and twice the source "
+        "resistance and the capacitance and rise-time sweeps were not run, so the "
+        "criteria that need them were not judged and nothing here stands for their "
+        f"result. `{WHOLE_TARGET}` runs the whole study and judges them (Section 6).",
+        "",
+    ]
+
+
+def _base_point(results: dict, model: str) -> dict[str, dict]:
+    """Delay and overshoot of every pattern at the base point, from the reduced and
+    rest runs."""
+    patterns = {}
+    for group in ("reduced", "rest"):
+        [entry] = _runs(results, group, model)
+        patterns |= entry["patterns"]
+    return patterns
+
+
+def _criteria_rows(criteria: dict, verdict: list[str]) -> list[list[str]]:
+    rows = []
+    for item in CRITERIA:
+        said = next((line.split(": ", 1)[1] for line in verdict
+                     if line.startswith(item + ":")), "")
+        if item in criteria:
+            result = "pass" if criteria[item]["passed"] else "miss"
+        else:
+            result = "not judged"
+        rows.append([item, CRITERION_RULES[item], result, said])
+    return rows
+
+
+def _extra_rows(verdict: list[str]) -> list[str]:
+    extra = [line for line in verdict if line.split(":", 1)[0] not in CRITERIA]
+    if not extra:
+        return []
+    return ["Rows of the list that name no criterion:", "",
+            *(f"- {line}" for line in extra), ""]
+
+
+def _whole_sections(results: dict, verdict: list[str], pending: str) -> list[str]:
+    lines = []
+
     # patterns and classes
-    full_rc = _runs(results, "full", "rc")[0]["patterns"]
-    full_rlc = _runs(results, "full", "rlc")[0]["patterns"]
+    full_rc = _base_point(results, "rc")
+    full_rlc = _base_point(results, "rlc")
     members: dict[str, list[str]] = {}
     for pattern in full_patterns():
         members.setdefault(class_of(pattern), []).append(pattern)
@@ -783,18 +926,12 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
     lines += [
         f"The criteria of the study and their results are listed below. A missed "
         f"criterion must stand on `{pending}` as a `miss:study:{STUDY}:ITEM` row with its "
-        "reason, and a row whose criterion passes must go.",
+        "reason, and a row whose criterion passes must go. The two base items are also "
+        f"judged by the base scope of `{BASE_TARGET}`.",
         "",
     ]
-    rows = [[item, criteria[item]["rule"], "pass" if criteria[item]["passed"] else "miss",
-             next((line.split(": ", 1)[1] for line in verdict if line.startswith(item + ":")),
-                  "")]
-            for item in CRITERIA]
-    lines += _table(["Item", "Rule", "Result", "Verdict"], rows)
-    extra = [line for line in verdict if line.split(":", 1)[0] not in CRITERIA]
-    if extra:
-        lines += ["Rows of the list that name no criterion:", ""]
-        lines += [f"- {line}" for line in extra] + [""]
+    lines += _table(["Item", "Rule", "Result", "Verdict"], _criteria_rows(criteria, verdict))
+    lines += _extra_rows(verdict)
 
     # quiet neighbours
     quiet_rc = _runs(results, "quiet", "rc")[0]
@@ -865,7 +1002,11 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
                     _sweep_rows(_runs(results, "rise"), "rise",
                                 lambda value: f"{value * 1e3:g}"))
 
-    # step checks
+    lines += _simulation(results, 10)
+    return lines
+
+
+def _simulation(results: dict, number: int) -> list[str]:
     moves, steps = [], set()
     for entry in results["runs"]:
         check = entry["step_check"]
@@ -873,8 +1014,8 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
         steps.add(entry["step"])
     if len(steps) != 1:
         raise BusError(f"the study's decks used print steps {sorted(steps)}, not one")
-    lines += [
-        "## 10. Simulation",
+    return [
+        f"## {number}. Simulation",
         "",
         f"Each of the {len(results['runs'])} decks runs ngspice with a "
         f"{steps.pop() * 1e3:g} ps print step, which also bounds the internal step, under "
@@ -884,4 +1025,91 @@ def report_text(results: dict, run: str, verdict: list[str], pending: str) -> st
         f"by less than 0.1%. The largest move was {max(moves) * 100:.4f}%.",
         "",
     ]
-    return "\n".join(lines)
+
+
+def _base_sections(results: dict, verdict: list[str], pending: str) -> list[str]:
+    [reduced_rc] = _runs(results, "reduced", "rc")
+    [reduced_rlc] = _runs(results, "reduced", "rlc")
+    delays_rc, delays_rlc = reduced_rc["patterns"], reduced_rlc["patterns"]
+    lines = [
+        "## 4. Delays of the ten representatives",
+        "",
+        "A pattern gives the edge of each wire from w1 to w5 (\u2191 rising, \u2193 "
+        "falling, 0 quiet). Inverting every wire (the rise-fall mirror) and reversing the "
+        "order (the left-right mirror) leave the centre delay unchanged, which leaves ten "
+        "classes of the 32 patterns. Each class is named by its representative, the member "
+        "with the centre rising. The delays of the representatives at the base source "
+        "resistance are listed below.",
+        "",
+    ]
+    rows = [[arrows(pattern), _ps(delays_rc[pattern]["delay"]),
+             _ps(delays_rlc[pattern]["delay"]),
+             f"{delays_rlc[pattern]['overshoot'] * 100:.2f}"]
+            for pattern in sorted(delays_rc, key=lambda item: -delays_rc[item]["delay"])]
+    lines += _table(["Class", "RC delay (ps)", "RLC delay (ps)",
+                     "RLC far-end overshoot (%)"], rows)
+
+    # worst classes and criteria
+    criteria = results["criteria"]
+    lines += [
+        "## 5. Worst class and criteria",
+        "",
+        "The worst of the ten representatives under each model is listed below. A class "
+        "within 0.5% of the worst is tied with it and is listed after it. Whether it is "
+        "also the worst of the 32 patterns is not known from this scope.",
+        "",
+    ]
+    rows = []
+    for model in MODELS:
+        reduced = criteria[f"base-{model}-worst"]["reduced"]
+        rows.append([model.upper(), arrows(reduced["pattern"]), _class_text(reduced["tied"]),
+                     _ps(reduced["delay"])])
+    lines += _table(["Model", "Slowest pattern", "Worst class and ties", "Delay (ps)"], rows)
+    lines += [
+        "The criteria of the study are listed below. This scope judges the two base items "
+        "from its own runs. A missed base item must stand on "
+        f"`{pending}` as a `miss:study:{STUDY}:ITEM` row with its reason, and a row whose "
+        "item passes must go. The check of the 32 patterns against the ten "
+        "representatives (reduced-rc and reduced-rlc) and the worst class of the 32 "
+        f"(rc-worst and rlc-worst) need the whole scope, so they are marked not judged, "
+        f"and their rows are left to `{WHOLE_TARGET}`.",
+        "",
+    ]
+    lines += _table(["Item", "Rule", "Result", "Verdict"], _criteria_rows(criteria, verdict))
+    lines += _extra_rows(verdict)
+
+    # parts left to the whole scope
+    planned: dict[str, list[StudyRun]] = {}
+    for run in study_runs("whole"):
+        if run.group != "reduced":
+            planned.setdefault(run.group, []).append(run)
+    factors = " and ".join(f"{factor:g}" for factor in RESISTANCE_FACTORS)
+    titles = {
+        "rest":        "The rest of the 32 patterns, base point",
+        "quiet":       "Quiet-neighbour patterns, base point",
+        "resistance":  f"Source resistance times {factors}, 32 patterns",
+        "capacitance": f"Capacitance sweep, {CAPACITANCE_FACTORS[0]:g} to "
+                       f"{CAPACITANCE_FACTORS[-1]:g} times",
+        "rise":        f"Rise-time sweep, {RISE_TIMES[0] * 1e3:g} to {RISE_TIMES[-1] * 1e3:g} ps",
+    }
+    if set(planned) != set(titles):
+        raise BusError(f"the whole scope's groups {', '.join(sorted(planned))} are not those "
+                       f"the base report names")
+    lines += [
+        f"## 6. Parts run by {WHOLE_TARGET}",
+        "",
+        f"The parts of the study listed below were not run in this scope. `{WHOLE_TARGET}` "
+        "runs them with the two decks above, and its report holds their results and the "
+        "verdict on every criterion.",
+        "",
+    ]
+    rows = []
+    for group, title in titles.items():
+        runs = planned[group]
+        models = sorted({run.model.upper() for run in runs})
+        rows.append([title, " and ".join(models), str(len(runs)),
+                     str(sum(len(run.patterns) for run in runs))])
+    lines += _table(["Part", "Models", "Decks", "Patterns"], rows)
+    lines += _simulation(results, 7)
+    return lines
+

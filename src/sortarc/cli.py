@@ -358,41 +358,45 @@ def command_histogram(arguments) -> int:
     return 0
 
 
+BUS_TARGETS = {"base": "make study-bus-base", "whole": "make study-bus"}
+
+
 def command_study(arguments) -> int:
     from sortarc import bus
     from sortarc.pending import listed_misses
     from sortarc.spice.jobs.bus import study_jobs
     from sortarc.spice.pool import RunStats, run_jobs
 
+    scope = arguments.scope
     values = bus.bus_values(bus.read_layer())
-    runs = bus.study_runs()
+    runs = bus.study_runs(scope)
     jobs = study_jobs(values, runs)
     listed = listed_misses(arguments.pending, bus.STUDY, kind="study")
+    run = arguments.run or BUS_TARGETS[scope]
+    name = "bus" if scope == "whole" else f"bus-{scope}"
 
     stats = RunStats()
     # The study may start a build folder of its own
     arguments.build.mkdir(parents=True, exist_ok=True)
     with build_lock(arguments.build, "study.bus"):
-        with _run_summary("study bus", stats):
+        with _run_summary(f"study bus: {scope}", stats):
             records = run_jobs(jobs, workers=arguments.jobs, build_dir=arguments.build,
-                               stats=stats, progress="study bus")
-        results = bus.study_results(values, runs, records)
-        verdict, good = bus.judge(results["criteria"], listed)
-        results = {"generator": GENERATOR, "run": arguments.run, **results,
-                   "verdict": verdict}
+                               stats=stats, progress=f"study bus: {scope}")
+        results = bus.study_results(values, runs, records, scope)
+        verdict, good = bus.judge(results["criteria"], listed, scope)
+        results = {"generator": GENERATOR, "run": run, **results, "verdict": verdict}
 
-        data = arguments.build / "study" / "bus.json"
-        report = arguments.build / "report" / "bus.md"
+        data = arguments.build / "study" / f"{name}.json"
+        report = arguments.build / "report" / f"{name}.md"
         write_json(data, results, indent=1)
-        write_atomic(report, bus.report_text(results, arguments.run, verdict,
-                                             str(arguments.pending)))
+        write_atomic(report, bus.report_text(results, run, verdict, str(arguments.pending)))
     print(f"study bus: {data}")
     print(f"study bus: {report}")
     for line in verdict:
         print(f"study bus: {line}")
     if not good:
-        print(f"sortarc study: error: the bus study's criteria and the miss:study:{bus.STUDY} "
-              f"rows of {arguments.pending} disagree", file=sys.stderr)
+        print(f"sortarc study: error: the bus study's {scope} criteria and the "
+              f"miss:study:{bus.STUDY} rows of {arguments.pending} disagree", file=sys.stderr)
         return 1
     return 0
 
@@ -539,12 +543,20 @@ def main(argv=None) -> int:
         description="bus: the five-wire RC and RLC switching-pattern study. Reads the kit's "
                     "met5 values and the miss:study:bus-rc-rlc rows of --pending, and writes "
                     "a record per deck under BUILD/cache, BUILD/study/bus.json (every delay) "
-                    "and BUILD/report/bus.md. A missed criterion without its row, or a row "
-                    "whose criterion passes, fails the command.")
+                    "and BUILD/report/bus.md. The base scope runs the ten representatives "
+                    "under RC and RLC at the base point alone, judges the base- criteria and "
+                    "writes BUILD/study/bus-base.json and BUILD/report/bus-base.md; the rows "
+                    "of the other criteria are left to the whole scope. A missed criterion "
+                    "without its row, or a row whose criterion passes, fails the command.")
     study.add_argument("name", choices=("bus",))
+    study.add_argument("--scope", choices=("base", "whole"), default="whole",
+                       help="base: the ten representatives at the base point; whole: every "
+                            "pattern and sweep (default whole)")
     study.add_argument("-j", "--jobs", type=_deck_count, default=None,
                        help=f"decks run at once (default {default_workers()})")
-    study.add_argument("--run", default="make study-bus", help="the run named in the report")
+    study.add_argument("--run", default=None,
+                       help="the run named in the report (default make study-bus, or make "
+                            "study-bus-base for the base scope)")
     study.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                        help="the open-item list (default signoff/pending)")
     study.set_defaults(function=command_study)
