@@ -2,6 +2,8 @@
 
 The study repeats the RC and RLC switching-pattern search of RLC Coupling-Aware Simulation and On-Chip Bus Encoding for Delay Reduction, Sections II to IV, on five met5 wires with the kit's own layer values. Made by `make study-bus`. Every delay is that of the centre wire w3, from its source at 50% to the last crossing of 50% at its far end in the direction of its edge, because the RLC far end can ring back through 50%. Two delays within 0.5% of the greater are a tie.
 
+This is the whole study, which `make lib` runs. CI runs its base scope alone through `make sample`, the ten representatives under both models at the base point, from decks that are also the first two of this study.
+
 ## 1. Wires
 
 Five signal wires w1 to w5 (left to right) lie between a power wire p on the left and a ground wire g on the right, as in Section II of the reference. The geometry is listed below.
@@ -105,10 +107,12 @@ The worst class of each model, over the 32 patterns and over the ten representat
 | RLC | 32 patterns | ↓↓↑↓↓ | ↓↓↑↓↓ | 62.97 |
 | RLC | ten representatives | ↓↓↑↓↓ | ↓↓↑↓↓ | 62.97 |
 
-The criteria of the study and their results are listed below. A missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:ITEM` row with its reason, and a row whose criterion passes must go.
+The criteria of the study and their results are listed below. A missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:ITEM` row with its reason, and a row whose criterion passes must go. The two base items are also judged by the base scope of `make sample`.
 
 | Item | Rule | Result | Verdict |
 |---|---|---|---|
+| base-rc-worst | among the ten representatives, both neighbours of the centre wire switch against it | pass | pass |
+| base-rlc-worst | among the ten representatives, every wire switches in one direction | miss | miss, listed (ffrff is the worst representative at 62.97 ps under RLC as under RC (64.23 ps), and rrrrr gives 27.41 ps, 8th of the ten) |
 | rc-worst | both neighbours of the centre wire switch against it | pass | pass |
 | rlc-worst | every wire switches in one direction | miss | miss, listed (ffrff is worst at 62.97 ps under RLC as under RC (64.23 ps), and rrrrr gives 27.41 ps; the three classes with both neighbours against the centre lie within 3.1% of their RC delays, and rrrrr ranks 9th to 11th of 11 at every step of both sweeps) |
 | reduced-rc | the worst of the ten representatives is the worst class or ties with it | pass | pass |
@@ -229,4 +233,4 @@ As in Fig. 4 of the reference, the rise time of every driver is stepped under th
 
 ## 10. Simulation
 
-Each of the 24 decks runs ngspice with a 2 ps print step, which also bounds the internal step, under the tightened error bounds of the deck. A window is lengthened by doubling until every far end rests within 1% of its final level. Each deck reruns its first pattern with the step halved, and its delay must move by less than 0.1%. The largest move was 0.0313%.
+Each of the 26 decks runs ngspice with a 2 ps print step, which also bounds the internal step, under the tightened error bounds of the deck. A window is lengthened by doubling until every far end rests within 1% of its final level. Each deck reruns its first pattern with the step halved, and its delay must move by less than 0.1%. The largest move was 0.0313%.
