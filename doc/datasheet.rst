@@ -597,7 +597,7 @@ histograms of the capacitance-only pair are in
 8. Bus study
 ------------
 
-``sortarc study bus`` (``make study-bus``, run by ``make sample``) repeats
+``sortarc study bus`` (``make study-bus``, run by ``make lib``) repeats
 the switching-pattern search of "RLC Coupling-Aware Simulation and On-Chip
 Bus Encoding for Delay Reduction", Sections II to IV, with the kit's met5
 values. Five wires of 2000 um, 0.8 um wide at a 2 um pitch and 2 um thick,
@@ -612,7 +612,7 @@ ground wires are tied to ground at both ends, so they carry the induced
 return current. Each driver is an ideal 100 ps ramp behind 85.53 ohm, the
 square root of L over C of one wire, and each receiver is 10 fF. The
 values, their sources and every delay are in ``reports/bus.md``, from
-``make study-bus`` of commit 0f4b38b.
+``make study-bus`` of commit a58dcc4.
 
 The capacitance formulas are used below their stated range (W/H 0.149
 against 0.3, S/H 0.223 against 0.5). For an isolated wire they give
@@ -643,6 +643,19 @@ that class is worst under RLC at 100 ps as well (42.93 ps), and at twice
 the resistance the worst class under both models is again the RC one. The
 missed criterion stands on ``signoff/pending`` as
 ``miss:study:bus-rc-rlc:rlc-worst``, and no layer value was changed.
+
+CI runs the base scope of the study alone (``make study-bus-base``, run by
+``make sample``). It contains the ten representatives under both models at
+the base point, in 2 decks of 22 transients against the 26 decks and 524
+transients of the whole study. From those runs it judges two criteria of
+its own, ``base-rc-worst`` and ``base-rlc-worst``, which hold the worst of
+the ten representatives to the RC and RLC rules above. The first is met,
+and the second is missed and stands as
+``miss:study:bus-rc-rlc:base-rlc-worst``. The worst class of the 32
+patterns and the check of the reduced set against it are judged by
+``make lib`` alone, and the base report marks them not judged. The
+representatives are the same two decks in both scopes, so either scope
+finds the other's records in the cache.
 
 One lossless wire behind a matched source gives a time of flight of
 22.44 ps, against 22.59 ps from the square root of its own L and C and

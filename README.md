@@ -37,7 +37,8 @@ make test
 | `make check-max-capacitance` | each output's written `max_capacitance` of `CHECK_CELLS` at `CHECK_CORNERS`, read from the merged library (after `sortarc merge`, which the target does not run), simulated at the point that sets it (`build/report/max_capacitance.CORNER.md`); `make sample` and `make lib` run it after `check-tristate` |
 | `make check-reduction` | every side state of every arc of `CHECK_CELLS` at `CHECK_CORNERS` simulated from the analysis alone, and each state that the reduction drops compared at every point of its record with the state whose tables it takes (`build/report/reduction.CORNER.md`); `make sample` and `make lib` run it after `check-max-capacitance` |
 | `make check-pi` | each output of `CHECK_CELLS` at `CHECK_CORNERS` on its sign-off ladder (met1, 20 segments, capacitance equal to its written `max_capacitance`, read from the merged library `build/lib/sortarc__CORNER.lib` with the records, so `make sample` or `make lib` must have built and merged them, which the target does not do) and on that ladder's pi, both written to `build/sta/CORNER/signoff_loads_CORNER.spef`, read back for the decks and read by OpenSTA; the slowest state of every arc, sense and output edge is simulated on both and on the capacitance lumped, at the first, middle and last grid slew, and the pi's delay and transition must lie within 5% or 2 ps of the ladder's (`build/report/pi_ladder.CORNER.md`); `make sample` and `make lib` run it after `check-reduction` |
-| `make study-bus` | the five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
+| `make study-bus` | the whole five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; `make lib` runs it last; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
+| `make study-bus-base` | the base scope of the bus study, the ten representatives under RC and RLC at the base point alone, which `make sample` runs to keep within the CI budget; it judges the two `base-` criteria and leaves the rows of the others to `make study-bus`, and writes `build/study/bus-base.json` and `build/report/bus-base.md` |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
 | `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
@@ -85,7 +86,7 @@ The figures below come from the runs named in the first column.
 | `make extracted PARASITICS=c JOBS=4`, then `signoff run signoff/sortarc-extracted.toml`, on commit e3374c4 | SIGNOFF PASS, 447 of 447 arc items, kit median 5.55% (extracted, bound 10%), xnor2_2 5.90%, mux2i_1 5.29%; 510 CPU-seconds for `make extracted` |
 | `make extracted PARASITICS=rc JOBS=4`, then `signoff run signoff/sortarc-extracted.toml`, on commit e3374c4, with the capacitor cards rebuilt from Magic's `.ext` and `.res.ext` | SIGNOFF FAIL on the kit median alone, 10.26% against the 10% bound, xnor2_2 9.52%, mux2i_1 10.90% (11.68% before the rebuild, on commit 02d4107); 447 of 447 arc items; 688 CPU-seconds for `make extracted`. The library is built with capacitance only, which meets the 10% bound with room, while the resistive pair still misses it with its capacitors rebuilt; the architecture keeps capacitance only as the library's mode and the resistive mode as a study whose figures are given as measured (`doc/datasheet.rst`, Section 7) |
 
-Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`, the three-state checks of ebufn_8 are in `reports/tristate_disable.CORNER.md` and `reports/tristate_cap.CORNER.md`, and the reduction check is in `reports/reduction.CORNER.md`, all from the `make lib` of commit 53e8774. The pi-against-ladder check is in `reports/pi_ladder.CORNER.md`, from `make check-pi` of commit d576565 on the `make lib` of commit 0a1bf81. The histograms of the extracted pair are in `reports/kit-histograms-extracted.tt_100C_1v80.md`, from the `.ci/run` of commit 02d4107. The five-wire bus study is in `reports/bus.md`, from `make study-bus` of commit 0f4b38b. Its worst RC class has both neighbours of the centre wire switching against the centre, as the reference found, but under RLC the same class stays worst (62.97 ps against 27.41 ps with every wire rising), so the reference's RLC finding stands on `signoff/pending` as a listed miss.
+Histograms of the error against the kit, with and without the `when` tables, are in `reports/kit-histograms.tt_100C_1v80.md`, the state ranks of every arc at each corner are in `reports/arcs.CORNER.md`, the three-state checks of ebufn_8 are in `reports/tristate_disable.CORNER.md` and `reports/tristate_cap.CORNER.md`, and the reduction check is in `reports/reduction.CORNER.md`, all from the `make lib` of commit 53e8774. The pi-against-ladder check is in `reports/pi_ladder.CORNER.md`, from `make check-pi` of commit d576565 on the `make lib` of commit 0a1bf81. The histograms of the extracted pair are in `reports/kit-histograms-extracted.tt_100C_1v80.md`, from the `.ci/run` of commit 02d4107. The five-wire bus study is in `reports/bus.md`, from `make study-bus` of commit a58dcc4. Its worst RC class has both neighbours of the centre wire switching against the centre, as the reference found, but under RLC the same class stays worst (62.97 ps against 27.41 ps with every wire rising), so the reference's RLC finding stands on `signoff/pending` as a listed miss.
 
 ## 6. Tools and packages
 
