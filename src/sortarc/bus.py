@@ -511,7 +511,7 @@ def _holds(model: str, worst: Worst) -> bool:
     return all(all_one_way(name) for name in worst.tied)
 
 
-def _base_delays(entries: list[dict], group: str, model: str) -> dict[str, float]:
+def _group_delays(entries: list[dict], group: str, model: str) -> dict[str, float]:
     found = [entry for entry in entries if entry["group"] == group and entry["model"] == model]
     if len(found) != 1:
         raise BusError(f"study has {len(found)} {group} runs of {model}, not one")
@@ -528,7 +528,7 @@ def study_results(values: BusValues, runs: list[StudyRun], records: list[dict],
 
     criteria = {}
     for model in MODELS:
-        delays = _base_delays(entries, "reduced", model)
+        delays = _group_delays(entries, "reduced", model)
         if sorted(delays) != representatives(full_patterns()):
             raise BusError(f"the reduced {model} run holds {', '.join(sorted(delays))}, not "
                            f"the ten representatives")
@@ -540,7 +540,7 @@ def study_results(values: BusValues, runs: list[StudyRun], records: list[dict],
         if scope == "base":
             continue
 
-        delays = delays | _base_delays(entries, "rest", model)
+        delays = delays | _group_delays(entries, "rest", model)
         if sorted(delays) != sorted(full_patterns()):
             raise BusError(f"the reduced and rest {model} runs hold {len(delays)} patterns, "
                            f"not the 32")
