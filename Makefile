@@ -37,7 +37,7 @@ EXTRACTED_CELLS   := xnor2_2 mux2i_1
 EXTRACTED_CORNERS := $(CORNERS)
 PARASITICS        ?= c
 
-.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus study-bus-base test signoff-sample signoff signoff-extracted clean
+.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus study-bus-base bench test signoff-sample signoff signoff-extracted clean
 
 all: sample
 
@@ -198,6 +198,21 @@ study-bus-base: venv
 
 test: venv
 	.venv/bin/pytest -q
+
+# Simulation cost from an empty cache, in a build root of its own. The
+# characterise lines give CPU-s per table point, transients, and Newton
+# iterations and time points per transient. Nothing gates on the seconds.
+BENCH_BUILD   := $(BUILD)/bench
+BENCH_CELLS   := xnor2_2 ebufn_8
+BENCH_CORNERS := tt_100C_1v80 ss_150C_1v60
+
+bench: venv
+	rm -rf $(BENCH_BUILD)
+	$(CLI) --build $(BENCH_BUILD) analyse $(BENCH_CELLS) > /dev/null
+	for corner in $(BENCH_CORNERS); do \
+	    $(CLI) --build $(BENCH_BUILD) characterise $(if $(JOBS),-j $(JOBS)) --corner $$corner \
+	        $(BENCH_CELLS) || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sign-off and its histograms

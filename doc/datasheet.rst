@@ -166,7 +166,9 @@ Pin capacitance          charge drawn from the pin's source over a ramp at
                          every sensitising side state; the largest rise
                          and the largest fall are written
 Window                   lengthened by doubling, at most four times, until
-                         the output rests within 1% of its rail
+                         the output rests within 1% of its rail; the
+                         transient stops early once the output is inside
+                         that band after the input ramp has ended
 Three-state enable       enabling edge only; the output and its load start
                          at the rail opposite the driven level (``.ic``),
                          then delay and transition as above
@@ -197,6 +199,23 @@ and 0.88 fF, where ``signoff run signoff/sortarc-sample.toml`` simulated
 25.8 ps. The step control crossed that fast output edge under a slow input
 ramp too coarsely for linear interpolation. One point of each deck is rerun
 with half the step, and its delay must move by less than 1% or 0.5 ps.
+
+The first point of each input edge in a deck runs its whole window, and the
+rails its outputs end at are the final rails of that edge's later points.
+Those points carry an ngspice breakpoint (``stop when``) that ends the
+transient at the first time point after the input ramp where every output
+lies inside its 1% band. The breakpoint changes no time step, so the
+waveform up to it is the one the whole window gives, and a record differs
+from the whole window's only where an output leaves its band again after
+the stop. A paused transient is never resumed, because ``resume`` restarts
+with a short step and moved an xnor2_2 transition by 0.08 ps in a trial.
+The condition also requires a time short of TSTOP, because a breakpoint met
+on the last time point stopped the next transient at its first point. An
+output that falls back through 50% after the stop is not seen, and the case
+in ``tests/test_spice_decks.py`` stands on the open-item list. Each deck
+reports its Newton iterations and time points, and ``make bench`` prints
+them per transient for xnor2_2 and ebufn_8 at tt_100C_1v80 and
+ss_150C_1v60 from an empty cache.
 
 4. Liberty contents
 -------------------

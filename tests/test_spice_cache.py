@@ -240,6 +240,13 @@ def test_unchanged_deck_hits_and_starts_no_session(tmp_path, monkeypatch):
     assert run["parse_cpu_s"] + run["transient_cpu_s"] <= run["cpu_s"]
     assert first.parse_seconds == run["parse_cpu_s"]
     assert first.transient_seconds == run["transient_cpu_s"]
+
+    # Newton iterations and time points of the deck, in the record and the totals
+    assert run["iterations"] > run["time_points"] > run["rejected_points"] >= 0
+    assert (first.iterations, first.time_points) == (run["iterations"], run["time_points"])
+    assert first.counted_transients == 1
+    assert f"({run['iterations']} Newton iterations and {run['time_points']} time points " \
+           f"each)" in first.summary()
     assert len(records_in(tmp_path)) == 1
     assert (tmp_path / "run" / "worker-1").is_dir()
 
@@ -261,6 +268,9 @@ def test_failed_job_stores_no_record(tmp_path):
     assert "rc 1e-14:" not in str(failure.value)
     assert stats.decks == 2 and len(stats.failures) == 1
     assert len(records_in(tmp_path)) == 1
+
+    # only the good deck's counters are read
+    assert stats.counted_transients == 1
 
     # only the good job is read back
     again = RunStats()
@@ -504,3 +514,13 @@ def test_progress_prints_at_most_once_a_period():
     now[0] = 600.0
     meter.update(failed=False)
     assert lines[-1] == "run: 4/4 decks, 1 failed"
+
+
+# ----------------------------------------------------------------------------
+# Run statistics
+# ----------------------------------------------------------------------------
+def test_summary_divides_counters_by_the_transients_that_were_counted():
+    stats = RunStats(jobs=2, decks=2, transients=10, iterations=800, time_points=240,
+                     counted_transients=8)
+    assert "(100 Newton iterations and 30 time points each)" in stats.summary()
+    assert "Newton" not in RunStats(jobs=1, decks=1, transients=3).summary()

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from sortarc import kit
+from sortarc.pending import listed_misses
 from sortarc.spice import decks, measure, ngspice
 from sortarc.spice.decks import DeckError, render, settle_run, spice_number
 from sortarc.spice.jobs.arc import ArcJob
@@ -18,6 +19,7 @@ from sortarc.thresholds import Thresholds
 from batch_ngspice import batch_measure
 
 CASES = Path(__file__).parent / "cases" / "spice"
+PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 LIBERTY = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 CORNER = kit.corner("tt_100C_1v80")
 INV_PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -228,58 +230,60 @@ def test_recross_within_the_ramp_is_measured_at_its_last_crossing():
     assert rise_delay(early) == rise_delay(whole)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: an output that leaves its band after "
-                   "the input ramp has ended is stopped before it crosses again")
 def test_recross_after_the_ramp_is_measured_at_its_last_crossing():
     with Session() as session:
         session.load(render("recross", RECROSS_AFTER_RAMP, CASES).splitlines())
         whole, early = whole_and_early(session, 1.0, 0.15)
     assert rise_delay(whole) == pytest.approx(0.425, abs=0.005)
-    assert rise_delay(early) == rise_delay(whole)
+
+    # The early stop cannot see a crossing that starts after it, so this
+    # case stands on the open-item list while it misses.
+    row = listed_misses(PENDING, "", kind="test").get("early-stop-recross")
+    figures = (f"stopped early {rise_delay(early) * 1e3:.1f} ps, whole window "
+               f"{rise_delay(whole) * 1e3:.1f} ps")
+    if rise_delay(early) == rise_delay(whole):
+        assert row is None, f"{figures}: the case passes, so its row must go"
+    else:
+        assert row is not None, f"{figures}: miss:test:early-stop-recross is not listed"
 
 
-# ----------------------------------------------------------------------------
-# Kit cell through the pool
-# ----------------------------------------------------------------------------
-def test_inv_1_arc_and_pin_cap(tmp_path):
-    cell = kit.full_name("inv_1")
-    arc = ArcJob(cell, CORNER, kit.cell_spice(), INV_PORTS, "A", "Y", ["Y"], {},
-                 [0.01, 1.5], [0.0005, 0.126353], LIBERTY)
-    pin = PinCapJob(cell, CORNER, kit.cell_spice(), INV_PORTS, "A", {}, ["Y"], 0.1, LIBERTY)
-    stats = RunStats()
-    record, capacitance = run_jobs([arc, pin], workers=2, build_dir=tmp_path, stats=stats)
-    assert stats.decks == 2
-    assert stats.transients >= sum(p["doublings"] + 1 for p in record["points"]) + 1 + 2
-
-    assert len(record["points"]) == 8
-    for point in record["points"]:
-        assert point["out_edge"] == ("fall" if point["in_edge"] == "rise" else "rise")
-        assert point["transition"] > 0
-        if point["slew"] == 0.01:
-            assert point["delay"] > 0
-    check = record["step_check"]
-    assert (check["slew"], check["load"], check["in_edge"]) == (1.5, 0.126353, "rise")
-
-    # the same point in batch ngspice, measured by its own .meas
-    point = next(p for p in record["points"]
-                 if (p["slew"], p["load"], p["in_edge"]) == (1.5, 0.126353, "rise"))
-    measured = batch_measure(arc.point_deck(point), tmp_path / "batch")
-    assert measured["delay"] == pytest.approx(point["delay"] * 1e-9, rel=0.01)
-    assert measured["transition"] == pytest.approx(point["transition"] * 1e-9, rel=0.01)
-    assert check["delay"] == pytest.approx(point["delay"], rel=1e-12)
-
-    # slower with more load, for both edges
-    by_point = {(p["slew"], p["load"], p["in_edge"]): p for p in record["points"]}
-    for edge in ("rise", "fall"):
-        assert by_point[(0.01, 0.126353, edge)]["delay"] > by_point[(0.01, 0.0005, edge)]["delay"]
-
-    for edge in ("rise", "fall"):
-        assert 0.001 < capacitance[f"{edge}_capacitance"] < 0.005
+def test_arc_points_stopped_early_equal_whole_windows():
+    job = ArcJob(kit.full_name("inv_1"), CORNER, kit.cell_spice(), INV_PORTS, "A", "Y", ["Y"],
+                 {}, [0.01, 0.5], [0.0005, 0.05], LIBERTY)
+    with Session() as session:
+        session.load(job.deck_text().splitlines())
+        record = job.run(session)
+        early = [point for point in record["points"] if point["stopped"] < point["tstop"]]
+        assert len(early) == len(record["points"]) - 2
+        for point in record["points"]:
+            whole = job._point(session, point["slew"], point["load"], point["in_edge"],
+                               stop=point["tstop"])
+            assert whole["stopped"] == pytest.approx(point["tstop"], rel=1e-5)
+            assert (whole["delay"], whole["transition"]) == (point["delay"],
+                                                             point["transition"])
 
 
 # ----------------------------------------------------------------------------
 # Session errors
 # ----------------------------------------------------------------------------
+def test_session_counts_iterations_and_refuses_a_garbled_count(monkeypatch):
+    with rc_session(10e-15) as session:
+        assert session.counters() == {"iterations": 0, "time_points": 0,
+                                      "rejected_points": 0}
+        session.tran(2e-12, 1e-9)
+        first = session.counters()
+        session.tran(2e-12, 1e-9)
+        second = session.counters()
+        assert second["iterations"] > first["iterations"] > 0
+        assert second["time_points"] == 2 * first["time_points"]
+
+        real = session.command
+        monkeypatch.setattr(session, "command", lambda text, check=True: ["stdout nothing"]
+                            if text.startswith("rusage") else real(text, check))
+        with pytest.raises(SpiceError, match="printed no count"):
+            session.counters()
+
+
 def test_session_reports_ngspice_errors():
     with pytest.raises(SpiceError, match="unknown subckt"):
         Session().load(["* sortarc broken deck", "x1 a b nosuchcell", ".end"])

@@ -39,6 +39,7 @@ make test
 | `make check-pi` | each output of `CHECK_CELLS` at `CHECK_CORNERS` on its sign-off ladder (met1, 20 segments, capacitance equal to its written `max_capacitance`, read from the merged library `build/lib/sortarc__CORNER.lib` with the records, so `make sample` or `make lib` must have built and merged them, which the target does not do) and on that ladder's pi, both written to `build/sta/CORNER/signoff_loads_CORNER.spef`, read back for the decks and read by OpenSTA; the slowest state of every arc, sense and output edge is simulated on both and on the capacitance lumped, at the first, middle and last grid slew, and the pi's delay and transition must lie within 5% or 2 ps of the ladder's (`build/report/pi_ladder.CORNER.md`); `make sample` and `make lib` run it after `check-reduction` |
 | `make study-bus` | the whole five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; `make lib` runs it last; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
 | `make study-bus-base` | the base scope of the bus study, the ten representatives under RC and RLC at the base point alone, which `make sample` runs to keep within the CI budget; it judges the two `base-` criteria and leaves the rows of the others to `make study-bus`, and writes `build/study/bus-base.json` and `build/report/bus-base.md` |
+| `make bench` | characterises xnor2_2 and ebufn_8 at tt_100C_1v80 and ss_150C_1v60 from an empty cache in `build/bench`, and prints for each corner the CPU-seconds per table point, the transients, and the Newton iterations and time points per transient; it is a benchmark, and nothing gates on its seconds |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
 | `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
