@@ -11,7 +11,7 @@ from sortarc.characterise import (CharacteriseError, arc_jobs, cell_jobs, disabl
 from sortarc.header import kit_grid, read_kit_header
 from sortarc.spice import cache
 from sortarc.spice.decks import DeckError
-from sortarc.spice.jobs import arc, bus, ladder  # noqa: F401  (each registers its kind)
+from sortarc.spice.jobs import arc, bus, ladder, session  # noqa: F401  (each registers its kind)
 from sortarc.spice.jobs.base import REGISTRY, job_class
 from sortarc.spice.jobs.disable import DisableJob
 from sortarc.spice.jobs.enable import EnableJob
@@ -252,7 +252,7 @@ def test_output_cap_has_no_point_deck():
 # Registry and cache key
 # ----------------------------------------------------------------------------
 def test_every_kind_is_registered_once():
-    assert sorted(REGISTRY) == ["arc", "bus", "ladder", "output_cap", "pin_cap",
+    assert sorted(REGISTRY) == ["arc", "bus", "ladder", "output_cap", "pin_cap", "session",
                                 "tristate_disable", "tristate_enable"]
     assert job_class("tristate_enable") is EnableJob
     with pytest.raises(DeckError, match="no job of kind 'nokind'"):

@@ -105,10 +105,20 @@ def pulse(edge: str, vdd: float, ramp: float) -> dict:
     }
 
 
-def pulse_vector(edge: str, vdd: float, ramp: float) -> str:
+def pulse_numbers(edge: str, vdd: float, ramp: float, held: int | None = None) -> list[str]:
+    """The seven numbers of the pulse of `pulse`. With `held` (0 or 1) both
+    levels are that rail, and the corners stay where the edge has its own."""
     values = pulse(edge, vdd, ramp)
+    if held is not None:
+        if held not in (0, 1):
+            raise DeckError(f"held level must be 0 or 1, not {held!r}")
+        values["start_level"] = values["end_level"] = spice_number(vdd * held)
     order = ("start_level", "end_level", "input_delay", "ramp", "ramp", "width", "period")
-    return "[ " + " ".join(values[key] for key in order) + " ]"
+    return [values[key] for key in order]
+
+
+def pulse_vector(edge: str, vdd: float, ramp: float) -> str:
+    return "[ " + " ".join(pulse_numbers(edge, vdd, ramp)) + " ]"
 
 
 def common_values(cell: str, corner: Corner, netlist: Path) -> dict:
@@ -119,6 +129,58 @@ def common_values(cell: str, corner: Corner, netlist: Path) -> dict:
         "temp":          spice_number(corner.temp),
         "vdd":           spice_number(corner.vdd),
     }
+
+
+# ----------------------------------------------------------------------------
+# Sources that a job sets per point
+# ----------------------------------------------------------------------------
+class Bench:
+    """The sources that a job alters in the loaded deck.
+
+    A job's own deck drives its related pin from `vin` and loads its output
+    with `cload`, its side inputs being DC sources. A deck shared by several
+    states of a cell gives every input pin a pulse source of its own
+    (`vin_<pin>`), and the pulse of a side input stays at its level.
+    """
+
+    def __init__(self, inputs: list[str] | None = None):
+        self.inputs = None if inputs is None else sorted(inputs)
+
+    def pulses(self, related_pin: str, side: dict[str, int], edge: str, vdd: float,
+               ramp: float) -> dict[str, list[str]]:
+        """Pulse numbers of each input source, by source name."""
+        if self.inputs is None:
+            return {"vin": pulse_numbers(edge, vdd, ramp)}
+        if related_pin in side or set(self.inputs) != {related_pin, *side}:
+            raise DeckError(f"related pin {related_pin} and side inputs "
+                            f"{', '.join(sorted(side)) or 'none'} are not the deck's inputs "
+                            f"{', '.join(self.inputs)}")
+        return {input_source(pin): pulse_numbers(edge, vdd, ramp,
+                                                 None if pin == related_pin else side[pin])
+                for pin in self.inputs}
+
+    def drive(self, session, related_pin: str, side: dict[str, int], edge: str, vdd: float,
+              ramp: float) -> None:
+        for source, numbers in self.pulses(related_pin, side, edge, vdd, ramp).items():
+            session.alter(f"@{source}[pulse]", "[ " + " ".join(numbers) + " ]")
+
+    def load(self, session, value: float) -> None:
+        session.alter("cload", spice_number(value * PF))
+
+    def source_lines(self, related_pin: str, side: dict[str, int], edge: str, vdd: float,
+                     ramp: float) -> str:
+        """The input sources of a shared deck, set at one point."""
+        pulses = self.pulses(related_pin, side, edge, vdd, ramp)
+        return "\n".join(f"{input_source(pin)} {node(pin)} 0 "
+                         f"pulse({' '.join(pulses[input_source(pin)])})"
+                         for pin in self.inputs)
+
+
+OWN_DECK = Bench()
+
+
+def input_source(pin: str) -> str:
+    return f"vin_{node(pin)}"
 
 
 # ----------------------------------------------------------------------------

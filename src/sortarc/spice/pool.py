@@ -347,7 +347,9 @@ def run_jobs(jobs, workers: int | None = None, build_dir: Path = Path("build"),
                     errors[index] = error + _kept(message)
                 else:
                     records[index] = record
-                    stats.points += len(record.get("points", []))
+                    # a session record holds its members' records
+                    stats.points += sum(len(entry.get("points", []))
+                                        for entry in record.get("records", [record]))
                 if meter:
                     meter.update(error is not None)
     finally:

@@ -10,10 +10,10 @@ from typing import ClassVar
 from sortarc import kit
 from sortarc.kit import Corner
 from sortarc.spice import measure
-from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, WINDOW_BASE,
-                                 WINDOW_PER_PF, DeckError, check_pins, check_step,
-                                 common_values, default_max_step, meas_lines, node, port_list,
-                                 pulse, pulse_vector, render, settle_run, side_sources,
+from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, OWN_DECK, PF, PRINT_STEP,
+                                 WINDOW_BASE, WINDOW_PER_PF, Bench, DeckError, check_pins,
+                                 check_step, common_values, default_max_step, meas_lines, node,
+                                 port_list, pulse, render, settle_run, side_sources,
                                  spice_number, with_analysis)
 from sortarc.spice.jobs.base import Job, register
 from sortarc.spice.measure import MeasureError
@@ -57,6 +57,9 @@ class ArcJob(Job):
     def deck_values(self) -> dict:
         return {}
 
+    def initial_conditions(self) -> str:
+        return "* none"
+
     def program_values(self) -> dict:
         return {}
 
@@ -89,6 +92,30 @@ class ArcJob(Job):
         })
         values.update(self.deck_values())
         return render(self.template, values)
+
+    # ----- shared deck
+    def session_key(self) -> tuple:
+        """Jobs with equal keys differ only in what `run` alters, so they can share a deck."""
+        return (self.kind, self.cell, self.corner.name, str(self.netlist), tuple(self.ports),
+                self.output, tuple(self.outputs), self.initial_conditions())
+
+    def shared_deck(self, pins: list[str]) -> str:
+        """A deck for several states of the cell, every input pin driven by its own
+        source and set at this job's first point."""
+        vdd = self.corner.vdd
+        slew, load, edge = self.slews[0], self.loads[0], self.edges()[0]
+        values = common_values(self.cell, self.corner, self.netlist)
+        values.update({
+            "kind":               self.kind,
+            "input_sources":      Bench(pins).source_lines(
+                self.related_pin, self.side, edge, vdd, self.thresholds.ramp_time(slew, edge)),
+            "ports":              port_list(self.ports, {*pins, *self.outputs}),
+            "output_node":        node(self.output),
+            "output":             self.output,
+            "load":               spice_number(load * PF),
+            "initial_conditions": self.initial_conditions(),
+        })
+        return render("shared_arc", values)
 
     def point_deck(self, point: dict) -> str:
         """The deck of one recorded point with `.tran` and `.meas`, for batch ngspice alone."""
@@ -132,12 +159,12 @@ class ArcJob(Job):
         return INPUT_DELAY + ramp + WINDOW_BASE + WINDOW_PER_PF * load
 
     def _point(self, session, slew: float, load: float, edge: str, stop: float | None = None,
-               finals: dict | None = None, **step) -> dict:
+               finals: dict | None = None, bench: Bench = OWN_DECK, **step) -> dict:
         vdd = self.corner.vdd
         label = f"{self.label()} slew {slew} ns load {load} pF input {edge}"
         ramp = self.thresholds.ramp_time(slew, edge)
-        session.alter("@vin[pulse]", pulse_vector(edge, vdd, ramp))
-        session.alter("cload", spice_number(load * PF))
+        bench.drive(session, self.related_pin, self.side, edge, vdd, ramp)
+        bench.load(session, load)
 
         stop = stop or self.estimate(slew, load, edge)
         run = settle_run(session, stop, self.related_pin, [self.output], vdd, label,
@@ -156,7 +183,7 @@ class ArcJob(Job):
                 "doublings": run["doublings"], "stopped": run["stopped"],
                 "finals": run["finals"]}
 
-    def run(self, session) -> dict:
+    def run(self, session, bench: Bench = OWN_DECK) -> dict:
         # A window that had to double stays stretched for the later points of
         # that edge, because at a slow corner nearly every point would
         # otherwise run twice.
@@ -170,7 +197,7 @@ class ArcJob(Job):
                 for edge in self.edges():
                     stop = self.estimate(slew, load, edge) * stretch[edge]
                     point = self._point(session, slew, load, edge, stop=stop,
-                                        finals=finals.get(edge))
+                                        finals=finals.get(edge), bench=bench)
                     stretch[edge] *= 2 ** point["doublings"]
                     finals[edge] = point.pop("finals")
                     points.append(point)
@@ -181,7 +208,7 @@ class ArcJob(Job):
                     if (point["slew"], point["load"], point["in_edge"]) == (slew, load, edge))
         half = default_max_step(PRINT_STEP, base["tstop"]) / 2
         fine = self._point(session, slew, load, edge, stop=base["tstop"],
-                           finals=finals[edge], step=CHECK_STEP, max_step=half)
+                           finals=finals[edge], bench=bench, step=CHECK_STEP, max_step=half)
         try:
             check_step(base["delay"], fine["delay"])
         except MeasureError as exc:

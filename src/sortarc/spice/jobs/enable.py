@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from typing import ClassVar
 
 from sortarc.spice import measure
-from sortarc.spice.decks import DeckError, spice_number
+from sortarc.spice.decks import DeckError, node, spice_number
 from sortarc.spice.jobs.base import register
 from sortarc.spice.jobs.arc import ArcJob
 
@@ -41,6 +41,9 @@ class EnableJob(ArcJob):
 
     def deck_values(self) -> dict:
         return {"initial_level": spice_number(self.corner.vdd * self.start_level())}
+
+    def initial_conditions(self) -> str:
+        return f".ic v({node(self.output)})={spice_number(self.corner.vdd * self.start_level())}"
 
     def program_values(self) -> dict:
         return {"driven_level": self.driven_level}

@@ -13,11 +13,11 @@ from typing import ClassVar
 from sortarc import kit
 from sortarc.kit import Corner
 from sortarc.spice import measure
-from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, PF, PRINT_STEP, SUPPLY_NODES,
-                                 WINDOW_BASE, WINDOW_PER_PF, DeckError, check_pins, check_step,
-                                 common_values, default_max_step, meas_lines, node, pulse,
-                                 pulse_vector, render, settle_run, side_sources, spice_number,
-                                 with_analysis)
+from sortarc.spice.decks import (CHECK_STEP, INPUT_DELAY, NS, OWN_DECK, PF, PRINT_STEP,
+                                 SUPPLY_NODES, WINDOW_BASE, WINDOW_PER_PF, Bench, DeckError,
+                                 check_pins, check_step, common_values, default_max_step,
+                                 meas_lines, node, pulse, render, settle_run, side_sources,
+                                 spice_number, with_analysis)
 from sortarc.spice.jobs.base import Job, register
 from sortarc.spice.measure import MeasureError
 from sortarc.thresholds import Thresholds
@@ -249,6 +249,31 @@ class LadderJob(Job):
         })
         return render(self.template, values)
 
+    # ----- shared deck
+    def session_key(self) -> tuple:
+        """Jobs with equal keys differ only in what `run` alters, so they can share a deck."""
+        return (self.kind, self.cell, self.corner.name, str(self.netlist), tuple(self.ports),
+                self.output, tuple(self.outputs), tuple(self.slews), tuple(self.loads),
+                self.edges(), self.start_level())
+
+    def shared_deck(self, pins: list[str]) -> str:
+        """A deck for several states of the cell on these loads, every input pin
+        driven by its own source and set at this job's first point."""
+        vdd = self.corner.vdd
+        slew, edge = self.slews[0], self.edges()[0]
+        values = common_values(self.cell, self.corner, self.netlist)
+        values.update({
+            "kind":               self.kind,
+            "output":             self.output,
+            "input_sources":      Bench(pins).source_lines(
+                self.related_pin, self.side, edge, vdd, self.thresholds.ramp_time(slew, edge)),
+            "copies":             "\n".join(self._copy_line(load) for load in self.loads),
+            "load_elements":      "\n".join(line for load in self.loads
+                                            for line in load.elements()),
+            "initial_conditions": self._initial_conditions(),
+        })
+        return render("shared_ladder", values)
+
     def point_deck(self, point: dict) -> str:
         """The deck of one recorded point, with `.tran` and `.meas` at the driving
         point and the far end of the point's load, for batch ngspice alone."""
@@ -298,11 +323,11 @@ class LadderJob(Job):
                 + WINDOW_PER_RC * rc)
 
     def _point(self, session, slew: float, edge: str, stop: float, finals: dict | None = None,
-               **step) -> tuple[list[dict], dict]:
+               bench: Bench = OWN_DECK, **step) -> tuple[list[dict], dict]:
         vdd = self.corner.vdd
         label = f"{self.label()} slew {slew} ns input {edge}"
         ramp = self.thresholds.ramp_time(slew, edge)
-        session.alter("@vin[pulse]", pulse_vector(edge, vdd, ramp))
+        bench.drive(session, self.related_pin, self.side, edge, vdd, ramp)
 
         watched = [name for load in self.loads for name in (load.output_node, load.far_node)]
         run = settle_run(session, stop, self.related_pin, watched, vdd, label,
@@ -327,7 +352,7 @@ class LadderJob(Job):
                            "doublings": run["doublings"], "stopped": run["stopped"]})
         return points, run["finals"]
 
-    def run(self, session) -> dict:
+    def run(self, session, bench: Bench = OWN_DECK) -> dict:
         # The first slew of each edge runs its whole window, and the rails it
         # ends at let the later slews of that edge stop early.
         finals = {}
@@ -335,7 +360,8 @@ class LadderJob(Job):
         for slew in self.slews:
             for edge in self.edges():
                 found, finals[edge] = self._point(session, slew, edge,
-                                                  self.estimate(slew, edge), finals.get(edge))
+                                                  self.estimate(slew, edge), finals.get(edge),
+                                                  bench)
                 points += found
 
         # step check
@@ -343,8 +369,8 @@ class LadderJob(Job):
         base = [point for point in points if (point["slew"], point["in_edge"]) == (slew, edge)]
         stop = base[0]["tstop"]
         half = default_max_step(PRINT_STEP, stop) / 2
-        fine, _ = self._point(session, slew, edge, stop, finals[edge], step=CHECK_STEP,
-                              max_step=half)
+        fine, _ = self._point(session, slew, edge, stop, finals[edge], bench,
+                              step=CHECK_STEP, max_step=half)
         for coarse, finer in zip(base, fine):
             try:
                 check_step(coarse["delay"], finer["delay"])
