@@ -14,6 +14,7 @@ from sortarc.checks import harness, written_liberty
 from sortarc.load_limit import LimitPoint, LoadLimitError
 from sortarc.spice.jobs.arc import ArcJob
 from sortarc.spice.jobs.enable import EnableJob
+from sortarc.spice.jobs.session import SessionJob, share, spread
 from sortarc.spice.pool import run_jobs
 from sortarc import tables
 from sortarc.tables import EDGES, SENSES
@@ -293,6 +294,10 @@ def plan_jobs(plan) -> list[ArcJob]:
     return [run.job for _, runs in plan for run in runs]
 
 
+def plan_sessions(plan) -> list[SessionJob]:
+    return share(plan_jobs(plan))
+
+
 def evaluate(plan, records: list[dict]) -> list[Result]:
     results = []
     records = iter(records)
@@ -305,10 +310,16 @@ def evaluate(plan, records: list[dict]) -> list[Result]:
     return results
 
 
+def evaluate_sessions(plan, records: list[dict]) -> list[Result]:
+    jobs = plan_jobs(plan)
+    return evaluate(plan, spread(jobs, share(jobs), records))
+
+
 def check_cell(analysis: dict, corner: kit.Corner, liberty_path, build,
                workers: int | None = 1) -> list[Result]:
     plan = plan_cell(analysis, corner, liberty_path)
-    return evaluate(plan, run_jobs(plan_jobs(plan), workers=workers, build_dir=build))
+    return evaluate_sessions(plan, run_jobs(plan_sessions(plan), workers=workers,
+                                            build_dir=build))
 
 
 def result_line(cell: str, result: Result) -> str:
@@ -400,8 +411,8 @@ def main(argv=None) -> int:
             print(f"{TOOL}: {kit.short_name(cell)} at {corner.name} cannot be checked: {error}")
             failures.append((cell, str(error)))
 
-    checked = harness.judge_cells(TOOL, corner, plans, plan_jobs, evaluate, result_line,
-                                   workers, build, CHECK_ERRORS, failures)
+    checked = harness.judge_cells(TOOL, corner, plans, plan_sessions, evaluate_sessions,
+                                   result_line, workers, build, CHECK_ERRORS, failures)
 
     return harness.close_run(
         TOOL, MODULE, arguments, build, "max_capacitance", corner,

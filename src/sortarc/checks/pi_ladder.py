@@ -19,6 +19,7 @@ from sortarc.files import FileError, write_atomic
 from sortarc.header import kit_grid
 from sortarc.model import RECORD_KINDS, ModelError, arc_record
 from sortarc.spice.jobs.ladder import DeckLoad, LadderJob
+from sortarc.spice.jobs.session import SessionJob, share, spread
 from sortarc.tables import EDGES, TableError
 
 TOOL   = "pi-ladder"
@@ -396,6 +397,15 @@ def evaluate(planned: list[Planned], records: list[dict]) -> list[Result]:
     return results
 
 
+def plan_sessions(planned: list[Planned]) -> list[SessionJob]:
+    return share([entry.job for entry in planned])
+
+
+def evaluate_sessions(planned: list[Planned], records: list[dict]) -> list[Result]:
+    jobs = [entry.job for entry in planned]
+    return evaluate(planned, spread(jobs, share(jobs), records))
+
+
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
@@ -559,9 +569,8 @@ def main(argv=None) -> int:
         print(f"{TOOL}: the loads of {corner.name} cannot be written or read: {error}")
         failures += [(cell, str(error)) for cell in analyses if cell not in plans]
 
-    checked = harness.judge_cells(
-        TOOL, corner, plans, lambda plan: [entry.job for entry in plan], evaluate,
-        result_line, workers, build, CHECK_ERRORS, failures)
+    checked = harness.judge_cells(TOOL, corner, plans, plan_sessions, evaluate_sessions,
+                                  result_line, workers, build, CHECK_ERRORS, failures)
     for cell, result in checked:
         if not result.passed:
             print(miss_line(cell, corner, result))
