@@ -15,7 +15,7 @@ vpwr vpwr 0 ${vdd}
 ${input_sources}
 
 * enable pin
-venable ${enable_node} 0 pulse(${start_level} ${end_level} ${input_delay} ${ramp} ${ramp} ${width} ${period})
+venable ${enable_node} 0 pulse(${enable_pulse})
 
 * output held at half the supply
 vhold ${output_node} 0 ${hold_level}
@@ -25,13 +25,10 @@ xdut ${ports} ${cell}
 
 * A .meas line takes its crossing level when the deck is read, before the
 * initial current exists, so the measurements run as meas commands here.
+* Each point sets its inputs and enable edge, runs its own transient and
+* prints its results after its name.
 .control
-tran ${step} ${stop} 0 ${step}
-meas tran edge_time when v(${enable_node})=${edge_level} ${edge}=1
-meas tran initial_current find i(vhold) at=0
-meas tran final_current find i(vhold) at=${final_time}
-let release_level = ${release_fraction} * initial_current
-meas tran release_time when i(vhold)=$$&release_level ${release_direction}=last
+${points}
 .endc
 
 .end

@@ -18,14 +18,11 @@ vbias ${output_node} 0 dc 0 ac 1
 * cell
 xdut ${ports} ${cell}
 
-* i(vbias) flows from the output into the source, so the cell draws -i(vbias)
+* i(vbias) flows from the output into the source, so the cell draws -i(vbias).
+* Each floating state sets its inputs, sweeps the bias and prints its rows
+* after its name.
 .control
-foreach bias ${biases}
-  alter vbias dc = $$bias
-  ac dec 1 ${low_frequency} ${high_frequency}
-  let capacitance = -imag(i(vbias)) / (2 * pi * frequency)
-  echo point $$bias capacitance $$&capacitance
-end
+${states}
 .endc
 
 .end

@@ -164,8 +164,9 @@ def deck_results(analysis, tmp_path_factory):
 
 @pytest.fixture
 def cached_decks(monkeypatch, deck_results):
-    monkeypatch.setattr(tristate_disable, "measure",
-                        lambda analysis, state, *rest: deck_results[state.table])
+    monkeypatch.setattr(tristate_disable, "measure_points",
+                        lambda analysis, points, *rest: [deck_results[state.table]
+                                                         for state, _ in points])
 
 
 def deck_delays(deck_results) -> dict:
@@ -183,6 +184,64 @@ def test_disable_deck_own_result_passes(tmp_path, analysis, deck_results, capsys
     report = harness.report_path(build, "tristate_disable", CORNER.name).read_text()
     assert report.startswith("# Three-state disable check at tt_100C_1v80")
     assert "--corner tt_100C_1v80 ebufn_8`" in report
+
+
+def test_disable_deck_of_both_points_gives_each_its_own_result(tmp_path, analysis,
+                                                               deck_results):
+    thresholds = header.read_kit_header(kit.grid_liberty(CORNER.name)).thresholds()
+    states = tristate.disable_states(analysis, "Z")
+    for order in (states, states[::-1]):
+        found = tristate_disable.measure_points(analysis, [(state, MIDDLE_SLEW) for state in order],
+                                                CORNER, thresholds, tmp_path / order[0].table)
+        assert found == [deck_results[state.table] for state in order]
+
+
+def test_failing_disable_point_is_named(tmp_path, analysis):
+    thresholds = header.read_kit_header(kit.grid_liberty(CORNER.name)).thresholds()
+    low, high = tristate.disable_states(analysis, "Z")
+    # a falling TE_B enables the driver, so the current never falls away
+    wrong = tristate.DisableState("Z", "TE_B", {"A": 1}, "fall", 1, "")
+    with pytest.raises(TristateError, match=r"point TE_B->Z at A=1 slew 122\.5 ps: "):
+        tristate_disable.measure_points(analysis, [(low, MIDDLE_SLEW), (wrong, MIDDLE_SLEW)],
+                                        CORNER, thresholds, tmp_path)
+
+
+SECTIONS = f"section A0_slew_0.1\n{GOOD_MEAS}section A1_slew_0.1\n{GOOD_MEAS}"
+
+
+@pytest.mark.parametrize("garbled, message", [
+    (SECTIONS.replace("section A1_slew_0.1\n", "release_time = 1.0e-10\nsection A1_slew_0.1\n"),
+     "release_time is printed twice"),
+    (SECTIONS.replace("section A1_slew_0.1", "section A2_slew_0.1"), "unparsed line"),
+    (SECTIONS.replace("section A1_slew_0.1", "section"), "unparsed line"),
+    (SECTIONS.split("section A1")[0], "no results printed for point A1_slew_0.1"),
+    (SECTIONS + "section A0_slew_0.1\n", "point A0_slew_0.1 is printed twice"),
+    ("section A1_slew_0.1\n" + GOOD_MEAS + "section A0_slew_0.1\n" + GOOD_MEAS,
+     "in the order A1_slew_0.1, A0_slew_0.1"),
+])
+def test_garbled_sections_fail(garbled, message):
+    names = ["A0_slew_0.1", "A1_slew_0.1"]
+    assert list(batch.sections(SECTIONS, names)) == names
+    with pytest.raises(BatchError, match=message):
+        found = batch.sections(garbled, names)
+        for name in names:
+            batch.measurements(found[name], tristate_disable.MEASUREMENTS)
+
+
+def test_failed_run_names_the_first_point_without_results(tmp_path, analysis, monkeypatch):
+    thresholds = header.read_kit_header(kit.grid_liberty(CORNER.name)).thresholds()
+    low, high = tristate.disable_states(analysis, "Z")
+    printed = (f"section {tristate_disable.point_name(low, MIDDLE_SLEW)}\n{GOOD_MEAS}"
+               f"section {tristate_disable.point_name(high, MIDDLE_SLEW)}\n")
+
+    def failed_run(text, folder):
+        raise BatchError("ngspice failed on deck.sp (status 1):\ntimestep too small", printed)
+
+    monkeypatch.setattr(batch, "run_deck", failed_run)
+    with pytest.raises(TristateError, match="timestep too small \\(the first point without "
+                                            "its results is TE_B->Z at A=1 slew 122.5 ps\\)"):
+        tristate_disable.measure_points(analysis, [(low, MIDDLE_SLEW), (high, MIDDLE_SLEW)],
+                                        CORNER, thresholds, tmp_path)
 
 
 def run_disable(tmp_path, analysis, cell_model):
@@ -292,6 +351,26 @@ def curves(analysis, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ac")
     return [tristate_cap.measure(analysis, "Z", state, CORNER, folder / str(state["A"]))
             for state in tristate.floating_states(analysis, "Z")]
+
+
+def test_ac_deck_of_both_states_gives_each_its_own_curve(tmp_path, analysis, curves):
+    states = tristate.floating_states(analysis, "Z")
+    for order in (states, states[::-1]):
+        found = tristate_cap.measure_states(analysis, "Z", order, CORNER,
+                                            tmp_path / tristate.folder_name(order[0]))
+        own = {tristate.folder_name(curve.state): curve for curve in curves}
+        assert [(curve.state, curve.capacitances) for curve in found] == \
+            [(state, own[tristate.folder_name(state)].capacitances) for state in order]
+
+
+def test_ac_state_without_its_rows_is_named(tmp_path, analysis, monkeypatch):
+    words = [spice_number(bias) for bias in tristate_cap.bias_points(CORNER.vdd)]
+    rows = "".join(f"point {word} capacitance 1.1E-14 1.0E-14 1.0E-14\n" for word in words)
+    printed = f"section A0_TE_B1\n{rows}section A1_TE_B1\n{rows[:-60]}\n"
+    monkeypatch.setattr(batch, "run_deck", lambda text, folder: printed)
+    with pytest.raises(TristateError, match="state A=1 TE_B=1: unparsed line"):
+        tristate_cap.measure_states(analysis, "Z", tristate.floating_states(analysis, "Z"),
+                                    CORNER, tmp_path)
 
 
 def test_ac_integrals_of_ebufn_8_near_the_trial(curves):

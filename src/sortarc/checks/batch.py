@@ -17,9 +17,17 @@ TIMEOUT_SECONDS = 600
 
 RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
+# A deck of several points echoes this word and the point's name before the
+# point's own results.
+SECTION = "section"
+
 
 class BatchError(kit.KitError):
-    pass
+    """A failed run or unreadable results; `output` holds what ngspice printed."""
+
+    def __init__(self, message: str, output: str = ""):
+        super().__init__(message)
+        self.output = output
 
 
 # ----------------------------------------------------------------------------
@@ -50,7 +58,8 @@ def run_deck(text: str, folder) -> str:
                 if any(marker in line.lower() for marker in ERROR_MARKERS)]
     if run.returncode != 0 or problems:
         detail = "\n".join(problems or run.stderr.strip().splitlines()[-5:])
-        raise BatchError(f"ngspice failed on {deck} (status {run.returncode}):\n{detail}")
+        raise BatchError(f"ngspice failed on {deck} (status {run.returncode}):\n{detail}",
+                         run.stdout)
     return run.stdout
 
 
@@ -65,6 +74,38 @@ def _number(text: str, what: str) -> float:
     if not math.isfinite(value):
         raise BatchError(f"{what}: {text!r} is not finite")
     return value
+
+
+def sections(output: str, names, partial: bool = False) -> dict[str, str]:
+    """The printed output of each named point, from its section line to the next.
+
+    Every name must head exactly one section, in the order given, and no other
+    section may appear. With `partial`, a missing name gives an empty section.
+    """
+    names = list(names)
+    found: dict[str, list[str]] = {}
+    current = None
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] == SECTION:
+            if len(words) != 2 or words[1] not in names:
+                raise BatchError(f"unparsed line: {line.strip()!r}")
+            if words[1] in found:
+                raise BatchError(f"point {words[1]} is printed twice")
+            current = words[1]
+            found[current] = []
+        elif current is not None:
+            found[current].append(line)
+
+    if partial:
+        return {name: "\n".join(found.get(name, [])) for name in names}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BatchError(f"no results printed for point {', '.join(missing)}")
+    if list(found) != names:
+        raise BatchError(f"points printed in the order {', '.join(found)}, not "
+                         f"{', '.join(names)}")
+    return {name: "\n".join(lines) for name, lines in found.items()}
 
 
 def measurements(output: str, names) -> dict[str, float]:

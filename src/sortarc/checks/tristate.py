@@ -123,7 +123,11 @@ def port_nodes(ports: list[str], signals) -> str:
     return " ".join(nodes)
 
 
+def input_source(pin: str) -> str:
+    return f"vin_{node(pin)}"
+
+
 def input_sources(levels: dict, vdd: float) -> str:
-    lines = [f"vin_{node(pin)} {node(pin)} 0 {spice_number(vdd * level)}"
+    lines = [f"{input_source(pin)} {node(pin)} 0 {spice_number(vdd * level)}"
              for pin, level in sorted(levels.items())]
     return "\n".join(lines) if lines else "* none"

@@ -94,23 +94,45 @@ def bias_points(vdd: float) -> list[float]:
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck_text(analysis: dict, output: str, state: dict, corner: kit.Corner) -> str:
+def state_commands(state: dict, vdd: float) -> list[str]:
+    """Control lines of one floating state: its name, its input levels and the
+    AC sweep over the bias points."""
+    biases = " ".join(spice_number(bias) for bias in bias_points(vdd))
+    lines = [f"echo {batch.SECTION} {tristate.folder_name(state)}"]
+    lines += [f"alter {tristate.input_source(pin)} dc = {spice_number(vdd * level)}"
+              for pin, level in sorted(state.items())]
+    return lines + [
+        f"foreach bias {biases}",
+        "  alter vbias dc = $bias",
+        f"  ac dec 1 {spice_number(FREQUENCIES[0])} {spice_number(FREQUENCIES[-1])}",
+        "  let capacitance = -imag(i(vbias)) / (2 * pi * frequency)",
+        "  echo point $bias capacitance $&capacitance",
+        "end",
+    ]
+
+
+def deck_text(analysis: dict, output: str, states: list[dict], corner: kit.Corner) -> str:
+    """One deck for the floating states of one output, each swept in turn."""
     cell = analysis["cell"]
+    if not states:
+        raise TristateError(f"{cell} {output}: an AC deck needs at least one state")
+    first = states[0]
+    if any(sorted(state) != sorted(first) for state in states):
+        raise TristateError(f"{cell} {output}: the states set different inputs")
     vdd = corner.vdd
     values = {
-        "cell":           cell,
-        "output":         output,
-        "models":         "\n".join(models.cell_model_lines(corner.section, cell,
-                                                            simulated_netlist(analysis))),
-        "netlist":        simulated_netlist(analysis).resolve(),
-        "temp":           spice_number(corner.temp),
-        "vdd":            spice_number(vdd),
-        "input_sources":  tristate.input_sources(state, vdd),
-        "output_node":    tristate.node(output),
-        "ports":          tristate.port_nodes(analysis["ports"], {output, *state}),
-        "biases":         " ".join(spice_number(bias) for bias in bias_points(vdd)),
-        "low_frequency":  spice_number(FREQUENCIES[0]),
-        "high_frequency": spice_number(FREQUENCIES[-1]),
+        "cell":          cell,
+        "output":        output,
+        "models":        "\n".join(models.cell_model_lines(corner.section, cell,
+                                                           simulated_netlist(analysis))),
+        "netlist":       simulated_netlist(analysis).resolve(),
+        "temp":          spice_number(corner.temp),
+        "vdd":           spice_number(vdd),
+        "input_sources": tristate.input_sources(first, vdd),
+        "output_node":   tristate.node(output),
+        "ports":         tristate.port_nodes(analysis["ports"], {output, *first}),
+        "states":        "\n".join(line for state in states
+                                   for line in state_commands(state, vdd)),
     }
     return render(DECK, values)
 
@@ -127,13 +149,51 @@ def read_deck_output(text: str, vdd: float) -> dict[float, list[float]]:
             for column, frequency in enumerate(FREQUENCIES)}
 
 
-def measure(analysis: dict, output: str, state: dict, corner: kit.Corner, folder) -> Curve:
-    text = deck_text(analysis, output, state, corner)
+def measure_states(analysis: dict, output: str, states: list[dict], corner: kit.Corner,
+                   folder) -> list[Curve]:
+    """Each state's curve, in state order, from one deck of them all."""
+    text = deck_text(analysis, output, states, corner)
+    names = {tristate.folder_name(state): state for state in states}
+    if len(names) != len(states):
+        raise TristateError(f"{analysis['cell']} {output}: a floating state appears twice")
+    where = f"{analysis['cell']} deck in {folder}"
     try:
-        capacitances = read_deck_output(batch.run_deck(text, folder), corner.vdd)
-    except kit.KitError as error:
-        raise TristateError(f"{analysis['cell']} deck in {folder}: {error}") from None
-    return Curve(output, dict(state), bias_points(corner.vdd), capacitances)
+        output_text = batch.run_deck(text, folder)
+    except batch.BatchError as error:
+        raise TristateError(f"{where}: {error}{_first_failed(error.output, names, corner.vdd)}") \
+            from None
+    try:
+        sections = batch.sections(output_text, list(names))
+    except batch.BatchError as error:
+        raise TristateError(f"{where}: {error}") from None
+    curves = []
+    for name, state in names.items():
+        try:
+            capacitances = read_deck_output(sections[name], corner.vdd)
+        except kit.KitError as error:
+            raise TristateError(f"{where}: state {harness.state_text(state)}: {error}") \
+                from None
+        curves.append(Curve(output, dict(state), bias_points(corner.vdd), capacitances))
+    return curves
+
+
+def _first_failed(output: str, names: dict, vdd: float) -> str:
+    """A note naming the first state without its results, when one can be told."""
+    try:
+        printed = batch.sections(output, list(names), partial=True)
+    except batch.BatchError:
+        return ""
+    for name, state in names.items():
+        try:
+            read_deck_output(printed[name], vdd)
+        except kit.KitError:
+            return f" (the first state without its results is {harness.state_text(state)})"
+    return ""
+
+
+def measure(analysis: dict, output: str, state: dict, corner: kit.Corner, folder) -> Curve:
+    """One state in a deck of its own."""
+    return measure_states(analysis, output, [state], corner, folder)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -181,9 +241,9 @@ def check_cell(analysis: dict, corner: kit.Corner, records_file, liberty_path,
     or Liberty value is a problem of the result, so the curves are still reported."""
     result = CellResult(analysis["cell"])
     for output in tristate.three_state_outputs(analysis):
-        for state in tristate.floating_states(analysis, output):
-            folder = Path(run_folder) / output / tristate.folder_name(state)
-            result.curves.append(measure(analysis, output, state, corner, folder))
+        result.curves += measure_states(analysis, output,
+                                        tristate.floating_states(analysis, output), corner,
+                                        Path(run_folder) / output)
 
     try:
         result.comparisons += record_comparisons(read_records(records_file), result.curves)

@@ -64,45 +64,82 @@ class Result:
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck_text(analysis: dict, state: DisableState, corner: kit.Corner,
-              thresholds: Thresholds, slew: float) -> str:
+def point_name(state: DisableState, slew: float) -> str:
+    """A word naming the point in the deck's printed output."""
+    return f"{tristate.folder_name(state.side)}_slew_{slew:g}"
+
+
+def point_label(state: DisableState, slew: float) -> str:
+    return f"{state.enable_pin}->{state.output} at {state.label} slew {slew * 1e3:.1f} ps"
+
+
+def _enable_pulse(state: DisableState, vdd: float, ramp: float) -> list[str]:
+    start, end = (0.0, vdd) if state.edge == "rise" else (vdd, 0.0)
+    return [spice_number(value) for value in
+            (start, end, INPUT_DELAY * NS, ramp * NS, ramp * NS, HOLD_TIME * NS,
+             2 * HOLD_TIME * NS)]
+
+
+def point_commands(state: DisableState, corner: kit.Corner, thresholds: Thresholds,
+                   slew: float) -> list[str]:
+    """Control lines of one point: its name, its input levels and enable edge, its
+    transient and its measurements."""
+    vdd = corner.vdd
+    ramp = thresholds.ramp_time(slew, state.edge)
+    fraction = thresholds.input_rise if state.edge == "rise" else thresholds.input_fall
+    stop = INPUT_DELAY + ramp + WINDOW
+    enable = tristate.node(state.enable_pin)
+
+    # the current into a low output is negative and rises toward zero
+    direction = "rise" if state.driven == 0 else "fall"
+    lines = [f"echo {batch.SECTION} {point_name(state, slew)}"]
+    lines += [f"alter {tristate.input_source(pin)} dc = {spice_number(vdd * level)}"
+              for pin, level in sorted(state.side.items())]
+    lines += [
+        f"alter @venable[pulse] = [ {' '.join(_enable_pulse(state, vdd, ramp))} ]",
+        f"tran {spice_number(STEP * NS)} {spice_number(stop * NS)} 0 {spice_number(STEP * NS)}",
+        f"meas tran edge_time when v({enable})={spice_number(fraction * vdd)} {state.edge}=1",
+        "meas tran initial_current find i(vhold) at=0",
+        # ngspice may end a sample short of TSTOP, and a find there fails
+        f"meas tran final_current find i(vhold) at={spice_number((stop - FINAL_MARGIN) * NS)}",
+        f"let release_level = {spice_number(RELEASE_FRACTION)} * initial_current",
+        f"meas tran release_time when i(vhold)=$&release_level {direction}=last",
+    ]
+    return lines
+
+
+def deck_text(analysis: dict, points: list[tuple[DisableState, float]], corner: kit.Corner,
+              thresholds: Thresholds) -> str:
+    """One deck for the points of one output, each (state, slew) run in turn."""
+    if not points:
+        raise TristateError(f"{analysis['cell']}: a disable deck needs at least one point")
+    first, slew = points[0]
+    for state, _ in points:
+        if (state.output, state.enable_pin, sorted(state.side)) != \
+                (first.output, first.enable_pin, sorted(first.side)):
+            raise TristateError(f"{analysis['cell']}: {point_label(state, slew)} has other "
+                                f"pins than {point_label(first, slew)}")
     vdd = corner.vdd
     cell = analysis["cell"]
-    ramp = thresholds.ramp_time(slew, state.edge)
-    start, end = (0.0, vdd) if state.edge == "rise" else (vdd, 0.0)
-    fraction = thresholds.input_rise if state.edge == "rise" else thresholds.input_fall
-    signals = {state.enable_pin, state.output, *state.side}
-    stop = INPUT_DELAY + ramp + WINDOW
-
+    pulse = _enable_pulse(first, vdd, thresholds.ramp_time(slew, first.edge))
     values = {
-        "cell":              cell,
-        "enable_pin":        state.enable_pin,
-        "output":            state.output,
-        "models":            "\n".join(models.cell_model_lines(corner.section, cell,
-                                                               simulated_netlist(analysis))),
-        "netlist":           simulated_netlist(analysis).resolve(),
-        "temp":              spice_number(corner.temp),
-        "vdd":               spice_number(vdd),
-        "input_sources":     tristate.input_sources(state.side, vdd),
-        "enable_node":       tristate.node(state.enable_pin),
-        "start_level":       spice_number(start),
-        "end_level":         spice_number(end),
-        "input_delay":       spice_number(INPUT_DELAY * NS),
-        "ramp":              spice_number(ramp * NS),
-        "width":             spice_number(HOLD_TIME * NS),
-        "period":            spice_number(2 * HOLD_TIME * NS),
-        "output_node":       tristate.node(state.output),
-        "hold_level":        spice_number(vdd / 2),
-        "ports":             tristate.port_nodes(analysis["ports"], signals),
-        "step":              spice_number(STEP * NS),
-        "stop":              spice_number(stop * NS),
-        # ngspice may end a sample short of TSTOP, and a find there fails
-        "final_time":        spice_number((stop - FINAL_MARGIN) * NS),
-        "edge_level":        spice_number(fraction * vdd),
-        "edge":              state.edge,
-        "release_fraction":  spice_number(RELEASE_FRACTION),
-        # the current into a low output is negative and rises toward zero
-        "release_direction": "rise" if state.driven == 0 else "fall",
+        "cell":          cell,
+        "enable_pin":    first.enable_pin,
+        "output":        first.output,
+        "models":        "\n".join(models.cell_model_lines(corner.section, cell,
+                                                           simulated_netlist(analysis))),
+        "netlist":       simulated_netlist(analysis).resolve(),
+        "temp":          spice_number(corner.temp),
+        "vdd":           spice_number(vdd),
+        "input_sources": tristate.input_sources(first.side, vdd),
+        "enable_node":   tristate.node(first.enable_pin),
+        "enable_pulse":  " ".join(pulse),
+        "output_node":   tristate.node(first.output),
+        "hold_level":    spice_number(vdd / 2),
+        "ports":         tristate.port_nodes(analysis["ports"],
+                                             {first.enable_pin, first.output, *first.side}),
+        "points":        "\n".join(line for state, slew in points
+                                   for line in point_commands(state, corner, thresholds, slew)),
     }
     return render(DECK, values)
 
@@ -128,13 +165,49 @@ def read_deck_output(output: str, state: DisableState) -> dict:
     }
 
 
+def measure_points(analysis: dict, points: list[tuple[DisableState, float]],
+                   corner: kit.Corner, thresholds: Thresholds, folder) -> list[dict]:
+    """Each point's result, in point order, from one deck of them all."""
+    text = deck_text(analysis, points, corner, thresholds)
+    names = {point_name(state, slew): (state, slew) for state, slew in points}
+    if len(names) != len(points):
+        raise TristateError(f"{analysis['cell']}: a disable point appears twice")
+    where = f"{analysis['cell']} deck in {folder}"
+    try:
+        output = batch.run_deck(text, folder)
+    except batch.BatchError as error:
+        raise TristateError(f"{where}: {error}{_first_failed(error.output, names)}") from None
+    try:
+        sections = batch.sections(output, list(names))
+    except batch.BatchError as error:
+        raise TristateError(f"{where}: {error}") from None
+    results = []
+    for name, (state, slew) in names.items():
+        try:
+            results.append(read_deck_output(sections[name], state))
+        except kit.KitError as error:
+            raise TristateError(f"{where}: point {point_label(state, slew)}: {error}") from None
+    return results
+
+
+def _first_failed(output: str, names: dict) -> str:
+    """A note naming the first point without its results, when one can be told."""
+    try:
+        printed = batch.sections(output, list(names), partial=True)
+    except batch.BatchError:
+        return ""
+    for name, (state, slew) in names.items():
+        try:
+            read_deck_output(printed[name], state)
+        except kit.KitError:
+            return f" (the first point without its results is {point_label(state, slew)})"
+    return ""
+
+
 def measure(analysis: dict, state: DisableState, corner: kit.Corner, thresholds: Thresholds,
             slew: float, folder) -> dict:
-    text = deck_text(analysis, state, corner, thresholds, slew)
-    try:
-        return read_deck_output(batch.run_deck(text, folder), state)
-    except kit.KitError as error:
-        raise TristateError(f"{analysis['cell']} deck in {folder}: {error}") from None
+    """One point in a deck of its own."""
+    return measure_points(analysis, [(state, slew)], corner, thresholds, folder)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -197,18 +270,18 @@ def check_cell(analysis: dict, corner: kit.Corner, liberty_path, run_folder) -> 
     thresholds = read_kit_header(kit.grid_liberty(corner.name)).thresholds()
     cell_group = written_liberty.read_cell(liberty_path, analysis["cell"])
 
+    # one deck for the points of each output
     results = []
-    measured = {}
     for output in outputs:
-        states = tristate.disable_states(analysis, output)
-        for point in written_points(cell_group, states):
-            key = (output, point.state.label, point.slew)
-            if key not in measured:
-                folder = (Path(run_folder) / output / tristate.folder_name(point.state.side)
-                          / f"slew_{point.slew:g}")
-                measured[key] = measure(analysis, point.state, corner, thresholds,
-                                        point.slew, folder)
-            results.append(Result(point, measured[key]))
+        points = written_points(cell_group, tristate.disable_states(analysis, output))
+        wanted = {}
+        for point in points:
+            wanted.setdefault((point.state.label, point.slew), (point.state, point.slew))
+        found = measure_points(analysis, list(wanted.values()), corner, thresholds,
+                               Path(run_folder) / output)
+        measured = dict(zip(wanted, found))
+        results += [Result(point, measured[(point.state.label, point.slew)])
+                    for point in points]
     return results
 
 
