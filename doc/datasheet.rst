@@ -303,6 +303,37 @@ Pi against ladder              the slowest state of every arc, sense and
                                driving point within 5% or 2 ps (Section 9)
 =============================  ==========================================
 
+The checks that simulate load one deck for all the points of a cell
+output at a corner, because parsing took most of a one-point deck's time.
+The max_capacitance and pi checks group their jobs by cell, output and
+corner, and also by the loads and by the starting level of a three-state
+output, and run each group in one session (``decks/shared_arc.sp`` and
+``decks/shared_ladder.sp``). There every input pin has a pulse source of
+its own, and the pulse of a side input stays at its level, with its corners
+at the driven pin's. Each state is set by ``alter`` and runs the transients
+of its own deck, so its record is the one that its own deck gives. A state
+that fails stops its session, the error names that state, and no record of
+the session is stored. The three-state checks keep their batch decks, and
+one deck holds every point of an output. Each point sets its inputs by
+``alter``, runs its own analysis and prints its results after its name.
+
+The three targets were run on one host from an empty cache, two decks at a
+time, on the sample at the three corners, with a deck per state or point
+(commit 16d09dc) and with shared decks (commit 80c64e7), as listed below.
+CPU-s is that of the whole target. Parse is the CPU that ngspice spent
+loading the decks, which for the batch decks was measured by running them
+again without their control block. The 89 records of the max_capacitance
+and pi checks are equal in the two runs, as are the results printed by the
+batch decks and the twelve reports.
+
+======================  ========  ==============  ===========
+Target                  Decks     CPU-s           Parse CPU-s
+======================  ========  ==============  ===========
+check-max-capacitance   22 to 15  43.6 to 35.0    5.1 to 3.6
+check-tristate          12 to 6   15.1 to 13.9    2.8 to 1.4
+check-pi                67 to 21  155.6 to 106.7  17.0 to 6.7
+======================  ========  ==============  ===========
+
 The two three-state checks run their own deck templates in batch ngspice,
 so that a fault in the characterisation decks is not repeated in them.
 ``make check-tristate`` runs both for ``TRISTATE_CELLS`` (ebufn_8) at every
@@ -783,19 +814,19 @@ temperature factor, so ebufn_8's line of about 2.3 to 2.4 mm reaches
 every arc, timing sense and output edge, the simulated state whose lumped
 delay at the ladder's capacitance is largest at the first, middle or last
 slew of the grid, read from its own tables. Each state picked is simulated
-in ``decks/ladder.sp``, which holds three copies of the cell on one input
-source, on the ladder, on its pi and on the capacitance lumped, at the
-first, middle and last slew and both input edges (the enabling edge alone
-for a three-state enable, with every node of every load starting at the
-rail opposite the driven level). Delay and 20 to 80% transition are
-measured at the driving point, and the delay to the ladder's far end is
-reported beside them. The pi's delay and transition must lie within 5% or
-2 ps of the ladder's, whichever is larger, and any point past that fails
-the check. Three-state disable arcs are not run, because their delay is
-measured with the output held at half the supply, where the load has no
-effect. The figures below come from the ``make lib`` of commit 0a1bf81,
-and ``reports/pi_ladder.CORNER.md`` holds the same figures from
-``make check-pi`` of commit d576565 on that build.
+on three copies of the cell that share their inputs, on the ladder, on its
+pi and on the capacitance lumped, in one deck with the other states picked
+for that output (Section 6), at the first, middle and last slew and both
+input edges (the enabling edge alone for a three-state enable, with every
+node of every load starting at the rail opposite the driven level). Delay
+and 20 to 80% transition are measured at the driving point, and the delay
+to the ladder's far end is reported beside them. The pi's delay and
+transition must lie within 5% or 2 ps of the ladder's, whichever is larger,
+and any point past that fails the check. Three-state disable arcs are not
+run, because their delay is measured with the output held at half the
+supply, where the load has no effect. The figures below come from the
+``make lib`` of commit 0a1bf81, and ``reports/pi_ladder.CORNER.md`` holds
+the same figures from ``make check-pi`` of commit d576565 on that build.
 
 =============  ======  ===================  ===================  =============
 Corner         States  ebufn_8, pi delay    ebufn_8, pi          Other cells,
