@@ -37,7 +37,7 @@ EXTRACTED_CELLS   := xnor2_2 mux2i_1
 EXTRACTED_CORNERS := $(CORNERS)
 PARASITICS        ?= c
 
-.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus test signoff-sample signoff signoff-extracted clean
+.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi compare-records study-bus test signoff-sample signoff signoff-extracted clean
 
 all: sample
 
@@ -183,6 +183,19 @@ check-pi: analyse
 	        --corner $$corner $(CHECK_CELLS) || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Record comparison
+# ----------------------------------------------------------------------------
+# The records of an earlier build (OLD) against this tree's own, in both the
+# plain and the extracted root. COMPARE_REPORT also writes the report there.
+OLD            ?=
+NEW            ?= $(BUILD)
+COMPARE_REPORT ?=
+
+compare-records: venv
+	$(if $(OLD),,$(error give OLD, the build folder to compare against))
+	$(PYTHON) -m sortarc.compare_records $(OLD) $(NEW) $(if $(COMPARE_REPORT),--out $(COMPARE_REPORT))
 
 # ----------------------------------------------------------------------------
 # Studies
