@@ -268,7 +268,8 @@ def test_a_number_out_of_the_json_range_fails(builds):
 @pytest.mark.parametrize("change, message", [
     (lambda records: records[0]["points"][0].pop("transition"),
      "record 1 of {path}, point 1 has no transition"),
-    (lambda records: records[3].pop("fall_capacitance"), "record 4 of {path} has no fall_capacitance"),
+    (lambda records: records[3].pop("fall_capacitance"),
+     "record 4 of {path} has no fall_capacitance"),
     (lambda records: records[0]["points"][0].update(delay="0.1"),
      "has delay '0.1', which is not a number"),
     (lambda records: records[0]["points"][0].update(delay=True),

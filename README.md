@@ -38,6 +38,7 @@ make test
 | `make check-reduction` | every side state of every arc of `CHECK_CELLS` at `CHECK_CORNERS` simulated from the analysis alone, and each state that the reduction drops compared at every point of its record with the state whose tables it takes (`build/report/reduction.CORNER.md`); `make sample` and `make lib` run it after `check-max-capacitance` |
 | `make check-pi` | each output of `CHECK_CELLS` at `CHECK_CORNERS` on its sign-off ladder (met1, 20 segments, capacitance equal to its written `max_capacitance`, read from the merged library `build/lib/sortarc__CORNER.lib` with the records, so `make sample` or `make lib` must have built and merged them, which the target does not do) and on that ladder's pi, both written to `build/sta/CORNER/signoff_loads_CORNER.spef`, read back for the decks and read by OpenSTA; the slowest state of every arc, sense and output edge is simulated on both and on the capacitance lumped, at the first, middle and last grid slew, and the pi's delay and transition must lie within 5% or 2 ps of the ladder's (`build/report/pi_ladder.CORNER.md`); `make sample` and `make lib` run it after `check-reduction` |
 | `make study-bus` | the five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
+| `make compare-records OLD=DIR` | the records of the build `NEW` (default `build`) against those of the build `OLD`, plain and extracted, paired by corner, cell, record and point; delay and transition must agree within 0.5% or 0.2 ps, whichever is larger, and rise and fall capacitance within 0.5%, and a file, record or point on one side only, or one that cannot be read, fails; the report gives the largest difference of each quantity, and `COMPARE_REPORT=FILE` also writes it as Markdown |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
 | `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
