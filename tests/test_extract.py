@@ -306,7 +306,9 @@ def test_a_cell_with_no_layout_fails_with_its_name(tmp_path):
 
 
 def test_make_extract_of_a_cell_with_no_layout_fails_with_its_name(tmp_path):
-    run = subprocess.run(["make", "-s", "extract", f"BUILD={tmp_path}",
+    # The venv target is taken as made, because a stamp older than
+    # pyproject.toml would reinstall the tree's own .venv from inside the test.
+    run = subprocess.run(["make", "-s", "-o", ".venv/.installed", "extract", f"BUILD={tmp_path}",
                           "EXTRACTED_CELLS=nocell_1", f"PYTHON={sys.executable}"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0

@@ -23,7 +23,11 @@ INV = kit.full_name("inv_1")
 def run(*words, build: Path) -> None:
     command = list(words)
     if command[0] == "make":
-        command += [f"BUILD={build}", f"PYTHON={sys.executable}", "JOBS=2"]
+        # The venv target is taken as made, because a stamp older than
+        # pyproject.toml would reinstall the tree's own .venv from inside the
+        # test, and from two tests at once under pytest-xdist.
+        command += ["-o", ".venv/.installed", f"BUILD={build}", f"PYTHON={sys.executable}",
+                    "JOBS=2"]
     else:
         command = [sys.executable, "-m", "sortarc.cli", "--build", str(build)] + command
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
