@@ -203,8 +203,11 @@ compare-records: venv
 study-bus: venv
 	$(SORTARC) study bus $(if $(JOBS),-j $(JOBS)) --run "make study-bus"
 
+# Two test processes (pytest-xdist), or the one process with TEST_WORKERS=0
+TEST_WORKERS ?= 2
+
 test: venv
-	.venv/bin/pytest -q
+	.venv/bin/pytest -q -n $(TEST_WORKERS)
 
 # ----------------------------------------------------------------------------
 # Sign-off and its histograms
