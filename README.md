@@ -25,7 +25,7 @@ make sample
 make test
 ```
 
-`make sample` took 1488 s of wall time on two cores, in a `.ci/run` of commit 02d4107 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 320 s. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
+`make sample` took 1488 s of wall time on two cores, in a `.ci/run` of commit 02d4107 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 320 s. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. `make test` runs the tests in two processes with pytest-xdist (`TEST_WORKERS=N` sets the count, and 0 runs them in one), and `.venv/bin/pytest -q` runs them in one. The other targets are listed below.
 
 | Target | Action |
 |---|---|
@@ -98,6 +98,6 @@ Histograms of the error against the kit, with and without the `when` tables, are
 | Magic 8.3 | extracts the kit layouts in batch (`extract/extract.tcl`) |
 | OpenSTA (`sta`) | reads the written Liberty with the sign-off load SPEF in `make check-pi`, and a written SPEF in the tests |
 | numpy, networkx, liberty-parser | from PyPI, installed by `make venv` |
-| pytest, scipy | from PyPI for the tests (scipy solves the closed-form RC ramp crossing) |
+| pytest, pytest-xdist, scipy | from PyPI for the tests (pytest-xdist runs them in two processes, and scipy solves the closed-form RC ramp crossing) |
 
 Every package that the specification names is served, so none is replaced.
