@@ -37,7 +37,7 @@ EXTRACTED_CELLS   := xnor2_2 mux2i_1
 EXTRACTED_CORNERS := $(CORNERS)
 PARASITICS        ?= c
 
-.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi study-bus study-bus-base bench test signoff-sample signoff signoff-extracted clean
+.PHONY: all venv analyse sample lib extract extracted samples histograms histograms-sample histograms-extracted write-sample write-lib check-function check-kit check-tristate check-max-capacitance check-reduction check-pi compare-records study-bus study-bus-base bench test signoff-sample signoff signoff-extracted clean
 
 all: sample
 
@@ -186,6 +186,19 @@ check-pi: analyse
 	exit $$status
 
 # ----------------------------------------------------------------------------
+# Record comparison
+# ----------------------------------------------------------------------------
+# The records of an earlier build (OLD) against this tree's own, in both the
+# plain and the extracted root. COMPARE_REPORT also writes the report there.
+OLD            ?=
+NEW            ?= $(BUILD)
+COMPARE_REPORT ?=
+
+compare-records: venv
+	$(if $(OLD),,$(error give OLD, the build folder to compare against))
+	$(PYTHON) -m sortarc.compare_records $(OLD) $(NEW) $(if $(COMPARE_REPORT),--out $(COMPARE_REPORT))
+
+# ----------------------------------------------------------------------------
 # Studies
 # ----------------------------------------------------------------------------
 # The whole bus study runs in make lib. CI runs its base scope alone, the ten
@@ -196,8 +209,11 @@ study-bus: venv
 study-bus-base: venv
 	$(SORTARC) study bus --scope base $(if $(JOBS),-j $(JOBS)) --run "make study-bus-base"
 
+# Two test processes (pytest-xdist), or the one process with TEST_WORKERS=0
+TEST_WORKERS ?= 2
+
 test: venv
-	.venv/bin/pytest -q
+	.venv/bin/pytest -q -n $(TEST_WORKERS)
 
 # Simulation cost from an empty cache, in a build root of its own. The
 # characterise lines give CPU-s per table point, transients, and Newton

@@ -25,7 +25,7 @@ make sample
 make test
 ```
 
-`make sample` took 1488 s of wall time on two cores, in a `.ci/run` of commit 02d4107 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 320 s. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. The other targets are listed below.
+`make sample` took 1488 s of wall time on two cores, in a `.ci/run` of commit 02d4107 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 320 s. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. `make test` runs the tests in two processes with pytest-xdist (`TEST_WORKERS=N` sets the count, and 0 runs them in one), and `.venv/bin/pytest -q` runs them in one. The other targets are listed below.
 
 | Target | Action |
 |---|---|
@@ -40,6 +40,7 @@ make test
 | `make study-bus` | the whole five-wire RC and RLC bus study of the first reference document on met5 (every switching pattern, the quiet-neighbour patterns, half and twice the source resistance, and the capacitance and rise-time sweeps), written to `build/study/bus.json` and `build/report/bus.md`; `make lib` runs it last; a missed criterion must stand on `signoff/pending` as a `miss:study:bus-rc-rlc:` row, and a listed criterion that passes fails the target |
 | `make study-bus-base` | the base scope of the bus study, the ten representatives under RC and RLC at the base point alone, which `make sample` runs to keep within the CI budget; it judges the two `base-` criteria and leaves the rows of the others to `make study-bus`, and writes `build/study/bus-base.json` and `build/report/bus-base.md` |
 | `make bench` | characterises xnor2_2 and ebufn_8 at tt_100C_1v80 and ss_150C_1v60 from an empty cache in `build/bench`, and prints for each corner the CPU-seconds per table point, the transients, and the Newton iterations and time points per transient; it is a benchmark, and nothing gates on its seconds |
+| `make compare-records OLD=DIR` | the records of the build `NEW` (default `build`) against those of the build `OLD`, plain and extracted, paired by corner, cell, record and point; delay and transition must agree within 0.5% or 0.2 ps, whichever is larger, and rise and fall capacitance within 0.5%, and a file, record or point on one side only, or one that cannot be read, fails; the report gives the largest difference of each quantity, and `COMPARE_REPORT=FILE` also writes it as Markdown |
 | `make check-kit` | the analysis against the kit Verilog models, and the CDL reader against the SPICE reader, for every cell of `cells.txt`; every step runs, and the target fails if any step failed |
 | `make signoff`, `make signoff-sample`, `make signoff-extracted` | `signoff run` on the whole library, the sample or the extracted pair |
 | `make histograms`, `make histograms-sample`, `make histograms-extracted` | error histograms against the kit from the last sign-off run of each |
@@ -99,6 +100,6 @@ Histograms of the error against the kit, with and without the `when` tables, are
 | Magic 8.3 | extracts the kit layouts in batch (`extract/extract.tcl`) |
 | OpenSTA (`sta`) | reads the written Liberty with the sign-off load SPEF in `make check-pi`, and a written SPEF in the tests |
 | numpy, networkx, liberty-parser | from PyPI, installed by `make venv` |
-| pytest, scipy | from PyPI for the tests (scipy solves the closed-form RC ramp crossing) |
+| pytest, pytest-xdist, scipy | from PyPI for the tests (pytest-xdist runs them in two processes, and scipy solves the closed-form RC ramp crossing) |
 
 Every package that the specification names is served, so none is replaced.
