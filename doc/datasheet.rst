@@ -299,15 +299,15 @@ Yosys truth table              the logic that Yosys derives from the
 Sense by simulation            every state's output edges fit its sense
 Step                           half-step rerun within 1% or 0.5 ps
 Three-state disable            each written disable time at the middle
-                               slew of its table against a standalone
-                               deck, within 5% or 2 ps
+                               slew of its table against a batch
+                               ngspice deck, within 5% or 2 ps
 Three-state capacitance        the floating output's capacitance in the
                                records and the Liberty against the AC
                                capacitance integrated over the swing,
                                within 5%
 Output load limit              each output's ``max_capacitance`` at the
-                               point that sets it, simulated by the arc
-                               or enable deck, within 5% of
+                               point that sets it, simulated in the
+                               output's shared deck, within 5% of
                                ``default_max_transition``
 Same analysis                  the extracted netlist's ports, functions,
                                truth tables, arcs and side states equal

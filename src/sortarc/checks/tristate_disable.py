@@ -1,5 +1,5 @@
 # ============================================================================
-# tristate_disable.py  Written disable times against a standalone deck
+# tristate_disable.py  Written disable times against a batch deck
 # ============================================================================
 from __future__ import annotations
 
@@ -304,8 +304,9 @@ def report(corner: kit.Corner, command: str, liberty_path, checked: list, failur
         "",
         f"Model section {corner.section}, {corner.vdd:g} V, {corner.temp:g} C. Made by "
         f"`{command}` from `{liberty_path}`. Each written disable time is read at the middle "
-        f"slew of its table, which must be flat along the load axis, and compared with a "
-        f"standalone deck of that point run by batch ngspice. In the deck the output is held "
+        f"slew of its table, which must be flat along the load axis, and compared with "
+        f"batch ngspice, in one deck per output that runs each point in a section of its "
+        f"own. In the deck the output is held "
         f"at half the supply, and ngspice's own measurements time the enable pin at its input "
         f"threshold and the last crossing of the output current through "
         f"{RELEASE_FRACTION:.0%} of its initial value, with a {STEP * 1e3:g} ps step. A point "
