@@ -92,7 +92,7 @@ def test_skipped_fields_may_change(builds):
     def change(records):
         records[0]["run"] = {"cpu_s": 9.0}
         records[0]["step_check"]["delay"] = 0.3
-        records[0]["points"][0].update(tstop=0.8, doublings=2)
+        records[0]["points"][0].update(tstop=0.8, stopped=0.3, doublings=2)
         records[2]["points"][0].update(current_initial=-1.0, current_final=0.002)
 
     changed(new, change)

@@ -81,6 +81,10 @@ def test_seal_round_trip_and_tamper():
     with pytest.raises(FileError, match="not a sealed record"):
         unseal(None, "here", "clear it")
 
+    # a record file read back with NaN in it names its place
+    with pytest.raises(FileError, match="here holds a number that is not finite; clear it"):
+        unseal({"sha256": "0" * 64, "body": {"delay": float("nan")}}, "here", "clear it")
+
 
 # ----------------------------------------------------------------------------
 # Build locks

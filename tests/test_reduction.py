@@ -185,7 +185,7 @@ def test_mirrored_states_simulate_alike_and_ordered_ones_do_not(tmp_path):
                    ports, "A", "Y", ["Y"], side, [0.05], [0.005], thresholds)
             for cell in ("case_mirrored", "case_ordered")
             for side in ({"B": 1, "C": 0}, {"B": 0, "C": 1})]
-    records = run_jobs(jobs, workers=4, build_dir=tmp_path)
+    records = run_jobs(jobs, workers=2, build_dir=tmp_path)
     delays = [{point["in_edge"]: point["delay"] for point in record["points"]}
               for record in records]
 

@@ -57,7 +57,7 @@ KINDS = {
 # result, so they are read past. Any field outside both lists fails, because
 # it could be a result that nothing compares.
 RECORD_SKIPPED = ("run", "step_check")
-POINT_SKIPPED  = ("tstop", "doublings", "current_initial", "current_final")
+POINT_SKIPPED  = ("tstop", "stopped", "doublings", "current_initial", "current_final")
 
 RECORD_NAMING = ("cell", "corner", "kind")
 

@@ -74,7 +74,11 @@ def unseal(entry, where: str, clear: str):
     """Body of a sealed entry; `where` names it and `clear` says how to remove it."""
     if not isinstance(entry, dict) or set(entry) != {"sha256", "body"}:
         raise FileError(f"{where} is not a sealed record; {clear}")
-    if body_digest(entry["body"]) != entry["sha256"]:
+    try:
+        digest = body_digest(entry["body"])
+    except ValueError:
+        raise FileError(f"{where} holds a number that is not finite; {clear}") from None
+    if digest != entry["sha256"]:
         raise FileError(f"{where} does not match its SHA-256, so it was changed after it "
                         f"was written; {clear}")
     return entry["body"]
