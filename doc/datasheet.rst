@@ -217,6 +217,30 @@ reports its Newton iterations and time points, and ``make bench`` prints
 them per transient for xnor2_2 and ebufn_8 at tt_100C_1v80 and
 ss_150C_1v60 from an empty cache.
 
+The ``.ci/run`` of commit bfb1d70 and that of the commit before the early
+stop (3f9bf4d) were run side by side on one host, two cores each, from
+clean clones. They gave the characterisation CPU-seconds per table point
+below, and ``make compare-records`` found each of the 73344 delays,
+transitions and pin capacitances of the two builds equal.
+
+==============  ===============  ===============  ===============
+Corner          Sample           Extracted pair   All decks
+==============  ===============  ===============  ===============
+tt_100C_1v80    0.028 to 0.022   0.023 to 0.020   0.80
+ss_125C_1v60    0.048 to 0.030   0.041 to 0.029   0.66
+ss_150C_1v60    0.049 to 0.031   0.043 to 0.028   0.64
+==============  ===============  ===============  ===============
+
+The last column is the ratio of the CPU-seconds of both flows at that
+corner, and over the three corners it is 0.68. Commit 3f9bf4d counts no
+Newton iterations, so its ``pool.py`` and ``ngspice.py`` were replaced by
+those of commit 16d09dc, which add the counters, and the sample's
+characterisation was run again beside bfb1d70's on one host. Per
+transient it gave 577 to 444 Newton iterations and 191 to 139 time points
+at tt_100C_1v80, 1085 to 661 and 408 to 213 at ss_125C_1v60, and 1109 to
+658 and 418 to 212 at ss_150C_1v60, 0.64 of the iterations over the three
+corners.
+
 4. Liberty contents
 -------------------
 

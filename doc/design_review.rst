@@ -617,3 +617,51 @@ each with the issue or test that will cover it.
      - The issue on OpenSTA with SPEF ladders: ``write_sdf -digits 6`` and
        ``report_checks -digits 6``, and the SDF read back on every path
        within 0.1 ps. Open as ``spec:check:spef-sdf-read``.
+
+8. Findings on the simulation cost
+----------------------------------
+
+Design review of the sortarc architecture, Section 6, gives four findings
+on the plan to cut the simulation cost, each fixed in the plan. The table
+below gives each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Finding
+     - Cover
+   * - C1
+     - Halving the table-point decks alone cannot save the planned 45
+       CPU-minutes, because the bus study is linear transients and most
+       check decks are single points spent parsing.
+     - The bus study's sweeps run in ``make lib`` and CI runs its base
+       scope (``tests/test_bus_scope.py``), and the check decks share one
+       session per cell output (``tests/test_check_sessions.py`` and
+       ``tests/test_tristate_checks.py``). The ``.ci/run`` of commit
+       bfb1d70 took 996 s and 29.5 CPU-minutes on two cores, beside
+       1443 s and 42.9 CPU-minutes for commit 3f9bf4d on two other cores
+       of the same host.
+   * - C2
+     - Device evaluation scales with Newton iterations, and stopping at
+       the 1% band with the truncation-error rejections bounds the factor
+       near 0.65, not 0.5.
+     - The early stop of ``settle_run`` (``tests/test_spice_decks.py``).
+       In the same pair of runs the characterisation took 0.68 of the
+       CPU-seconds over both flows and three corners (datasheet, Section
+       3). ``make bench`` beside the same cells, corners and job count on
+       3f9bf4d with the counters added gave 611 to 446 Newton iterations
+       per transient at tt_100C_1v80 and 912 to 630 at ss_150C_1v60.
+   * - C3
+     - Thirteen copies of xnor2_2 in one transient cost about twice
+       thirteen separate transients.
+     - Not built, so nothing is covered.
+   * - C4
+     - Both input edges in one transient moved xnor2_2 B to Y by 1.7%,
+       because an internal node starts the second edge away from its
+       operating point.
+     - Not built, so each edge keeps its own transient and operating
+       point. ``make compare-records`` of the two builds of that pair
+       found each of 73344 delays, transitions and pin capacitances
+       equal, in the sample and the extracted pair at three corners.

@@ -187,9 +187,10 @@ class ArcJob(Job):
         # A window that had to double stays stretched for the later points of
         # that edge, because at a slow corner nearly every point would
         # otherwise run twice.
+        stretch = {edge: 1.0 for edge in self.edges()}
+
         # The first point of each edge runs its whole window, and the rails
         # it ends at let the later points of that edge stop early.
-        stretch = {edge: 1.0 for edge in self.edges()}
         finals = {}
         points = []
         for slew in self.slews:

@@ -25,7 +25,7 @@ make sample
 make test
 ```
 
-`make sample` took 1488 s of wall time on two cores, in a `.ci/run` of commit 02d4107 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 320 s. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. `make test` runs the tests in two processes with pytest-xdist (`TEST_WORKERS=N` sets the count, and 0 runs them in one), and `.venv/bin/pytest -q` runs them in one. The other targets are listed below.
+`make sample` took 786 s of wall time on two cores, in a `.ci/run` of commit bfb1d70 on a clean clone pinned to two cores with `taskset`, of which the extracted pair's characterisation took 141 s. The `.ci/run` of the commit before it (3f9bf4d), run beside it on two other cores of the same host, took 1196 s for `make sample`. `JOBS=N` sets the number of decks run at once (`make sample JOBS=4`). The default is three quarters of the cores that the process may use, rounded up. `make test` runs the tests in two processes with pytest-xdist (`TEST_WORKERS=N` sets the count, and 0 runs them in one), and `.venv/bin/pytest -q` runs them in one. The other targets are listed below.
 
 | Target | Action |
 |---|---|
