@@ -292,19 +292,23 @@ def compare_value(comparison: Comparison, quantity: str, where: str, old: dict, 
                               number(new, quantity, new_where)))
 
 
+def unpaired(old: dict, new: dict, text, old_where, new_where) -> list[str]:
+    """A failure for each key found in one build alone, named by `text(key)` and
+    placed by `old_where(key)` or `new_where(key)`."""
+    return ([f"{text(key)}: only in the old build ({old_where(key)})"
+             for key in old if key not in new]
+            + [f"{text(key)}: only in the new build ({new_where(key)})"
+               for key in new if key not in old])
+
+
 def compare_points(comparison: Comparison, kind: Kind, name: str, old: tuple, new: tuple
                    ) -> None:
     (old_where, old_record), (new_where, new_record) = old, new
     old_points = index_points(old_record, kind, old_where)
     new_points = index_points(new_record, kind, new_where)
-    for key in old_points:
-        if key not in new_points:
-            comparison.failures.append(f"{name}, {point_text(key)}: only in the old build "
-                                       f"({old_where})")
-    for key in new_points:
-        if key not in old_points:
-            comparison.failures.append(f"{name}, {point_text(key)}: only in the new build "
-                                       f"({new_where})")
+    comparison.failures += unpaired(old_points, new_points,
+                                    lambda key: f"{name}, {point_text(key)}",
+                                    lambda key: old_where, lambda key: new_where)
 
     for key, old_point in old_points.items():
         if key not in new_points:
@@ -339,11 +343,9 @@ def compare_record(comparison: Comparison, name: str, identity: tuple, old: tupl
 
 
 def read_file(path: Path, failures: list) -> list | None:
-    # A number out of the JSON range (NaN) stops the seal digest with a
-    # ValueError rather than a CharacteriseError, so both are caught.
     try:
         return read_records(path)
-    except (CharacteriseError, ValueError) as error:
+    except CharacteriseError as error:
         failures.append(f"{path}: {error}")
         return None
 
@@ -359,14 +361,10 @@ def compare_files(comparison: Comparison, root: str, corner: str, cell: str, old
 
     old = index_records(old_records, corner, cell, old_path, comparison.failures)
     new = index_records(new_records, corner, cell, new_path, comparison.failures)
-    for identity, (where, _) in old.items():
-        if identity not in new:
-            comparison.failures.append(f"{name} {identity_text(identity)}: only in the old "
-                                       f"build ({where})")
-    for identity, (where, _) in new.items():
-        if identity not in old:
-            comparison.failures.append(f"{name} {identity_text(identity)}: only in the new "
-                                       f"build ({where})")
+    comparison.failures += unpaired(old, new,
+                                    lambda identity: f"{name} {identity_text(identity)}",
+                                    lambda identity: old[identity][0],
+                                    lambda identity: new[identity][0])
 
     for identity, old_entry in old.items():
         if identity not in new:

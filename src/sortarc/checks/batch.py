@@ -108,6 +108,42 @@ def sections(output: str, names, partial: bool = False) -> dict[str, str]:
     return {name: "\n".join(lines) for name, lines in found.items()}
 
 
+def run_sections(text: str, folder, points: dict, read, noun: str = "point") -> list:
+    """Run a deck of several points and read each one's section with
+    `read(printed, value)`, in the order of `points`, which maps a section
+    name to the point's value and label.
+
+    A failed run names the first point that printed no readable results,
+    where that can be told.
+    """
+    try:
+        output = run_deck(text, folder)
+    except BatchError as error:
+        raise BatchError(f"{error}{_first_failed(error.output, points, read, noun)}",
+                         error.output) from None
+    printed = sections(output, list(points))
+    results = []
+    for name, (value, label) in points.items():
+        try:
+            results.append(read(printed[name], value))
+        except kit.KitError as error:
+            raise BatchError(f"{noun} {label}: {error}", output) from None
+    return results
+
+
+def _first_failed(output: str, points: dict, read, noun: str) -> str:
+    try:
+        printed = sections(output, list(points), partial=True)
+    except BatchError:
+        return ""
+    for name, (value, label) in points.items():
+        try:
+            read(printed[name], value)
+        except kit.KitError:
+            return f" (the first {noun} without its results is {label})"
+    return ""
+
+
 def measurements(output: str, names) -> dict[str, float]:
     """The `name = value` line of each measurement in `names`, each exactly once."""
     names = list(names)

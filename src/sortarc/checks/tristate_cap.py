@@ -153,42 +153,16 @@ def measure_states(analysis: dict, output: str, states: list[dict], corner: kit.
                    folder) -> list[Curve]:
     """Each state's curve, in state order, from one deck of them all."""
     text = deck_text(analysis, output, states, corner)
-    names = {tristate.folder_name(state): state for state in states}
-    if len(names) != len(states):
+    named = {tristate.folder_name(state): (corner.vdd, harness.state_text(state))
+             for state in states}
+    if len(named) != len(states):
         raise TristateError(f"{analysis['cell']} {output}: a floating state appears twice")
-    where = f"{analysis['cell']} deck in {folder}"
     try:
-        output_text = batch.run_deck(text, folder)
+        found = batch.run_sections(text, folder, named, read_deck_output, noun="state")
     except batch.BatchError as error:
-        raise TristateError(f"{where}: {error}{_first_failed(error.output, names, corner.vdd)}") \
-            from None
-    try:
-        sections = batch.sections(output_text, list(names))
-    except batch.BatchError as error:
-        raise TristateError(f"{where}: {error}") from None
-    curves = []
-    for name, state in names.items():
-        try:
-            capacitances = read_deck_output(sections[name], corner.vdd)
-        except kit.KitError as error:
-            raise TristateError(f"{where}: state {harness.state_text(state)}: {error}") \
-                from None
-        curves.append(Curve(output, dict(state), bias_points(corner.vdd), capacitances))
-    return curves
-
-
-def _first_failed(output: str, names: dict, vdd: float) -> str:
-    """A note naming the first state without its results, when one can be told."""
-    try:
-        printed = batch.sections(output, list(names), partial=True)
-    except batch.BatchError:
-        return ""
-    for name, state in names.items():
-        try:
-            read_deck_output(printed[name], vdd)
-        except kit.KitError:
-            return f" (the first state without its results is {harness.state_text(state)})"
-    return ""
+        raise TristateError(f"{analysis['cell']} deck in {folder}: {error}") from None
+    return [Curve(output, dict(state), bias_points(corner.vdd), capacitances)
+            for state, capacitances in zip(states, found)]
 
 
 def measure(analysis: dict, output: str, state: dict, corner: kit.Corner, folder) -> Curve:

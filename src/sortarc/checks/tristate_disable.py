@@ -169,39 +169,14 @@ def measure_points(analysis: dict, points: list[tuple[DisableState, float]],
                    corner: kit.Corner, thresholds: Thresholds, folder) -> list[dict]:
     """Each point's result, in point order, from one deck of them all."""
     text = deck_text(analysis, points, corner, thresholds)
-    names = {point_name(state, slew): (state, slew) for state, slew in points}
-    if len(names) != len(points):
+    named = {point_name(state, slew): (state, point_label(state, slew))
+             for state, slew in points}
+    if len(named) != len(points):
         raise TristateError(f"{analysis['cell']}: a disable point appears twice")
-    where = f"{analysis['cell']} deck in {folder}"
     try:
-        output = batch.run_deck(text, folder)
+        return batch.run_sections(text, folder, named, read_deck_output)
     except batch.BatchError as error:
-        raise TristateError(f"{where}: {error}{_first_failed(error.output, names)}") from None
-    try:
-        sections = batch.sections(output, list(names))
-    except batch.BatchError as error:
-        raise TristateError(f"{where}: {error}") from None
-    results = []
-    for name, (state, slew) in names.items():
-        try:
-            results.append(read_deck_output(sections[name], state))
-        except kit.KitError as error:
-            raise TristateError(f"{where}: point {point_label(state, slew)}: {error}") from None
-    return results
-
-
-def _first_failed(output: str, names: dict) -> str:
-    """A note naming the first point without its results, when one can be told."""
-    try:
-        printed = batch.sections(output, list(names), partial=True)
-    except batch.BatchError:
-        return ""
-    for name, (state, slew) in names.items():
-        try:
-            read_deck_output(printed[name], state)
-        except kit.KitError:
-            return f" (the first point without its results is {point_label(state, slew)})"
-    return ""
+        raise TristateError(f"{analysis['cell']} deck in {folder}: {error}") from None
 
 
 def measure(analysis: dict, state: DisableState, corner: kit.Corner, thresholds: Thresholds,
