@@ -157,7 +157,8 @@ below.
 =======================  =================================================
 Quantity                 Definition
 =======================  =================================================
-Delay                    input at 50% to output at 50%
+Delay                    input at 50% to output at 50%, each edge from
+                         the DC operating point of its state
 Transition               output between 20% and 80%, derate 1.0
 Input edge               straight ramp, 0 to 100% in slew / 0.6
 Load                     external capacitor equal to the index value
@@ -180,6 +181,11 @@ Output capacitance       charge drawn by the disabled output from a ramp at
                          the middle grid slew, divided by the swing, at
                          every input vector where the output is off
 =======================  =================================================
+
+Where a state leaves an internal node floating, a delay measured after an
+earlier edge can be shorter than the table by more than the 5% or 2 ps
+bound (xnor2_2 B to Y on the falling output, and a2bb2oi_1 B2 to Y and
+mux2i_1 S to Y on the rising output).
 
 The enabling edge and the driven level of a three-state arc come from the
 sense of its state and from the truth table of the analysis. A disable
@@ -249,9 +255,16 @@ waveform, the corner's operating conditions, ``area`` from the kit LEF,
 ``pg_pin`` groups for VPWR, VGND, VPB and VNB, input pins with
 ``rise_capacitance`` and ``fall_capacitance`` (each the largest over the
 pin's side states) and ``capacitance`` (their mean), output pins
-with ``function``, and the timing groups of Section 1. Tables are indexed
-by the external load. ``make`` merges the cells of a corner into
-``build/lib/sortarc__CORNER.lib``.
+with ``function``, and the timing groups of Section 1. ``make`` merges the
+cells of a corner into ``build/lib/sortarc__CORNER.lib``.
+
+Tables are indexed by the external load. For ebufn_8 this leaves out Z's
+own written capacitance, which the transistors of the cell already hold.
+OpenSTA adds that capacitance to the net that Z drives, so a path through
+ebufn_8 timed with it added (``set_load``, or SPEF read without
+``-pin_cap_included``) fails the 10% bound on timed paths at light loads.
+The tables assume that it is left out, as it is in SPEF that carries the
+receivers' pin capacitances and is read with ``-pin_cap_included``.
 
 The pin and supply attributes that limit or relate pins are listed below.
 

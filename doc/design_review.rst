@@ -161,9 +161,9 @@ of ``signoff/pending`` is named where the part is not built yet.
 2. Later cases
 --------------
 
-Two more cases were found later by reading the plan and the specification.
-The table below gives each with what was run to test it and where it
-stands.
+Two more cases were found later by reading the plan and the specification,
+and a third by timing the written tables against ngspice. The table below
+gives each with what was run to test it and where it stands.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,13 @@ stands.
        ``signoff/sortarc.toml`` before a release. The default-arc check is
        open as ``spec:check:default-arc-worst-under-pi``, whose row carries
        the rule for fa_1 and maj3_1.
+   * - L3
+     - ebufn_8 paths timed with Z's written capacitance fail the 10% bound
+       at light loads, and delays after an edge leaving a node floating
+       are shorter than the tables.
+     - serious
+     - Datasheet, Sections 3 and 4.
+     - First open as ``spec:check:sta-four-stage-paths``.
 
 3. Changes made during the build
 --------------------------------
