@@ -198,9 +198,9 @@ gives each with what was run to test it and where it stands.
        open as ``spec:check:default-arc-worst-under-pi``, whose row carries
        the rule for fa_1 and maj3_1.
    * - L3
-     - ebufn_8 paths timed with Z's written capacitance fail the 10% bound
-       at light loads, and delays after an edge leaving a node floating
-       are shorter than the tables.
+     - Under R5, ebufn_8 paths fail the 10% bound at light loads, and
+       delays after an edge leaving a node floating are shorter than the
+       tables.
      - serious
      - Datasheet, Sections 3 and 4.
      - First open as ``spec:check:sta-four-stage-paths``.
