@@ -263,8 +263,11 @@ own written capacitance, which the transistors of the cell already hold.
 OpenSTA adds that capacitance to the net that Z drives, so a path through
 ebufn_8 timed with it added (``set_load``, or SPEF read without
 ``-pin_cap_included``) fails the 10% bound on timed paths at light loads.
-The tables assume that it is left out, as it is in SPEF that carries the
-receivers' pin capacitances and is read with ``-pin_cap_included``.
+The tables assume that it is left out. SPEF read with
+``-pin_cap_included`` leaves it out only where the capacitance of the net
+in the SPEF is at least the sum of the written pin capacitances on the
+net, Z's own included. Below that sum OpenSTA times the net at the sum, so
+a path with no wire on Z fails the bound as it does with ``set_load``.
 
 The pin and supply attributes that limit or relate pins are listed below.
 

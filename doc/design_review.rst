@@ -61,7 +61,8 @@ of ``signoff/pending`` is named where the part is not built yet.
      - OpenSTA adds ebufn_8's own Z capacitance to its net.
      - serious
      - Tables are indexed by the external load, and the STA check reads
-       SPEF with ``-pin_cap_included``.
+       SPEF with ``-pin_cap_included``, which leaves Z's capacitance out
+       only above the sum of the net's pin capacitances.
      - Open as ``spec:check:sta-four-stage-paths``.
    * - R6
      - A series PMOS parsed as parallel gives contention, and a crash would
@@ -198,9 +199,9 @@ gives each with what was run to test it and where it stands.
        open as ``spec:check:default-arc-worst-under-pi``, whose row carries
        the rule for fa_1 and maj3_1.
    * - L3
-     - Under R5, ebufn_8 paths fail the 10% bound at light loads, and
-       delays after an edge leaving a node floating are shorter than the
-       tables.
+     - Under R5, even through SPEF, ebufn_8 paths fail the 10% bound at
+       light loads, and delays after an edge leaving a node floating are
+       shorter than the tables.
      - serious
      - Datasheet, Sections 3 and 4.
      - First open as ``spec:check:sta-four-stage-paths``.
